@@ -1,0 +1,180 @@
+// ----------------------------------------------------------------------------
+// sequencer.sv  frame sequencer of the convolution channel
+// ----------------------------------------------------------------------------
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [7:0] t_int,
+    input  logic [2:0] n_slots,
+    output logic       pix_rst_n,
+    output logic       shutter,
+    output logic       sink_en,
+    output logic       col_en,
+    output logic       sample,
+    output logic [2:0] slot,
+    output logic       busy
+);
+
+    // ---- phase lengths in clocks -------------------------------------------
+    localparam logic [9:0] RESET_CLOCKS  = 10'd10;
+    localparam logic [9:0] FREEZE_CLOCKS = 10'd2;
+    localparam logic [9:0] SLOT_CLOCKS   = 10'd10;
+    localparam logic [9:0] SAMPLE_CLOCK  = 10'd8;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        RESET,
+        INTEGRATE,
+        FREEZE,
+        CLOSE,
+        GAP,
+        CONVERT
+    } phase_t;
+
+    phase_t      phase;
+    logic [9:0]  count;
+    logic [7:0]  t_int_held;
+    logic [2:0]  last_slot;
+    logic [2:0]  slot_index;
+
+    // ---- phase sequence ----------------------------------------------------
+    // The integration count is t_int held at start, times four clocks.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase      <= IDLE;
+            count      <= '0;
+            slot_index <= '0;
+            t_int_held <= '0;
+            last_slot  <= '0;
+        end else begin
+            case (phase)
+                IDLE: begin
+                    if (start) begin
+                        phase      <= RESET;
+                        count      <= '0;
+                        slot_index <= '0;
+                        t_int_held <= t_int;
+                        last_slot  <= n_slots;
+                    end
+                end
+
+                RESET: begin
+                    if (count == RESET_CLOCKS - 1) begin
+                        count <= '0;
+                        phase <= (t_int_held == 0) ? FREEZE : INTEGRATE;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                INTEGRATE: begin
+                    if (count == {t_int_held, 2'b00} - 1'b1) begin
+                        count <= '0;
+                        phase <= FREEZE;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                FREEZE: begin
+                    if (count == FREEZE_CLOCKS - 1) begin
+                        count <= '0;
+                        phase <= CLOSE;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                CLOSE: phase <= GAP;
+
+                GAP: begin
+                    count <= '0;
+                    phase <= CONVERT;
+                end
+
+                CONVERT: begin
+                    if (count == SLOT_CLOCKS - 1) begin
+                        count <= '0;
+                        if (slot_index == last_slot) begin
+                            phase <= IDLE;
+                            slot_index <= '0;
+                        end else begin
+                            slot_index <= slot_index + 1'b1;
+                        end
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
+    // ---- line decode -------------------------------------------------------
+    // Every line is decoded from the phase and registered once more, so all of
+    // them lag the phase by exactly one clock and reach the level shifters
+    // without glitches.
+    logic decoded_pix_rst_n, decoded_shutter, decoded_sink_en;
+    logic decoded_col_en, decoded_sample, decoded_busy;
+
+    always_comb begin
+        decoded_pix_rst_n = 1'b1;
+        decoded_shutter   = 1'b0;
+        decoded_sink_en   = 1'b0;
+        decoded_col_en    = 1'b0;
+        decoded_sample    = 1'b0;
+        decoded_busy      = 1'b1;
+        case (phase)
+            IDLE: begin
+                decoded_pix_rst_n = 1'b0;
+                decoded_busy      = 1'b0;
+            end
+            RESET: begin
+                decoded_pix_rst_n = 1'b0;
+                decoded_shutter   = 1'b1;
+                decoded_sink_en   = 1'b1;
+            end
+            INTEGRATE: begin
+                decoded_shutter = 1'b1;
+                decoded_sink_en = 1'b1;
+            end
+            FREEZE: begin
+                decoded_shutter = 1'b1;
+                decoded_sink_en = 1'b1;
+                decoded_col_en  = 1'b1;
+            end
+            CLOSE: begin
+                decoded_sink_en = 1'b1;
+                decoded_col_en  = 1'b1;
+            end
+            GAP: ;
+            CONVERT: begin
+                decoded_col_en = (count <= SAMPLE_CLOCK);
+                decoded_sample = (count >= SAMPLE_CLOCK);
+            end
+            default: decoded_busy = 1'b0;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pix_rst_n <= 1'b0;
+            shutter   <= 1'b0;
+            sink_en   <= 1'b0;
+            col_en    <= 1'b0;
+            sample    <= 1'b0;
+            busy      <= 1'b0;
+            slot      <= '0;
+        end else begin
+            pix_rst_n <= decoded_pix_rst_n;
+            shutter   <= decoded_shutter;
+            sink_en   <= decoded_sink_en;
+            col_en    <= decoded_col_en;
+            sample    <= decoded_sample;
+            busy      <= decoded_busy;
+            slot      <= slot_index;
+        end
+    end
+endmodule

@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# kernel_error.py  kernel RMS error from the kernel bench
+# ----------------------------------------------------------------------------
+"""Kernel RMS error of each test kernel, in percent of full scale.
+
+    kernel_error.py TABLE SCHEDULE [--windows CSV]
+
+TABLE is the bench's wrdata output with one scale column and the vectors
+shutter, sample, held, mem0 .. mem8 in that order. SCHEDULE is the JSON that
+kernel_stimulus.py wrote. Each signal x_i is the storage node at the shutter's
+falling edge in the dark frame less the same node at that edge in the
+window's frame. The held converter voltage is read 2 ns before the sample
+strobe falls.
+"""
+import argparse
+import json
+import math
+import sys
+
+import numpy
+
+from kernels import FULL_SCALE_V, KERNELS, ZERO_LEVEL_V, ideal_output
+
+HOLD_READ_S = 2e-9
+COLUMNS = 13
+
+
+class InputError(Exception):
+    pass
+
+
+# ---- reading -----------------------------------------------------------------
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if number == 1 and not rows:
+                continue
+            raise InputError(f"{path}:{number}: not a numeric row")
+        if len(values) != COLUMNS:
+            raise InputError(f"{path}:{number}: {len(values)} columns, {COLUMNS} expected")
+        rows.append(values)
+    if len(rows) < 10:
+        raise InputError(f"{path}: only {len(rows)} rows")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise InputError(f"{path}: a value is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise InputError(f"{path}: time runs backwards")
+    return table
+
+
+def read_schedule(path):
+    try:
+        with open(path) as handle:
+            schedule = json.load(handle)
+        frames, slots = schedule["frames"], schedule["slots"]
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    except (ValueError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: not a kernel schedule ({error})")
+    if not frames or frames[0]["window"] is not None:
+        raise InputError(f"{path}: the first frame must be the dark frame")
+    if any(name not in KERNELS for name in slots):
+        raise InputError(f"{path}: unknown kernel in {slots}")
+    return frames, slots
+
+
+# ---- edges -------------------------------------------------------------------
+
+def falling_edges(time, line):
+    """Times at which a line falls through the middle of its own swing."""
+    threshold = 0.5 * (numpy.max(line) + numpy.min(line))
+    above = line >= threshold
+    indices = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    edges = []
+    for index in indices:
+        fraction = (line[index] - threshold) / (line[index] - line[index + 1])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return edges
+
+
+def value_at(time, vector, moment):
+    return float(numpy.interp(moment, time, vector))
+
+
+# ---- error -------------------------------------------------------------------
+
+def kernel_errors(table, frames, slots):
+    """Per kernel: the RMS error in percent of full scale, and each window's error in volts."""
+    time, shutter, sample, held = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    memories = table[:, 4:13]
+
+    closes = falling_edges(time, shutter)
+    if len(closes) != len(frames):
+        raise InputError(f"{len(closes)} shutter falling edges, {len(frames)} frames expected")
+    strobes = falling_edges(time, sample)
+    if len(strobes) != len(frames) * len(slots):
+        raise InputError(f"{len(strobes)} sample strobes, {len(frames) * len(slots)} expected")
+
+    stored = [[value_at(time, memories[:, pixel], moment) for pixel in range(9)] for moment in closes]
+    windows = {name: [] for name in slots}
+    for frame_index in range(1, len(frames)):
+        signals = [stored[0][pixel] - stored[frame_index][pixel] for pixel in range(9)]
+        for slot, name in enumerate(slots):
+            output = value_at(time, held, strobes[frame_index * len(slots) + slot] - HOLD_READ_S)
+            expected = ZERO_LEVEL_V + ideal_output(KERNELS[name], signals)
+            windows[name].append({"window": frames[frame_index]["window"], "held": output,
+                                  "expected": expected, "error": output - expected})
+    if not any(windows.values()):
+        raise InputError("the schedule holds no window")
+    result = {}
+    for name, listed in windows.items():
+        squares = [entry["error"] ** 2 for entry in listed]
+        result[name] = (100.0 * math.sqrt(sum(squares) / len(squares)) / FULL_SCALE_V, listed)
+    return result
+
+
+def worst(listed):
+    return max(listed, key=lambda entry: abs(entry["error"]))
+
+
+# ---- command line ------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kernel_error.py")
+    parser.add_argument("table")
+    parser.add_argument("schedule")
+    parser.add_argument("--windows")
+    arguments = parser.parse_args(argv)
+    try:
+        frames, slots = read_schedule(arguments.schedule)
+        result = kernel_errors(read_table(arguments.table), frames, slots)
+    except InputError as error:
+        print(f"kernel_error.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for name in slots:
+        if name in result:
+            print(f"error_pct = {result[name][0]:.4f}")
+    for name in slots:
+        if name in result:
+            percent, listed = result[name]
+            print(f"{name}_error_pct = {percent:.4f}")
+            print(f"{name}_worst_mv = {1000 * worst(listed)['error']:.3f}")
+    if arguments.windows:
+        with open(arguments.windows, "w") as handle:
+            handle.write("kernel,row,column,held_v,expected_v,error_mv\n")
+            for name in slots:
+                for entry in result.get(name, (0, []))[1]:
+                    row, column = entry["window"]
+                    handle.write(f"{name},{row},{column},{entry['held']:.6f},{entry['expected']:.6f},{1000 * entry['error']:.3f}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

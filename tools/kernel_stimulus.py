@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# kernel_stimulus.py  photocurrents and coefficients for the kernel bench
+# ----------------------------------------------------------------------------
+"""Writes the PWL sources of the kernel bench and the schedule that its
+measurement reads.
+
+    kernel_stimulus.py PATCH OUT_FOLDER
+"""
+import json
+import pathlib
+import sys
+
+from kernels import KERNELS, ORDER, coefficient_bits
+
+# ---- sequencer timing --------------------------------------------------------
+# The bench holds start high from before FIRST_EDGE, so the sequencer runs
+# frames back to back with one idle clock between them.
+CLOCK_NS       = 25.0
+FIRST_EDGE_NS  = 50.0
+T_INT          = 4
+SLOTS          = len(ORDER)
+RESET_CLOCKS   = 10
+FREEZE_CLOCKS  = 2
+SLOT_CLOCKS    = 10
+FRAME_CLOCKS   = 1 + RESET_CLOCKS + 4 * T_INT + FREEZE_CLOCKS + 2 + SLOTS * SLOT_CLOCKS
+EDGE_NS        = 2.0
+
+# ---- exposure ----------------------------------------------------------------
+# Photocurrent that takes a storage node through full swing during the reset
+# release to shutter close window (integration plus freeze, 18 clocks).
+FULL_SWING_NA  = 70.0
+COEFFICIENT_RESISTANCE = "2k"
+
+
+def read_patch(path):
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            rows.append([float(word) for word in line.split()])
+    if len(rows) != 6 or any(len(row) != 6 for row in rows):
+        raise ValueError(f"{path}: a patch is 6 rows of 6 exposures")
+    return rows
+
+
+def frames(patch):
+    """The dark frame, then each 3x3 window of the patch in raster order."""
+    listed = [{"window": None, "exposure": [0.0] * 9}]
+    for row in range(4):
+        for column in range(4):
+            exposure = [patch[row + i // 3][column + i % 3] for i in range(9)]
+            listed.append({"window": [row, column], "exposure": exposure})
+    return listed
+
+
+def frame_start_ns(index):
+    """Time at which the sequencer's lines enter reset in frame index."""
+    return FIRST_EDGE_NS + (index * FRAME_CLOCKS + 1) * CLOCK_NS
+
+
+def slot_change_ns(frame, slot):
+    """Middle of clock 9 of a slot, where the coefficients may change."""
+    slot_zero = frame_start_ns(frame) + (RESET_CLOCKS + 4 * T_INT + FREEZE_CLOCKS + 2) * CLOCK_NS
+    return slot_zero + (slot * SLOT_CLOCKS + 9) * CLOCK_NS + 5.0
+
+
+def pwl(points):
+    """A PWL list holding each value until the next change, with EDGE_NS edges."""
+    text, level = [f"0 {points[0][1]}"], points[0][1]
+    for time, value in points[1:]:
+        if value != level:
+            text.append(f"{time * 1e-9:.7e} {level}")
+            text.append(f"{(time + EDGE_NS) * 1e-9:.7e} {value}")
+            level = value
+    return " ".join(text)
+
+
+def stimulus(patch):
+    listed = frames(patch)
+    lines = ["* kernel_stimulus.py output, generated: photocurrents and coefficients"]
+
+    # photocurrents, changed while the pixels are held at reset
+    for pixel in range(9):
+        points = [(0.0, "0")]
+        for index, frame in enumerate(listed):
+            current = frame["exposure"][pixel] * FULL_SWING_NA
+            points.append((frame_start_ns(index) + 5.0, f"{current:.4g}n" if current else "0"))
+        lines.append(f"ipd{pixel} pd{pixel} 0 pwl({pwl(points)})")
+
+    # coefficients, one kernel a slot, set in clock 9 of the slot before
+    schedule = [ORDER[0]] + [ORDER[(slot + 1) % SLOTS] for _ in listed for slot in range(SLOTS)]
+    times = [0.0] + [slot_change_ns(index, slot) for index in range(len(listed)) for slot in range(SLOTS)]
+    for pixel in range(9):
+        sign_points, bit_points = [], [[] for _ in range(4)]
+        for time, name in zip(times, schedule):
+            sign, bits = coefficient_bits(KERNELS[name][pixel])
+            sign_points.append((time, "{vdd}" if sign else "0"))
+            for bit in range(4):
+                bit_points[bit].append((time, "{vdd}" if bits[bit] else "0"))
+        lines.append(f"vs{pixel} s{pixel}_drive 0 pwl({pwl(sign_points)})")
+        lines.append(f"rs{pixel} s{pixel}_drive s{pixel} {COEFFICIENT_RESISTANCE}")
+        for bit in range(4):
+            lines.append(f"vw{pixel}_{bit} w{pixel}_{bit}_drive 0 pwl({pwl(bit_points[bit])})")
+            lines.append(f"rw{pixel}_{bit} w{pixel}_{bit}_drive w{pixel}_{bit} {COEFFICIENT_RESISTANCE}")
+
+    stop_ns = frame_start_ns(len(listed)) + CLOCK_NS
+    lines.append(f".param kernel_stop = {stop_ns * 1e-9:.6g}")
+    return "\n".join(lines) + "\n", {"frames": listed, "slots": list(ORDER), "stop_ns": stop_ns}
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    text, schedule = stimulus(read_patch(argv[1]))
+    folder = pathlib.Path(argv[2])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.inc").write_text(text)
+    (folder / "schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
