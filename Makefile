@@ -10,6 +10,18 @@ PYTHON     ?= python3
 
 all: cosim stimulus
 
+# ---- bench stimulus ------------------------------------------------------------
+stimulus: $(BUILD)/kernel/stimulus.inc $(BUILD)/settle/stimulus.inc
+
+$(BUILD)/kernel/stimulus.inc: tools/kernel_stimulus.py tools/kernels.py tests/cases/patch.txt
+	$(PYTHON) tools/kernel_stimulus.py tests/cases/patch.txt $(BUILD)/kernel
+
+$(BUILD)/settle/stimulus.inc: tools/settle_stimulus.py tools/kernel_stimulus.py tools/kernels.py
+	$(PYTHON) tools/settle_stimulus.py $(BUILD)/settle
+
+tests/cases/patch.txt: tools/make_patch.py
+	$(PYTHON) tools/make_patch.py > $@
+
 # ---- sequencer for d_cosim ---------------------------------------------------
 # vlnggen names its library after a .v source, and ours are .sv, so the
 # library comes out as .so and is renamed.
@@ -20,6 +32,16 @@ $(COSIM)/sequencer_cosim.so: $(RTL)
 	cd $(COSIM) && ngspice vlnggen -- --top-module sequencer_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 \
 	    || { tail -n 30 vlnggen.log; exit 1; }
 	mv $(COSIM)/.so $@
+
+# ---- tests and sign-off -------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+kernel: all
+	signoff sim signoff/conv.toml kernel --corner typ
+
+signoff: all
+	signoff run signoff/conv.toml
 
 clean:
 	rm -rf $(BUILD)

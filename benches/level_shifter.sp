@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * level_shifter.sp  level shifter delay with column-enable load
 * ----------------------------------------------------------------------------
-* CPU time: typ -, slow_cold -, fast_hot -
+* CPU time: typ 4 s, slow_cold 4 s, fast_hot 4 s (each supply)
 
 * ---- supplies ----------------------------------------------------------------
 vdda  vdda 0 {vdd}
@@ -16,8 +16,8 @@ xbuf  in drive vddd 0 sg13g2_buf_1
 xdut  in out out_n vddd vdda 0 level_shifter
 
 * ---- loads -------------------------------------------------------------------
-* Column enable reaches the tail switches of nine transconductors. The 0.5 pF
-* on each output is an estimate until the transconductor is drawn.
+* Column enable, the heaviest line, reaches nine transconductors. The 0.5 pF on
+* each output is an estimate until the transconductor is drawn.
 xcout  out   0 cparasitic c=0.5p
 xcoutn out_n 0 cparasitic c=0.5p
 
@@ -47,7 +47,7 @@ meas tran high_outn min v(out_n) from=85n to=90n
 meas tran low_out   max v(out)   from=85n to=90n
 meas tran low_outn  max v(out_n) from=45n to=50n
 let swing = min(high_out, high_outn) - max(low_out, low_outn)
-echo "swing_v = $&swing"
+echo "output_swing_v = $&swing"
 .endc
 
 .end

@@ -1,18 +1,19 @@
 * ----------------------------------------------------------------------------
 * pixel.sp  pixel exposure sweep and storage droop
 * ----------------------------------------------------------------------------
-* CPU time: typ -, slow_cold -, fast_hot -
+* CPU time: typ 23 s, slow_cold 27 s, fast_hot 19 s
 
 * ---- frame timing ------------------------------------------------------------
-* 40 MHz clock. Reset for 10 clocks, 40 clocks of integration, a freeze of 2
-* clocks, then the shutter falls and the sink follows one clock later.
+* 40 MHz clock. Reset until t_release (12 clocks), 40 clocks of integration, a
+* freeze of 2 clocks, then the shutter falls and the sink follows one clock
+* later. Stored levels are read one clock after the sink has turned off.
 .param t_release = 300n
 .param t_shutter = 1350n
 .param t_sink    = 1375n
 .param t_sample  = 1425n
 .param t_hold    = 20u
 .param t_stop    = {t_sample + t_hold + 50n}
-.param i_step    = 4n
+.param i_step    = 5n
 
 * ---- supplies and bias -------------------------------------------------------
 vdda  vdda 0 {vdd}
@@ -41,25 +42,30 @@ xlrst  rst_in  rst_n   rst       vddd vdda 0 level_shifter
 xlshut shut_in shutter shutter_n vddd vdda 0 level_shifter
 xlsink sink_in sink_en sink_en_n vddd vdda 0 level_shifter
 
-* line wiring, estimated
-xcwrst  rst_n     0 cparasitic c=50f
-xcwrstn rst       0 cparasitic c=50f
-xcwsh   shutter   0 cparasitic c=50f
-xcwshn  shutter_n 0 cparasitic c=50f
-xcwsk   sink_en   0 cparasitic c=50f
+* line wiring, estimated as at the top level
+xcwrst  rst_n     0 cparasitic c=150f
+xcwrstn rst       0 cparasitic c=150f
+xcwsh   shutter   0 cparasitic c=150f
+xcwshn  shutter_n 0 cparasitic c=150f
+xcwsk   sink_en   0 cparasitic c=150f
 xcwskn  sink_en_n 0 cparasitic c=5f
 
+* ---- photodiode --------------------------------------------------------------
+* 50 fF with its photocurrent, lit for the whole run. The current fades out
+* near 0.1 V, so that a bright pixel runs down during the hold and stays near
+* ground, as a real photodiode does, in place of running below it.
+.subckt photodiode pd iph=0
+xcpd  pd 0 cap_cmim w=5.721u l=5.721u
+bpd   pd 0 i = {iph} * 0.5 * (1 + tanh((v(pd) - 0.1) / 0.03))
+.ends photodiode
+
 * ---- pixel site --------------------------------------------------------------
-* Photodiode of 50 fF with its photocurrent, lit from the start of the frame
-* until one clock after the sink turns off. The light is removed there so that
-* the photodiode does not run below ground during the hold.
 * The storage node carries one transconductor input gate, an estimate until
 * that block is drawn, with its source, drain and well at a bench level near
 * the dark level plus 1 V.
 .subckt site mem rst_n rst shutter shutter_n sink_en vbn vdda vload iph=0
 xpix  pd mem rst_n rst shutter shutter_n sink_en vbn vdda 0 pixel
-xcpd  pd 0 cap_cmim w=5.721u l=5.721u
-ipd   pd 0 pwl(0 0 10n {iph} {t_sink+25n} {iph} {t_sink+35n} 0)
+xpd   pd photodiode iph={iph}
 xgate vload mem vload vload sg13_hv_pmos w=20u l=1u
 .ends site
 
@@ -82,18 +88,22 @@ xs12 mem12 rst_n rst shutter shutter_n sink_en vbn vdda vload site iph={12*i_ste
 xs13 mem13 rst_n rst shutter shutter_n sink_en vbn vdda vload site iph={13*i_step}
 xs14 mem14 rst_n rst shutter shutter_n sink_en vbn vdda vload site iph={14*i_step}
 xs15 mem15 rst_n rst shutter shutter_n sink_en vbn vdda vload site iph={15*i_step}
+xs16 mem16 rst_n rst shutter shutter_n sink_en vbn vdda vload site iph={16*i_step}
+xs17 mem17 rst_n rst shutter shutter_n sink_en vbn vdda vload site iph={17*i_step}
+xs18 mem18 rst_n rst shutter shutter_n sink_en vbn vdda vload site iph={18*i_step}
+xs19 mem19 rst_n rst shutter shutter_n sink_en vbn vdda vload site iph={19*i_step}
 
 * ---- replica -----------------------------------------------------------------
 xrep   pdr memr shutter shutter_n sink_en vbn vdda 0 replica
-xcpdr0 pdr 0 cap_cmim w=5.721u l=5.721u
-xcpdr1 pdr 0 cap_cmim w=5.721u l=5.721u
-xcpdr2 pdr 0 cap_cmim w=5.721u l=5.721u
-xcpdr3 pdr 0 cap_cmim w=5.721u l=5.721u
-xcpdr4 pdr 0 cap_cmim w=5.721u l=5.721u
-xcpdr5 pdr 0 cap_cmim w=5.721u l=5.721u
-xcpdr6 pdr 0 cap_cmim w=5.721u l=5.721u
-xcpdr7 pdr 0 cap_cmim w=5.721u l=5.721u
-xcpdr8 pdr 0 cap_cmim w=5.721u l=5.721u
+xpdr0  pdr photodiode
+xpdr1  pdr photodiode
+xpdr2  pdr photodiode
+xpdr3  pdr photodiode
+xpdr4  pdr photodiode
+xpdr5  pdr photodiode
+xpdr6  pdr photodiode
+xpdr7  pdr photodiode
+xpdr8  pdr photodiode
 xgater vload memr vload vload sg13_hv_pmos w=180u l=1u ng=9
 
 * ---- measurement -------------------------------------------------------------
@@ -107,7 +117,7 @@ xgater vload memr vload vload sg13_hv_pmos w=180u l=1u ng=9
 .control
 save v(mem0) v(mem1) v(mem2) v(mem3) v(mem4) v(mem5) v(mem6) v(mem7)
 + v(mem8) v(mem9) v(mem10) v(mem11) v(mem12) v(mem13) v(mem14) v(mem15)
-+ v(memr)
++ v(mem16) v(mem17) v(mem18) v(mem19) v(memr)
 tran 1n $&t_stop 0 10n
 
 * exposure sweep
@@ -124,10 +134,10 @@ let dark_offset_mv = (dark_v - replica_v)*1e3
 echo "reset_step_mv = $&reset_step_mv"
 echo "dark_offset_mv = $&dark_offset_mv"
 
-let current_na = vector(16)*i_step*1e9
-let fall_v     = vector(16)*0
+let current_na = vector(20)*i_step*1e9
+let fall_v     = vector(20)*0
 let droop_mv   = abs(replica_late - replica_v)*1e3
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   meas tran held find v(mem$k) at=$&t_sample
   meas tran late find v(mem$k) at=$&t_late
   let fall_v[$k] = dark_v - held
@@ -139,7 +149,9 @@ end
 echo "droop_mv = $&droop_mv"
 
 * fall against photocurrent, one row per pixel
-* A new plot makes the photocurrent the scale, so wrdata writes two columns.
+* A new plot makes the photocurrent the scale, so wrdata writes two columns
+* (photocurrent in nA, fall in V). The fit window up to 40 nA holds at least
+* 0.55 V of fall at every corner.
 setplot new
 let current_na = tran1.current_na
 let fall_v     = tran1.fall_v

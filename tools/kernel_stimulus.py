@@ -61,7 +61,7 @@ def frame_start_ns(index):
 def slot_change_ns(frame, slot):
     """Middle of clock 9 of a slot, where the coefficients may change."""
     slot_zero = frame_start_ns(frame) + (RESET_CLOCKS + 4 * T_INT + FREEZE_CLOCKS + 2) * CLOCK_NS
-    return slot_zero + (slot * SLOT_CLOCKS + 9) * CLOCK_NS + 5.0
+    return slot_zero + (slot * SLOT_CLOCKS + 9) * CLOCK_NS + 12.0
 
 
 def pwl(points):

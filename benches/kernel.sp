@@ -1,0 +1,79 @@
+* ----------------------------------------------------------------------------
+* kernel.sp  kernel RMS error of the whole channel
+* ----------------------------------------------------------------------------
+* CPU time: not measured yet
+
+.include $ROOT/ip/channel.spice
+.include $ROOT/benches/converter.inc
+.include $ROOT/benches/sequencer.inc
+.include $ROOT/build/kernel/stimulus.inc
+
+* ---- supplies and references -------------------------------------------------
+vvdda  vdda 0 {vdd}
+vvddd  vddd 0 {vddd}
+ibias  vdda ibias 10u
+rbias  vdda ibias 20meg
+vzero  vzero_drive 0 1.2
+rzero  vzero_drive vzero 1k
+
+* ---- clock, reset and start ----------------------------------------------------
+vclk   clk_drive 0 pulse(0 {vddd} 0 1n 1n 11.5n 25n)
+rclk   clk_drive clk 200
+vrst   rst_drive 0 pwl(0 0 20n 0 22n {vddd})
+rrst   rst_drive rst_n_logic 200
+vstart start_drive 0 pwl(0 0 30n 0 32n {vddd})
+rstart start_drive start 200
+
+* ---- photodiodes ------------------------------------------------------------------
+* 50 fF each, photocurrents from the stimulus file; the replica has nine units
+xcpd0  pd0 0 cap_cmim w=5.77u l=5.77u
+xcpd1  pd1 0 cap_cmim w=5.77u l=5.77u
+xcpd2  pd2 0 cap_cmim w=5.77u l=5.77u
+xcpd3  pd3 0 cap_cmim w=5.77u l=5.77u
+xcpd4  pd4 0 cap_cmim w=5.77u l=5.77u
+xcpd5  pd5 0 cap_cmim w=5.77u l=5.77u
+xcpd6  pd6 0 cap_cmim w=5.77u l=5.77u
+xcpd7  pd7 0 cap_cmim w=5.77u l=5.77u
+xcpd8  pd8 0 cap_cmim w=5.77u l=5.77u
+xcpdr0 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr1 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr2 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr3 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr4 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr5 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr6 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr7 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr8 pdr 0 cap_cmim w=5.77u l=5.77u
+
+* ---- channel and converter -------------------------------------------------------
+xchan vdda 0 vddd
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pdr
++ rst_n shutter sink_en col_en
++ w0_0 w0_1 w0_2 w0_3 s0
++ w1_0 w1_1 w1_2 w1_3 s1
++ w2_0 w2_1 w2_2 w2_3 s2
++ w3_0 w3_1 w3_2 w3_3 s3
++ w4_0 w4_1 w4_2 w4_3 s4
++ w5_0 w5_1 w5_2 w5_3 s5
++ w6_0 w6_1 w6_2 w6_3 s6
++ w7_0 w7_1 w7_2 w7_3 s7
++ w8_0 w8_1 w8_2 w8_3 s8
++ ibias vzero out channel
+xconv out held sample vddd vdda 0 converter
+
+* ---- run ----------------------------------------------------------------------------
+.save v(xchan.shutter_hv) v(sample) v(held)
++ v(xchan.mem0) v(xchan.mem1) v(xchan.mem2) v(xchan.mem3) v(xchan.mem4)
++ v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)
+.tran 1n {kernel_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata kernel.dat v(xchan.shutter_hv) v(sample) v(held)
++ v(xchan.mem0) v(xchan.mem1) v(xchan.mem2) v(xchan.mem3) v(xchan.mem4)
++ v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)
+.endc
+
+.end

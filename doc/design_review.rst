@@ -1,0 +1,130 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings against the channel plan
+.. ---------------------------------------------------------------------------
+
+Design review of the channel plan
+=================================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had taken no part
+in it and who worked concrete cases by hand from the kit's model files. A
+second reading of the plan and the specification added the cases of
+section 2. Each finding is listed below with its failing case, severity, the
+fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Releasing a pixel's reset injects about 1 fC into a 15 to 21 fF
+       photodiode and lifts its storage node by 30 to 40 mV, while the
+       replica stays at reset. The lowpass then reads about 1.13 V in a dark
+       frame, and kernels whose weights sum to zero hide it.
+     - high
+     - Half-size reset dummy clocked in antiphase, 50 fF bench photodiode.
+       The kernel reference takes each signal from its own pixel's dark
+       level, so any remaining step counts as error.
+     - kernel bench (dark frame, lowpass windows) at every corner; lowpass
+       zero level printed by the offset bench; reset_step_mv of the pixel
+       bench
+   * - 2
+     - Turning the transconductor tails on moves the floating storage nodes
+       by signal-dependent amounts (4 to 22 % of full scale on a full-white
+       lowpass window).
+     - high
+     - Freeze: column enable rises two clocks before the shutter falls and
+       stays high through its falling edge, so every floating node is
+       frozen with the slot currents flowing. References are taken at the
+       shutter's falling edge.
+     - kernel bench at every corner, with a full-white window and a
+       saturated pixel in the patch
+   * - 3
+     - At a constant 10 uA the gm share of R_eff grows from 9.1 to 11.8 kOhm
+       between 27 and 125 C, so the gain falls 3.6 % at fast_hot and rises
+       2.6 % at slow_cold.
+     - medium
+     - Budgeted at the corners. Lever kept in reserve: a signal ratio of
+       0.25 with 20 uA tails.
+     - kernel_error at slow_cold and fast_hot with the full-white lowpass
+       window
+   * - 4
+     - An NMOS converter switch cuts off above about 1.9 V at slow_cold, so
+       settling and phase margin would be judged unloaded.
+     - high
+     - Converter model: the channel's own level shifter on sample, an hv
+       transmission gate and a 1 pF cap_cmim that holds from the rising
+       edge of sample.
+     - kernel and settle benches at slow_cold, summer bench loads
+   * - 5
+     - The level shifter is never run at ss, -40 C, 1.08 V logic with VDDA
+       at 3.6 V, where its keepers are strongest.
+     - medium
+     - Row level_shift_delay_3v6 runs the level shifter bench with VDDA at
+       3.6 V at every corner.
+     - level_shifter bench under level_shift_delay_3v6
+   * - 6
+     - With bit switches in the drains, the diode node carries all 19 units
+       (about 1.15 pF) and the weak side settles with a time constant near
+       80 ns, 3.4 % short at fast_hot.
+     - high
+     - Copies switched at their gates, keep-alive current in the
+       transconductor, diode node as its own line of the settling budget.
+     - settle bench at fast_hot with the lowpass and Roberts steps
+   * - 7
+     - A fault aimed at the model bench reruns a 15-minute deck at three
+       corners and blows the CI time.
+     - medium
+     - The model fault is planted in a leaf block and caught by a short
+       characterisation of the multiplier at typical.
+     - not built yet (listed in signoff/pending)
+   * - 8
+     - Kind analog configurations without locked limits were thought to
+       fail the lock check.
+     - none
+     - No change. A trial run shows such a configuration passes with a
+       note that its limits are its own.
+     - not built yet (drawn blocks are listed in signoff/pending)
+
+2. Second reading
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - A weight going from 0 to 8 (or 0 to 15) one clock before column
+       enable must charge the newly selected copies' gates from the diode
+       node, which the keep-alive current cannot do in time.
+     - high
+     - See the multiplier notes.
+     - settle bench: steps from zero weights to the lowpass, Roberts, +15
+       and -8 on one input, one clock before column enable
+   * - 2.2
+     - A one-sided model agreement row passes any model whose error is
+       lower than the transistors'.
+     - medium
+     - The model's figure is defined as the largest absolute difference
+       between the model's and the transistors' kernel RMS error over the
+       four kernels.
+     - not built yet (listed in signoff/pending)
+   * - 2.3
+     - n_slots has two usual encodings that differ by one slot.
+     - medium
+     - n_slots holds the number of slots less one (0 gives one slot, 7
+       gives eight).
+     - kernel bench (n_slots = 3, four slots); logic bench codes 0 and 7
+       not built yet (listed in signoff/pending)

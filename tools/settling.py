@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# settling.py  settling time after each column-enable pulse
+# ----------------------------------------------------------------------------
+"""Settling time of the output after each rising edge of column enable.
+
+    settling.py TABLE [--tolerance VOLTS] [--name NAME]
+
+TABLE holds a scale column and the vectors col_en and out, as ngspice's
+wrdata writes them with wr_singlescale. The final value is the mean output
+over the last FINAL_WINDOW_S before column enable falls. The settling time is
+the last moment the output lies outside the tolerance band, after the rising
+edge.
+"""
+import argparse
+import sys
+
+import numpy
+
+FINAL_WINDOW_S = 20e-9
+GUARD_S = 5e-9
+
+
+class InputError(Exception):
+    pass
+
+
+def read_table(path, columns=3):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if number == 1 and not rows:
+                continue
+            raise InputError(f"{path}:{number}: not a numeric row")
+        if len(values) != columns:
+            raise InputError(f"{path}:{number}: {len(values)} columns, {columns} expected")
+        rows.append(values)
+    if len(rows) < 10:
+        raise InputError(f"{path}: only {len(rows)} rows")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise InputError(f"{path}: a value is not finite or time runs backwards")
+    return table
+
+
+def crossings(time, line):
+    """Rising and falling times through the middle of the line's own swing."""
+    threshold = 0.5 * (numpy.max(line) + numpy.min(line))
+    above = line >= threshold
+    found = {"rise": [], "fall": []}
+    for index in numpy.nonzero(above[:-1] != above[1:])[0]:
+        fraction = (line[index] - threshold) / (line[index] - line[index + 1])
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        found["fall" if above[index] else "rise"].append(moment)
+    return found["rise"], found["fall"]
+
+
+def settling_times(table, tolerance):
+    time, enable, out = table[:, 0], table[:, 1], table[:, 2]
+    rises, falls = crossings(time, enable)
+    if not rises:
+        raise InputError("column enable never rises")
+    results = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            raise InputError(f"column enable rises at {rise:.4g} s and never falls")
+        end = later[0] - GUARD_S
+        final_window = (time >= end - FINAL_WINDOW_S) & (time <= end)
+        if numpy.count_nonzero(final_window) < 2 or end - rise < 2 * FINAL_WINDOW_S:
+            raise InputError(f"the pulse at {rise:.4g} s is too short to find a final value")
+        final = float(numpy.mean(out[final_window]))
+        inside = (time >= rise) & (time <= end)
+        moments, values = time[inside], out[inside]
+        outside = numpy.nonzero(numpy.abs(values - final) > tolerance)[0]
+        if len(outside) == 0:
+            results.append((rise, final, 0.0))
+            continue
+        last = outside[-1]
+        if last + 1 >= len(values):
+            raise InputError(f"the output after {rise:.4g} s never settles within the pulse")
+        band = final + tolerance * numpy.sign(values[last] - final)
+        fraction = (values[last] - band) / (values[last] - values[last + 1])
+        leaving = moments[last] + fraction * (moments[last + 1] - moments[last])
+        results.append((rise, final, leaving - rise))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="settling.py")
+    parser.add_argument("table")
+    parser.add_argument("--tolerance", type=float, default=0.01)
+    parser.add_argument("--name", default="settle_ns")
+    arguments = parser.parse_args(argv)
+    try:
+        results = settling_times(read_table(arguments.table), arguments.tolerance)
+    except InputError as error:
+        print(f"settling.py: error: {error}", file=sys.stderr)
+        return 1
+    for rise, final, seconds in results:
+        print(f"{arguments.name} = {seconds * 1e9:.3f}")
+        print(f"final_v = {final:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
