@@ -11,13 +11,13 @@ PYTHON     ?= python3
 all: cosim stimulus
 
 # ---- bench stimulus ------------------------------------------------------------
-stimulus: $(BUILD)/kernel/stimulus.inc $(BUILD)/settle/stimulus.inc
+stimulus: $(BUILD)/kernel/stimulus.inc $(addprefix $(BUILD)/,$(addsuffix /stimulus.inc,settle offset power))
 
 $(BUILD)/kernel/stimulus.inc: tools/kernel_stimulus.py tools/kernels.py tests/cases/patch.txt
 	$(PYTHON) tools/kernel_stimulus.py tests/cases/patch.txt $(BUILD)/kernel
 
-$(BUILD)/settle/stimulus.inc: tools/settle_stimulus.py tools/kernel_stimulus.py tools/kernels.py
-	$(PYTHON) tools/settle_stimulus.py $(BUILD)/settle
+$(BUILD)/%/stimulus.inc: tools/bench_stimulus.py tools/kernel_stimulus.py tools/kernels.py
+	$(PYTHON) tools/bench_stimulus.py $* $(BUILD)/$*
 
 tests/cases/patch.txt: tools/make_patch.py
 	$(PYTHON) tools/make_patch.py > $@

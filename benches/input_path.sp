@@ -91,13 +91,12 @@ xldp   vddb vbp vddb vddb sg13_hv_pmos w=160u l=2u ng=16
 .csparam supply = {vdd}
 
 .control
-set wr_singlescale
 save i(vsum) i(vdda) i(vddb) i(vrf) v(col_en) v(dk) v(inpsrc)
 + v(vdda) v(xgm.srca) v(xgm.srcb)
 + v(xmul.xd3) v(xmul.xr3) v(xmul.sd3) v(xmul.sr3) v(xmul.gd) v(xmul.gr) v(xmul.xd) v(xmul.xr)
 + @n.xgm.xtaila.nsg13_hv_pmos[vdss] @n.xgm.xtailb.nsg13_hv_pmos[vdss]
 + @n.xmul.xdc3.nsg13_hv_nmos[vdss] @n.xmul.xrc3.nsg13_hv_nmos[vdss]
-+ @n.xmul.xdc0.nsg13_hv_nmos[vdss] @n.xmul.xrc0.nsg13_hv_nmos[vdss]
++ v(xmul.xpi) v(xmul.xpo) @n.xmul.xrmi.nsg13_hv_pmos[vdss] @n.xmul.xrmo.nsg13_hv_pmos[vdss]
 
 * static transfer, one weight at a time
 let high = supply
@@ -173,6 +172,12 @@ let offset = 1000 * $rf * pull[0]
 echo "gain_error_m15_pct = $&gain_error"
 echo "nonlinearity_m15_pct = $&nonlinearity"
 echo "offset_m15_mv = $&offset"
+let mirror_margin = vecmin(v(vdda) - v(xmul.xpo) - @n.xmul.xrmo.nsg13_hv_pmos[vdss])
+let mirror_margin_in = vecmin(v(vdda) - v(xmul.xpi) - @n.xmul.xrmi.nsg13_hv_pmos[vdss])
+if mirror_margin_in < mirror_margin
+  let mirror_margin = mirror_margin_in
+end
+echo "mirror_margin_v = $&mirror_margin"
 
 * w = +8
 alter vsgn dc = 0
@@ -214,6 +219,8 @@ echo "offset_p1_mv = $&offset"
 
 * settling after a weight change from 0, x = 0.5 V
 alter vw0 dc = 0
+alter vcol dc = 0
+alter vcoln dc = high
 alter vx dc = 0.5
 tran 0.2n 6.3u
 let pull = -i(vsum)

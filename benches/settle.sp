@@ -22,7 +22,6 @@ xbuf_rst     rst_n   rst_n_drive   vddd 0 sg13g2_buf_2
 xbuf_shutter shutter shutter_drive vddd 0 sg13g2_buf_2
 xbuf_sink    sink_en sink_en_drive vddd 0 sg13g2_buf_2
 xbuf_col     col_en  col_en_drive  vddd 0 sg13g2_buf_2
-vsample      sample_drive 0 0
 xbuf_sample  sample  sample_drive  vddd 0 sg13g2_buf_2
 
 * ---- photodiodes ------------------------------------------------------------------

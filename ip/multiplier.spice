@@ -5,52 +5,58 @@
 .subckt multiplier ia ib w0 w1 w2 w3 s sum vbn vcasn vcasp vpark vdda vss
 
 * ---- coefficient complements ------------------------------------------------
-xinv0p  w0_n  w0  vdda  vdda  sg13_hv_pmos w=2u l=0.4u
-xinv0n  w0_n  w0  vss   vss   sg13_hv_nmos w=1u l=0.45u
-xinv1p  w1_n  w1  vdda  vdda  sg13_hv_pmos w=2u l=0.4u
-xinv1n  w1_n  w1  vss   vss   sg13_hv_nmos w=1u l=0.45u
-xinv2p  w2_n  w2  vdda  vdda  sg13_hv_pmos w=2u l=0.4u
-xinv2n  w2_n  w2  vss   vss   sg13_hv_nmos w=1u l=0.45u
-xinv3p  w3_n  w3  vdda  vdda  sg13_hv_pmos w=2u l=0.4u
-xinv3n  w3_n  w3  vss   vss   sg13_hv_nmos w=1u l=0.45u
-xinvsp  s_n   s   vdda  vdda  sg13_hv_pmos w=2u l=0.4u
-xinvsn  s_n   s   vss   vss   sg13_hv_nmos w=1u l=0.45u
+* Static lines, so minimum inverters
+xinv0p  w0_n  w0    vdda  vdda  sg13_hv_pmos w=2u  l=0.4u
+xinv0n  w0_n  w0    vss   vss   sg13_hv_nmos w=1u  l=0.45u
+xinv1p  w1_n  w1    vdda  vdda  sg13_hv_pmos w=2u  l=0.4u
+xinv1n  w1_n  w1    vss   vss   sg13_hv_nmos w=1u  l=0.45u
+xinv2p  w2_n  w2    vdda  vdda  sg13_hv_pmos w=2u  l=0.4u
+xinv2n  w2_n  w2    vss   vss   sg13_hv_nmos w=1u  l=0.45u
+xinv3p  w3_n  w3    vdda  vdda  sg13_hv_pmos w=2u  l=0.4u
+xinv3n  w3_n  w3    vss   vss   sg13_hv_nmos w=1u  l=0.45u
+xinvsp  s_n   s     vdda  vdda  sg13_hv_pmos w=2u  l=0.4u
+xinvsn  s_n   s     vss   vss   sg13_hv_nmos w=1u  l=0.45u
 
 * ---- sign steering ----------------------------------------------------------
-* The sign swaps the two diodes' inputs, so each copy array keeps one fixed
-* output (direct into SUM, or into the return mirror).
-xsgad   gd    s_n ia    vss   sg13_hv_nmos w=2u l=0.45u
-xsgar   gr    s   ia    vss   sg13_hv_nmos w=2u l=0.45u
-xsgbd   gd    s   ib    vss   sg13_hv_nmos w=2u l=0.45u
-xsgbr   gr    s_n ib    vss   sg13_hv_nmos w=2u l=0.45u
+* The sign swaps the inputs of the two diodes, so each copy array keeps one
+* fixed output (SUM directly, or the return mirror). Switches carry up to
+* 16 uA with a few mV across them.
+xsgad   gd    s_n   ia    vss   sg13_hv_nmos w=2u  l=0.45u
+xsgar   gr    s     ia    vss   sg13_hv_nmos w=2u  l=0.45u
+xsgbd   gd    s     ib    vss   sg13_hv_nmos w=2u  l=0.45u
+xsgbr   gr    s_n   ib    vss   sg13_hv_nmos w=2u  l=0.45u
 
 * ---- direct diode, four units -----------------------------------------------
-* Unit copy 8u x 2.5u (20 um^2) for 1 % matching at about 2.6 uA. The diode
-* is cascoded like its copies and has an always-on copy of their source
-* switches, so all see the same drain and source voltages.
+* Unit 8u x 2.5u (20 um^2) for about 1 % matching at 2.6 uA, with a W/L of
+* 3.2 for a high gm/ID on the diode node. The diode is cascoded like its
+* copies and has an always-on copy of their source switches, so every unit
+* sees the same drain and source voltages.
 xdds    sd    vdda  vss   vss   sg13_hv_nmos w=16u l=0.45u ng=4
 xdd     xd    gd    sd    vss   sg13_hv_nmos w=32u l=2.5u  ng=4
 xddc    gd    vcasn xd    vss   sg13_hv_nmos w=8u  l=0.5u  ng=4
 
 * ---- direct copies into SUM -------------------------------------------------
-* An unselected copy has its source switch open and its gate parked near the
-* slot level, so selecting it takes little charge from the diode node, and
-* the cascode gates never move.
+* An unselected copy has its source switch open and its gate parked on vpark,
+* near the slot level. Selecting it then takes little charge from the diode
+* node, and no cascode gate ever moves.
 xdc0    xd0   gd0   sd0   vss   sg13_hv_nmos w=8u  l=2.5u
 xdc1    xd1   gd1   sd1   vss   sg13_hv_nmos w=16u l=2.5u  ng=2
 xdc2    xd2   gd2   sd2   vss   sg13_hv_nmos w=32u l=2.5u  ng=4
 xdc3    xd3   gd3   sd3   vss   sg13_hv_nmos w=64u l=2.5u  ng=8
 
+* cascodes, short for little gate charge
 xdk0    sum   vcasn xd0   vss   sg13_hv_nmos w=2u  l=0.5u
 xdk1    sum   vcasn xd1   vss   sg13_hv_nmos w=4u  l=0.5u  ng=2
 xdk2    sum   vcasn xd2   vss   sg13_hv_nmos w=8u  l=0.5u  ng=4
 xdk3    sum   vcasn xd3   vss   sg13_hv_nmos w=16u l=0.5u  ng=8
 
+* source switches, scaled with the copies so their drops match
 xdss0   sd0   w0    vss   vss   sg13_hv_nmos w=4u  l=0.45u
 xdss1   sd1   w1    vss   vss   sg13_hv_nmos w=8u  l=0.45u ng=2
 xdss2   sd2   w2    vss   vss   sg13_hv_nmos w=16u l=0.45u ng=4
 xdss3   sd3   w3    vss   vss   sg13_hv_nmos w=32u l=0.45u ng=8
 
+* gate select and park, minimum for little injected charge
 xdgs0   gd0   w0    gd    vss   sg13_hv_nmos w=1u  l=0.45u
 xdgs1   gd1   w1    gd    vss   sg13_hv_nmos w=1u  l=0.45u
 xdgs2   gd2   w2    gd    vss   sg13_hv_nmos w=1u  l=0.45u
@@ -91,21 +97,28 @@ xrgp2   gr2   w2_n  vpark vss   sg13_hv_nmos w=1u  l=0.45u
 xrgp3   gr3   w3_n  vpark vss   sg13_hv_nmos w=1u  l=0.45u
 
 * ---- PMOS return mirror -----------------------------------------------------
-* Wide-swing cascode on both sides. Its ratio error is multiplied by the
-* common-mode current and lands as offset, so the pair is large.
-xrmi    xpi   ret   vdda  vdda  sg13_hv_pmos w=80u l=2u   ng=8
-xrmo    xpo   ret   vdda  vdda  sg13_hv_pmos w=80u l=2u   ng=8
-xrki    ret   vcasp xpi   vdda  sg13_hv_pmos w=80u l=1u   ng=8
-xrko    sum   vcasp xpo   vdda  sg13_hv_pmos w=80u l=1u   ng=8
+* Wide-swing cascode on both sides, 160 um^2 a side. Its ratio error is
+* multiplied by the common-mode current and lands as offset. A W/L of 160
+* keeps the mirror saturated inside 0.35 V at 58 uA (w = -15, full swing).
+xrmi    xpi   ret   vdda  vdda  sg13_hv_pmos w=160u l=1u   ng=16
+xrmo    xpo   ret   vdda  vdda  sg13_hv_pmos w=160u l=1u   ng=16
+xrki    ret   vcasp xpi   vdda  sg13_hv_pmos w=80u l=1u    ng=8
+xrko    sum   vcasp xpo   vdda  sg13_hv_pmos w=80u l=1u    ng=8
 
-* ---- return mirror standby ----------------------------------------------------
+* ---- return mirror standby --------------------------------------------------
 * A standing 2 uA keeps the mirror on while no return copy conducts, so its
-* input swings 0.2 V at a slot start, not 0.7 V. An equal sink on SUM takes
-* the mirrored 2 uA back out.
+* input moves 0.2 V at a slot start instead of 0.7 V. An equal sink on SUM
+* takes the mirrored 2 uA back out. One vbn unit each.
 xrsb    xrb   vbn   vss   vss   sg13_hv_nmos w=2u  l=2u
 xrsbc   ret   vcasn xrb   vss   sg13_hv_nmos w=2u  l=0.5u
 xssb    xsb   vbn   vss   vss   sg13_hv_nmos w=2u  l=2u
 xssbc   sum   vcasn xsb   vss   sg13_hv_nmos w=2u  l=0.5u
+
+* ---- local decoupling -------------------------------------------------------
+* Every multiplier of the channel switches in the same clock, so each holds
+* its own 0.5 pF on the parking and cascode lines.
+xcdpk   vpark vss   cap_cmim w=18u l=18u
+xcdcn   vcasn vss   cap_cmim w=18u l=18u
 
 * ---- wire loads -------------------------------------------------------------
 xcww0   w0    vss   cparasitic c=20f

@@ -5,23 +5,27 @@
 .subckt transconductor inp inn col_en col_en_n ia ib vbt vdda vss
 
 * ---- tails, 10 uA each ---------------------------------------------------------
-* The tails are never switched. Gating them kicked the shared tail line through
-* their gate charge, and the gm share of R_eff followed the line for 150 ns.
+* 160 um^2 each, saturated from about 0.2 V and matched to well under 1 %.
+* The tails are never switched. Gating them kicked the shared tail line
+* through their gate charge, and the gm share of R_eff followed the line.
 xtaila  srca   vbt      vdda   vdda  sg13_hv_pmos w=40u  l=4u   ng=4
 xtailb  srcb   vbt      vdda   vdda  sg13_hv_pmos w=40u  l=4u   ng=4
 
 * ---- input pair in source-tied wells ---------------------------------------------
-* Near weak inversion, so 2/gm is about 10 kOhm of the 100 kOhm and VSG
-* stays near 0.6 V, leaving the tails 0.35 V at the typical dark level.
+* Near weak inversion, so 2/gm is about 10 kOhm of R_eff and VSG stays near
+* 0.6 V, which leaves the tails 0.37 V at the typical dark level.
 xpaira  dra    inp      srca   srca  sg13_hv_pmos w=100u l=0.6u ng=10
 xpairb  drb    inn      srcb   srcb  sg13_hv_pmos w=100u l=0.6u ng=10
 
-* ---- degeneration, R_S + 2/gm = 100 kOhm at typical -----------------------------
-xrs     srca   srcb     vss    rppd  w=1u   l=349u
+* ---- degeneration, R_S + 2/gm = 99.6 kOhm at typical ----------------------------
+* Set 0.4 % short of 100 kOhm so that the 2/gm drift, which R_F does not
+* track, splits about evenly between the slow-cold and fast-hot corners.
+xrs     srca   srcb     vss    rppd  w=1u   l=347.5u
 
 * ---- output steering --------------------------------------------------------------
 * Column enable steers each drain current to its output or to a dump diode
-* near the multiplier diode's level, so the pair drains hardly move.
+* near the multiplier diode's level, so the pair drains hardly move. The
+* switches drop a few mV at 16 uA.
 xona    ia     col_en   dra    vss   sg13_hv_nmos w=4u   l=0.45u
 xonb    ib     col_en   drb    vss   sg13_hv_nmos w=4u   l=0.45u
 xoffa   dumpa  col_en_n dra    vss   sg13_hv_nmos w=4u   l=0.45u

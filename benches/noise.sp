@@ -1,0 +1,144 @@
+* ----------------------------------------------------------------------------
+* noise.sp  output noise of the whole channel, lowpass kernel
+* ----------------------------------------------------------------------------
+* CPU time: not measured yet
+
+.include $ROOT/ip/channel.spice
+.include $ROOT/benches/converter.inc
+
+* ---- supplies and references -------------------------------------------------
+vvdda  vdda 0 {vdd}
+vvddd  vddd 0 {vddd}
+ibias  vdda ibias 10u
+rbias  vdda ibias 20meg
+vzero  vzero_drive 0 dc 1.2 ac 1
+rzero  vzero_drive vzero 1k
+
+* ---- lines at DC ----------------------------------------------------------------
+* The storage nodes have no DC path once the shutter is closed, so .noise runs
+* with the pixels tracking (reset on, shutter open, sink on) and column
+* enable on. The pixels' own noise is then counted in .noise as well as in the
+* kTC terms below, which overstates it.
+vrst_n    rst_n_drive   0 0
+vshutter  shutter_drive 0 {vddd}
+vsink_en  sink_en_drive 0 {vddd}
+vcol_en   col_en_drive  0 {vddd}
+vsample   sample_drive  0 0
+xbuf_rst     rst_n   rst_n_drive   vddd 0 sg13g2_buf_2
+xbuf_shutter shutter shutter_drive vddd 0 sg13g2_buf_2
+xbuf_sink    sink_en sink_en_drive vddd 0 sg13g2_buf_2
+xbuf_col     col_en  col_en_drive  vddd 0 sg13g2_buf_2
+xbuf_sample  sample  sample_drive  vddd 0 sg13g2_buf_2
+
+* ---- lowpass kernel ----------------------------------------------------------------
+vs0   s0   0 0
+vw0_0 w0_0 0 {vdd}
+vw0_1 w0_1 0 0
+vw0_2 w0_2 0 0
+vw0_3 w0_3 0 0
+vs1   s1   0 0
+vw1_0 w1_0 0 0
+vw1_1 w1_1 0 {vdd}
+vw1_2 w1_2 0 0
+vw1_3 w1_3 0 0
+vs2   s2   0 0
+vw2_0 w2_0 0 {vdd}
+vw2_1 w2_1 0 0
+vw2_2 w2_2 0 0
+vw2_3 w2_3 0 0
+vs3   s3   0 0
+vw3_0 w3_0 0 0
+vw3_1 w3_1 0 {vdd}
+vw3_2 w3_2 0 0
+vw3_3 w3_3 0 0
+vs4   s4   0 0
+vw4_0 w4_0 0 0
+vw4_1 w4_1 0 0
+vw4_2 w4_2 0 {vdd}
+vw4_3 w4_3 0 0
+vs5   s5   0 0
+vw5_0 w5_0 0 0
+vw5_1 w5_1 0 {vdd}
+vw5_2 w5_2 0 0
+vw5_3 w5_3 0 0
+vs6   s6   0 0
+vw6_0 w6_0 0 {vdd}
+vw6_1 w6_1 0 0
+vw6_2 w6_2 0 0
+vw6_3 w6_3 0 0
+vs7   s7   0 0
+vw7_0 w7_0 0 0
+vw7_1 w7_1 0 {vdd}
+vw7_2 w7_2 0 0
+vw7_3 w7_3 0 0
+vs8   s8   0 0
+vw8_0 w8_0 0 {vdd}
+vw8_1 w8_1 0 0
+vw8_2 w8_2 0 0
+vw8_3 w8_3 0 0
+
+* ---- photodiodes ------------------------------------------------------------------
+xcpd0  pd0 0 cap_cmim w=5.77u l=5.77u
+xcpd1  pd1 0 cap_cmim w=5.77u l=5.77u
+xcpd2  pd2 0 cap_cmim w=5.77u l=5.77u
+xcpd3  pd3 0 cap_cmim w=5.77u l=5.77u
+xcpd4  pd4 0 cap_cmim w=5.77u l=5.77u
+xcpd5  pd5 0 cap_cmim w=5.77u l=5.77u
+xcpd6  pd6 0 cap_cmim w=5.77u l=5.77u
+xcpd7  pd7 0 cap_cmim w=5.77u l=5.77u
+xcpd8  pd8 0 cap_cmim w=5.77u l=5.77u
+xcpdr0 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr1 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr2 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr3 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr4 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr5 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr6 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr7 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr8 pdr 0 cap_cmim w=5.77u l=5.77u
+
+
+* ---- channel and converter -------------------------------------------------------
+xchan vdda 0 vddd
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pdr
++ rst_n shutter sink_en col_en
++ w0_0 w0_1 w0_2 w0_3 s0
++ w1_0 w1_1 w1_2 w1_3 s1
++ w2_0 w2_1 w2_2 w2_3 s2
++ w3_0 w3_1 w3_2 w3_3 s3
++ w4_0 w4_1 w4_2 w4_3 s4
++ w5_0 w5_1 w5_2 w5_3 s5
++ w6_0 w6_1 w6_2 w6_3 s6
++ w7_0 w7_1 w7_2 w7_3 s7
++ w8_0 w8_1 w8_2 w8_3 s8
++ ibias vzero out channel
+xconv out held sample vddd vdda 0 converter
+
+* temperature probe for the kTC terms, loaded by nothing
+btemp temperature 0 v=temper
+
+* ---- run ----------------------------------------------------------------------------
+.control
+op
+let kelvin = v(temperature) + 273.15
+noise v(out) vzero dec 20 1k 1g 1
+setplot noise2
+let circuit_v2 = onoise_total^2
+
+* sampled kTC, photodiode reset and storage, referred to the output with the
+* lowpass weights: sqrt(36)/8 for the pixels, 16/8 for the replica
+let kt = 1.380649e-23 * kelvin
+let pixel_v2 = kt / 50e-15 + kt / 400e-15
+let replica_v2 = kt / 450e-15 + kt / 3.6e-12
+let ktc_v2 = (36 / 64) * pixel_v2 + 4 * replica_v2
+
+let noise_mv = 1000 * sqrt(circuit_v2 + ktc_v2)
+let circuit_mv = 1000 * onoise_total
+let ktc_mv = 1000 * sqrt(ktc_v2)
+echo "estimate from .noise plus kTC: ngspice has no periodic noise analysis"
+echo "noise_mv = $&noise_mv"
+echo "circuit_noise_mv = $&circuit_mv"
+echo "ktc_noise_mv = $&ktc_mv"
+.endc
+
+.end
