@@ -1,24 +1,24 @@
 * ----------------------------------------------------------------------------
 * input_path.sp  one input path from storage node to SUM
 * ----------------------------------------------------------------------------
-* CPU time: typ -, slow_cold -, fast_hot -
+* CPU time: typ 84 s, slow_cold 101 s, fast_hot 83 s
 
-* ---- corner levels -------------------------------------------------------------
-* Dark level of the storage nodes at each corner's supply, from the pixel
-* design. Selected by the supply, so the bench follows the three corners.
+* ---- corner levels ---------------------------------------------------------
+* Storage-node dark level, picked by the corner's supply. A run with the
+* supply moved off its corner value keeps the typical 2.3 V.
 .param dark = {vdd < 3.15 ? 1.6 : (vdd > 3.45 ? 2.6 : 2.3)}
 .param vzero = 1.2
 
-* ---- supplies --------------------------------------------------------------------
+* ---- supplies --------------------------------------------------------------
 * The bias block has its own source, so the path's current can be read alone.
 vdda   vdda   0  {vdd}
 vddb   vddb   0  {vdd}
 
-* ---- bias reference -----------------------------------------------------------------
+* ---- bias reference --------------------------------------------------------
 ibias  vddb   ibias  10u
 rbias  vddb   ibias  20meg
 
-* ---- storage nodes -------------------------------------------------------------------
+* ---- storage nodes ---------------------------------------------------------
 * x is the fall of inp below the replica's level on inn.
 vinn   innsrc 0      {dark}
 rinn   innsrc inn    2k
@@ -26,10 +26,10 @@ vdark  dk     0      {dark}
 vx     dk     inpsrc dc 0
 rinp   inpsrc inp    2k
 
-* ---- column enable and coefficients -----------------------------------------------
-* Slots of 1 us at x = 0.5 V. Each weight is set 25 ns before column enable
-* rises, after 275 ns with the tails off, so the diodes start from the
-* keep-alive level. Cases in order: +8, +15, -8, -15.
+* ---- column enable and coefficients ----------------------------------------
+* Slots of 1 us at x = 0.5 V, with 1 ns edges. Each weight is set 25 ns
+* before column enable rises and after 275 ns with column enable low, so the
+* diodes start from the keep-alive level. Cases in order: +8, +15, -8, -15.
 .param vh = {vdd}
 vcol   colsrc  0 dc {vh} pwl(0 0
 +  325n 0  326n {vh}  1325n {vh}  1326n 0
@@ -66,28 +66,29 @@ rw2    w2src  w2 1k
 rw3    w3src  w3 1k
 rsgn   ssrc   s  1k
 
-* ---- summing node ----------------------------------------------------------------------
+* ---- summing node ----------------------------------------------------------
 * Held at the zero level by the bench in place of the summer's virtual ground.
 vsum   sum    0  {vzero}
 xcsum  sum    0  cparasitic c=0.5p
 
-* ---- feedback resistor replica -------------------------------------------------------
+* ---- feedback resistor replica ---------------------------------------------
 * A 25 kOhm rppd like the summer's R_F. Currents are referred to it, so the
 * rppd corner cancels against R_S here as it does in the channel.
 vrf    rfa    0  1
 xrf    rfa    0  0  rppd w=1u l=97.5u
 
-* ---- device under test --------------------------------------------------------------------
+* ---- device under test -----------------------------------------------------
 xbias  ibias vbn vbp vbt vcasn vcasp vpark vddb 0 bias
 xgm    inp inn col_en col_en_n ia ib vbt vdda 0 transconductor
 xmul   ia ib w0 w1 w2 w3 s sum vbn vcasn vcasp vpark vdda 0 multiplier
 
-* ---- loads of the shared lines ---------------------------------------------------------------
-* Gate loads of the pixel sinks (eighteen units) and of the summer (sixteen units).
+* ---- loads of the shared lines ---------------------------------------------
+* Gate loads of the pixel sinks (eighteen units) and an estimate for the
+* summer (sixteen units).
 xldn   0 vbn  0    0    sg13_hv_nmos w=36u  l=2u ng=18
 xldp   vddb vbp vddb vddb sg13_hv_pmos w=160u l=2u ng=16
 
-* ---- measurement ---------------------------------------------------------------------------------
+* ---- measurement -----------------------------------------------------------
 .csparam supply = {vdd}
 
 .control
@@ -99,6 +100,9 @@ save i(vsum) i(vdda) i(vddb) i(vrf) v(col_en) v(dk) v(inpsrc)
 + v(xmul.xpi) v(xmul.xpo) @n.xmul.xrmi.nsg13_hv_pmos[vdss] @n.xmul.xrmo.nsg13_hv_pmos[vdss]
 
 * static transfer, one weight at a time
+* Gain error is referred to the replica R_F, offset is the zero-signal
+* current times R_F, and nonlinearity is the largest deviation from the
+* best-fit line over x = 0 to 0.5 V in percent of the fitted span.
 let high = supply
 op
 let feedback = -1 / i(vrf)
@@ -126,6 +130,10 @@ let offset = 1000 * $rf * pull[0]
 echo "gain_error_p15_pct = $&gain_error"
 echo "nonlinearity_p15_pct = $&nonlinearity"
 echo "offset_p15_mv = $&offset"
+
+* headroom over the sweep
+* Margins are VDS less the model's VDS,sat. The 8-unit copies stand for all
+* copies, which run at the same density.
 let tail_vsd_a = v(vdda) - v(xgm.srca)
 let tail_vsd_b = v(vdda) - v(xgm.srcb)
 let tail_margin = vecmin(tail_vsd_a - @n.xgm.xtaila.nsg13_hv_pmos[vdss])
@@ -151,6 +159,8 @@ echo "tail_vsd_v = $&tail_vsd"
 echo "tail_margin_v = $&tail_margin"
 echo "copy_margin_v = $&copy_margin"
 echo "diode_cascode_vds_v = $&diode_cascode_vds"
+
+* supply currents at x = 0.5 V
 let idd_path = -1e6 * i(vdda)[10]
 let idd_bias = -1e6 * i(vddb)[10]
 echo "idd_path_ua = $&idd_path"
@@ -172,6 +182,8 @@ let offset = 1000 * $rf * pull[0]
 echo "gain_error_m15_pct = $&gain_error"
 echo "nonlinearity_m15_pct = $&nonlinearity"
 echo "offset_m15_mv = $&offset"
+
+* return mirror headroom, 58 uA at full swing
 let mirror_margin = vecmin(v(vdda) - v(xmul.xpo) - @n.xmul.xrmo.nsg13_hv_pmos[vdss])
 let mirror_margin_in = vecmin(v(vdda) - v(xmul.xpi) - @n.xmul.xrmi.nsg13_hv_pmos[vdss])
 if mirror_margin_in < mirror_margin
@@ -218,6 +230,8 @@ echo "nonlinearity_p1_pct = $&nonlinearity"
 echo "offset_p1_mv = $&offset"
 
 * settling after a weight change from 0, x = 0.5 V
+* The band is 1 % of each case's own final current, taken over its last
+* 100 ns of column enable.
 alter vw0 dc = 0
 alter vcol dc = 0
 alter vcoln dc = high

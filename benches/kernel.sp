@@ -65,7 +65,7 @@ xconv out held sample vddd vdda 0 converter
 .save v(xchan.shutter_hv) v(sample) v(held)
 + v(xchan.mem0) v(xchan.mem1) v(xchan.mem2) v(xchan.mem3) v(xchan.mem4)
 + v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)
-.tran 1n {kernel_stop}
+.tran 5n {kernel_stop}
 
 .control
 set wr_singlescale

@@ -2,30 +2,31 @@
 * sequencer.inc  sequencer through d_cosim with its output buffers
 * ----------------------------------------------------------------------------
 * Needs nodes vddd, clk, rst_n_logic and start at VDDD level. Gives rst_n,
-* shutter, sink_en, col_en and sample from kit buffers on VDDD.
+* shutter, sink_en, col_en and sample from kit cells on VDDD. Shutter and sink
+* enable leave the wrapper inverted.
 
-* frame settings, t_int = 4 (16 clocks) and four slots (n_slots = 3)
+* frame settings, t_int = 1 (4 clocks) and four slots (n_slots = 3)
 vlogic_low  logic_low  0 0
 vlogic_high logic_high 0 {vddd}
 
 aseq_in  [logic_low logic_high logic_high
-+         logic_low logic_low logic_low logic_low logic_low logic_high logic_low logic_low
++         logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_high
 +         start rst_n_logic clk]
 +        [d_n2 d_n1 d_n0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n d_clk] seq_in
 .model seq_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
 
 * d_cosim lists vector bits from the most significant one
 aseq [d_n2 d_n1 d_n0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n d_clk]
-+    [d_busy d_slot2 d_slot1 d_slot0 d_sample d_col_en d_sink_en d_shutter d_pix_rst_n] seq_core
++    [d_busy d_slot2 d_slot1 d_slot0 d_sample d_col_en d_sink_en_n d_shutter_n d_pix_rst_n] seq_core
 .model seq_core d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so"
 
-aseq_out [d_pix_rst_n d_shutter d_sink_en d_col_en d_sample]
-+        [q_rst_n q_shutter q_sink_en q_col_en q_sample] seq_out
+aseq_out [d_pix_rst_n d_shutter_n d_sink_en_n d_col_en d_sample]
++        [q_rst_n q_shutter_n q_sink_en_n q_col_en q_sample] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
 
 * output buffers, the logic's own drive
 xbuf_rst     rst_n   q_rst_n   vddd 0 sg13g2_buf_2
-xbuf_shutter shutter q_shutter vddd 0 sg13g2_buf_2
-xbuf_sink    sink_en q_sink_en vddd 0 sg13g2_buf_2
+xinv_shutter shutter q_shutter_n vddd 0 sg13g2_inv_2
+xinv_sink    sink_en q_sink_en_n vddd 0 sg13g2_inv_2
 xbuf_col     col_en  q_col_en  vddd 0 sg13g2_buf_2
 xbuf_sample  sample  q_sample  vddd 0 sg13g2_buf_2

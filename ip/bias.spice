@@ -4,24 +4,24 @@
 
 .subckt bias ibias vbn vbp vbt vcasn vcasp vpark vdda vss
 
-* ---- reference diode --------------------------------------------------------------
-* Five vbn units take the 10 uA. The 20 kOhm and 2 pF filter (40 ns) keeps
-* kicks from the pixel sinks off the other lines and trims the diode's noise.
+* ---- reference diode -------------------------------------------------------
+* Five vbn units take the 10 uA. The 20 kOhm and 2 pF filter (40 ns) trims
+* the diode's noise, and the 2 pF holds vbn against the pixel sinks' kicks.
 xref    ibias  ibias  vss    vss   sg13_hv_nmos w=10u  l=2u  ng=5
 xrfilt  ibias  vbn    vss    rppd  w=0.5u l=40u
 xcvbn   vbn    vss    cap_cmim w=36u l=36u
 
-* ---- vbp, 4 uA into 0.4 of a unit -----------------------------------------------------
+* ---- vbp, 4 uA into 0.4 of a unit ------------------------------------------
 xsnkp   vbp    vbn    vss    vss   sg13_hv_nmos w=4u   l=2u  ng=2
 xdiop   vbp    vbp    vdda   vdda  sg13_hv_pmos w=4u   l=2u
 xcvbp   vdda   vbp    cap_cmim w=26u l=26u
 
-* ---- vbt, 4 uA into 0.4 of a tail -----------------------------------------------------
+* ---- vbt, 4 uA into 0.4 of a tail ------------------------------------------
 xsnkt   vbt    vbn    vss    vss   sg13_hv_nmos w=4u   l=2u  ng=2
 xdiot   vbt    vbt    vdda   vdda  sg13_hv_pmos w=16u  l=4u  ng=2
 xcvbt   vdda   vbt    cap_cmim w=36u l=36u
 
-* ---- vcasp, 2 uA through 175 kOhm ------------------------------------------------------
+* ---- vcasp, 2 uA through 175 kOhm ------------------------------------------
 * Sets 0.35 V across the return mirror devices. The replica cascode sits
 * at the mirror's current density for 21 uA (|w| = 8).
 xrcasp  vdda   pcas   vss    rppd  w=0.5u l=342u
@@ -29,7 +29,7 @@ xdiocp  vcasp  vcasp  pcas   vdda  sg13_hv_pmos w=8u   l=1u
 xsnkc   vcasp  vbn    vss    vss   sg13_hv_nmos w=2u   l=2u
 xcvcp   vdda   vcasp  cap_cmim w=26u l=26u
 
-* ---- vcasn, 2 uA through 225 kOhm ------------------------------------------------------
+* ---- vcasn, 2 uA through 225 kOhm ------------------------------------------
 * Sets 0.45 V under the copy cascodes, which keeps the copies 0.2 V clear of
 * saturation at fast and hot, where the rppd is 10 % low. The replica
 * cascode sits on the resistor, so its body effect matches the copies'.
@@ -38,12 +38,12 @@ xdiocn  vcasn  vcasn  ncas   vss   sg13_hv_nmos w=1.5u l=0.5u
 xrcasn  ncas   vss    vss    rppd  w=0.5u l=440u
 xcvcn   vcasn  vss    cap_cmim w=26u l=26u
 
-* ---- vpark, one copy unit at the nominal slot current -------------------------------------
+* ---- vpark, one copy unit at the nominal slot current ----------------------
 xsrcpk  vpark  vbp    vdda   vdda  sg13_hv_pmos w=2.6u l=2u
 xdiopk  vpark  vpark  vss    vss   sg13_hv_nmos w=8u   l=2.5u
 xcvpk   vpark  vss    cap_cmim w=26u l=26u
 
-* ---- wire loads --------------------------------------------------------------------------
+* ---- wire loads ------------------------------------------------------------
 xcwvbn  vbn    vss    cparasitic c=100f
 xcwvbp  vbp    vss    cparasitic c=50f
 xcwvbt  vbt    vss    cparasitic c=100f

@@ -38,26 +38,26 @@ xpix8 pd8 mem8 rst_n_hv rst_hv shutter_hv shutter_n_hv sink_en_hv vbn vdda vss p
 xrep  pdr memr shutter_hv shutter_n_hv sink_en_hv vbn vdda vss replica
 
 * ---- transconductors -----------------------------------------------------------
-xgm0 mem0 memr col_en_n_hv ia0 ib0 vbt vdda vss transconductor
-xgm1 mem1 memr col_en_n_hv ia1 ib1 vbt vdda vss transconductor
-xgm2 mem2 memr col_en_n_hv ia2 ib2 vbt vdda vss transconductor
-xgm3 mem3 memr col_en_n_hv ia3 ib3 vbt vdda vss transconductor
-xgm4 mem4 memr col_en_n_hv ia4 ib4 vbt vdda vss transconductor
-xgm5 mem5 memr col_en_n_hv ia5 ib5 vbt vdda vss transconductor
-xgm6 mem6 memr col_en_n_hv ia6 ib6 vbt vdda vss transconductor
-xgm7 mem7 memr col_en_n_hv ia7 ib7 vbt vdda vss transconductor
-xgm8 mem8 memr col_en_n_hv ia8 ib8 vbt vdda vss transconductor
+xgm0 mem0 memr col_en_hv col_en_n_hv ia0 ib0 vbt vdda vss transconductor
+xgm1 mem1 memr col_en_hv col_en_n_hv ia1 ib1 vbt vdda vss transconductor
+xgm2 mem2 memr col_en_hv col_en_n_hv ia2 ib2 vbt vdda vss transconductor
+xgm3 mem3 memr col_en_hv col_en_n_hv ia3 ib3 vbt vdda vss transconductor
+xgm4 mem4 memr col_en_hv col_en_n_hv ia4 ib4 vbt vdda vss transconductor
+xgm5 mem5 memr col_en_hv col_en_n_hv ia5 ib5 vbt vdda vss transconductor
+xgm6 mem6 memr col_en_hv col_en_n_hv ia6 ib6 vbt vdda vss transconductor
+xgm7 mem7 memr col_en_hv col_en_n_hv ia7 ib7 vbt vdda vss transconductor
+xgm8 mem8 memr col_en_hv col_en_n_hv ia8 ib8 vbt vdda vss transconductor
 
 * ---- multipliers -------------------------------------------------------------
-xmul0 ia0 ib0 w0_0 w0_1 w0_2 w0_3 s0 sum vcasn vcasp vpark vdda vss multiplier
-xmul1 ia1 ib1 w1_0 w1_1 w1_2 w1_3 s1 sum vcasn vcasp vpark vdda vss multiplier
-xmul2 ia2 ib2 w2_0 w2_1 w2_2 w2_3 s2 sum vcasn vcasp vpark vdda vss multiplier
-xmul3 ia3 ib3 w3_0 w3_1 w3_2 w3_3 s3 sum vcasn vcasp vpark vdda vss multiplier
-xmul4 ia4 ib4 w4_0 w4_1 w4_2 w4_3 s4 sum vcasn vcasp vpark vdda vss multiplier
-xmul5 ia5 ib5 w5_0 w5_1 w5_2 w5_3 s5 sum vcasn vcasp vpark vdda vss multiplier
-xmul6 ia6 ib6 w6_0 w6_1 w6_2 w6_3 s6 sum vcasn vcasp vpark vdda vss multiplier
-xmul7 ia7 ib7 w7_0 w7_1 w7_2 w7_3 s7 sum vcasn vcasp vpark vdda vss multiplier
-xmul8 ia8 ib8 w8_0 w8_1 w8_2 w8_3 s8 sum vcasn vcasp vpark vdda vss multiplier
+xmul0 ia0 ib0 w0_0 w0_1 w0_2 w0_3 s0 sum vbn vcasn vcasp vpark vdda vss multiplier
+xmul1 ia1 ib1 w1_0 w1_1 w1_2 w1_3 s1 sum vbn vcasn vcasp vpark vdda vss multiplier
+xmul2 ia2 ib2 w2_0 w2_1 w2_2 w2_3 s2 sum vbn vcasn vcasp vpark vdda vss multiplier
+xmul3 ia3 ib3 w3_0 w3_1 w3_2 w3_3 s3 sum vbn vcasn vcasp vpark vdda vss multiplier
+xmul4 ia4 ib4 w4_0 w4_1 w4_2 w4_3 s4 sum vbn vcasn vcasp vpark vdda vss multiplier
+xmul5 ia5 ib5 w5_0 w5_1 w5_2 w5_3 s5 sum vbn vcasn vcasp vpark vdda vss multiplier
+xmul6 ia6 ib6 w6_0 w6_1 w6_2 w6_3 s6 sum vbn vcasn vcasp vpark vdda vss multiplier
+xmul7 ia7 ib7 w7_0 w7_1 w7_2 w7_3 s7 sum vbn vcasn vcasp vpark vdda vss multiplier
+xmul8 ia8 ib8 w8_0 w8_1 w8_2 w8_3 s8 sum vbn vcasn vcasp vpark vdda vss multiplier
 
 * ---- summer -------------------------------------------------------------------
 xsum sum vzero out vbp vdda vss summer

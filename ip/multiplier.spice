@@ -4,7 +4,7 @@
 
 .subckt multiplier ia ib w0 w1 w2 w3 s sum vbn vcasn vcasp vpark vdda vss
 
-* ---- coefficient complements ------------------------------------------------
+* ---- coefficient complements -----------------------------------------------
 * Static lines, so minimum inverters
 xinv0p  w0_n  w0    vdda  vdda  sg13_hv_pmos w=2u  l=0.4u
 xinv0n  w0_n  w0    vss   vss   sg13_hv_nmos w=1u  l=0.45u
@@ -17,7 +17,7 @@ xinv3n  w3_n  w3    vss   vss   sg13_hv_nmos w=1u  l=0.45u
 xinvsp  s_n   s     vdda  vdda  sg13_hv_pmos w=2u  l=0.4u
 xinvsn  s_n   s     vss   vss   sg13_hv_nmos w=1u  l=0.45u
 
-* ---- sign steering ----------------------------------------------------------
+* ---- sign steering ---------------------------------------------------------
 * The sign swaps the inputs of the two diodes, so each copy array keeps one
 * fixed output (SUM directly, or the return mirror). Switches carry up to
 * 16 uA with a few mV across them.
@@ -26,7 +26,7 @@ xsgar   gr    s     ia    vss   sg13_hv_nmos w=2u  l=0.45u
 xsgbd   gd    s     ib    vss   sg13_hv_nmos w=2u  l=0.45u
 xsgbr   gr    s_n   ib    vss   sg13_hv_nmos w=2u  l=0.45u
 
-* ---- direct diode, four units -----------------------------------------------
+* ---- direct diode, four units ----------------------------------------------
 * Unit 8u x 2.5u (20 um^2) for about 1 % matching at 2.6 uA, with a W/L of
 * 3.2 for a high gm/ID on the diode node. The diode is cascoded like its
 * copies and has an always-on copy of their source switches, so every unit
@@ -35,7 +35,7 @@ xdds    sd    vdda  vss   vss   sg13_hv_nmos w=16u l=0.45u ng=4
 xdd     xd    gd    sd    vss   sg13_hv_nmos w=32u l=2.5u  ng=4
 xddc    gd    vcasn xd    vss   sg13_hv_nmos w=8u  l=0.5u  ng=4
 
-* ---- direct copies into SUM -------------------------------------------------
+* ---- direct copies into SUM ------------------------------------------------
 * An unselected copy has its source switch open and its gate parked on vpark,
 * near the slot level. Selecting it then takes little charge from the diode
 * node, and no cascode gate ever moves.
@@ -66,12 +66,12 @@ xdgp1   gd1   w1_n  vpark vss   sg13_hv_nmos w=1u  l=0.45u
 xdgp2   gd2   w2_n  vpark vss   sg13_hv_nmos w=1u  l=0.45u
 xdgp3   gd3   w3_n  vpark vss   sg13_hv_nmos w=1u  l=0.45u
 
-* ---- return diode, four units -----------------------------------------------
+* ---- return diode, four units ----------------------------------------------
 xdrs    sr    vdda  vss   vss   sg13_hv_nmos w=16u l=0.45u ng=4
 xdr     xr    gr    sr    vss   sg13_hv_nmos w=32u l=2.5u  ng=4
 xdrc    gr    vcasn xr    vss   sg13_hv_nmos w=8u  l=0.5u  ng=4
 
-* ---- return copies into the PMOS mirror -------------------------------------
+* ---- return copies into the PMOS mirror ------------------------------------
 xrc0    xr0   gr0   sr0   vss   sg13_hv_nmos w=8u  l=2.5u
 xrc1    xr1   gr1   sr1   vss   sg13_hv_nmos w=16u l=2.5u  ng=2
 xrc2    xr2   gr2   sr2   vss   sg13_hv_nmos w=32u l=2.5u  ng=4
@@ -96,7 +96,7 @@ xrgp1   gr1   w1_n  vpark vss   sg13_hv_nmos w=1u  l=0.45u
 xrgp2   gr2   w2_n  vpark vss   sg13_hv_nmos w=1u  l=0.45u
 xrgp3   gr3   w3_n  vpark vss   sg13_hv_nmos w=1u  l=0.45u
 
-* ---- PMOS return mirror -----------------------------------------------------
+* ---- PMOS return mirror ----------------------------------------------------
 * Wide-swing cascode on both sides, 160 um^2 a side. Its ratio error is
 * multiplied by the common-mode current and lands as offset. A W/L of 160
 * keeps the mirror saturated inside 0.35 V at 58 uA (w = -15, full swing).
@@ -105,7 +105,7 @@ xrmo    xpo   ret   vdda  vdda  sg13_hv_pmos w=160u l=1u   ng=16
 xrki    ret   vcasp xpi   vdda  sg13_hv_pmos w=80u l=1u    ng=8
 xrko    sum   vcasp xpo   vdda  sg13_hv_pmos w=80u l=1u    ng=8
 
-* ---- return mirror standby --------------------------------------------------
+* ---- return mirror standby -------------------------------------------------
 * A standing 2 uA keeps the mirror on while no return copy conducts, so its
 * input moves 0.2 V at a slot start instead of 0.7 V. An equal sink on SUM
 * takes the mirrored 2 uA back out. One vbn unit each.
@@ -114,13 +114,13 @@ xrsbc   ret   vcasn xrb   vss   sg13_hv_nmos w=2u  l=0.5u
 xssb    xsb   vbn   vss   vss   sg13_hv_nmos w=2u  l=2u
 xssbc   sum   vcasn xsb   vss   sg13_hv_nmos w=2u  l=0.5u
 
-* ---- local decoupling -------------------------------------------------------
+* ---- local decoupling ------------------------------------------------------
 * Every multiplier of the channel switches in the same clock, so each holds
 * its own 0.5 pF on the parking and cascode lines.
 xcdpk   vpark vss   cap_cmim w=18u l=18u
 xcdcn   vcasn vss   cap_cmim w=18u l=18u
 
-* ---- wire loads -------------------------------------------------------------
+* ---- wire loads ------------------------------------------------------------
 xcww0   w0    vss   cparasitic c=20f
 xcww1   w1    vss   cparasitic c=20f
 xcww2   w2    vss   cparasitic c=20f

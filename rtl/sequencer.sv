@@ -5,8 +5,8 @@ module sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
-    input  logic [7:0] t_int,
-    input  logic [2:0] n_slots,
+    input  logic [7:0] t_int,     // in units of four clocks
+    input  logic [2:0] n_slots,   // number of slots less one
     output logic       pix_rst_n,
     output logic       shutter,
     output logic       sink_en,
@@ -115,7 +115,8 @@ module sequencer (
     // ---- line decode -------------------------------------------------------
     // Every line is decoded from the phase and registered once more, so all of
     // them lag the phase by exactly one clock and reach the level shifters
-    // without glitches.
+    // without glitches. Between frames the pixels are held at reset with the
+    // shutter open and the sinks on, so that no storage node floats.
     logic decoded_pix_rst_n, decoded_shutter, decoded_sink_en;
     logic decoded_col_en, decoded_sample, decoded_busy;
 
@@ -129,6 +130,8 @@ module sequencer (
         case (phase)
             IDLE: begin
                 decoded_pix_rst_n = 1'b0;
+                decoded_shutter   = 1'b1;
+                decoded_sink_en   = 1'b1;
                 decoded_busy      = 1'b0;
             end
             RESET: begin
@@ -161,8 +164,8 @@ module sequencer (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pix_rst_n <= 1'b0;
-            shutter   <= 1'b0;
-            sink_en   <= 1'b0;
+            shutter   <= 1'b1;
+            sink_en   <= 1'b1;
             col_en    <= 1'b0;
             sample    <= 1'b0;
             busy      <= 1'b0;

@@ -13,7 +13,7 @@ blocks on at once (power).
 import pathlib
 import sys
 
-from kernel_stimulus import COEFFICIENT_RESISTANCE, FULL_SWING_NA, pwl
+from kernel_stimulus import COEFFICIENT_RESISTANCE, full_swing_na, pwl
 from kernels import KERNELS, ORDER, coefficient_bits
 
 CLOCK_NS = 25.0
@@ -67,8 +67,8 @@ def frame_schedule(scenario):
 
 
 def power_schedule():
-    """Every block on, one test kernel a window, the pixels at half swing."""
-    lines = {"rst_n": [(0.0, 1)], "shutter": [(0.0, 1)], "sink_en": [(0.0, 1)],
+    """Every block on, one test kernel a window, the pixels held at reset."""
+    lines = {"rst_n": [(0.0, 0)], "shutter": [(0.0, 1)], "sink_en": [(0.0, 1)],
              "col_en": [(0.0, 1)], "sample": [(0.0, 0)]}
     light = [[(0.0, 0.0)] for _ in range(9)]
     weights = [(POWER_WINDOW_NS * index, KERNELS[name]) for index, name in enumerate(ORDER)]
@@ -82,7 +82,7 @@ def stimulus(name):
         levels = [(time, "{vddd}" if level else "0") for time, level in points]
         text.append(f"v{line} {line}_drive 0 pwl({pwl(levels)})")
     for pixel in range(9):
-        points = [(time, f"{value * FULL_SWING_NA:.4g}n" if value else "0") for time, value in light[pixel]]
+        points = [(time, f"{value * full_swing_na(18 * CLOCK_NS):.4g}n" if value else "0") for time, value in light[pixel]]
         text.append(f"ipd{pixel} pd{pixel} 0 pwl({pwl(points)})")
     for pixel in range(9):
         signs = [(time, "{vdd}" if coefficient_bits(kernel[pixel])[0] else "0") for time, kernel in weights]

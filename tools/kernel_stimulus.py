@@ -18,7 +18,7 @@ from kernels import KERNELS, ORDER, coefficient_bits
 # frames back to back with one idle clock between them.
 CLOCK_NS       = 25.0
 FIRST_EDGE_NS  = 50.0
-T_INT          = 4
+T_INT          = 1
 SLOTS          = len(ORDER)
 RESET_CLOCKS   = 10
 FREEZE_CLOCKS  = 2
@@ -27,10 +27,14 @@ FRAME_CLOCKS   = 1 + RESET_CLOCKS + 4 * T_INT + FREEZE_CLOCKS + 2 + SLOTS * SLOT
 EDGE_NS        = 2.0
 
 # ---- exposure ----------------------------------------------------------------
-# Photocurrent that takes a storage node through full swing during the reset
-# release to shutter close window (integration plus freeze, 18 clocks).
-FULL_SWING_NA  = 70.0
+# Photodiode charge that takes a storage node through full swing, collected
+# between reset release and shutter close (integration plus freeze).
+FULL_SWING_FC  = 31.5
 COEFFICIENT_RESISTANCE = "2k"
+
+
+def full_swing_na(integration_ns):
+    return 1e3 * FULL_SWING_FC / integration_ns
 
 
 def read_patch(path):
@@ -83,7 +87,7 @@ def stimulus(patch):
     for pixel in range(9):
         points = [(0.0, "0")]
         for index, frame in enumerate(listed):
-            current = frame["exposure"][pixel] * FULL_SWING_NA
+            current = frame["exposure"][pixel] * full_swing_na((4 * T_INT + FREEZE_CLOCKS) * CLOCK_NS)
             points.append((frame_start_ns(index) + 5.0, f"{current:.4g}n" if current else "0"))
         lines.append(f"ipd{pixel} pd{pixel} 0 pwl({pwl(points)})")
 
