@@ -74,3 +74,14 @@ def test_no_enable_fails(tmp_path):
     path = tmp_path / "flat.dat"
     path.write_text("\n".join(f"{k * 1e-9} 0 1.2" for k in range(100)) + "\n")
     assert settling.main([str(path)]) == 1
+
+
+def test_short_pulses_left_out(tmp_path):
+    path = write(tmp_path, [(100e-9, 75e-9, 1.5, 40e-9), (400e-9, 1e-6, 2.2, 20e-9)])
+    result = settling.settling_times(settling.read_table(path), 0.01, shortest=500e-9)
+    assert len(result) == 1 and result[0][0] == pytest.approx(400e-9, abs=1e-9)
+
+
+def test_only_short_pulses_fail(tmp_path):
+    path = write(tmp_path, [(100e-9, 75e-9, 1.5, 40e-9)])
+    assert settling.main([str(path), "--shortest", "5e-7"]) == 1

@@ -23,9 +23,10 @@ SINGLE_MINUS_8 = (-8, 0, 0, 0, 0, 0, 0, 0, 0)
 
 # ---- scenarios ------------------------------------------------------------------
 # Each frame gives the exposure of the nine pixels and the weights of its
-# slots. Settle holds column enable 1 us a slot, and every kernel follows a
-# slot of zero weights, so that each step selects its mirror copies afresh one
-# clock before column enable rises.
+# slots. Settle holds column enable 1 us a slot with the converter tracking,
+# and every kernel follows a slot of zero weights, so that each step selects
+# its mirror copies afresh one clock before column enable rises. Offset
+# strobes the converter 200 ns after column enable, as the sequencer does.
 SCENARIOS = {
     "settle": {
         "slot_ns": 1000.0,
@@ -36,6 +37,7 @@ SCENARIOS = {
     },
     "offset": {
         "slot_ns": 9 * CLOCK_NS,
+        "sample": True,
         "frames": [([0.0] * 9, [KERNELS["laplace"], KERNELS["lowpass"]])],
     },
 }
@@ -60,7 +62,8 @@ def frame_schedule(scenario):
         for kernel in slots:
             weights.append((slot_start - CLOCK_NS / 2, kernel))
             lines["col_en"] += [(slot_start, 1), (slot_start + slot_ns, 0)]
-            lines["sample"] += [(slot_start + slot_ns - CLOCK_NS, 1), (slot_start + slot_ns + CLOCK_NS, 0)]
+            if scenario.get("sample"):
+                lines["sample"] += [(slot_start + slot_ns - CLOCK_NS, 1), (slot_start + slot_ns + CLOCK_NS, 0)]
             slot_start += slot_ns + CLOCK_NS
         start = slot_start + CLOCK_NS
     return lines, light, weights, start

@@ -4,13 +4,14 @@
 # ----------------------------------------------------------------------------
 """Settling time of the output after each rising edge of column enable.
 
-    settling.py TABLE [--tolerance VOLTS] [--name NAME]
+    settling.py TABLE [--tolerance VOLTS] [--shortest SECONDS] [--name NAME]
 
 TABLE holds a scale column and the vectors col_en and out, as ngspice's
 wrdata writes them with wr_singlescale. The final value is the mean output
 over the last FINAL_WINDOW_S before column enable falls. The settling time is
 the last moment the output lies outside the tolerance band, after the rising
-edge.
+edge. Pulses shorter than --shortest (the freeze of each frame) are not
+slots and are left out.
 """
 import argparse
 import sys
@@ -65,7 +66,7 @@ def crossings(time, line):
     return found["rise"], found["fall"]
 
 
-def settling_times(table, tolerance):
+def settling_times(table, tolerance, shortest=0.0):
     time, enable, out = table[:, 0], table[:, 1], table[:, 2]
     rises, falls = crossings(time, enable)
     if not rises:
@@ -75,6 +76,8 @@ def settling_times(table, tolerance):
         later = [fall for fall in falls if fall > rise]
         if not later:
             raise InputError(f"column enable rises at {rise:.4g} s and never falls")
+        if later[0] - rise < shortest:
+            continue
         end = later[0] - GUARD_S
         final_window = (time >= end - FINAL_WINDOW_S) & (time <= end)
         if numpy.count_nonzero(final_window) < 2 or end - rise < 2 * FINAL_WINDOW_S:
@@ -93,6 +96,8 @@ def settling_times(table, tolerance):
         fraction = (values[last] - band) / (values[last] - values[last + 1])
         leaving = moments[last] + fraction * (moments[last + 1] - moments[last])
         results.append((rise, final, leaving - rise))
+    if not results:
+        raise InputError("no column-enable pulse is long enough to judge")
     return results
 
 
@@ -100,10 +105,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="settling.py")
     parser.add_argument("table")
     parser.add_argument("--tolerance", type=float, default=0.01)
+    parser.add_argument("--shortest", type=float, default=0.0)
     parser.add_argument("--name", default="settle_ns")
     arguments = parser.parse_args(argv)
     try:
-        results = settling_times(read_table(arguments.table), arguments.tolerance)
+        results = settling_times(read_table(arguments.table), arguments.tolerance, arguments.shortest)
     except InputError as error:
         print(f"settling.py: error: {error}", file=sys.stderr)
         return 1
