@@ -9,19 +9,19 @@
 .include $ROOT/build/kernel/stimulus.inc
 
 * ---- supplies and references -------------------------------------------------
-vvdda  vdda 0 {vdd}
-vvddd  vddd 0 {vddd}
+* The run starts from zero with the supplies ramping, because the operating
+* point alone takes more than 30 minutes of gmin stepping at slow_cold.
+vvdda  vdda 0 pwl(0 0 100n {vdd})
+vvddd  vddd 0 pwl(0 0 100n {vddd})
 ibias  vdda ibias 10u
 rbias  vdda ibias 20meg
 vzero  vzero_drive 0 1.2
 rzero  vzero_drive vzero 1k
 
-* ---- clock, reset and start ----------------------------------------------------
-vclk   clk_drive 0 pulse(0 {vddd} 0 1n 1n 11.5n 25n)
-rclk   clk_drive clk 200
-vrst   rst_drive 0 pwl(0 0 20n 0 22n {vddd})
+* ---- reset and start --------------------------------------------------------------
+vrst   rst_drive 0 pwl(0 0 480n 0 482n {vddd})
 rrst   rst_drive rst_n_logic 200
-vstart start_drive 0 pwl(0 0 30n 0 32n {vddd})
+vstart start_drive 0 pwl(0 0 500n 0 502n {vddd})
 rstart start_drive start 200
 
 * ---- photodiodes ------------------------------------------------------------------
@@ -65,7 +65,7 @@ xconv out held sample vddd vdda 0 converter
 .save v(xchan.shutter_hv) v(sample) v(held)
 + v(xchan.mem0) v(xchan.mem1) v(xchan.mem2) v(xchan.mem3) v(xchan.mem4)
 + v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)
-.tran 5n {kernel_stop}
+.tran 5n {kernel_stop} uic
 
 .control
 set wr_singlescale

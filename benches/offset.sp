@@ -8,8 +8,10 @@
 .include $ROOT/build/offset/stimulus.inc
 
 * ---- supplies and references -------------------------------------------------
-vvdda  vdda 0 {vdd}
-vvddd  vddd 0 {vddd}
+* The run starts from zero with the supplies ramping, because the operating
+* point alone takes more than 30 minutes of gmin stepping at slow_cold.
+vvdda  vdda 0 pwl(0 0 100n {vdd})
+vvddd  vddd 0 pwl(0 0 100n {vddd})
 ibias  vdda ibias 10u
 rbias  vdda ibias 20meg
 vzero  vzero_drive 0 1.2
@@ -63,12 +65,12 @@ xconv out held sample vddd vdda 0 converter
 * One dark frame, a Laplace slot and a lowpass slot, each held from the
 * rising edge of sample 200 ns after column enable.
 .save v(held)
-.tran 0.5n {offset_stop}
+.tran 5n {offset_stop} uic
 
 .control
 run
-meas tran held_laplace find v(held) at=1.048e-6
-meas tran held_lowpass find v(held) at=1.298e-6
+meas tran held_laplace find v(held) at=1.548e-6
+meas tran held_lowpass find v(held) at=1.798e-6
 let offset_mv = 1000 * (held_laplace - 1.2)
 let lowpass_zero_mv = 1000 * (held_lowpass - 1.2)
 echo "offset_mv = $&offset_mv"

@@ -8,10 +8,12 @@
 .include $ROOT/build/power/stimulus.inc
 
 * ---- supplies and references -------------------------------------------------
+* The run starts from zero with the supplies ramping, because the operating
+* point alone takes more than 30 minutes of gmin stepping at slow_cold.
 * The converter has a supply of its own, so that only the channel is counted.
-vvdda  vdda 0 {vdd}
-vvddd  vddd 0 {vddd}
-vconv  vdda_converter 0 {vdd}
+vvdda  vdda 0 pwl(0 0 100n {vdd})
+vvddd  vddd 0 pwl(0 0 100n {vddd})
+vconv  vdda_converter 0 pwl(0 0 100n {vdd})
 ibias  vdda ibias 10u
 rbias  vdda ibias 20meg
 vzero  vzero_drive 0 1.2
@@ -64,16 +66,17 @@ xchan vdda 0 vddd
 xconv out held sample vddd vdda_converter 0 converter
 
 * ---- run ----------------------------------------------------------------------------
-* One test kernel each 500 ns, averaged over the last 300 ns of its window.
+* One test kernel each 500 ns after 500 ns of power-up, averaged over the
+* last 300 ns of its window.
 .save v(vdda) v(vddd) i(vvdda) i(vvddd)
-.tran 0.5n {power_stop}
+.tran 5n {power_stop} uic
 
 .control
 run
 let window = 0
 while window < 4
-  let window_start = window * 500e-9 + 200e-9
-  let window_stop = window * 500e-9 + 500e-9
+  let window_start = window * 500e-9 + 700e-9
+  let window_stop = window * 500e-9 + 1000e-9
   meas tran current_vdda avg i(vvdda) from=$&window_start to=$&window_stop
   meas tran current_vddd avg i(vvddd) from=$&window_start to=$&window_stop
   meas tran level_vdda avg v(vdda) from=$&window_start to=$&window_stop

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * sequencer.inc  sequencer through d_cosim with its output buffers
 * ----------------------------------------------------------------------------
-* Needs nodes vddd, clk, rst_n_logic and start at VDDD level. Gives rst_n,
+* Needs nodes vddd, rst_n_logic and start at VDDD level. Gives rst_n,
 * shutter, sink_en, col_en and sample from kit cells on VDDD. Shutter and sink
 * enable leave the wrapper inverted.
 
@@ -11,9 +11,16 @@ vlogic_high logic_high 0 {vddd}
 
 aseq_in  [logic_low logic_high logic_high
 +         logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_high
-+         start rst_n_logic clk]
-+        [d_n2 d_n1 d_n0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n d_clk] seq_in
++         start rst_n_logic]
++        [d_n2 d_n1 d_n0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n] seq_in
 .model seq_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
+
+* 40 MHz clock
+* The clock reaches only the logic, so it is made digital. An analog clock
+* source adds a breakpoint at every edge and slows the run by about 40 %.
+vclock_control clock_control 0 0
+aclock clock_control d_clk clock_40m
+.model clock_40m d_osc cntl_array=[-1 1] freq_array=[40e6 40e6] rise_delay=0.5n fall_delay=0.5n
 
 * d_cosim lists vector bits from the most significant one
 aseq [d_n2 d_n1 d_n0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n d_clk]

@@ -8,8 +8,10 @@
 .include $ROOT/build/settle/stimulus.inc
 
 * ---- supplies and references -------------------------------------------------
-vvdda  vdda 0 {vdd}
-vvddd  vddd 0 {vddd}
+* The run starts from zero with the supplies ramping, because the operating
+* point alone takes more than 30 minutes of gmin stepping at slow_cold.
+vvdda  vdda 0 pwl(0 0 100n {vdd})
+vvddd  vddd 0 pwl(0 0 100n {vddd})
 ibias  vdda ibias 10u
 rbias  vdda ibias 20meg
 vzero  vzero_drive 0 1.2
@@ -63,7 +65,7 @@ xconv out held sample vddd vdda 0 converter
 
 * ---- run ----------------------------------------------------------------------------
 .save v(col_en) v(out)
-.tran 0.5n {settle_stop}
+.tran 5n {settle_stop} uic
 
 .control
 set wr_singlescale

@@ -62,7 +62,8 @@ module sequencer (
                 RESET: begin
                     if (count == RESET_CLOCKS - 1) begin
                         count <= '0;
-                        phase <= (t_int_held == 0) ? FREEZE : INTEGRATE;
+                        if (t_int_held == 0) phase <= FREEZE;
+                        else                 phase <= INTEGRATE;
                     end else begin
                         count <= count + 1'b1;
                     end

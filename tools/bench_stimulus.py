@@ -42,6 +42,7 @@ SCENARIOS = {
     },
 }
 POWER_WINDOW_NS = 500.0
+POWER_UP_NS = 500.0
 
 
 def frame_schedule(scenario):
@@ -50,7 +51,7 @@ def frame_schedule(scenario):
              (("rst_n", 0), ("shutter", 1), ("sink_en", 1), ("col_en", 0), ("sample", 0))}
     light = [[(0.0, 0.0)] for _ in range(9)]
     weights = [(0.0, ZERO)]
-    start, slot_ns = 0.0, scenario["slot_ns"]
+    start, slot_ns = POWER_UP_NS, scenario["slot_ns"]
     for exposure, slots in scenario["frames"]:
         for pixel in range(9):
             light[pixel].append((start + 10.0, exposure[pixel]))
@@ -74,8 +75,8 @@ def power_schedule():
     lines = {"rst_n": [(0.0, 0)], "shutter": [(0.0, 1)], "sink_en": [(0.0, 1)],
              "col_en": [(0.0, 1)], "sample": [(0.0, 0)]}
     light = [[(0.0, 0.0)] for _ in range(9)]
-    weights = [(POWER_WINDOW_NS * index, KERNELS[name]) for index, name in enumerate(ORDER)]
-    return lines, light, weights, POWER_WINDOW_NS * len(ORDER)
+    weights = [(0.0, ZERO)] + [(POWER_UP_NS + POWER_WINDOW_NS * index, KERNELS[name]) for index, name in enumerate(ORDER)]
+    return lines, light, weights, POWER_UP_NS + POWER_WINDOW_NS * len(ORDER)
 
 
 def stimulus(name):

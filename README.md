@@ -1,0 +1,78 @@
+# luant-kernel
+
+luant-kernel is hard IP for an IHP SG13G2 edge vision chip: an analog 3x3
+convolution channel at the focal plane. Nine global-shutter pixels and a dark
+replica pixel feed source-degenerated transconductors, 4-bit signed
+current-mirror multipliers and a Miller summing amplifier, which hand one
+result to the converter every 250 ns. A SystemVerilog sequencer on
+sg13g2_stdcell drives the channel at 40 MHz through level shifters. The
+analog blocks run from VDDA (3.0 to 3.6 V) on sg13_hv devices, and the logic
+from VDDD (1.08 to 1.32 V).
+
+The output is
+
+    V(OUT) = V(VZERO) + (1/8) * sum_i w_i * x_i,    w_i in -15..+15,  V(VZERO) = 1.2 V
+
+where x_i is the fall of input i's storage node below its own dark level.
+Every transconductor compares its pixel with the replica, which is held at
+reset and otherwise sequenced like the pixels, and every floating node is
+frozen with the slot currents flowing, so that follower level, shutter
+injection and droop cancel without correlated double sampling.
+
+```
+ PD0..PD8 ──► pixel ×9 ──mem_i──► transconductor ×9 ──ia,ib──► multiplier ×9 ──┐
+ PDR ───────► replica ──memr──────────┘ (inn of all nine)      W_i[3:0], S_i    │ SUM
+                 ▲                                                              ▼
+ RST_N SHUTTER   │ VDDA-level lines                              VZERO ──► summer ──► OUT
+ SINK_EN COL_EN ─┴─ level_shifter ×4 ◄── sequencer (VDDD)                   (R_F 25 kOhm)
+ IBIAS ──► bias ──► vbn vbp vbt vcasn vcasp vpark
+```
+
+## Results
+
+The table gives the figures of the specification's rows as measured so far
+on the schematic (no block is drawn yet). Each figure names its bench and
+corner, and comes from `signoff sim signoff/conv.toml BENCH --corner CORNER`
+on the commit that carries this README. Rows that are not met or not run are
+listed in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+The datasheet, doc/datasheet.rst, gives the pins, the sequence, the blocks
+and every figure with its run.
+
+## Use
+
+Two commands do all the set-up and the work. The first builds the sequencer
+for co-simulation and the bench stimulus, then runs the kernel bench at
+typical and prints the error of each of the four test kernels. The second
+builds and passes the tests (measurement code and the directed sequencer
+bench).
+
+    make kernel
+    make test
+
+The project needs these tools on the PATH: ngspice 45 with XSPICE and
+vlnggen, Verilator, Python 3 with NumPy and pytest, and `signoff`, the
+project's sign-off command, which judges every row against the
+specification. `make signoff` runs it in full. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`. The kit is taken from `$PDK_ROOT`
+(ihp-sg13g2). CI runs `.ci/run`, which installs what it uses, runs
+`make test` and `signoff run` on each configuration in `signoff/`, and
+prints `signoff/pending`.
+
+## Layout of the repository
+
+The following table lists the folders.
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit a block, and channel.spice, the top level |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | ngspice testbenches and the converter model |
+| tools/ | stimulus generators and measurement code |
+| tb/ | the directed sequencer bench |
+| tests/ | pytest tests, test cases (tests/cases) and planted faults |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | datasheet, design review and design notes |
