@@ -61,6 +61,12 @@ xchan vdda 0 vddd
 + ibias vzero out channel
 xconv out held sample vddd vdda 0 converter
 
+* ---- bias start ----------------------------------------------------------------
+* The multiplier cascode and parking lines carry about 5 pF of decoupling fed
+* by 2 uA, so they would take about 4 us to come up from zero. They start
+* near their working levels instead.
+.ic v(xchan.vcasn)=1.4 v(xchan.vpark)=0.8
+
 * ---- run ----------------------------------------------------------------------------
 * One dark frame, a Laplace slot and a lowpass slot, each held from the
 * rising edge of sample 200 ns after column enable.

@@ -60,13 +60,13 @@ bpd   pd 0 i = {iph} * 0.5 * (1 + tanh((v(pd) - 0.1) / 0.03))
 .ends photodiode
 
 * ---- pixel site --------------------------------------------------------------
-* The storage node carries one transconductor input gate, an estimate until
-* that block is drawn, with its source, drain and well at a bench level near
-* the dark level plus 1 V.
+* The storage node carries one transconductor input gate of the channel's
+* geometry, with its source, drain and well at a bench level near the dark
+* level plus 1 V.
 .subckt site mem rst_n rst shutter shutter_n sink_en vbn vdda vload iph=0
 xpix  pd mem rst_n rst shutter shutter_n sink_en vbn vdda 0 pixel
 xpd   pd photodiode iph={iph}
-xgate vload mem vload vload sg13_hv_pmos w=20u l=1u
+xgate vload mem vload vload sg13_hv_pmos w=100u l=0.6u ng=10
 .ends site
 
 vload vload 0 {vdd-0.4}
@@ -104,7 +104,7 @@ xpdr5  pdr photodiode
 xpdr6  pdr photodiode
 xpdr7  pdr photodiode
 xpdr8  pdr photodiode
-xgater vload memr vload vload sg13_hv_pmos w=180u l=1u ng=9
+xgater vload memr vload vload sg13_hv_pmos w=900u l=0.6u ng=90
 
 * ---- measurement -------------------------------------------------------------
 .csparam t_release = {t_release}

@@ -65,6 +65,12 @@ xchan vdda 0 vddd
 + ibias vzero out channel
 xconv out held sample vddd vdda_converter 0 converter
 
+* ---- bias start ----------------------------------------------------------------
+* The multiplier cascode and parking lines carry about 5 pF of decoupling fed
+* by 2 uA, so they would take about 4 us to come up from zero. They start
+* near their working levels instead.
+.ic v(xchan.vcasn)=1.4 v(xchan.vpark)=0.8
+
 * ---- run ----------------------------------------------------------------------------
 * One test kernel each 500 ns after 500 ns of power-up, averaged over the
 * last 300 ns of its window.

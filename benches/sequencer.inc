@@ -29,7 +29,9 @@ aseq [d_n2 d_n1 d_n0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n d_c
 
 aseq_out [d_pix_rst_n d_shutter_n d_sink_en_n d_col_en d_sample]
 +        [q_rst_n q_shutter_n q_sink_en_n q_col_en q_sample] seq_out
-.model seq_out dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+* Edges of 0.2 ns stopped fast_hot with a timestep too small at the first
+* reset release, so the bridges ramp in 1 ns and the kit cells set the edges.
+.model seq_out dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * output buffers, the logic's own drive
 xbuf_rst     rst_n   q_rst_n   vddd 0 sg13g2_buf_2

@@ -63,6 +63,12 @@ xchan vdda 0 vddd
 + ibias vzero out channel
 xconv out held sample vddd vdda 0 converter
 
+* ---- bias start ----------------------------------------------------------------
+* The multiplier cascode and parking lines carry about 5 pF of decoupling fed
+* by 2 uA, so they would take about 4 us to come up from zero. They start
+* near their working levels instead.
+.ic v(xchan.vcasn)=1.4 v(xchan.vpark)=0.8
+
 * ---- run ----------------------------------------------------------------------------
 .save v(col_en) v(out)
 .tran 5n {settle_stop} uic

@@ -10,9 +10,9 @@ vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
 vsup   vdda vdda_amp 0
 
-* ---- bias stand-in -----------------------------------------------------------
-* Stands in for the bias block until it lands: the unit vbp diode fed from a
-* 10 uA bench current with a finite output resistance.
+* ---- bias ------------------------------------------------------------------------
+* The vbp line as the bias block makes it: the unit diode fed from a 10 uA
+* bench current with a finite output resistance.
 ibias  vbp 0 10u
 rbias  vbp 0 100meg
 xbias  vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u
@@ -31,7 +31,7 @@ rin    sum 0 10meg
 xdut   sum vzero out vbp vdda_amp 0 summer
 
 * ---- loads -------------------------------------------------------------------
-* nine multiplier outputs, an estimate until the multiplier lands
+* nine multiplier outputs, estimated
 xcsum  sum 0 cparasitic c=0.5p
 xcout  out 0 cparasitic c=50f
 

@@ -1,0 +1,240 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  datasheet of the 3x3 convolution channel
+.. ---------------------------------------------------------------------------
+
+3x3 convolution channel, IHP SG13G2
+===================================
+
+1. Description
+--------------
+
+The channel applies a programmable 3x3 kernel of signed 4-bit weights to
+nine global-shutter pixels and drives one single-ended result into the
+converter every 250 ns. Its output is
+
+.. code-block:: text
+
+   V(OUT) = V(VZERO) + (1/8) * sum_i w_i * x_i,   w_i in -15..+15,   V(VZERO) = 1.2 V
+
+where x_i is the fall of input i's storage node below that pixel's own dark
+level, from 0 to 0.5 V. Input i is the pixel at row i/3 and column i%3 of the
+window. Full scale (1.0 V) is the output for weights whose magnitudes sum to
+16 at full swing, so signed kernels span 0.7 to 1.7 V and the 1-2-4 lowpass
+spans 1.2 to 2.2 V.
+
+Every transconductor compares its pixel's storage node with that of a replica
+pixel, which is held at reset but otherwise sequenced like the others. The
+follower level, the shutter's charge injection and droop, with their supply
+and temperature drift, are then common mode. The shutter closes while column
+enable is already high, so every floating node is frozen with the slot
+currents flowing, and each later slot returns it to exactly that state.
+
+All analog blocks use sg13_hv devices on VDDA. The sequencer is
+sg13g2_stdcell logic on VDDD and reaches the analog blocks through four
+cross-coupled level shifters.
+
+2. Pins
+-------
+
+The channel's pins are listed in the following table. Coefficient pins are
+static VDDA-level inputs that may change only while column enable is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDDA, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the level shifters' inputs
+   * - PD0..PD8, PDR
+     - analog
+     - VDDA
+     - photodiode nodes of the pixels and the replica
+   * - RST_N, SHUTTER, SINK_EN, COL_EN
+     - input
+     - VDDD
+     - sequencer lines
+   * - W0..W8[3:0], S0..S8
+     - input
+     - VDDA
+     - weight magnitude and sign (1 = negative) of each input
+   * - IBIAS
+     - input
+     - VDDA
+     - 10 uA bias current sunk by the channel
+   * - VZERO
+     - input
+     - VDDA
+     - 1.2 V zero level
+   * - OUT
+     - output
+     - VDDA
+     - result, loaded by the converter
+
+The sequencer's pins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - 40 MHz clock, asynchronous active-low reset
+   * - start
+     - input
+     - begins a frame when sampled high in idle
+   * - t_int[7:0]
+     - input
+     - integration time in units of four clocks
+   * - n_slots[2:0]
+     - input
+     - number of convolution slots less one (0 gives one slot, 7 gives eight)
+   * - pix_rst_n, shutter, sink_en, col_en
+     - output
+     - lines to the level shifters
+   * - sample
+     - output
+     - converter strobe, rising 200 ns after col_en
+   * - slot[2:0], busy
+     - output
+     - slot being converted, frame in progress
+
+3. Sequence
+-----------
+
+A frame is a reset of 10 clocks with the shutter open, integration for
+4 t_int clocks, then a freeze of two clocks in which col_en is high while
+the shutter is still open. The shutter falls at the end of the freeze,
+col_en stays high for one more clock with sink_en, and after one clock with
+both low the n_slots + 1 slots follow. In a slot col_en is high for clocks
+0 to 8, sample is high in clocks 8 and 9, and the coefficients may change in
+clock 9. A frame therefore lasts 14 + 4 t_int + 10 (n_slots + 1) clocks,
+and the sequencer spends one idle clock before the next frame. Every line is
+registered and lags the phase by one clock. Between frames the pixels are
+held at reset with the shutter open and the sinks on, so that no storage
+node floats.
+
+4. Blocks
+---------
+
+The channel is built from the leaf blocks in the following table, one
+subcircuit a file in ip/. ip/channel.spice instantiates them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Count
+     - Circuit
+   * - pixel
+     - 9
+     - 0.7/0.4 um PMOS hard reset with a 0.3/0.4 um dummy clocked in
+       antiphase, 4/1 um NMOS follower with a 2 uA sink switched by
+       sink_en, CMOS transmission-gate shutter, 400 fF cap_cmim storage
+   * - replica
+     - 1
+     - pixel of nine units with its reset held on
+   * - transconductor
+     - 9
+     - 100/0.6 um PMOS pair in source-tied wells, two 10 uA tails,
+       347.5 um rppd degeneration for R_eff of 99.6 kOhm, outputs steered
+       by column enable between the multiplier and dump diodes, keep-alive
+       of 1/20 of a tail into each output
+   * - multiplier
+     - 9
+     - two cascoded NMOS diodes, binary copies of 1, 2, 4 and 8 units of
+       8/2.5 um selected by source switches with their gates parked on
+       vpark, sign by swapping the diode inputs, cascoded PMOS return mirror
+       with a 2 uA standby
+   * - summer
+     - 1
+     - Miller two-stage amplifier with a PMOS input pair, 40 uA and 120 uA
+       stages, 25 kOhm rppd feedback with 0.32 pF cap_cmim across it
+   * - level_shifter
+     - 4
+     - hv NMOS pull-downs, 1/2 um cross-coupled hv PMOS keepers, input
+       complement on VDDD, three-stage hv buffers; each output comes from
+       the opposite core node, so the rising output leads
+   * - bias
+     - 1
+     - 10 uA from IBIAS into vbn, vbp, the tail line vbt, the cascode lines
+       vcasn and vcasp and the parking line vpark, each decoupled
+
+The transconductor's tails are not switched. Gating them, as the
+specification describes, kicked the shared tail line through the tails' gate
+charge, and the gm share of R_eff followed that line for about 150 ns.
+Column enable therefore steers the pair's drain currents between the
+multiplier and a dump diode. This departure is listed in signoff/pending.
+
+5. Results
+----------
+
+RESULTS_SECTION
+
+6. Verification
+---------------
+
+The figures come from the benches in the following table, each a plain
+ngspice deck in benches/ that signoff runs at the corners of its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Prints
+   * - kernel
+     - whole channel, sequencer through d_cosim and Verilator
+     - error_pct once per kernel
+   * - settle
+     - whole channel, lines from kit buffers
+     - settle_ns for each slot
+   * - pixel
+     - pixel and replica with level shifters
+     - swing_v, nonlinearity_pct, droop_mv
+   * - offset
+     - whole channel, 30 mismatch samples
+     - offset_mv (Laplace), lowpass_zero_mv
+   * - noise
+     - whole channel, .noise plus kTC
+     - noise_mv
+   * - power
+     - whole channel, every block on
+     - power_mw once per kernel
+   * - summer
+     - summer with its loads
+     - phase_margin_deg, nonlinearity_pct
+   * - level_shifter
+     - level shifter with its load
+     - delay_ns for both edges of both outputs
+   * - input_path
+     - one transconductor, multiplier and the bias block
+     - gain error, offset, settling and headroom of one input
+
+The kernel bench runs a dark frame and then the 16 windows of a 6x6 patch
+(tests/cases/patch.txt, written by tools/make_patch.py), each as a frame of
+four slots with one test kernel a slot. The patch holds a full-white block
+that drives the lowpass to full scale, vertical, horizontal and diagonal
+edges, a gradient and one pixel exposed to 1.6 times full swing. The kernel
+error of a window is the held converter voltage, less 1.2 V, less the exact
+kernel applied to the nine signals, in percent of 1.0 V. Each signal is the
+storage node at the shutter's falling edge in the dark frame less the same
+node at that edge in the window's frame. Nothing is trimmed.
+
+The converter is modelled by the channel's own level shifter on sample
+driving an hv transmission gate into a 1 pF cap_cmim, which tracks while
+sample is low and holds from its rising edge. ngspice has no periodic noise
+analysis, so noise_mv is an estimate: the integrated output noise of .noise
+with the pixels tracking, plus the sampled kTC of the photodiode reset and
+the storage capacitor of the pixels and the replica, referred to the output
+with the lowpass weights. It counts the pixels' own noise twice.

@@ -1,0 +1,68 @@
+.. ---------------------------------------------------------------------------
+.. benches.rst  design notes of the whole-channel benches
+.. ---------------------------------------------------------------------------
+
+Whole-channel bench notes
+=========================
+
+The whole-channel benches (kernel, settle, offset, power and noise) include
+ip/channel.spice with the converter model. The kernel bench runs the
+sequencer through d_cosim, and the others drive the same lines from sources
+through kit buffers. The failures below were met while bringing them up, each
+in a single run of `signoff sim signoff/conv.toml BENCH --corner CORNER`.
+
+1. Storage nodes floating at the operating point
+------------------------------------------------
+
+The first kernel run stopped in its operating point. The bridges hold every
+sequencer line low until the first evaluation, so the shutter was closed and
+all ten storage nodes floated. The co-simulation wrapper now sends shutter
+and sink enable out inverted and the bench restores them with kit
+inverters, so that the all-low start keeps every storage node on its
+follower. Between frames the sequencer also holds the pixels at reset with
+the shutter open and the sinks on, so that no storage node floats while the
+channel is idle.
+
+2. Kernel bench over its CPU budget
+-----------------------------------
+
+At typical the first complete kernel deck had not finished after 30 minutes.
+Three causes were found by timing short windows of the deck. XSPICE cuts
+trtol to 1 wherever an A device is present, which the configuration undoes
+with `set xtrtol=7`. The analog 40 MHz clock put two breakpoints in every
+period and added about 40 % to the run, so the clock is now a digital
+oscillator that reaches only the logic. A maximum step of 1 ns forced at
+least a thousand points per microsecond, so the step limit is 5 ns. The
+integration phase was cut to one unit of t_int (four clocks) with the
+photocurrent raised to match, as the plan allows.
+
+3. Operating point at slow_cold
+-------------------------------
+
+At slow_cold the operating point of the channel was still in dynamic gmin
+stepping after 30 minutes, and node sets at the typical levels did not help.
+The transient benches now start from zero with the supplies ramping in
+100 ns (`uic`), and the sequencer is held in reset for 500 ns. The
+multiplier's cascode and parking lines would then take about 4 us to charge
+their 5 pF of decoupling from 2 uA, so they start near their working levels
+through `.ic`. The bias block's own start-up time after a supply ramp is
+therefore about 4 us, which the datasheet states.
+
+4. Timestep too small at fast_hot
+---------------------------------
+
+The kernel deck stopped at fast_hot at the first reset release with a
+timestep too small at the core of the reset level shifter, with and without
+the operating point, with trap or gear and with any xtrtol. The bridges ramped
+in 0.2 ns while the step limit was 5 ns. With 1 ns bridge edges the same
+window runs through, in fewer points, and the kit buffers still set the edges
+that reach the level shifters.
+
+5. Settling figure taken in the strobe's kick
+---------------------------------------------
+
+The first settle run gave 976 ns for every step. The final value was the mean
+over the last 20 ns of column enable, where the converter's strobe kicked
+the output by 2 to 8 mV, and the freeze pulses of each frame were judged as
+slots. The settle bench now keeps the converter tracking, and the settling
+measurement leaves out pulses shorter than 500 ns.
