@@ -10,7 +10,8 @@
 
 * ---- supplies and references -------------------------------------------------
 * The run starts from zero with the supplies ramping, because the operating
-* point alone takes more than 30 minutes of gmin stepping at slow_cold.
+* point alone takes more than 30 minutes of gmin stepping at slow_cold. The
+* lines hold the pixels at reset for 1.5 us while the bias lines come up.
 vvdda  vdda 0 pwl(0 0 100n {vdd})
 vvddd  vddd 0 pwl(0 0 100n {vddd})
 ibias  vdda ibias 10u
@@ -19,9 +20,9 @@ vzero  vzero_drive 0 1.2
 rzero  vzero_drive vzero 1k
 
 * ---- reset and start --------------------------------------------------------------
-vrst   rst_drive 0 pwl(0 0 480n 0 482n {vddd})
+vrst   rst_drive 0 pwl(0 0 1480n 0 1482n {vddd})
 rrst   rst_drive rst_n_logic 200
-vstart start_drive 0 pwl(0 0 500n 0 502n {vddd})
+vstart start_drive 0 pwl(0 0 1500n 0 1502n {vddd})
 rstart start_drive start 200
 
 * ---- photodiodes ------------------------------------------------------------------
@@ -60,12 +61,6 @@ xchan vdda 0 vddd
 + w8_0 w8_1 w8_2 w8_3 s8
 + ibias vzero out channel
 xconv out held sample vddd vdda 0 converter
-
-* ---- bias start ----------------------------------------------------------------
-* The multiplier cascode and parking lines carry about 5 pF of decoupling fed
-* by 2 uA, so they would take about 4 us to come up from zero. They start
-* near their working levels instead.
-.ic v(xchan.vcasn)=1.4 v(xchan.vpark)=0.8
 
 * ---- run ----------------------------------------------------------------------------
 .save v(xchan.shutter_hv) v(sample) v(held)

@@ -9,7 +9,8 @@
 
 * ---- supplies and references -------------------------------------------------
 * The run starts from zero with the supplies ramping, because the operating
-* point alone takes more than 30 minutes of gmin stepping at slow_cold.
+* point alone takes more than 30 minutes of gmin stepping at slow_cold. The
+* lines hold the pixels at reset for 1.5 us while the bias lines come up.
 vvdda  vdda 0 pwl(0 0 100n {vdd})
 vvddd  vddd 0 pwl(0 0 100n {vddd})
 ibias  vdda ibias 10u
@@ -61,12 +62,6 @@ xchan vdda 0 vddd
 + ibias vzero out channel
 xconv out held sample vddd vdda 0 converter
 
-* ---- bias start ----------------------------------------------------------------
-* The multiplier cascode and parking lines carry about 5 pF of decoupling fed
-* by 2 uA, so they would take about 4 us to come up from zero. They start
-* near their working levels instead.
-.ic v(xchan.vcasn)=1.4 v(xchan.vpark)=0.8
-
 * ---- run ----------------------------------------------------------------------------
 * One dark frame, a Laplace slot and a lowpass slot, each held from the
 * rising edge of sample 200 ns after column enable.
@@ -75,8 +70,8 @@ xconv out held sample vddd vdda 0 converter
 
 .control
 run
-meas tran held_laplace find v(held) at=1.548e-6
-meas tran held_lowpass find v(held) at=1.798e-6
+meas tran held_laplace find v(held) at=2.548e-6
+meas tran held_lowpass find v(held) at=2.798e-6
 let offset_mv = 1000 * (held_laplace - 1.2)
 let lowpass_zero_mv = 1000 * (held_lowpass - 1.2)
 echo "offset_mv = $&offset_mv"

@@ -9,7 +9,8 @@
 
 * ---- supplies and references -------------------------------------------------
 * The run starts from zero with the supplies ramping, because the operating
-* point alone takes more than 30 minutes of gmin stepping at slow_cold.
+* point alone takes more than 30 minutes of gmin stepping at slow_cold. The
+* lines hold the pixels at reset for 1.5 us while the bias lines come up.
 * The converter has a supply of its own, so that only the channel is counted.
 vvdda  vdda 0 pwl(0 0 100n {vdd})
 vvddd  vddd 0 pwl(0 0 100n {vddd})
@@ -65,14 +66,8 @@ xchan vdda 0 vddd
 + ibias vzero out channel
 xconv out held sample vddd vdda_converter 0 converter
 
-* ---- bias start ----------------------------------------------------------------
-* The multiplier cascode and parking lines carry about 5 pF of decoupling fed
-* by 2 uA, so they would take about 4 us to come up from zero. They start
-* near their working levels instead.
-.ic v(xchan.vcasn)=1.4 v(xchan.vpark)=0.8
-
 * ---- run ----------------------------------------------------------------------------
-* One test kernel each 500 ns after 500 ns of power-up, averaged over the
+* One test kernel each 500 ns after 1.5 us of power-up, averaged over the
 * last 300 ns of its window.
 .save v(vdda) v(vddd) i(vvdda) i(vvddd)
 .tran 5n {power_stop} uic
@@ -81,8 +76,8 @@ xconv out held sample vddd vdda_converter 0 converter
 run
 let window = 0
 while window < 4
-  let window_start = window * 500e-9 + 700e-9
-  let window_stop = window * 500e-9 + 1000e-9
+  let window_start = window * 500e-9 + 1700e-9
+  let window_stop = window * 500e-9 + 2000e-9
   meas tran current_vdda avg i(vvdda) from=$&window_start to=$&window_stop
   meas tran current_vddd avg i(vvddd) from=$&window_start to=$&window_stop
   meas tran level_vdda avg v(vdda) from=$&window_start to=$&window_stop

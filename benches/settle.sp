@@ -9,7 +9,8 @@
 
 * ---- supplies and references -------------------------------------------------
 * The run starts from zero with the supplies ramping, because the operating
-* point alone takes more than 30 minutes of gmin stepping at slow_cold.
+* point alone takes more than 30 minutes of gmin stepping at slow_cold. The
+* lines hold the pixels at reset for 1.5 us while the bias lines come up.
 vvdda  vdda 0 pwl(0 0 100n {vdd})
 vvddd  vddd 0 pwl(0 0 100n {vddd})
 ibias  vdda ibias 10u
@@ -62,12 +63,6 @@ xchan vdda 0 vddd
 + w8_0 w8_1 w8_2 w8_3 s8
 + ibias vzero out channel
 xconv out held sample vddd vdda 0 converter
-
-* ---- bias start ----------------------------------------------------------------
-* The multiplier cascode and parking lines carry about 5 pF of decoupling fed
-* by 2 uA, so they would take about 4 us to come up from zero. They start
-* near their working levels instead.
-.ic v(xchan.vcasn)=1.4 v(xchan.vpark)=0.8
 
 * ---- run ----------------------------------------------------------------------------
 .save v(col_en) v(out)

@@ -33,14 +33,16 @@ xcvcp   vdda   vcasp  cap_cmim w=26u l=26u
 * Sets 0.45 V under the copy cascodes, which keeps the copies 0.2 V clear of
 * saturation at fast and hot, where the rppd is 10 % low. The replica
 * cascode sits on the resistor, so its body effect matches the copies'.
-xsrcn   vcasn  vbp    vdda   vdda  sg13_hv_pmos w=2u   l=2u
-xdiocn  vcasn  vcasn  ncas   vss   sg13_hv_nmos w=1.5u l=0.5u
-xrcasn  ncas   vss    vss    rppd  w=0.5u l=440u
+* 8 uA, so that the 5 pF of cascode decoupling in the nine multipliers
+* charges within about 1 us of power-up.
+xsrcn   vcasn  vbp    vdda   vdda  sg13_hv_pmos w=8u   l=2u
+xdiocn  vcasn  vcasn  ncas   vss   sg13_hv_nmos w=6u   l=0.5u  ng=4
+xrcasn  ncas   vss    vss    rppd  w=0.5u l=110u
 xcvcn   vcasn  vss    cap_cmim w=26u l=26u
 
-* ---- vpark, one copy unit at the nominal slot current ----------------------
-xsrcpk  vpark  vbp    vdda   vdda  sg13_hv_pmos w=2.6u l=2u
-xdiopk  vpark  vpark  vss    vss   sg13_hv_nmos w=8u   l=2.5u
+* ---- vpark, four copy units at the nominal slot current density -------------
+xsrcpk  vpark  vbp    vdda   vdda  sg13_hv_pmos w=10.4u l=2u
+xdiopk  vpark  vpark  vss    vss   sg13_hv_nmos w=32u  l=2.5u  ng=4
 xcvpk   vpark  vss    cap_cmim w=26u l=26u
 
 * ---- wire loads ------------------------------------------------------------

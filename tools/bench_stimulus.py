@@ -42,7 +42,7 @@ SCENARIOS = {
     },
 }
 POWER_WINDOW_NS = 500.0
-POWER_UP_NS = 500.0
+POWER_UP_NS = 1500.0
 
 
 def frame_schedule(scenario):

@@ -15,11 +15,11 @@ from kernels import KERNELS, ORDER, coefficient_bits
 
 # ---- sequencer timing --------------------------------------------------------
 # The bench's clock rises at 12.5 ns and every 25 ns after. Start is high from
-# 501 ns, after the supplies have come up, so the first frame begins at the
-# edge at 512.5 ns, and frames then run back to back with one idle clock
-# between them.
+# 1501 ns, after the supplies and bias lines have come up, so the first frame
+# begins at the edge at 1512.5 ns, and frames then run back to back with one
+# idle clock between them.
 CLOCK_NS       = 25.0
-FIRST_EDGE_NS  = 512.5
+FIRST_EDGE_NS  = 1512.5
 T_INT          = 1
 SLOTS          = len(ORDER)
 RESET_CLOCKS   = 10

@@ -42,13 +42,22 @@ photocurrent raised to match, as the plan allows.
 At slow_cold the operating point of the channel was still in dynamic gmin
 stepping after 30 minutes, and node sets at the typical levels did not help.
 The transient benches now start from zero with the supplies ramping in
-100 ns (`uic`), and the sequencer is held in reset for 500 ns. The
-multiplier's cascode and parking lines would then take about 4 us to charge
-their 5 pF of decoupling from 2 uA, so they start near their working levels
-through `.ic`. The bias block's own start-up time after a supply ramp is
-therefore about 4 us, which the datasheet states.
+100 ns (`uic`), and the lines hold the pixels at reset for 1.5 us.
 
-4. Timestep too small at fast_hot
+4. Bias lines slow to come up
+-----------------------------
+
+The first settle run at slow_cold from the supply ramp gave a lowpass output
+near 2.9 V that had not settled after 1 us. The multiplier's cascode line
+vcasn was still at 0.5 to 0.9 V 3 us after the ramp, because 2 uA charged
+about 5.5 pF of decoupling (the bias block's and nine multipliers'), so the
+copies' cascodes starved and the diode nodes rose to 2 to 3 V. An `.ic` on
+the line did not help, because the capacitor's own series node starts at
+zero. The vcasn and vpark legs of the bias block now run at four times the
+current with four times the device width and a quarter of the resistor, so
+the levels are unchanged and the lines come up within about 1 us.
+
+5. Timestep too small at fast_hot
 ---------------------------------
 
 The kernel deck stopped at fast_hot at the first reset release with a
@@ -58,7 +67,7 @@ in 0.2 ns while the step limit was 5 ns. With 1 ns bridge edges the same
 window runs through, in fewer points, and the kit buffers still set the edges
 that reach the level shifters.
 
-5. Settling figure taken in the strobe's kick
+6. Settling figure taken in the strobe's kick
 ---------------------------------------------
 
 The first settle run gave 976 ns for every step. The final value was the mean
