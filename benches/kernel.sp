@@ -63,6 +63,9 @@ xchan vdda 0 vddd
 xconv out held sample vddd vdda 0 converter
 
 * ---- run ----------------------------------------------------------------------------
+* reltol 1e-3 halves the run against 1e-4, and moved the stored and held
+* voltages of the first two frames by less than 0.4 mV at typ.
+.option reltol=1e-3
 .save v(xchan.shutter_hv) v(sample) v(held)
 + v(xchan.mem0) v(xchan.mem1) v(xchan.mem2) v(xchan.mem3) v(xchan.mem4)
 + v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)

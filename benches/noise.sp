@@ -117,6 +117,10 @@ xconv out held sample vddd vdda 0 converter
 * temperature probe for the kTC terms, loaded by nothing
 btemp temperature 0 v=temper
 
+* one rppd resistor of R_F's size, to check that the kit's model is noisy
+icheck 0 rcheck dc 1u ac 1
+xrcheck rcheck 0 0 rppd w=1u l=97.1u
+
 * ---- run ----------------------------------------------------------------------------
 .control
 op
@@ -139,6 +143,15 @@ echo "estimate from .noise plus kTC: ngspice has no periodic noise analysis"
 echo "noise_mv = $&noise_mv"
 echo "circuit_noise_mv = $&circuit_mv"
 echo "ktc_noise_mv = $&ktc_mv"
+
+* rppd thermal noise against 4kTR at 1 MHz
+set kt_value = "$&kt"
+setplot op1
+let r_check = v(rcheck) / 1u
+set r_value = "$&r_check"
+noise v(rcheck) icheck lin 1 1meg 1meg
+let rppd_noise_ratio = onoise_spectrum^2 / (4 * $kt_value * $r_value)
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
 .endc
 
 .end

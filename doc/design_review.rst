@@ -110,9 +110,14 @@ fix and the test or run that covers it.
        enable must charge the newly selected copies' gates from the diode
        node, which the keep-alive current cannot do in time.
      - high
-     - See the multiplier notes.
+     - Unselected copies keep their gates parked on vpark, a bias at a
+       copy's gate voltage for the nominal slot current, with their source
+       switches open.
+       Selecting a copy closes its source switch and moves its gate to the
+       diode node, so only the small difference is drawn from the diode.
      - settle bench: steps from zero weights to the lowpass, Roberts, +15
-       and -8 on one input, one clock before column enable
+       and -8 on one input, one clock before column enable, at every
+       corner; input_path bench settling figures
    * - 2.2
      - A one-sided model agreement row passes any model whose error is
        lower than the transistors'.

@@ -31,7 +31,7 @@ EDGE_NS        = 2.0
 # ---- exposure ----------------------------------------------------------------
 # Photodiode charge that takes a storage node through full swing, collected
 # between reset release and shutter close (integration plus freeze).
-FULL_SWING_FC  = 34.5
+FULL_SWING_FC  = 38.4
 COEFFICIENT_RESISTANCE = "2k"
 
 
