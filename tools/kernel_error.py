@@ -20,46 +20,18 @@ import sys
 
 import numpy
 
+import tables
 from kernels import FULL_SCALE_V, KERNELS, ZERO_LEVEL_V, ideal_output
+from tables import InputError
 
 HOLD_READ_S = 2e-9
 COLUMNS = 13
 
 
-class InputError(Exception):
-    pass
-
-
 # ---- reading -----------------------------------------------------------------
 
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}")
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            if number == 1 and not rows:
-                continue
-            raise InputError(f"{path}:{number}: not a numeric row")
-        if len(values) != COLUMNS:
-            raise InputError(f"{path}:{number}: {len(values)} columns, {COLUMNS} expected")
-        rows.append(values)
-    if len(rows) < 10:
-        raise InputError(f"{path}: only {len(rows)} rows")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        raise InputError(f"{path}: a value is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) < 0):
-        raise InputError(f"{path}: time runs backwards")
-    return table
+    return tables.read_table(path, COLUMNS)
 
 
 def read_schedule(path):

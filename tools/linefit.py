@@ -8,40 +8,17 @@
     linefit.py swing FILE --x COL --y COL --limit PCT [--name NAME]
 """
 import argparse
-import math
 import sys
 
-
-class InputError(Exception):
-    pass
+import tables
+from tables import InputError
 
 
 # ---- table reading -----------------------------------------------------------
 
 def read_table(path, x_column, y_column):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}")
-    points = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise InputError(f"{path}:{number}: not a numeric row: {line.strip()!r}")
-        if max(x_column, y_column) >= len(values):
-            raise InputError(f"{path}:{number}: has {len(values)} columns, column {max(x_column, y_column)} asked")
-        x, y = values[x_column], values[y_column]
-        if not (math.isfinite(x) and math.isfinite(y)):
-            raise InputError(f"{path}:{number}: value is not finite")
-        points.append((x, y))
-    if len(points) < 3:
-        raise InputError(f"{path}: {len(points)} points, at least 3 needed")
-    return points
+    table = tables.read_table(path, least_rows=3, least_columns=max(x_column, y_column) + 1, ordered=False)
+    return [(float(x), float(y)) for x, y in zip(table[:, x_column], table[:, y_column])]
 
 
 # ---- fits --------------------------------------------------------------------

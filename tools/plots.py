@@ -20,6 +20,15 @@ import numpy  # noqa: E402
 from kernels import ORDER  # noqa: E402
 
 
+def finish(figure, axes, target, xlabel, ylabel):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=7)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def kernel(windows, target):
     rows = list(csv.DictReader(open(windows)))
     figure, axes = plot.subplots(figsize=(4.2, 3.6), dpi=110)
@@ -28,12 +37,7 @@ def kernel(windows, target):
         axes.plot([float(row["expected_v"]) for row in chosen], [float(row["held_v"]) for row in chosen],
                   "o", markersize=3, label=name)
     axes.plot([0.6, 2.3], [0.6, 2.3], "k-", linewidth=0.6)
-    axes.set_xlabel("exact kernel output (V)")
-    axes.set_ylabel("held converter voltage (V)")
-    axes.legend(fontsize=7)
-    axes.grid(linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
+    finish(figure, axes, target, "exact kernel output (V)", "held converter voltage (V)")
 
 
 def settle(table, target):
@@ -41,12 +45,7 @@ def settle(table, target):
     figure, axes = plot.subplots(figsize=(6.0, 3.0), dpi=110)
     axes.plot(1e6 * data[:, 0], data[:, 2], linewidth=0.8, label="OUT")
     axes.plot(1e6 * data[:, 0], 0.3 * data[:, 1] / max(data[:, 1]), linewidth=0.6, label="column enable")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("V")
-    axes.legend(fontsize=7)
-    axes.grid(linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
+    finish(figure, axes, target, "time (us)", "V")
 
 
 def pixel(tables, target):
@@ -55,12 +54,7 @@ def pixel(tables, target):
         data = numpy.loadtxt(table)
         label = table.split("/")[-2] if "/" in table else table
         axes.plot(data[:, 0], data[:, 1], "o-", markersize=2, linewidth=0.8, label=label)
-    axes.set_xlabel("photocurrent (nA)")
-    axes.set_ylabel("storage-node fall (V)")
-    axes.legend(fontsize=7)
-    axes.grid(linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
+    finish(figure, axes, target, "photocurrent (nA)", "storage-node fall (V)")
 
 
 def main(argv):

@@ -18,40 +18,15 @@ import sys
 
 import numpy
 
+import tables
+from tables import InputError
+
 FINAL_WINDOW_S = 20e-9
 GUARD_S = 5e-9
 
 
-class InputError(Exception):
-    pass
-
-
-def read_table(path, columns=3):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}")
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            if number == 1 and not rows:
-                continue
-            raise InputError(f"{path}:{number}: not a numeric row")
-        if len(values) != columns:
-            raise InputError(f"{path}:{number}: {len(values)} columns, {columns} expected")
-        rows.append(values)
-    if len(rows) < 10:
-        raise InputError(f"{path}: only {len(rows)} rows")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) < 0):
-        raise InputError(f"{path}: a value is not finite or time runs backwards")
-    return table
+def read_table(path):
+    return tables.read_table(path, 3)
 
 
 def crossings(time, line):
