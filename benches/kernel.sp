@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * kernel.sp  kernel RMS error of the whole channel
 * ----------------------------------------------------------------------------
-* CPU time: not measured yet
+* CPU time: typ 29 min, slow_cold 28 min, fast_hot 29 min for 25.6 us simulated,
+* over the 12-minute budget (listed in signoff/pending)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

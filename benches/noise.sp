@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * noise.sp  output noise of the whole channel, lowpass kernel
 * ----------------------------------------------------------------------------
-* CPU time: not measured yet
+* CPU time: typ 55 s, slow_cold 66 s, fast_hot 62 s (each at 125 C)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * offset.sp  output offset of the whole channel in a dark frame
 * ----------------------------------------------------------------------------
-* CPU time: not measured yet
+* CPU time: 146 to 160 s a sample at typ, about 75 minutes for the 30 samples
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * pixel.sp  pixel exposure sweep and storage droop
 * ----------------------------------------------------------------------------
-* CPU time: typ 23 s, slow_cold 27 s, fast_hot 19 s
+* CPU time: slow_cold 26 s, fast_hot 18 s
 
 * ---- frame timing ------------------------------------------------------------
 * 40 MHz clock. Reset until t_release (12 clocks), 40 clocks of integration, a

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * power.sp  supply power of the whole channel, all blocks on
 * ----------------------------------------------------------------------------
-* CPU time: not measured yet
+* CPU time: typ 95 s
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
@@ -67,8 +67,8 @@ xchan vdda 0 vddd
 xconv out held sample vddd vdda_converter 0 converter
 
 * ---- run ----------------------------------------------------------------------------
-* One test kernel each 500 ns after 1.5 us of power-up, averaged over the
-* last 300 ns of its window.
+* One test kernel each 1 us from 3 us after the supply ramp, averaged over
+* the last 500 ns of its window.
 .save v(vdda) v(vddd) i(vvdda) i(vvddd)
 .tran 5n {power_stop} uic
 
@@ -76,8 +76,8 @@ xconv out held sample vddd vdda_converter 0 converter
 run
 let window = 0
 while window < 4
-  let window_start = window * 500e-9 + 1700e-9
-  let window_stop = window * 500e-9 + 2000e-9
+  let window_start = window * 1000e-9 + 3500e-9
+  let window_stop = window * 1000e-9 + 4000e-9
   meas tran current_vdda avg i(vvdda) from=$&window_start to=$&window_stop
   meas tran current_vddd avg i(vvddd) from=$&window_start to=$&window_stop
   meas tran level_vdda avg v(vdda) from=$&window_start to=$&window_stop

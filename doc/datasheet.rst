@@ -179,7 +179,121 @@ multiplier and a dump diode. This departure is listed in signoff/pending.
 5. Results
 ----------
 
-RESULTS_SECTION
+The figures below come from the schematic, in one run of `signoff run
+signoff/conv.toml` on a clean clone of commit 35ed1fb, unless a table says
+otherwise. No block is drawn yet, so no figure comes from an extracted
+layout.
+
+5.1 Kernel error
+~~~~~~~~~~~~~~~~
+
+The kernel RMS error of each test kernel over the 16 windows of the patch is
+given in the following table, in percent of the 1.0 V full scale, untrimmed
+and referred to the 1.2 V zero level. The specification's limits are 3 % at
+typical and 4 % at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Roberts
+     - Sobel
+     - Laplace
+     - Lowpass
+   * - typ (tt, 3.3 V, 27 C)
+     - 0.53
+     - 0.43
+     - 0.51
+     - 0.18
+   * - slow_cold (ss, 3.0 V, -40 C)
+     - 0.77
+     - 0.36
+     - 0.48
+     - 1.70
+   * - fast_hot (ff, 3.6 V, 125 C)
+     - 1.16
+     - 1.21
+     - 1.30
+     - 3.14
+
+The worst single window misses by 7.0 mV at typical, 25.6 mV at slow_cold
+and 45.7 mV at fast_hot, each on the lowpass or the Roberts cross. The corner
+figures follow the gm share of R_eff, which the rppd of R_F does not track,
+and are largest on the full-white lowpass window.
+
+.. image:: kernel_typ.png
+
+5.2 Other rows
+~~~~~~~~~~~~~~
+
+The remaining rows of the specification are given in the following table
+with the worst figure over the corners that each row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - settling to 1 % after column enable
+     - 200 ns
+     - 107.6 ns
+     - fast_hot (typ 107.3 ns, slow_cold 104.1 ns)
+   * - storage-node linear swing
+     - at least 0.5 V
+     - 1.33 V
+     - slow_cold
+   * - storage-node deviation from a line over 0.5 V
+     - 2 %
+     - 0.10 %
+     - slow_cold
+   * - output offset sigma, Laplace, 30 samples
+     - 12 mV
+     - 9.35 mV (mean -1.9 mV)
+     - typ
+   * - lowpass zero level, 30 samples
+     - none
+     - mean -4.4 mV, sigma 10.0 mV
+     - typ
+   * - output noise, lowpass (estimate)
+     - 2 mV
+     - 1.11 mV, of which 0.35 mV sampled kTC
+     - slow_cold at 125 C
+   * - power, every block on
+     - 4 mW
+     - 1.91 mW (``signoff sim ... power --corner typ`` with the 7 us bench)
+     - typ
+   * - summer phase margin with its loads
+     - 60 deg
+     - 70.95 deg, unity gain near 23 MHz
+     - fast_hot
+   * - summer deviation from a line, 0.5 to 2.5 V
+     - 2 %
+     - 0.0027 %
+     - fast_hot at 3.0 V
+   * - level shifter delay
+     - 12.5 ns
+     - 2.05 ns (1.97 ns with VDDA at 3.6 V)
+     - slow_cold
+   * - storage droop over 20 us (stretch)
+     - 20 mV
+     - 0.32 mV
+     - fast_hot
+
+.. image:: settle_fast_hot.png
+
+.. image:: pixel_transfer.png
+
+5.3 Start-up and timing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+From a supply ramp the bias lines need about 1 us and the supply current
+rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
+and the power bench measures from 3 us. Between frames the pixels stay at
+reset with the shutter open and the sinks on. Each whole-channel kernel run
+takes 28 to 29 minutes on one thread, which is over its 12-minute budget
+and is listed in signoff/pending.
 
 6. Verification
 ---------------

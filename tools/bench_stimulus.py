@@ -41,7 +41,8 @@ SCENARIOS = {
         "frames": [([0.0] * 9, [KERNELS["laplace"], KERNELS["lowpass"]])],
     },
 }
-POWER_WINDOW_NS = 500.0
+POWER_WINDOW_NS = 1000.0
+POWER_LEAD_NS = 3000.0
 POWER_UP_NS = 1500.0
 
 
@@ -71,12 +72,15 @@ def frame_schedule(scenario):
 
 
 def power_schedule():
-    """Every block on, one test kernel a window, the pixels held at reset."""
+    """Every block on, one test kernel a window, the pixels held at reset.
+
+    The supply current still rises for more than 2 us after the ramp, so the
+    first window starts at 3 us."""
     lines = {"rst_n": [(0.0, 0)], "shutter": [(0.0, 1)], "sink_en": [(0.0, 1)],
              "col_en": [(0.0, 1)], "sample": [(0.0, 0)]}
     light = [[(0.0, 0.0)] for _ in range(9)]
-    weights = [(0.0, ZERO)] + [(POWER_UP_NS + POWER_WINDOW_NS * index, KERNELS[name]) for index, name in enumerate(ORDER)]
-    return lines, light, weights, POWER_UP_NS + POWER_WINDOW_NS * len(ORDER)
+    weights = [(0.0, ZERO)] + [(POWER_LEAD_NS + POWER_WINDOW_NS * index, KERNELS[name]) for index, name in enumerate(ORDER)]
+    return lines, light, weights, POWER_LEAD_NS + POWER_WINDOW_NS * len(ORDER)
 
 
 def stimulus(name):

@@ -26,7 +26,7 @@ def finish(figure, axes, target, xlabel, ylabel):
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(target)
+    figure.savefig(target, metadata={"Software": "tools/plots.py, generated from bench outputs"})
 
 
 def kernel(windows, target):

@@ -30,13 +30,34 @@ injection and droop cancel without correlated double sampling.
 
 ## Results
 
-The table gives the figures of the specification's rows as measured so far
-on the schematic (no block is drawn yet). Each figure names its bench and
-corner, and comes from `signoff sim signoff/conv.toml BENCH --corner CORNER`
-on the commit that carries this README. Rows that are not met or not run are
-listed in `signoff/pending`, which CI prints.
+The following table gives each row of the specification with its worst
+figure over the corners that the row names. Every figure comes from the
+schematic (no block is drawn yet) in one run of `signoff run
+signoff/conv.toml` on a clean clone of commit 35ed1fb, except power, which
+comes from `signoff sim signoff/conv.toml power --corner typ` after the power
+bench was lengthened to 7 us.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| kernel_error_typ | at most 3 % | 0.53 % (Roberts), 0.43 % (Sobel), 0.51 % (Laplace), 0.18 % (lowpass) | typ |
+| kernel_error | at most 4 % | 3.14 % (lowpass, fast_hot); 1.70 % at slow_cold | every corner, schematic |
+| settling | at most 200 ns | 107.6 ns | fast_hot (typ 107.3, slow_cold 104.1) |
+| storage_swing | at least 0.5 V | 1.33 V | slow_cold |
+| storage_linearity | at most 2 % | 0.10 % | slow_cold |
+| offset_sigma | at most 12 mV | 9.35 mV (30 samples, Laplace) | typ |
+| noise | at most 2 mV | 1.11 mV (estimate, .noise plus kTC) | slow_cold at 125 C |
+| power | at most 4 mW | 1.91 mW | typ |
+| summer_phase_margin | at least 60 deg | 70.95 deg | fast_hot |
+| summer_linearity | at most 2 % | 0.0027 % | fast_hot at 3.0 V |
+| level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold |
+| level_shift_delay_3v6 | at most 12.5 ns | 1.97 ns | slow_cold at 3.6 V |
+| storage_droop (stretch) | under 20 mV | 0.32 mV | fast_hot |
+| model_agreement, model_error_noisy (stretch) | 0.5 %, 1.5 % | not built | |
+| logic rows | | not built | |
+
+The four kernel errors at each corner are listed in the datasheet.
+Rows that are not built or not met, and every part of the specification that
+is not built yet, are listed in `signoff/pending`, which CI prints.
 
 The datasheet, doc/datasheet.rst, gives the pins, the sequence, the blocks
 and every figure with its run.
