@@ -218,8 +218,8 @@ typical and 4 % at every corner.
 
 The worst single window misses by 7.0 mV at typical, 25.6 mV at slow_cold
 and 45.7 mV at fast_hot, each on the lowpass or the Roberts cross. The
-input_path bench (helper runs of `signoff sim signoff/conv.toml input_path`)
-shows the gain of one input path 2.85 % high at slow_cold and 3.2 % low at
+input_path bench (runs of `signoff sim signoff/conv.toml input_path` at each
+corner while the blocks were sized) shows the gain of one input path 2.85 % high at slow_cold and 3.2 % low at
 fast_hot, from the gm share of R_eff that the rppd of R_F does not track, and
 the corner figures are largest on the full-white lowpass window.
 

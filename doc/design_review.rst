@@ -1,17 +1,17 @@
 .. ---------------------------------------------------------------------------
-.. design_review.rst  review findings against the channel plan
+.. design_review.rst  review findings against the channel architecture
 .. ---------------------------------------------------------------------------
 
-Design review of the channel plan
-=================================
+Design review of the channel architecture
+=========================================
 
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had taken no part
-in it and who worked concrete cases by hand from the kit's model files. A
-second reading of the plan and the specification added the cases of
-section 2. Each finding is listed below with its failing case, severity, the
+Architecture of the 3x3 convolution channel was reviewed before design work
+by reviewers who had taken no part in it and who worked concrete cases by
+hand from the kit's model files. A second reading of that document and the
+specification added the cases of section 2. Each finding is listed below with its failing case, severity, the
 fix and the test or run that covers it.
 
 .. list-table::

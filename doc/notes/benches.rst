@@ -34,7 +34,8 @@ period and added about 40 % to the run, so the clock is now a digital
 oscillator that reaches only the logic. A maximum step of 1 ns forced at
 least a thousand points per microsecond, so the step limit is 5 ns. The
 integration phase was cut to one unit of t_int (four clocks) with the
-photocurrent raised to match, as the plan allows.
+photocurrent raised to match, as section 6 of Architecture of the 3x3
+convolution channel allows.
 
 3. Operating point at slow_cold
 -------------------------------
@@ -75,3 +76,12 @@ over the last 20 ns of column enable, where the converter's strobe kicked
 the output by 2 to 8 mV, and the freeze pulses of each frame were judged as
 slots. The settle bench now keeps the converter tracking, and the settling
 measurement leaves out pulses shorter than 500 ns.
+
+7. Power read while the supply current still rose
+-------------------------------------------------
+
+The first power run with the supply ramp read 1.40, 1.59, 1.85 and 1.89 mW
+for the four kernels in turn, rising although Sobel selects the fewest
+copies. The supply current was still rising 2 us after the ramp. The power
+bench now gives each kernel 1 us from 3 us after the ramp and averages the
+last 500 ns, and reads 1.76 to 1.91 mW at typical.
