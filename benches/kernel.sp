@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * kernel.sp  kernel RMS error of the whole channel
 * ----------------------------------------------------------------------------
-* CPU time: typ 29 min, slow_cold 28 min, fast_hot 29 min for 25.6 us simulated,
+* CPU time: typ 25 to 29 min, slow_cold 24 to 28 min, fast_hot 25 to 29 min for
+* 25.6 us simulated (two CI runs on 8 loaded cores),
 * over the 12-minute budget (listed in signoff/pending)
 
 .include $ROOT/ip/channel.spice

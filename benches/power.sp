@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * power.sp  supply power of the whole channel, all blocks on
 * ----------------------------------------------------------------------------
-* CPU time: typ 95 s
+* CPU time: typ 63 to 95 s
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

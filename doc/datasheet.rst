@@ -180,8 +180,8 @@ multiplier and a dump diode. This departure is listed in signoff/pending.
 ----------
 
 The figures below come from the schematic, in one run of `signoff run
-signoff/conv.toml` on a clean clone of commit 35ed1fb, unless a table says
-otherwise. No block is drawn yet, so no figure comes from an extracted
+signoff/conv.toml` by `.ci/run` on a clean clone of commit d72a306, unless a
+table says otherwise. No block is drawn yet, so no figure comes from an extracted
 layout.
 
 5.1 Kernel error
@@ -264,7 +264,7 @@ with the worst figure over the corners that each row names.
      - slow_cold at 125 C
    * - power, every block on
      - 4 mW
-     - 1.91 mW (``signoff sim ... power --corner typ`` with the 7 us bench)
+     - 1.91 mW (1.76 mW with the Sobel kernel)
      - typ
    * - summer phase margin with its loads
      - 60 deg
@@ -294,7 +294,7 @@ From a supply ramp the bias lines need about 1 us and the supply current
 rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
 and the power bench measures from 3 us. Between frames the pixels stay at
 reset with the shutter open and the sinks on. Each whole-channel kernel run
-takes 28 to 29 minutes on one thread, which is over its 12-minute budget
+takes 24 to 29 minutes on one thread, which is over its 12-minute budget
 and is listed in signoff/pending.
 
 6. Verification

@@ -33,9 +33,8 @@ injection and droop cancel without correlated double sampling.
 The following table gives each row of the specification with its worst
 figure over the corners that the row names. Every figure comes from the
 schematic (no block is drawn yet) in one run of `signoff run
-signoff/conv.toml` on a clean clone of commit 35ed1fb, except power, which
-comes from `signoff sim signoff/conv.toml power --corner typ` after the power
-bench was lengthened to 7 us.
+signoff/conv.toml` by `.ci/run` on a clean clone of commit d72a306, which
+ended in SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
