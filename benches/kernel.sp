@@ -21,12 +21,6 @@ rbias  vdda ibias 20meg
 vzero  vzero_drive 0 1.2
 rzero  vzero_drive vzero 1k
 
-* ---- reset and start --------------------------------------------------------------
-vrst   rst_drive 0 pwl(0 0 1480n 0 1482n {vddd})
-rrst   rst_drive rst_n_logic 200
-vstart start_drive 0 pwl(0 0 1500n 0 1502n {vddd})
-rstart start_drive start 200
-
 * ---- photodiodes ------------------------------------------------------------------
 * 50 fF each, photocurrents from the stimulus file; the replica has nine units
 xcpd0  pd0 0 cap_cmim w=5.77u l=5.77u

@@ -64,14 +64,15 @@ xconv out held sample vddd vdda 0 converter
 
 * ---- run ----------------------------------------------------------------------------
 * One dark frame, a Laplace slot and a lowpass slot, each held from the
-* rising edge of sample 200 ns after column enable.
+* rising edge of sample 200 ns after column enable, and read where the
+* stimulus file says.
 .save v(held)
 .tran 5n {offset_stop} uic
 
 .control
 run
-meas tran held_laplace find v(held) at=2.548e-6
-meas tran held_lowpass find v(held) at=2.798e-6
+meas tran held_laplace find v(held) at=$&offset_read_0
+meas tran held_lowpass find v(held) at=$&offset_read_1
 let offset_mv = 1000 * (held_laplace - 1.2)
 let lowpass_zero_mv = 1000 * (held_lowpass - 1.2)
 echo "offset_mv = $&offset_mv"

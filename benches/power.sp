@@ -67,23 +67,27 @@ xchan vdda 0 vddd
 xconv out held sample vddd vdda_converter 0 converter
 
 * ---- run ----------------------------------------------------------------------------
-* One test kernel each 1 us from 3 us after the supply ramp, averaged over
-* the last 500 ns of its window.
+* One test kernel a window with every line on, then a window of integration
+* with column enable off, each averaged where the stimulus file says.
 .save v(vdda) v(vddd) i(vvdda) i(vvddd)
 .tran 5n {power_stop} uic
 
 .control
 run
 let window = 0
-while window < 4
-  let window_start = window * 1000e-9 + 3500e-9
-  let window_stop = window * 1000e-9 + 4000e-9
+while window < power_windows
+  let window_start = power_from_0 + window * (power_from_1 - power_from_0)
+  let window_stop = power_to_0 + window * (power_to_1 - power_to_0)
   meas tran current_vdda avg i(vvdda) from=$&window_start to=$&window_stop
   meas tran current_vddd avg i(vvddd) from=$&window_start to=$&window_stop
   meas tran level_vdda avg v(vdda) from=$&window_start to=$&window_stop
   meas tran level_vddd avg v(vddd) from=$&window_start to=$&window_stop
-  let power_mw = -1000 * (level_vdda * current_vdda + level_vddd * current_vddd)
-  echo "power_mw = $&power_mw"
+  let power = -1000 * (level_vdda * current_vdda + level_vddd * current_vddd)
+  if window < power_windows - 1
+    echo "power_mw = $&power"
+  else
+    echo "integration_power_mw = $&power"
+  end
   let window = window + 1
 end
 .endc

@@ -1,18 +1,13 @@
 * ----------------------------------------------------------------------------
 * sequencer.inc  sequencer through d_cosim with its output buffers
 * ----------------------------------------------------------------------------
-* Needs nodes vddd, rst_n_logic and start at VDDD level. Gives rst_n,
+* Needs node vddd and the stimulus file's aseq_in bridge. Gives rst_n,
 * shutter, sink_en, col_en and sample from kit cells on VDDD. Shutter and sink
 * enable leave the wrapper inverted.
 
-* frame settings, t_int = 1 (4 clocks) and four slots (n_slots = 3)
+* frame settings, reset and start come from the stimulus file
 vlogic_low  logic_low  0 0
 vlogic_high logic_high 0 {vddd}
-
-aseq_in  [logic_low logic_high logic_high
-+         logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_high
-+         start rst_n_logic]
-+        [d_n2 d_n1 d_n0 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n] seq_in
 .model seq_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
 
 * 40 MHz clock

@@ -15,8 +15,8 @@ import sys
 
 from kernel_stimulus import COEFFICIENT_RESISTANCE, full_swing_na, pwl
 from kernels import KERNELS, ORDER, coefficient_bits
+from timing import CLOCK_NS, FREEZE_CLOCKS, frame_edges
 
-CLOCK_NS = 25.0
 ZERO = (0,) * 9
 SINGLE_15 = (15, 0, 0, 0, 0, 0, 0, 0, 0)
 SINGLE_MINUS_8 = (-8, 0, 0, 0, 0, 0, 0, 0, 0)
@@ -25,8 +25,8 @@ SINGLE_MINUS_8 = (-8, 0, 0, 0, 0, 0, 0, 0, 0)
 # Each frame gives the exposure of the nine pixels and the weights of its
 # slots. Settle holds column enable 1 us a slot with the converter tracking,
 # and every kernel follows a slot of zero weights, so that each step selects
-# its mirror copies afresh one clock before column enable rises. Offset
-# strobes the converter 200 ns after column enable, as the sequencer does.
+# its mirror copies afresh one clock before column enable rises. Offset runs
+# the sequencer's own slots and strobes the converter as it does.
 SCENARIOS = {
     "settle": {
         "slot_ns": 1000.0,
@@ -36,61 +36,79 @@ SCENARIOS = {
         ],
     },
     "offset": {
-        "slot_ns": 9 * CLOCK_NS,
-        "sample": True,
         "frames": [([0.0] * 9, [KERNELS["laplace"], KERNELS["lowpass"]])],
     },
 }
-POWER_WINDOW_NS = 1000.0
-POWER_LEAD_NS = 3000.0
+INTEGRATION_CLOCKS = 16
 POWER_UP_NS = 1500.0
+POWER_LEAD_NS = 3000.0
+POWER_WINDOW_NS = 1000.0
+POWER_AVERAGE_NS = 500.0
+HOLD_READ_NS = 2.0
 
 
 def frame_schedule(scenario):
-    """Line, light and weight changes in ns for a sequence of frames, with the stop time."""
+    """Line, light and weight changes in ns for a sequence of frames, the
+    converter's read times and the stop time.
+
+    The sequencer's own slots are used unless the scenario gives slot_ns, the
+    time column enable is held high in each slot."""
     lines = {name: [(0.0, level)] for name, level in
              (("rst_n", 0), ("shutter", 1), ("sink_en", 1), ("col_en", 0), ("sample", 0))}
     light = [[(0.0, 0.0)] for _ in range(9)]
     weights = [(0.0, ZERO)]
-    start, slot_ns = POWER_UP_NS, scenario["slot_ns"]
+    reads = []
+    entry = POWER_UP_NS + CLOCK_NS
     for exposure, slots in scenario["frames"]:
+        edges = frame_edges(entry, INTEGRATION_CLOCKS, len(slots))
         for pixel in range(9):
-            light[pixel].append((start + 10.0, exposure[pixel]))
-        lines["rst_n"] += [(start, 0), (start + 12 * CLOCK_NS, 1)]
-        lines["shutter"] += [(start, 1), (start + 30 * CLOCK_NS, 0)]
-        lines["sink_en"] += [(start, 1), (start + 31 * CLOCK_NS, 0)]
-        lines["col_en"] += [(start + 28 * CLOCK_NS, 1), (start + 31 * CLOCK_NS, 0)]
-        slot_start = start + 32 * CLOCK_NS
-        for kernel in slots:
-            weights.append((slot_start - CLOCK_NS / 2, kernel))
-            lines["col_en"] += [(slot_start, 1), (slot_start + slot_ns, 0)]
-            if scenario.get("sample"):
-                lines["sample"] += [(slot_start + slot_ns - CLOCK_NS, 1), (slot_start + slot_ns + CLOCK_NS, 0)]
-            slot_start += slot_ns + CLOCK_NS
-        start = slot_start + CLOCK_NS
-    return lines, light, weights, start
+            light[pixel].append((entry + CLOCK_NS + 10.0, exposure[pixel]))
+        lines["rst_n"] += [(entry + CLOCK_NS, 0), (edges["reset_release"], 1)]
+        lines["shutter"] += [(entry + CLOCK_NS, 1), (edges["shutter_close"], 0)]
+        lines["sink_en"] += [(entry + CLOCK_NS, 1), (edges["sink_off"], 0)]
+        lines["col_en"] += [(edges["freeze"], 1), (edges["sink_off"], 0)]
+        slot_start = edges["slots"][0]["col_en_rise"]
+        for kernel, slot in zip(slots, edges["slots"]):
+            if "slot_ns" in scenario:
+                weights.append((slot_start - CLOCK_NS / 2, kernel))
+                lines["col_en"] += [(slot_start, 1), (slot_start + scenario["slot_ns"], 0)]
+                slot_start += scenario["slot_ns"] + CLOCK_NS
+            else:
+                weights.append((slot["col_en_rise"] - CLOCK_NS / 2, kernel))
+                lines["col_en"] += [(slot["col_en_rise"], 1), (slot["col_en_fall"], 0)]
+                lines["sample"] += [(slot["sample_rise"], 1), (slot["sample_fall"], 0)]
+                reads.append(slot["sample_fall"] - HOLD_READ_NS)
+        entry = slot_start if "slot_ns" in scenario else edges["end"]
+    return lines, light, weights, reads, entry + CLOCK_NS
 
 
 def power_schedule():
-    """Every block on, one test kernel a window, the pixels held at reset.
+    """Every block on, one test kernel a window, then a window of integration.
 
-    The supply current still rises for more than 2 us after the ramp, so the
-    first window starts at 3 us."""
+    The kernel windows hold the pixels at reset with every line on, which the
+    sequencer never does, so they bound the supply current. The last window
+    releases reset and turns column enable off, as in an exposure. The supply
+    current still rises for more than 2 us after the ramp, so the first window
+    starts at 3 us."""
     lines = {"rst_n": [(0.0, 0)], "shutter": [(0.0, 1)], "sink_en": [(0.0, 1)],
              "col_en": [(0.0, 1)], "sample": [(0.0, 0)]}
     light = [[(0.0, 0.0)] for _ in range(9)]
-    weights = [(0.0, ZERO)] + [(POWER_LEAD_NS + POWER_WINDOW_NS * index, KERNELS[name]) for index, name in enumerate(ORDER)]
-    return lines, light, weights, POWER_LEAD_NS + POWER_WINDOW_NS * len(ORDER)
+    starts = [POWER_LEAD_NS + POWER_WINDOW_NS * index for index in range(len(ORDER) + 1)]
+    weights = [(0.0, ZERO)] + [(start, KERNELS[name]) for start, name in zip(starts, ORDER)]
+    lines["rst_n"].append((starts[-1], 1))
+    lines["col_en"].append((starts[-1], 0))
+    reads = [(start + POWER_WINDOW_NS - POWER_AVERAGE_NS, start + POWER_WINDOW_NS) for start in starts]
+    return lines, light, weights, reads, starts[-1] + POWER_WINDOW_NS
 
 
 def stimulus(name):
-    lines, light, weights, stop = power_schedule() if name == "power" else frame_schedule(SCENARIOS[name])
+    lines, light, weights, reads, stop = power_schedule() if name == "power" else frame_schedule(SCENARIOS[name])
     text = [f"* bench_stimulus.py output, generated: {name} lines, light and coefficients"]
     for line, points in lines.items():
         levels = [(time, "{vddd}" if level else "0") for time, level in points]
         text.append(f"v{line} {line}_drive 0 pwl({pwl(levels)})")
     for pixel in range(9):
-        points = [(time, f"{value * full_swing_na(18 * CLOCK_NS):.4g}n" if value else "0") for time, value in light[pixel]]
+        points = [(time, f"{value * full_swing_na((INTEGRATION_CLOCKS + FREEZE_CLOCKS) * CLOCK_NS):.4g}n" if value else "0") for time, value in light[pixel]]
         text.append(f"ipd{pixel} pd{pixel} 0 pwl({pwl(points)})")
     for pixel in range(9):
         signs = [(time, "{vdd}" if coefficient_bits(kernel[pixel])[0] else "0") for time, kernel in weights]
@@ -100,6 +118,14 @@ def stimulus(name):
             bits = [(time, "{vdd}" if coefficient_bits(kernel[pixel])[1][bit] else "0") for time, kernel in weights]
             text.append(f"vw{pixel}_{bit} w{pixel}_{bit}_drive 0 pwl({pwl(bits)})")
             text.append(f"rw{pixel}_{bit} w{pixel}_{bit}_drive w{pixel}_{bit} {COEFFICIENT_RESISTANCE}")
+    if name == "power":
+        for index, (start, stop_average) in enumerate(reads):
+            text.append(f".csparam power_from_{index} = {start * 1e-9:.7e}")
+            text.append(f".csparam power_to_{index} = {stop_average * 1e-9:.7e}")
+        text.append(f".csparam power_windows = {len(reads)}")
+    else:
+        for index, time in enumerate(reads):
+            text.append(f".csparam {name}_read_{index} = {time * 1e-9:.7e}")
     text.append(f".param {name}_stop = {stop * 1e-9:.6g}")
     return "\n".join(text) + "\n"
 

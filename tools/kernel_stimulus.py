@@ -8,25 +8,26 @@ measurement reads.
     kernel_stimulus.py PATCH OUT_FOLDER
 """
 import json
+import math
 import pathlib
 import sys
 
 from kernels import KERNELS, ORDER, coefficient_bits
+from timing import CLOCK_NS, FREEZE_CLOCKS, frame_clocks, frame_edges
 
-# ---- sequencer timing --------------------------------------------------------
-# The bench's clock rises at 12.5 ns and every 25 ns after. Start is high from
-# 1501 ns, after the supplies and bias lines have come up, so the first frame
-# begins at the edge at 1512.5 ns, and frames then run back to back with one
-# idle clock between them.
-CLOCK_NS       = 25.0
-FIRST_EDGE_NS  = 1512.5
-T_INT          = 1
-SLOTS          = len(ORDER)
-RESET_CLOCKS   = 10
-FREEZE_CLOCKS  = 2
-SLOT_CLOCKS    = 10
-FRAME_CLOCKS   = 1 + RESET_CLOCKS + 4 * T_INT + FREEZE_CLOCKS + 2 + SLOTS * SLOT_CLOCKS
-EDGE_NS        = 2.0
+# ---- bench timing ------------------------------------------------------------
+# The clock of benches/sequencer.inc starts low and first rises half a period
+# in. The logic leaves reset and start rises once the supplies and bias lines
+# have come up, and frames then run back to back, because start stays high.
+FIRST_RISE_NS      = CLOCK_NS / 2
+RESET_RELEASE_NS   = 1480.0
+START_NS           = 1500.0
+FIRST_EDGE_NS      = FIRST_RISE_NS + math.ceil((START_NS + 1.0 - FIRST_RISE_NS) / CLOCK_NS) * CLOCK_NS
+T_INT              = 1
+INTEGRATION_CLOCKS = 4 * T_INT
+SLOTS              = len(ORDER)
+FRAME_CLOCKS       = frame_clocks(INTEGRATION_CLOCKS, SLOTS)
+EDGE_NS            = 2.0
 
 # ---- exposure ----------------------------------------------------------------
 # Photodiode charge that takes a storage node through full swing, collected
@@ -59,15 +60,27 @@ def frames(patch):
     return listed
 
 
+def frame_entry_ns(index):
+    """Clock edge at which the sequencer enters reset in frame index."""
+    return FIRST_EDGE_NS + index * FRAME_CLOCKS * CLOCK_NS
+
+
 def frame_start_ns(index):
     """Time at which the sequencer's lines enter reset in frame index."""
-    return FIRST_EDGE_NS + (index * FRAME_CLOCKS + 1) * CLOCK_NS
+    return frame_entry_ns(index) + CLOCK_NS
 
 
 def slot_change_ns(frame, slot):
     """Middle of clock 9 of a slot, where the coefficients may change."""
-    slot_zero = frame_start_ns(frame) + (RESET_CLOCKS + 4 * T_INT + FREEZE_CLOCKS + 2) * CLOCK_NS
-    return slot_zero + (slot * SLOT_CLOCKS + 9) * CLOCK_NS + 12.0
+    return frame_edges(frame_entry_ns(frame), INTEGRATION_CLOCKS, SLOTS)["slots"][slot]["coefficient_change"]
+
+
+def sequencer_settings(t_int, n_slots):
+    """The sequencer's static inputs as constant digital lines, most significant bit first."""
+    bits = [(n_slots >> bit) & 1 for bit in (2, 1, 0)] + [(t_int >> bit) & 1 for bit in range(7, -1, -1)]
+    levels = " ".join("logic_high" if bit else "logic_low" for bit in bits)
+    names = "d_n2 d_n1 d_n0 " + " ".join(f"d_t{bit}" for bit in range(7, -1, -1))
+    return [f"aseq_in [{levels} start rst_n_logic]", f"+ [{names} d_start d_rst_n] seq_in"]
 
 
 def pwl(points):
@@ -83,13 +96,20 @@ def pwl(points):
 
 def stimulus(patch):
     listed = frames(patch)
-    lines = ["* kernel_stimulus.py output, generated: photocurrents and coefficients"]
+    lines = ["* kernel_stimulus.py output, generated: sequencer inputs, photocurrents and coefficients"]
+
+    # logic reset, start and frame settings
+    lines.append(f"vrst rst_drive 0 pwl({pwl([(0.0, '0'), (RESET_RELEASE_NS, '{vddd}')])})")
+    lines.append("rrst rst_drive rst_n_logic 200")
+    lines.append(f"vstart start_drive 0 pwl({pwl([(0.0, '0'), (START_NS, '{vddd}')])})")
+    lines.append("rstart start_drive start 200")
+    lines += sequencer_settings(T_INT, SLOTS - 1)
 
     # photocurrents, changed while the pixels are held at reset
     for pixel in range(9):
         points = [(0.0, "0")]
         for index, frame in enumerate(listed):
-            current = frame["exposure"][pixel] * full_swing_na((4 * T_INT + FREEZE_CLOCKS) * CLOCK_NS)
+            current = frame["exposure"][pixel] * full_swing_na((INTEGRATION_CLOCKS + FREEZE_CLOCKS) * CLOCK_NS)
             points.append((frame_start_ns(index) + 5.0, f"{current:.4g}n" if current else "0"))
         lines.append(f"ipd{pixel} pd{pixel} 0 pwl({pwl(points)})")
 

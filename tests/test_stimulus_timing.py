@@ -1,0 +1,101 @@
+# ----------------------------------------------------------------------------
+# test_stimulus_timing.py  generated times follow the sequencer's timing
+# ----------------------------------------------------------------------------
+import re
+
+import pytest
+
+import bench_stimulus
+import kernel_stimulus
+import timing
+
+SHIFT_NS = 100.0
+
+
+def times(text):
+    """Every time point of the PWL sources and every .csparam time, by source."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".csparam" and not words[1].endswith("windows"):
+            found[words[1]] = [float(words[3])]
+        match = re.search(r"pwl\((.*)\)", line)
+        if match:
+            values = match.group(1).split()
+            found[words[0]] = [float(value) for value in values[2::2]]
+    return found
+
+
+def moved(before, after):
+    assert before.keys() == after.keys()
+    for name in before:
+        assert len(before[name]) == len(after[name]), name
+        for old, new in zip(before[name], after[name]):
+            assert new - old == pytest.approx(SHIFT_NS * 1e-9, abs=1e-13), name
+
+
+def test_kernel_times_follow_the_first_edge(monkeypatch):
+    patch = [[0.5] * 6 for _ in range(6)]
+    text, schedule = kernel_stimulus.stimulus(patch)
+    for name in ("RESET_RELEASE_NS", "START_NS", "FIRST_EDGE_NS"):
+        monkeypatch.setattr(kernel_stimulus, name, getattr(kernel_stimulus, name) + SHIFT_NS)
+    shifted, shifted_schedule = kernel_stimulus.stimulus(patch)
+    moved(times(text), times(shifted))
+    assert shifted_schedule["stop_ns"] - schedule["stop_ns"] == pytest.approx(SHIFT_NS)
+
+
+def test_first_edge_is_the_clock_edge_after_start():
+    assert kernel_stimulus.FIRST_EDGE_NS == pytest.approx(1512.5)
+
+
+@pytest.mark.parametrize("bench", ["settle", "offset", "power"])
+def test_bench_times_follow_the_first_edge(monkeypatch, bench):
+    text = bench_stimulus.stimulus(bench)
+    first = "POWER_LEAD_NS" if bench == "power" else "POWER_UP_NS"
+    monkeypatch.setattr(bench_stimulus, first, getattr(bench_stimulus, first) + SHIFT_NS)
+    moved(times(text), times(bench_stimulus.stimulus(bench)))
+
+
+def test_offset_reads_two_ns_before_each_strobe_falls():
+    found = times(bench_stimulus.stimulus("offset"))
+    sample = found["vsample"]
+    falls = sample[2::4]
+    assert [found["offset_read_0"][0], found["offset_read_1"][0]] == pytest.approx([fall - 2e-9 for fall in falls])
+
+
+def rtl_with(tmp_path, freeze):
+    text = timing.RTL.read_text().replace("FREEZE_CLOCKS = 10'd2;", f"FREEZE_CLOCKS = 10'd{freeze};")
+    path = tmp_path / "sequencer.sv"
+    path.write_text(text)
+    return path
+
+
+def test_phase_lengths_come_from_the_rtl(tmp_path):
+    lengths = timing.read_phase_lengths(rtl_with(tmp_path, timing.FREEZE_CLOCKS + 3))
+    assert lengths["FREEZE_CLOCKS"] == timing.FREEZE_CLOCKS + 3
+    assert lengths["RESET_CLOCKS"] == timing.RESET_CLOCKS
+
+
+def test_freeze_and_slots_in_frame_order():
+    edges = timing.frame_edges(0.0, 4, 2)
+    freeze = timing.FREEZE_CLOCKS * timing.CLOCK_NS
+    assert edges["shutter_close"] - edges["freeze"] == pytest.approx(freeze)
+    assert edges["sink_off"] - edges["shutter_close"] == pytest.approx(timing.CLOCK_NS)
+    first, second = edges["slots"]
+    assert first["sample_rise"] - first["col_en_rise"] == pytest.approx(200.0)
+    assert second["col_en_rise"] - first["col_en_rise"] == pytest.approx(timing.SLOT_CLOCKS * timing.CLOCK_NS)
+    assert first["col_en_fall"] < first["coefficient_change"] < second["col_en_rise"]
+
+
+def test_missing_phase_length_fails(tmp_path):
+    path = tmp_path / "sequencer.sv"
+    path.write_text(timing.RTL.read_text().replace("FREEZE_CLOCKS", "FROZEN_CLOCKS"))
+    with pytest.raises(ValueError, match="FREEZE_CLOCKS"):
+        timing.read_phase_lengths(path)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(OSError):
+        timing.read_phase_lengths(tmp_path / "absent.sv")

@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# timing.py  sequencer timing read from the RTL
+# ----------------------------------------------------------------------------
+import pathlib
+import re
+
+RTL = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv"
+CLOCK_NS = 25.0
+NAMES = ("RESET_CLOCKS", "FREEZE_CLOCKS", "SLOT_CLOCKS", "SAMPLE_CLOCK")
+
+
+def read_phase_lengths(path=RTL):
+    """The sequencer's phase lengths in clocks, from its localparams."""
+    text = pathlib.Path(path).read_text()
+    lengths = {}
+    for name in NAMES:
+        found = re.findall(rf"localparam\s+(?:logic\s*\[[^]]*\]\s*)?{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {name} is defined {len(found)} times")
+        lengths[name] = int(found[0])
+    return lengths
+
+
+PHASES = read_phase_lengths()
+RESET_CLOCKS = PHASES["RESET_CLOCKS"]
+FREEZE_CLOCKS = PHASES["FREEZE_CLOCKS"]
+SLOT_CLOCKS = PHASES["SLOT_CLOCKS"]
+SAMPLE_CLOCK = PHASES["SAMPLE_CLOCK"]
+
+
+def frame_clocks(integration_clocks, slots):
+    """Clocks from one frame's entry into reset to the next frame's."""
+    return RESET_CLOCKS + integration_clocks + FREEZE_CLOCKS + 2 + slots * SLOT_CLOCKS + 1
+
+
+def frame_edges(entry_ns, integration_clocks, slots):
+    """Times of the sequencer's line edges in one frame.
+
+    entry_ns is the clock edge at which the sequencer enters reset. Every line
+    is registered once after the phase decode, so it moves one clock after its
+    phase begins."""
+    clock = lambda count: entry_ns + (count + 1) * CLOCK_NS
+    freeze = RESET_CLOCKS + integration_clocks
+    convert = freeze + FREEZE_CLOCKS + 2
+    edges = {
+        "reset_release": clock(RESET_CLOCKS),
+        "freeze": clock(freeze),
+        "shutter_close": clock(freeze + FREEZE_CLOCKS),
+        "sink_off": clock(freeze + FREEZE_CLOCKS + 1),
+        "slots": [],
+        "end": entry_ns + frame_clocks(integration_clocks, slots) * CLOCK_NS,
+    }
+    for slot in range(slots):
+        start = convert + slot * SLOT_CLOCKS
+        edges["slots"].append({
+            "col_en_rise": clock(start),
+            "col_en_fall": clock(start + SAMPLE_CLOCK + 1),
+            "sample_rise": clock(start + SAMPLE_CLOCK),
+            "sample_fall": clock(start + SLOT_CLOCKS),
+            "coefficient_change": clock(start + SLOT_CLOCKS - 1) + CLOCK_NS / 2,
+        })
+    return edges
