@@ -1,18 +1,18 @@
 * ----------------------------------------------------------------------------
 * offset.sp  output offset of the whole channel in a dark frame
 * ----------------------------------------------------------------------------
-* CPU time: 146 to 160 s a sample at typ, about 75 minutes for the 30 samples
+* CPU time: 58 s a sample at typ (schematic), against 146 to 160 s when it
+* started from a supply ramp
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
 .include $ROOT/build/offset/stimulus.inc
 
 * ---- supplies and references -------------------------------------------------
-* The run starts from zero with the supplies ramping, because the operating
-* point alone takes more than 30 minutes of gmin stepping at slow_cold. The
-* lines hold the pixels at reset for 1.5 us while the bias lines come up.
-vvdda  vdda 0 pwl(0 0 100n {vdd})
-vvddd  vddd 0 pwl(0 0 100n {vddd})
+* The samples run at typical only, where the operating point converges in
+* seconds, so the run starts from it with the pixels held at reset.
+vvdda  vdda 0 {vdd}
+vvddd  vddd 0 {vddd}
 ibias  vdda ibias 10u
 rbias  vdda ibias 20meg
 vzero  vzero_drive 0 1.2
@@ -67,7 +67,8 @@ xconv out held sample vddd vdda 0 converter
 * rising edge of sample 200 ns after column enable, and read where the
 * stimulus file says.
 .save v(held)
-.tran 5n {offset_stop} uic
+.option reltol=1e-3
+.tran 5n {offset_stop}
 
 .control
 run

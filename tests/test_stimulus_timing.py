@@ -53,8 +53,12 @@ def test_first_edge_is_the_clock_edge_after_start():
 @pytest.mark.parametrize("bench", ["settle", "offset", "power"])
 def test_bench_times_follow_the_first_edge(monkeypatch, bench):
     text = bench_stimulus.stimulus(bench)
-    first = "POWER_LEAD_NS" if bench == "power" else "POWER_UP_NS"
-    monkeypatch.setattr(bench_stimulus, first, getattr(bench_stimulus, first) + SHIFT_NS)
+    if bench == "power":
+        monkeypatch.setattr(bench_stimulus, "POWER_LEAD_NS", bench_stimulus.POWER_LEAD_NS + SHIFT_NS)
+    else:
+        scenario = dict(bench_stimulus.SCENARIOS[bench])
+        scenario["power_up_ns"] += SHIFT_NS
+        monkeypatch.setitem(bench_stimulus.SCENARIOS, bench, scenario)
     moved(times(text), times(bench_stimulus.stimulus(bench)))
 
 

@@ -26,9 +26,11 @@ SINGLE_MINUS_8 = (-8, 0, 0, 0, 0, 0, 0, 0, 0)
 # slots. Settle holds column enable 1 us a slot with the converter tracking,
 # and every kernel follows a slot of zero weights, so that each step selects
 # its mirror copies afresh one clock before column enable rises. Offset runs
-# the sequencer's own slots and strobes the converter as it does.
+# the sequencer's own slots and strobes the converter as it does. It starts
+# from the operating point with the supplies up, so its frame begins at once.
 SCENARIOS = {
     "settle": {
+        "power_up_ns": 1500.0,
         "slot_ns": 1000.0,
         "frames": [
             ([1.0] * 9, [ZERO, KERNELS["lowpass"]]),
@@ -36,11 +38,11 @@ SCENARIOS = {
         ],
     },
     "offset": {
+        "power_up_ns": 100.0,
         "frames": [([0.0] * 9, [KERNELS["laplace"], KERNELS["lowpass"]])],
     },
 }
 INTEGRATION_CLOCKS = 16
-POWER_UP_NS = 1500.0
 POWER_LEAD_NS = 3000.0
 POWER_WINDOW_NS = 1000.0
 POWER_AVERAGE_NS = 500.0
@@ -58,7 +60,7 @@ def frame_schedule(scenario):
     light = [[(0.0, 0.0)] for _ in range(9)]
     weights = [(0.0, ZERO)]
     reads = []
-    entry = POWER_UP_NS + CLOCK_NS
+    entry = scenario["power_up_ns"] + CLOCK_NS
     for exposure, slots in scenario["frames"]:
         edges = frame_edges(entry, INTEGRATION_CLOCKS, len(slots))
         for pixel in range(9):
