@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * summer.sp  summing amplifier loop gain and output linearity
 * ----------------------------------------------------------------------------
-* CPU time: typ 2 s, slow_cold 3 s, fast_hot 2 s, and about as much for each 3.0 V run
+* CPU time with the extracted summer: typ 1.5 s, slow_cold 1.8 s, fast_hot 1.5 s,
+* and 1.6 to 1.9 s for each 3.0 V run
 
 .include converter.inc
 

@@ -39,10 +39,4 @@ xrf   out   sum   vss rppd w=1u l=97.1u
 * C_F 0.32 pF, a closed-loop pole near 20 MHz
 xcf   out   sum   cap_cmim w=14.6u l=14.6u
 
-* ---- wire loads (estimate) ---------------------------------------------------
-xcw1  tail  vss   cparasitic c=10f
-xcw2  n1    vss   cparasitic c=10f
-xcw3  n2    vss   cparasitic c=10f
-xcw4  out   vss   cparasitic c=20f
-
 .ends summer

@@ -67,3 +67,122 @@ by -10.3 to +6.9 mV over a 0.7 to 2.2 V output across the corners, which is
 read as kernel error. Halving both devices brought the step to -4.8 to
 +3.4 mV. The on-resistance rose to at most 2.5 kOhm at slow_cold, which
 delays the 1 % settling of a full-scale step by about 1 ns.
+
+7. Layout
+---------
+
+The summer is drawn by the layout script with the kit's Magic device
+generators and built by `make build/layout/summer.gds`. Its devices have the
+sizes of the schematic, whose only change is that the estimated wire loads
+were removed.
+
+7.1 Floorplan
+~~~~~~~~~~~~~
+
+The block is 102.8 um wide and 44.1 um high. A row of PMOS devices in one
+n-well runs along the top, with the input pair at the left, the tail beside
+it to keep the tail node small, and the twelve-finger output source at the
+right. Each pair device is split into two 2-finger units, placed as dummy,
+xinn, xinp, xinp, xinn, dummy, so that both devices share one centroid. SUM
+is picked up by a Metal3 bus above the row and VZERO by one below it.
+
+The NMOS row holds the mirror straight under the pair, so that n1 and n2
+drop on short Metal4 lines, and the output driver under the source. The
+mirror uses the same order with single-finger units, and the second unit of
+each device is wired mirrored, so that the drains sit symmetrically about
+the centre. Every dummy has drain, source and gate on its own rail (VDDA or
+VSS) and is dropped by LVS. The n-well tie runs along the top of the PMOS row
+and the substrate tie under the NMOS row, so no transistor is more than
+13 um from a tie.
+
+C_F and C_C sit at the right edge next to OUT and leave their top plates on
+TopMetal1. R_F runs straight along the bottom across the whole width, from
+SUM at its left end to OUT at its right end, and R_Z lies under it, from n2
+to the top plate of C_C. Source and drain tracks run on Metal3 across the
+devices, and the nets between the rows run on Metal4.
+
+7.2 Extracted figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the drawn figures of `signoff run
+signoff/summer.toml` of 2026-12-20, which ended in SIGNOFF PASS.
+
+========================  ============
+Figure                    Value
+========================  ============
+summer.area_um2           4532.6 um2
+summer.wiring_fF          189.6 fF
+========================  ============
+
+The wiring figure adds every extracted capacitor once. The following table
+gives the capacitance attached to each net, where a capacitor between two
+nets counts for both. The schematic estimated 10 fF on tail, n1 and n2 and
+20 fF on OUT, about half of what was extracted.
+
+=========  ========  =========  ========
+Net        fF        Net        fF
+=========  ========  =========  ========
+vss        78.9      sum        22.7
+vdda       73.1      tail       20.3
+vbp        61.8      n2         18.1
+out        39.9      vzero      9.3
+n1         23.5      ccm        6.9
+=========  ========  =========  ========
+
+Magic also puts the capacitance of each rppd body (17.6 fF for R_F and
+7.2 fF for R_Z) on a node of its own, which connects to nothing else and is
+counted in the wiring figure. It settles at 0 V and couples less than 0.3 fF
+into OUT and SUM.
+
+The following table gives the summer testbench on the extracted netlist at
+each corner. Phase margin, unity-gain frequency and nonlinearity at the
+corner's own supply come from the same run. The phase margin is given at
+mid-scale and, in the next column, the least over mid-scale and both ends
+of the output range. Nonlinearity at 3.0 V comes from `signoff sim
+signoff/summer.toml summer --corner CORNER --at vdd=3.0`, run the same day.
+The SUM load is still the 0.5 pF estimate of nine multiplier outputs,
+because the multiplier is not extracted yet.
+
+=========  =========  =========  ==========  ==============  ==============
+Corner     PM (deg)   Least PM   Unity gain  Nonlinearity    Nonlinearity
+                      (deg)      (MHz)       (%)             at 3.0 V (%)
+=========  =========  =========  ==========  ==============  ==============
+typ        92.4       85.5       26.9        0.0012          0.0013
+slow_cold  104.5      98.3       31.4        0.00077         0.00077
+fast_hot   78.9       70.8       23.9        0.0025          0.0027
+=========  =========  =========  ==========  ==============  ==============
+
+The least margin is at fast_hot with OUT at 2.5 V. At 3.0 V it reads
+70.4 deg there. The schematic without wire loads reads 71.9 deg at the same
+point (`signoff sim signoff/summer.toml summer --corner fast_hot
+--schematic`, 2026-12-20), and with the former estimated loads it read
+70.95 deg in the CI run of commit d72a306, so the extracted wiring costs
+about 1 deg.
+
+The planted fault that halves C_C in the schematic and the layout script
+alike is caught in the same run, at 55.98 deg at fast_hot.
+
+7.3 Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**No EXTBlock over the resistors.** The first trial with an rppd showed no
+EXTBlock in the GDS that Magic writes. Magic's GDS input rules, which the
+extraction uses, take an rppd body only where EXTBlock covers it, and the DRC
+deck needs it too. The layout script now adds EXTBlock over each resistor's
+pSD, as the kit's PCell draws it, and writes summer.gds only when that step
+has run, so a failure leaves no GDS behind.
+
+**Latch-up rule on the first trial.** One PMOS with no well tie failed
+LU.a, which asks for an n-well tie within 20 um of every p+ diffusion. The
+PMOS row now has a tie along its top and the NMOS row a substrate tie below
+it.
+
+**N-well enclosure of the tie.** The first full layout failed NW.e1 twice,
+because the thick-oxide n-well tie ended 0.6 um from the well edge against
+0.62 um. The tie was shortened by 0.2 um at each end.
+
+**Metal2 area at the driver gates.** The generator gives each 0.5 um gate of
+xdrv a Metal2 pad of 0.28 by 0.29 um (0.081 um2 against 0.144 um2). The four
+unused bottom pads failed M2.d. Every driver gate pad is now lengthened
+outwards to 0.59 um, which also gives the Via2 on the top pads its
+enclosure.
