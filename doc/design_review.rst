@@ -133,3 +133,98 @@ fix and the test or run that covers it.
        gives eight).
      - kernel bench (n_slots = 3, four slots); logic bench codes 0 and 7
        not built yet (listed in signoff/pending)
+
+3. Review of the first cut
+--------------------------
+
+The first cut of the whole channel was reviewed from its netlists, benches,
+waveforms and one clean CI run, and the changes that followed were given to a
+reviewer with no part in them. Findings 9 to 18 are listed below in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Column enable steered the pairs' drain currents, so the 18 tails drew
+       180 uA through every exposure. Gating two tails at their drains had
+       kicked vbt by 23 mV for 150 ns in the input_path bench.
+     - high
+     - Tails gated by column enable on a tail line that does not move
+       (transconductor design notes).
+     - settle and kernel benches at every corner; integration_power_mw of
+       the power bench; vbt figures of the input_path bench
+   * - 10
+     - The 2/gm share of R_eff leaves 0.86 % of margin on kernel_error at
+       fast_hot (lowpass 3.14 %), and one input path's gain error reaches
+       -3.61 % at ff, 125 C and 3.0 V.
+     - medium
+     - The larger signal ratio is the chosen lever. It changes the
+       multiplier's unit ratio and the summer's R_F, so it is carried as an
+       open item until it is built and drawn.
+     - kernel_error at every corner; input_path gain error at the corners
+       and crossings
+   * - 11
+     - t_int of 8 bits in units of four clocks ends at 25.5 us, far short of
+       a normal exposure.
+     - medium
+     - Integration time from 100 ns to at least 30 ms, with its encoding in
+       the pin table.
+     - logic bench at the shortest and longest codes (not built yet, listed
+       in signoff/pending)
+   * - 12
+     - Read times and windows were typed in the decks and again in the
+       stimulus generators.
+     - medium
+     - The generators take every phase length from the sequencer's RTL and
+       write every timed source and read time.
+     - tests/test_stimulus_timing.py moves the first edge and checks that
+       every generated time follows
+   * - 13
+     - The co-simulated logic runs up to 0.15 ns ahead of a rejected analog
+       step ("XSPICE time is behind vtime").
+     - low
+     - None needed at a 25 ns clock. Recorded so that a larger gap is
+       noticed.
+     - kernel bench log
+   * - 14
+     - With the tails gated, turning them on at the freeze pushes
+       picture-dependent charge into the storage nodes, most into the
+       replica's, in the 50 ns before the shutter falls.
+     - high
+     - A freeze long enough for every storage node to settle after the
+       tails turn on (transconductor design notes).
+     - freeze bench at slow_cold and fast_hot, dark against full-white
+       frame after a 1 ms integration
+   * - 15
+     - The CPU budget could not be reached with the named levers.
+     - high
+     - Budget of 180 CPU minutes. The breakpoint lever was timed first
+       (bench notes), and the offset samples start from the typical
+       operating point.
+     - CPU time in each bench's header and in the CI run
+   * - 16
+     - A constant-gm tail bias swings the tail current 2:1 over the
+       corners and leaves the return mirror without margin at fast_hot.
+     - medium
+     - No constant-gm cell is used. Every bias still follows IBIAS.
+     - none needed
+   * - 17
+     - A circuit fault that patches only a drawn block's schematic changes
+       nothing that is simulated.
+     - medium
+     - The summer's Miller fault patches ip/summer.spice and
+       layout/summer.tcl alike and is built with the layout.
+     - [[fault]] entries of signoff/conv.toml and signoff/summer.toml
+   * - 18
+     - A dump path that keeps the tail current flowing does not gate the
+       tails.
+     - low
+     - The steering switches and dump diodes are removed.
+     - integration_power_mw of the power bench

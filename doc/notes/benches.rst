@@ -85,3 +85,56 @@ for the four kernels in turn, rising although Sobel selects the fewest
 copies. The supply current was still rising 2 us after the ramp. The power
 bench now gives each kernel 1 us from 3 us after the ramp and averages the
 last 500 ns, and reads 1.76 to 1.91 mW at typical.
+
+8. Where the kernel deck spends its time
+----------------------------------------
+
+The kernel deck's first 3.5 us (power-up, the dark frame and the first slot
+of the next frame) were timed at typical on the schematic of commit 358d7c7,
+one run a variant, in one `signoff sim` call on an otherwise idle machine.
+The following table gives the results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Variant
+     - CPU time (s)
+     - Accepted points
+     - Rejected points
+   * - deck as it stands, co-simulated sequencer
+     - 127.1
+     - 2234
+     - 661
+   * - the sequencer's lines as PWL sources, no d_cosim
+     - 110.8
+     - 2262
+     - 664
+   * - co-simulated, maximum step 25 ns in place of 5 ns
+     - stopped
+     -
+     -
+
+Only 14 of the 2233 time points fall on one of the 281 clock edges, so the
+digital clock adds no analog breakpoints worth removing. The 13 % that the
+co-simulation costs is its own evaluation, not extra points. The larger
+maximum step stopped with a timestep too small at a photodiode node at
+3.36 us. Binned by phase, the points crowd at the switching events: each
+250 ns slot takes about 250 points, of which 30 fall in the 150 ns after
+column enable has settled and the rest within 25 ns of the coefficient
+change, column enable's edges and the converter's strobe. More than 1000
+steps are shorter than 0.1 ns. The breakpoint lever is therefore not taken.
+The deck keeps its reltol of 1e-3, and no window, kernel or corner is
+dropped.
+
+9. Offset samples from the operating point
+------------------------------------------
+
+An offset sample spent about half of its 146 to 160 s bringing the supplies
+and bias lines up from zero. At typical the operating point converges in
+seconds, so each sample now starts from it, with the supplies at their
+levels and the pixels held at reset, and its frame begins 100 ns later.
+With reltol at 1e-3, as in the kernel deck, a sample takes 58 s (schematic
+of commit 358d7c7, nominal devices, one run). The offset read 5.451 mV in
+place of 5.477 mV with the default reltol, and the lowpass zero level
+4.139 mV in place of 4.353 mV.
