@@ -135,6 +135,6 @@ and bias lines up from zero. At typical the operating point converges in
 seconds, so each sample now starts from it, with the supplies at their
 levels and the pixels held at reset, and its frame begins 100 ns later.
 With reltol at 1e-3, as in the kernel deck, a sample takes 58 s (schematic
-of commit 358d7c7, nominal devices, one run). The offset read 5.451 mV in
-place of 5.477 mV with the default reltol, and the lowpass zero level
-4.139 mV in place of 4.353 mV.
+of commit 358d7c7, nominal devices, one run). The offset read -5.451 mV in
+place of -5.477 mV with the default reltol, and the lowpass zero level
+-4.139 mV in place of -4.353 mV.
