@@ -36,7 +36,9 @@ xrz   n2    ccm   vss rppd w=1u l=40u
 * R_F 25 kOhm, set by its measured transresistance at typical
 xrf   out   sum   vss rppd w=1u l=97.1u
 
-* C_F 0.32 pF, a closed-loop pole near 20 MHz
-xcf   out   sum   cap_cmim w=14.6u l=14.6u
+* C_F 0.45 pF, a closed-loop pole near 14 MHz. Its zero with R_F offsets the
+* pole that R_F makes with about 1.1 pF on SUM (nine drawn multipliers and the
+* input pair). 0.32 pF left 59.7 deg of phase margin at fast_hot.
+xcf   out   sum   cap_cmim w=17.3u l=17.3u
 
 .ends summer

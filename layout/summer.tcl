@@ -17,7 +17,7 @@ set sizes {
     xndummy   sg13_hv_nmos    8.0    2.0    1
     xdrv      sg13_hv_nmos    6.0    0.5    4
     xcc       cap_cmim       20.0   20.0    1
-    xcf       cap_cmim       14.6   14.6    1
+    xcf       cap_cmim       17.3   17.3    1
     xrz       rppd            1.0   40.0    1
     xrf       rppd            1.0   97.1    1
 }

@@ -135,32 +135,25 @@ counted in the wiring figure. It settles at 0 V and couples less than 0.3 fF
 into OUT and SUM.
 
 The following table gives the summer testbench on the extracted netlist at
-each corner. Phase margin, unity-gain frequency and nonlinearity at the
-corner's own supply come from the same run. The phase margin is given at
-mid-scale and, in the next column, the least over mid-scale and both ends
-of the output range. Nonlinearity at 3.0 V comes from `signoff sim
-signoff/summer.toml summer --corner CORNER --at vdd=3.0`, run the same day.
-The SUM load is still the 0.5 pF estimate of nine multiplier outputs,
-because the multiplier is not extracted yet.
+each corner, with C_F of 0.45 pF and SUM loaded by nine extracted
+multipliers (0.915 pF, section 8). The phase margin is given at mid-scale
+and, in the next column, the least over mid-scale and both ends of the
+output range. Every figure comes from `signoff sim signoff/summer.toml summer
+--corner CORNER` of 2026-12-20, which also runs each corner at 3.0 V.
 
 =========  =========  =========  ==========  ==============  ==============
 Corner     PM (deg)   Least PM   Unity gain  Nonlinearity    Nonlinearity
                       (deg)      (MHz)       (%)             at 3.0 V (%)
 =========  =========  =========  ==========  ==============  ==============
-typ        92.4       85.5       26.9        0.0012          0.0013
-slow_cold  104.5      98.3       31.4        0.00077         0.00077
-fast_hot   78.9       70.8       23.9        0.0025          0.0027
+typ        89.7       82.0       21.2        0.0012          0.0013
+slow_cold  101.4      94.0       23.6        0.00077         0.00077
+fast_hot   77.0       68.1       19.4        0.0025          0.0027
 =========  =========  =========  ==========  ==============  ==============
 
-The least margin is at fast_hot with OUT at 2.5 V. At 3.0 V it reads
-70.4 deg there. The schematic without wire loads reads 71.9 deg at the same
-point (`signoff sim signoff/summer.toml summer --corner fast_hot
---schematic`, 2026-12-20), and with the former estimated loads it read
-70.95 deg in the CI run of commit d72a306, so the extracted wiring costs
-about 1 deg.
-
-The planted fault that halves C_C in the schematic and the layout script
-alike is caught in the same run, at 55.98 deg at fast_hot.
+The least margin is at fast_hot with OUT at an end of its range. The
+planted fault that halves C_C in the schematic and the layout script alike
+is caught by `signoff run signoff/summer.toml` of the same day, at
+56.4 deg at fast_hot.
 
 7.3 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -186,3 +179,18 @@ xdrv a Metal2 pad of 0.28 by 0.29 um (0.081 um2 against 0.144 um2). The four
 unused bottom pads failed M2.d. Every driver gate pad is now lengthened
 outwards to 0.59 um, which also gives the Via2 on the top pads its
 enclosure.
+
+8. Phase margin with the drawn multipliers
+------------------------------------------
+
+Once the multiplier was drawn, its extracted netlist put 101.7 fF on SUM at
+typical (sum_capacitance_ff of the multiplier testbench), so nine of them
+load SUM with 0.915 pF in place of the 0.5 pF estimate. With that load the
+summer testbench read 59.7 deg at fast_hot (`signoff sim signoff/conv.toml
+summer --corner fast_hot`, 2026-12-20), below the specification's 60 deg.
+The pole that R_F makes with SUM's capacitance had moved down while the zero
+of R_F and C_F stayed at 20 MHz. C_F was raised from 0.32 pF (14.6 um
+square) to 0.45 pF (17.3 um square), in the schematic and the layout script
+alike, which gives 68.1 deg, and 0.57 pF gave 74.7 deg in the same trial.
+The smaller step was kept because C_F also sets the closed-loop pole, now
+near 14 MHz, which the settling row pays for.
