@@ -120,13 +120,4 @@ xssbc   sum   vcasn xsb   vss   sg13_hv_nmos w=2u  l=0.5u
 xcdpk   vpark vss   cap_cmim w=18u l=18u
 xcdcn   vcasn vss   cap_cmim w=18u l=18u
 
-* ---- wire loads ------------------------------------------------------------
-xcww0   w0    vss   cparasitic c=20f
-xcww1   w1    vss   cparasitic c=20f
-xcww2   w2    vss   cparasitic c=20f
-xcww3   w3    vss   cparasitic c=20f
-xcwsg   s     vss   cparasitic c=20f
-xcwsum  sum   vss   cparasitic c=30f
-xcwret  ret   vss   cparasitic c=10f
-
 .ends multiplier

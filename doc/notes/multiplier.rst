@@ -40,7 +40,7 @@ At w = -15 and x = 0.5 V the mirror carries 58 uA. With 80/2 um devices its
 drain-source voltage was 46 mV short of VDS,sat at fast_hot. The devices are
 now 160/1 um, with the same area, and mirror_margin_v reads 0.14 V at
 typical, 0.20 V at slow_cold and 0.06 V at fast_hot. The zero-signal offset
-at |w| = 15 grew from -2.7 mV to -3.6 mV at fast_hot with the shorter
+at \|w\| = 15 grew from -2.7 mV to -3.6 mV at fast_hot with the shorter
 devices.
 
 4. Unselected copy gates
@@ -72,3 +72,181 @@ for a weight set 25 ns before column enable rises, at x = 0.5 V.
    * - 0 to -15
      - 56 ns
      - 106 ns
+
+5. Layout
+---------
+
+The multiplier is drawn by a Magic script from the kit's device generators
+and explicit wires. Every device has its gate contacts at the bottom, so its
+gates leave downwards and its drains and sources upwards on Metal1 into a
+channel of Metal2 tracks, one track a net. Nets that leave their channel run
+on Metal3 spines in a margin left of the devices, and the decoupling
+capacitors reach their spines on Metal4. The cell is 136.8 um by 164.2 um.
+
+5.1 Floorplan
+~~~~~~~~~~~~~
+
+The rows are listed in the following table from the bottom. P-substrate ties
+run along the arrays and an n-well tie along both edges of the PMOS well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Reason for the place
+   * - return array
+     - switch, mirror and cascode of each return unit, in columns
+     - next to the gate select row, which keeps gr and gr0 to gr3 short
+   * - gate select and park
+     - xrgs, xrgp, xdgs and xdgp of each bit
+     - between the arrays, so that each gate line reaches its own array
+   * - inverters and steering
+     - coefficient inverters (NMOS), sign steering
+     - beside the diode lines and the ia and ib spines
+   * - direct array
+     - switch, mirror and cascode of each direct unit, in columns
+     - next to the return mirror, which keeps SUM short
+   * - standby
+     - xrsb, xrsbc, xssb, xssbc
+     - under the return mirror, on SUM and ret
+   * - n-well
+     - coefficient inverters (PMOS), return mirror, its cascodes
+     - one well for all PMOS
+
+Each array is one row of 21 units, a unit being the mirror device (8/2.5 um)
+with its own source switch (4/0.45 um) below it and its own cascode
+(2/0.5 um) above it. The units of one group are wired in parallel, so the
+drawn netlist has the schematic's devices. The following table gives the
+order of the mirror devices from left to right (d a diode unit, 0 to 3 a
+unit of copy 0 to 3), which puts the centroid of every group at the centre
+of the row. The end units are dummies with gate, drain and source on VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position
+     - 0
+     - 1 to 9
+     - 10
+     - 11 to 19
+     - 20
+   * - Unit
+     - dummy
+     - 2 3 d 3 2 3 d 3 1
+     - 0
+     - 1 3 d 3 2 3 d 3 2
+     - dummy
+
+The return mirror is 16 two-finger units of 10/1 um ordered ABBA ABBA ABBA
+ABBA (A the input device xrmi, B the output device xrmo), and its cascodes
+are 8 such units ordered ABBA ABBA. Every unit has its drain in the middle,
+shared by both fingers. SUM has the innermost spine, between the VSS and
+VDDA spines, and an empty track on each side in every channel, while the
+coefficient lines have the outermost spines.
+
+5.2 Area and capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from `signoff run signoff/multiplier.toml` on
+2026-12-20, which ended in SIGNOFF PASS, and from `signoff extract
+signoff/multiplier.toml multiplier` on the same layout. The area
+(multiplier.area_um2) is 22458 um^2 and the wiring capacitance
+(multiplier.wiring_fF) is 1739 fF. The largest shares lie between the
+neighbouring spines of the static coefficient lines w0 to w3 (154 fF), between
+ret and VDDA (52 fF) and between VSS and the gate and source lines of the
+8-unit copies (33 fF each). The following table gives the wiring capacitance of the pins that the
+neighbouring blocks see, summed over every capacitor on the net in the
+extracted netlist, and the whole load on SUM, wiring and junctions, which the
+multiplier bench reads from the current into SUM at 1 MHz at w = +15 and
+full input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Largest share
+     - Whole load, typ / slow_cold / fast_hot
+   * - SUM
+     - 40.2 fF
+     - 9.5 fF to VDDA, 8.0 fF to VSS
+     - 101.7 / 103.0 / 100.3 fF
+   * - ia
+     - 7.1 fF
+     - 3.0 fF to gr, 2.8 fF to ib
+     -
+   * - ib
+     - 7.1 fF
+     - 2.8 fF to ia, 2.2 fF to s_n
+     -
+
+The same bench on the schematic reads 43.1 fF on SUM at typical, so nine
+drawn multipliers put about 0.92 pF on the summing node.
+
+5.3 Weight error
+~~~~~~~~~~~~~~~~
+
+The row weight_error of the multiplier's own configuration holds the
+multiplier alone at full input (5 uA a side on 10.5 uA). At each w from -15
+to -1 and 1 to 15 the bench takes the SUM current at zero and at full input.
+The figure is the largest deviation of its change from w times the ideal
+unit, a quarter of the change in the input difference, in percent of that
+ideal at \|w\| = 15. The limit of 0.35 % is half of the 0.7 % that section 4
+of Architecture of the 3x3 convolution channel gives binary weight and copy
+mismatch in the kernel error budget, which leaves about 0.6 % in RSS to
+mismatch.
+
+The zero-input current is left out of the figure and printed apart as
+residue_pct. It is the return mirror's ratio error times the common-mode
+current, which belongs to the budget's 0.5 % for return-mirror and
+common-mode residue and shows as offset. A first version of the bench, which
+took the deviation of the full-input current itself, read 0.65 % at w = -15
+at fast_hot on the schematic, mostly this residue. The following table gives
+both figures from the sign-off run above, on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - weight_error_pct
+     - residue_pct
+   * - typ
+     - 0.154
+     - 0.212
+   * - slow_cold
+     - 0.110
+     - 0.153
+   * - fast_hot
+     - 0.252
+     - 0.399
+
+Extraction moves the figure by less than 0.001 % at every corner, because
+the extraction holds capacitance only and the bench is DC.
+
+5.4 Failures met in the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. The first DRC run found the n-well 0.2 um past its tie diffusion against
+   the 0.62 um that NW.e1 asks inside thick oxide. The well now reaches
+   0.7 um past both ties.
+2. The same run found Metal2 pads of 0.3 by 0.3 um where each tie's Metal1
+   steps up to its spine, under the 0.144 um^2 of M2.d. The pads are now
+   0.3 by 0.6 um.
+3. LVS refused the schematic while it held the estimated wire loads, which
+   are ideal elements. They are gone, and the extraction carries the wiring.
+4. The first floorplan put the direct array under the return array and the
+   ports' spines in pin order. SUM then had 83 fF of wiring, with 15.2 fF to
+   the sign line s beside its spine and 11.5 fF to gd. The direct array
+   moved next to the return mirror, SUM's spine moved between the supply
+   spines with the coefficient lines outermost, and SUM got an empty track
+   on each side. Its wiring fell to 43.5 fF. Putting the drain of every
+   return mirror and cascode unit in the middle took it to 40.2 fF and the
+   whole load on SUM from 114.8 fF to 101.7 fF at typical.
+5. Operating points of the extracted netlist took 400 to 600 Newton
+   iterations each from zero, 60 to 120 s of CPU a corner for 60 of them,
+   and at slow_cold some failed on the schematic until a 1 TOhm shunt was
+   put on every node. The
+   bench now sweeps the input from zero to full in one DC sweep at each
+   weight and starts from node hints that follow the corner, which brings it
+   to 6 to 7 s a corner with no shunt and no change in the figure.
