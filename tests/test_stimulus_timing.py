@@ -70,7 +70,7 @@ def test_offset_reads_two_ns_before_each_strobe_falls():
 
 
 def rtl_with(tmp_path, freeze):
-    text = timing.RTL.read_text().replace("FREEZE_CLOCKS = 10'd2;", f"FREEZE_CLOCKS = 10'd{freeze};")
+    text = re.sub(r"FREEZE_CLOCKS = 10'd\d+;", f"FREEZE_CLOCKS = 10'd{freeze};", timing.RTL.read_text())
     path = tmp_path / "sequencer.sv"
     path.write_text(text)
     return path
