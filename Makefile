@@ -6,15 +6,18 @@ COSIM      := $(BUILD)/cosim
 RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 PYTHON     ?= python3
 
-.PHONY: all cosim stimulus layout layout-png test kernel signoff clean
+.PHONY: all cosim stimulus layout extracted layout-png crossings test kernel signoff clean
 
-all: cosim stimulus layout
+all: cosim stimulus layout extracted
 
 # ---- bench stimulus ------------------------------------------------------------
-stimulus: $(BUILD)/kernel/stimulus.inc $(addprefix $(BUILD)/,$(addsuffix /stimulus.inc,settle offset power))
+stimulus: $(BUILD)/kernel/stimulus.inc $(addprefix $(BUILD)/,$(addsuffix /stimulus.inc,settle offset power freeze))
 
 $(BUILD)/kernel/stimulus.inc: tools/kernel_stimulus.py tools/kernels.py tools/timing.py rtl/sequencer.sv tests/cases/patch.txt
 	$(PYTHON) tools/kernel_stimulus.py tests/cases/patch.txt $(BUILD)/kernel
+
+$(BUILD)/freeze/stimulus.inc: tools/freeze_stimulus.py tools/kernel_stimulus.py tools/kernels.py tools/timing.py rtl/sequencer.sv
+	$(PYTHON) tools/freeze_stimulus.py $(BUILD)/freeze
 
 $(BUILD)/%/stimulus.inc: tools/bench_stimulus.py tools/kernel_stimulus.py tools/kernels.py tools/timing.py rtl/sequencer.sv
 	$(PYTHON) tools/bench_stimulus.py $* $(BUILD)/$*
@@ -48,10 +51,29 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	    || { tail -n 30 $*.log; exit 1; }
 	test -s $@ || { tail -n 30 $(LAYOUT)/$*.log; exit 1; }
 
+# Magic extracts every finger as a device of its own, which made the whole
+# channel nearly three times slower per time point. The channel simulates the
+# extraction with parallel fingers merged back, as the schematic draws them.
+EXTRACTED  := $(BUILD)/extracted
+
+extracted: $(addprefix $(EXTRACTED)/,$(addsuffix _merged.spice,$(BLOCKS)))
+
+$(EXTRACTED)/%_merged.spice: $(LAYOUT)/%.gds ip/%.spice tools/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_parallel.py $(EXTRACTED)/$*.spice $@
+
 layout-png: layout
 	for block in $(BLOCKS); do \
 	    klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
 	done
+
+# ---- crossings -----------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI. input_path probes
+# devices by name, so it runs on the schematics.
+crossings: all
+	signoff sim signoff/crossings/crossings.toml pixel summer level_shifter freeze -j 4 --out $(BUILD)/crossings/blocks
+	signoff sim signoff/crossings/crossings.toml input_path --schematic -j 4 --out $(BUILD)/crossings/input_path
+	cat $(BUILD)/crossings/blocks/spec/table.md $(BUILD)/crossings/input_path/spec/table.md > $(BUILD)/crossings/table.md
 
 # ---- tests and sign-off -------------------------------------------------------
 test:

@@ -1,65 +1,62 @@
 * ----------------------------------------------------------------------------
 * input_path.sp  one input path from storage node to SUM
 * ----------------------------------------------------------------------------
-* CPU time: typ 84 s, slow_cold 101 s, fast_hot 83 s
+* CPU time: typ 131 s, slow_cold 148 s, fast_hot 151 s (schematic)
 
 * ---- corner levels ---------------------------------------------------------
 * Storage-node dark level, picked by the corner's supply. A run with the
 * supply moved off its corner value keeps the typical 2.3 V.
 .param dark = {vdd < 3.15 ? 1.6 : (vdd > 3.45 ? 2.6 : 2.3)}
 .param vzero = 1.2
+.param vh = {vdd}
 
 * ---- supplies --------------------------------------------------------------
 * The bias block has its own source, so the path's current can be read alone.
 vdda   vdda   0  {vdd}
 vddb   vddb   0  {vdd}
+vddd   vddd   0  {vddd}
 
 * ---- bias reference --------------------------------------------------------
 ibias  vddb   ibias  10u
 rbias  vddb   ibias  20meg
 
 * ---- storage nodes ---------------------------------------------------------
-* x is the fall of inp below the replica's level on inn.
+* x is the fall of inp below the replica's level on inn. In each slot x is
+* held at 0.5 V for 1 us, ramped to 0 over 1.6 us and held at 0 for 200 ns,
+* slowly enough that the ramp reads as the static transfer.
 vinn   innsrc 0      {dark}
 rinn   innsrc inn    2k
 vdark  dk     0      {dark}
-vx     dk     inpsrc dc 0
+vx     dk     inpsrc dc 0.5 pwl(0 0.5
++  1500n 0.5  3100n 0  3500n 0  3600n 0.5
++  4800n 0.5  6400n 0  6800n 0  6900n 0.5
++  8100n 0.5  9700n 0 10100n 0 10200n 0.5
++ 11400n 0.5 13000n 0 13400n 0 13500n 0.5
++ 14700n 0.5 16300n 0 16700n 0 16800n 0.5)
 rinp   inpsrc inp    2k
 
-* ---- column enable and coefficients ----------------------------------------
-* Slots of 1 us at x = 0.5 V, with 1 ns edges. Each weight is set 25 ns
-* before column enable rises and after 275 ns with column enable low, so the
-* diodes start from the keep-alive level. Cases in order: +8, +15, -8, -15.
-.param vh = {vdd}
-vcol   colsrc  0 dc {vh} pwl(0 0
-+  325n 0  326n {vh}  1325n {vh}  1326n 0
-+ 1825n 0 1826n {vh}  2825n {vh}  2826n 0
-+ 3325n 0 3326n {vh}  4325n {vh}  4326n 0
-+ 4825n 0 4826n {vh}  5825n {vh}  5826n 0)
-vcoln  colnsrc 0 dc 0 pwl(0 {vh}
-+  325n {vh}  326n 0  1325n 0  1326n {vh}
-+ 1825n {vh} 1826n 0  2825n 0  2826n {vh}
-+ 3325n {vh} 3326n 0  4325n 0  4326n {vh}
-+ 4825n {vh} 4826n 0  5825n 0  5826n {vh})
-rcol   colsrc  col_en   500
-rcoln  colnsrc col_en_n 500
+* ---- column enable ---------------------------------------------------------
+* Through the channel's own level shifter, whose edge order (the rising
+* output about 1 ns ahead) the tail gating relies on. Slots of 2.8 us, one
+* case each, in order: +15, -15, +8, -8, +1.
+vcol   colsrc 0 pwl(0 0
++   500n 0   501n {vddd}  3300n {vddd}  3301n 0
++  3800n 0  3801n {vddd}  6600n {vddd}  6601n 0
++  7100n 0  7101n {vddd}  9900n {vddd}  9901n 0
++ 10400n 0 10401n {vddd} 13200n {vddd} 13201n 0
++ 13700n 0 13701n {vddd} 16500n {vddd} 16501n 0)
+rcol   colsrc col_in 500
+xls    col_in col_en col_en_n vddd vdda 0 level_shifter
+xcwen  col_en   0 cparasitic c=200f
+xcwenn col_en_n 0 cparasitic c=200f
 
-vw0    w0src  0 dc 0 pwl(0 0
-+ 1800n 0 1801n {vh} 2850n {vh} 2851n 0
-+ 4800n 0 4801n {vh} 5850n {vh} 5851n 0)
-vw1    w1src  0 dc 0 pwl(0 0
-+ 1800n 0 1801n {vh} 2850n {vh} 2851n 0
-+ 4800n 0 4801n {vh} 5850n {vh} 5851n 0)
-vw2    w2src  0 dc 0 pwl(0 0
-+ 1800n 0 1801n {vh} 2850n {vh} 2851n 0
-+ 4800n 0 4801n {vh} 5850n {vh} 5851n 0)
-vw3    w3src  0 dc 0 pwl(0 0
-+  300n 0  301n {vh} 1350n {vh} 1351n 0
-+ 1800n 0 1801n {vh} 2850n {vh} 2851n 0
-+ 3300n 0 3301n {vh} 4350n {vh} 4351n 0
-+ 4800n 0 4801n {vh} 5850n {vh} 5851n 0)
-vsgn   ssrc   0 dc 0 pwl(0 0
-+ 3300n 0 3301n {vh} 5850n {vh} 5851n 0)
+* ---- coefficients ----------------------------------------------------------
+* Each set 25 ns before column enable rises, as the settle bench does.
+vw0    w0src  0 pwl(0 0  475n 0  476n {vh}  7075n {vh}  7076n 0 13675n 0 13676n {vh})
+vw1    w1src  0 pwl(0 0  475n 0  476n {vh}  7075n {vh}  7076n 0)
+vw2    w2src  0 pwl(0 0  475n 0  476n {vh}  7075n {vh}  7076n 0)
+vw3    w3src  0 pwl(0 0  475n 0  476n {vh} 13675n {vh} 13676n 0)
+vsgn   ssrc   0 pwl(0 0 3775n 0 3776n {vh}  7075n {vh}  7076n 0 10375n 0 10376n {vh} 13675n {vh} 13676n 0)
 rw0    w0src  w0 1k
 rw1    w1src  w1 1k
 rw2    w2src  w2 1k
@@ -82,6 +79,36 @@ xbias  ibias vbn vbp vbt vcasn vcasp vpark vddb 0 bias
 xgm    inp inn col_en col_en_n ia ib vbt vdda 0 transconductor
 xmul   ia ib w0 w1 w2 w3 s sum vbn vcasn vcasp vpark vdda 0 multiplier
 
+* ---- the other sixteen tails -----------------------------------------------
+* Eight more transconductors at x = 0, on the same tail line and column
+* enable, each into a pair of diodes like the multiplier's.
+vdkn   dkn    0  {dark}
+rdkn   dkn    dkin 2k
+xgm1   dkin dkin col_en col_en_n ia1 ib1 vbt vdda 0 transconductor
+xgm2   dkin dkin col_en col_en_n ia2 ib2 vbt vdda 0 transconductor
+xgm3   dkin dkin col_en col_en_n ia3 ib3 vbt vdda 0 transconductor
+xgm4   dkin dkin col_en col_en_n ia4 ib4 vbt vdda 0 transconductor
+xgm5   dkin dkin col_en col_en_n ia5 ib5 vbt vdda 0 transconductor
+xgm6   dkin dkin col_en col_en_n ia6 ib6 vbt vdda 0 transconductor
+xgm7   dkin dkin col_en col_en_n ia7 ib7 vbt vdda 0 transconductor
+xgm8   dkin dkin col_en col_en_n ia8 ib8 vbt vdda 0 transconductor
+xld1a  ia1 ia1 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld1b  ib1 ib1 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld2a  ia2 ia2 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld2b  ib2 ib2 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld3a  ia3 ia3 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld3b  ib3 ib3 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld4a  ia4 ia4 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld4b  ib4 ib4 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld5a  ia5 ia5 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld5b  ib5 ib5 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld6a  ia6 ia6 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld6b  ib6 ib6 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld7a  ia7 ia7 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld7b  ib7 ib7 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld8a  ia8 ia8 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld8b  ib8 ib8 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+
 * ---- loads of the shared lines ---------------------------------------------
 * Gate loads of the pixel sinks (eighteen units) and an estimate for the
 * summer (sixteen units).
@@ -92,166 +119,158 @@ xldp   vddb vbp vddb vddb sg13_hv_pmos w=160u l=2u ng=16
 .csparam supply = {vdd}
 
 .control
-save i(vsum) i(vdda) i(vddb) i(vrf) v(col_en) v(dk) v(inpsrc)
-+ v(vdda) v(xgm.srca) v(xgm.srcb)
+save i(vsum) i(vdda) i(vddb) i(vrf) v(col_en) v(dk) v(inpsrc) v(vbt) v(xgm.vbl)
++ v(vdda) v(xgm.tda) v(xgm.tdb)
 + v(xmul.xd3) v(xmul.xr3) v(xmul.sd3) v(xmul.sr3) v(xmul.gd) v(xmul.gr) v(xmul.xd) v(xmul.xr)
 + @n.xgm.xtaila.nsg13_hv_pmos[vdss] @n.xgm.xtailb.nsg13_hv_pmos[vdss]
 + @n.xmul.xdc3.nsg13_hv_nmos[vdss] @n.xmul.xrc3.nsg13_hv_nmos[vdss]
 + v(xmul.xpi) v(xmul.xpo) @n.xmul.xrmi.nsg13_hv_pmos[vdss] @n.xmul.xrmo.nsg13_hv_pmos[vdss]
 
-* static transfer, one weight at a time
-* Gain error is referred to the replica R_F, offset is the zero-signal
-* current times R_F, and nonlinearity is the largest deviation from the
-* best-fit line over x = 0 to 0.5 V in percent of the fitted span.
-let high = supply
+* feedback resistance
 op
 let feedback = -1 / i(vrf)
 set rf = $&feedback
 let feedback_kohm = feedback / 1000
 echo "feedback_kohm = $&feedback_kohm"
 
-* w = +15
-alter vw0 dc = high
-alter vw1 dc = high
-alter vw2 dc = high
-alter vw3 dc = high
-alter vsgn dc = 0
-dc vx 0 0.5 0.05
-let weight = 15
+tran 1n 16.8u
+let pull = -i(vsum)
 let x = v(dk) - v(inpsrc)
-let pull = -i(vsum)
-let mx = mean(x)
-let my = mean(pull)
-let slope = mean((x - mx) * (pull - my)) / mean((x - mx) * (x - mx))
-let fit = my + slope * (x - mx)
-let gain_error = 100 * (slope * $rf / (weight / 8) - 1)
-let nonlinearity = 100 * vecmax(abs(pull - fit)) / (abs(slope) * 0.5)
-let offset = 1000 * $rf * pull[0]
-echo "gain_error_p15_pct = $&gain_error"
-echo "nonlinearity_p15_pct = $&nonlinearity"
-echo "offset_p15_mv = $&offset"
-
-* headroom over the sweep
-* Margins are VDS less the model's VDS,sat. The 8-unit copies stand for all
-* copies, which run at the same density.
-let tail_vsd_a = v(vdda) - v(xgm.srca)
-let tail_vsd_b = v(vdda) - v(xgm.srcb)
-let tail_margin = vecmin(tail_vsd_a - @n.xgm.xtaila.nsg13_hv_pmos[vdss])
-let tail_margin_b = vecmin(tail_vsd_b - @n.xgm.xtailb.nsg13_hv_pmos[vdss])
-if tail_margin_b < tail_margin
-  let tail_margin = tail_margin_b
-end
-let tail_vsd = vecmin(tail_vsd_a)
-if vecmin(tail_vsd_b) < tail_vsd
-  let tail_vsd = vecmin(tail_vsd_b)
-end
-let copy_margin = vecmin(v(xmul.xd3) - v(xmul.sd3) - @n.xmul.xdc3.nsg13_hv_nmos[vdss])
-let copy_margin_r = vecmin(v(xmul.xr3) - v(xmul.sr3) - @n.xmul.xrc3.nsg13_hv_nmos[vdss])
-if copy_margin_r < copy_margin
-  let copy_margin = copy_margin_r
-end
-let diode_cascode_vds = vecmin(v(xmul.gd) - v(xmul.xd))
-let diode_cascode_vds_r = vecmin(v(xmul.gr) - v(xmul.xr))
-if diode_cascode_vds_r < diode_cascode_vds
-  let diode_cascode_vds = diode_cascode_vds_r
-end
-echo "tail_vsd_v = $&tail_vsd"
-echo "tail_margin_v = $&tail_margin"
-echo "copy_margin_v = $&copy_margin"
-echo "diode_cascode_vds_v = $&diode_cascode_vds"
-
-* supply currents at x = 0.5 V
-let idd_path = -1e6 * i(vdda)[10]
-let idd_bias = -1e6 * i(vddb)[10]
-echo "idd_path_ua = $&idd_path"
-echo "idd_bias_ua = $&idd_bias"
-
-* w = -15
-alter vsgn dc = high
-dc vx 0 0.5 0.05
-let weight = -15
-let x = v(dk) - v(inpsrc)
-let pull = -i(vsum)
-let mx = mean(x)
-let my = mean(pull)
-let slope = mean((x - mx) * (pull - my)) / mean((x - mx) * (x - mx))
-let fit = my + slope * (x - mx)
-let gain_error = 100 * (slope * $rf / (weight / 8) - 1)
-let nonlinearity = 100 * vecmax(abs(pull - fit)) / (abs(slope) * 0.5)
-let offset = 1000 * $rf * pull[0]
-echo "gain_error_m15_pct = $&gain_error"
-echo "nonlinearity_m15_pct = $&nonlinearity"
-echo "offset_m15_mv = $&offset"
-
-* return mirror headroom, 58 uA at full swing
-let mirror_margin = vecmin(v(vdda) - v(xmul.xpo) - @n.xmul.xrmo.nsg13_hv_pmos[vdss])
-let mirror_margin_in = vecmin(v(vdda) - v(xmul.xpi) - @n.xmul.xrmi.nsg13_hv_pmos[vdss])
-if mirror_margin_in < mirror_margin
-  let mirror_margin = mirror_margin_in
-end
-echo "mirror_margin_v = $&mirror_margin"
-
-* w = +8
-alter vsgn dc = 0
-alter vw0 dc = 0
-alter vw1 dc = 0
-alter vw2 dc = 0
-dc vx 0 0.5 0.05
-let weight = 8
-let x = v(dk) - v(inpsrc)
-let pull = -i(vsum)
-let mx = mean(x)
-let my = mean(pull)
-let slope = mean((x - mx) * (pull - my)) / mean((x - mx) * (x - mx))
-let fit = my + slope * (x - mx)
-let gain_error = 100 * (slope * $rf / (weight / 8) - 1)
-let nonlinearity = 100 * vecmax(abs(pull - fit)) / (abs(slope) * 0.5)
-let offset = 1000 * $rf * pull[0]
-echo "gain_error_p8_pct = $&gain_error"
-echo "nonlinearity_p8_pct = $&nonlinearity"
-echo "offset_p8_mv = $&offset"
-
-* w = +1
-alter vw0 dc = high
-alter vw3 dc = 0
-dc vx 0 0.5 0.05
-let weight = 1
-let x = v(dk) - v(inpsrc)
-let pull = -i(vsum)
-let mx = mean(x)
-let my = mean(pull)
-let slope = mean((x - mx) * (pull - my)) / mean((x - mx) * (x - mx))
-let fit = my + slope * (x - mx)
-let gain_error = 100 * (slope * $rf / (weight / 8) - 1)
-let nonlinearity = 100 * vecmax(abs(pull - fit)) / (abs(slope) * 0.5)
-let offset = 1000 * $rf * pull[0]
-echo "gain_error_p1_pct = $&gain_error"
-echo "nonlinearity_p1_pct = $&nonlinearity"
-echo "offset_p1_mv = $&offset"
-
-* settling after a weight change from 0, x = 0.5 V
-* The band is 1 % of each case's own final current, taken over its last
-* 100 ns of column enable.
-alter vw0 dc = 0
-alter vcol dc = 0
-alter vcoln dc = high
-alter vx dc = 0.5
-tran 0.2n 6.3u
-let pull = -i(vsum)
 let half = supply / 2
+
+* per slot
+* Gain error is the change of the settled current from x = 0.5 V to x = 0,
+* referred to the replica R_F. Offset is the current at x = 0 times R_F, and
+* nonlinearity is the largest deviation from the best-fit line over the
+* ramp, in percent of the fitted span. Settling is to 1 % of the slot's own
+* final current at x = 0.5 V. Margins are VDS less the model's VDS,sat, and
+* the 8-unit copies stand for all copies, which run at the same density.
 let slot = 0
-foreach label p8 p15 m8 m15
-  let edge = 325e-9 + 1500e-9 * slot
+foreach label p15 m15 p8 m8 p1
+  if slot = 0
+    let weight = 15
+  end
+  if slot = 1
+    let weight = -15
+  end
+  if slot = 2
+    let weight = 8
+  end
+  if slot = 3
+    let weight = -8
+  end
+  if slot = 4
+    let weight = 1
+  end
+  let edge = 450e-9 + 3300e-9 * slot
   meas tran tcol when v(col_en)=half rise=1 from=$&edge
-  let settled_from = edge + 900e-9
-  let settled_to = edge + 1000e-9
-  meas tran final avg pull from=$&settled_from to=$&settled_to
-  let error = abs(pull - final) / abs(0.01 * final)
-  meas tran tsettle when error=1 fall=last from=$&tcol to=$&settled_to
+  let edge_from = tcol - 20e-9
+  let edge_to = tcol - 1e-9
+  meas tran vbt_before avg v(vbt) from=$&edge_from to=$&edge_to
+  let window_to = tcol + 1000e-9
+  meas tran vbt_low min v(vbt) from=$&tcol to=$&window_to
+  meas tran vbt_high max v(vbt) from=$&tcol to=$&window_to
+  let kick = 1000 * (vbt_low - vbt_before)
+  if vbt_high - vbt_before > vbt_before - vbt_low
+    let kick = 1000 * (vbt_high - vbt_before)
+  end
+  let vbt_error = abs(v(vbt) - vbt_before) / 0.1e-3
+  meas tran trecover when vbt_error=1 fall=last from=$&tcol to=$&window_to
+  let recovery = 1e9 * (trecover - tcol)
+  if vecmax(vbt_error) < 1
+    let recovery = 0
+  end
+  let held_from = tcol + 900e-9
+  meas tran vbl_held avg v(xgm.vbl) from=$&held_from to=$&window_to
+  let held_shift = 1000 * (vbl_held - vbt_before)
+
+  let settled_from = tcol + 900e-9
+  meas tran full avg pull from=$&settled_from to=$&window_to
+  let error = abs(pull - full) / abs(0.01 * full)
+  meas tran tsettle when error=1 fall=last from=$&tcol to=$&window_to
   let settle = 1e9 * (tsettle - tcol)
+  let zero_from = tcol + 2600e-9
+  let zero_to = tcol + 2780e-9
+  meas tran zero avg pull from=$&zero_from to=$&zero_to
+  let gain_error = 100 * ((full - zero) * $rf / (weight / 8 * 0.5) - 1)
+  let offset = 1000 * $rf * zero
+
+  let ramp_from = tcol + 1100e-9
+  let ramp_to = tcol + 2500e-9
+  meas tran ramp_x_from find x at=$&ramp_from
+  meas tran ramp_x_to find x at=$&ramp_to
+  let inside = (time gt ramp_from) * (time lt ramp_to)
+  let count = mean(inside)
+  let mx = mean(inside * x) / count
+  let my = mean(inside * pull) / count
+  let slope = mean(inside * (x - mx) * (pull - my)) / mean(inside * (x - mx) * (x - mx))
+  let deviation = inside * abs(pull - my - slope * (x - mx))
+  let nonlinearity = 100 * vecmax(deviation) / (abs(slope) * (ramp_x_from - ramp_x_to))
+
+  echo "gain_error_{$label}_pct = $&gain_error"
+  echo "nonlinearity_{$label}_pct = $&nonlinearity"
+  echo "offset_{$label}_mv = $&offset"
   echo "settle_{$label}_ns = $&settle"
+  echo "vbt_kick_{$label}_mv = $&kick"
+  echo "vbt_recovery_{$label}_ns = $&recovery"
+  echo "held_shift_{$label}_mv = $&held_shift"
+
+  let on_from = tcol + 500e-9
+  let on_to = tcol + 2780e-9
+  let tail_a = v(vdda) - v(xgm.tda) - @n.xgm.xtaila.nsg13_hv_pmos[vdss]
+  let tail_b = v(vdda) - v(xgm.tdb) - @n.xgm.xtailb.nsg13_hv_pmos[vdss]
+  meas tran margin_a min tail_a from=$&on_from to=$&on_to
+  meas tran margin_b min tail_b from=$&on_from to=$&on_to
+  let tail_margin = margin_a
+  if margin_b < tail_margin
+    let tail_margin = margin_b
+  end
+  if slot = 0
+    let copy_d = v(xmul.xd3) - v(xmul.sd3) - @n.xmul.xdc3.nsg13_hv_nmos[vdss]
+    let copy_r = v(xmul.xr3) - v(xmul.sr3) - @n.xmul.xrc3.nsg13_hv_nmos[vdss]
+    meas tran copy_margin_d min copy_d from=$&on_from to=$&on_to
+    meas tran copy_margin_r min copy_r from=$&on_from to=$&on_to
+    let copy_margin = copy_margin_d
+    if copy_margin_r < copy_margin
+      let copy_margin = copy_margin_r
+    end
+    let cascode_d = v(xmul.gd) - v(xmul.xd)
+    let cascode_r = v(xmul.gr) - v(xmul.xr)
+    meas tran cascode_vds_d min cascode_d from=$&on_from to=$&on_to
+    meas tran cascode_vds_r min cascode_r from=$&on_from to=$&on_to
+    let cascode_vds = cascode_vds_d
+    if cascode_vds_r < cascode_vds
+      let cascode_vds = cascode_vds_r
+    end
+    meas tran idd_path avg i(vdda) from=$&zero_from to=$&zero_to
+    meas tran idd_bias avg i(vddb) from=$&zero_from to=$&zero_to
+    let idd_path_ua = -1e6 * idd_path
+    let idd_bias_ua = -1e6 * idd_bias
+    echo "tail_margin_v = $&tail_margin"
+    echo "copy_margin_v = $&copy_margin"
+    echo "diode_cascode_vds_v = $&cascode_vds"
+    echo "idd_path_ua = $&idd_path_ua"
+    echo "idd_bias_ua = $&idd_bias_ua"
+  end
+  if slot = 1
+    let mirror_o = v(vdda) - v(xmul.xpo) - @n.xmul.xrmo.nsg13_hv_pmos[vdss]
+    let mirror_i = v(vdda) - v(xmul.xpi) - @n.xmul.xrmi.nsg13_hv_pmos[vdss]
+    meas tran mirror_margin_o min mirror_o from=$&on_from to=$&on_to
+    meas tran mirror_margin_i min mirror_i from=$&on_from to=$&on_to
+    let mirror_margin = mirror_margin_o
+    if mirror_margin_i < mirror_margin
+      let mirror_margin = mirror_margin_i
+    end
+    echo "mirror_margin_v = $&mirror_margin"
+  end
   let slot = slot + 1
 end
+
+* supply currents with column enable low, path and bias
+meas tran idd_off_path avg i(vdda) from=16.6e-6 to=16.8e-6
+meas tran idd_off_bias avg i(vddb) from=16.6e-6 to=16.8e-6
+let idd_off_ua = -1e6 * (idd_off_path + idd_off_bias)
+echo "idd_off_ua = $&idd_off_ua"
 .endc
 
 .end

@@ -113,12 +113,14 @@ The sequencer's pins are listed in the following table.
 -----------
 
 A frame is a reset of 10 clocks with the shutter open, integration for
-4 t_int clocks, then a freeze of two clocks in which col_en is high while
-the shutter is still open. The shutter falls at the end of the freeze,
+4 t_int clocks, then a freeze of eight clocks in which col_en is high while
+the shutter is still open. The tails turn on at the start of the freeze, and
+its length lets every storage node settle from the charge that they push
+through the pairs' gates before the shutter falls. The shutter falls at the end of the freeze,
 col_en stays high for one more clock with sink_en, and after one clock with
 both low the n_slots + 1 slots follow. In a slot col_en is high for clocks
 0 to 8, sample is high in clocks 8 and 9, and the coefficients may change in
-clock 9. A frame therefore lasts 14 + 4 t_int + 10 (n_slots + 1) clocks,
+clock 9. A frame therefore lasts 20 + 4 t_int + 10 (n_slots + 1) clocks,
 and the sequencer spends one idle clock before the next frame. Every line is
 registered and lags the phase by one clock. Between frames the pixels are
 held at reset with the shutter open and the sinks on, so that no storage
@@ -146,10 +148,10 @@ subcircuit a file in ip/. ip/channel.spice instantiates them.
      - pixel of nine units with its reset held on
    * - transconductor
      - 9
-     - 100/0.6 um PMOS pair in source-tied wells, two 10 uA tails,
-       347.5 um rppd degeneration for R_eff of 99.6 kOhm, outputs steered
-       by column enable between the multiplier and dump diodes, keep-alive
-       of 1/20 of a tail into each output
+     - 100/0.6 um PMOS pair in source-tied wells, two 10 uA tails gated
+       by column enable at their drains and biased from a held copy of the
+       tail line on 3 pF, 347.5 um rppd degeneration for R_eff of
+       99.6 kOhm, keep-alive of 1/20 of a tail into each output
    * - multiplier
      - 9
      - two cascoded NMOS diodes, binary copies of 1, 2, 4 and 8 units of
@@ -159,7 +161,7 @@ subcircuit a file in ip/. ip/channel.spice instantiates them.
    * - summer
      - 1
      - Miller two-stage amplifier with a PMOS input pair, 40 uA and 120 uA
-       stages, 25 kOhm rppd feedback with 0.32 pF cap_cmim across it
+       stages, 25 kOhm rppd feedback with 0.45 pF cap_cmim across it
    * - level_shifter
      - 4
      - hv NMOS pull-downs, 1/2 um cross-coupled hv PMOS keepers, input
@@ -170,11 +172,11 @@ subcircuit a file in ip/. ip/channel.spice instantiates them.
      - 10 uA from IBIAS into vbn, vbp, the tail line vbt, the cascode lines
        vcasn and vcasp and the parking line vpark, each decoupled
 
-The transconductor's tails are not switched. Gating them, as the
-specification describes, kicked the shared tail line through the tails' gate
-charge, and the gm share of R_eff followed that line for about 150 ns.
-Column enable therefore steers the pair's drain currents between the
-multiplier and a dump diode. This departure is listed in signoff/pending.
+Column enable gates the transconductors' tails, so no tail current flows
+while the pixels integrate. Each transconductor runs its tails from its own
+held copy of the tail line, so their gate charge never reaches the shared
+line vbt. The multiplier of one input and the summer are drawn (section 6),
+and every channel testbench simulates their extracted layouts.
 
 5. Results
 ----------

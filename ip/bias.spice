@@ -16,9 +16,12 @@ xsnkp   vbp    vbn    vss    vss   sg13_hv_nmos w=4u   l=2u  ng=2
 xdiop   vbp    vbp    vdda   vdda  sg13_hv_pmos w=4u   l=2u
 xcvbp   vdda   vbp    cap_cmim w=26u l=26u
 
-* ---- vbt, 4 uA into 0.4 of a tail ------------------------------------------
-xsnkt   vbt    vbn    vss    vss   sg13_hv_nmos w=4u   l=2u  ng=2
-xdiot   vbt    vbt    vdda   vdda  sg13_hv_pmos w=16u  l=4u  ng=2
+* ---- vbt, 20 uA into two tails' worth of diode ----------------------------
+* The nine held copies in the transconductors hang 27 pF on the line between
+* slots. Five times the old current gives a 0.25 us time constant, so the
+* line and the copies settle within the 1.5 us that follow a supply ramp.
+xsnkt   vbt    vbn    vss    vss   sg13_hv_nmos w=20u  l=2u  ng=10
+xdiot   vbt    vbt    vdda   vdda  sg13_hv_pmos w=80u  l=4u  ng=8
 xcvbt   vdda   vbt    cap_cmim w=36u l=36u
 
 * ---- vcasp, 2 uA through 175 kOhm ------------------------------------------

@@ -17,8 +17,11 @@ module sequencer (
 );
 
     // ---- phase lengths in clocks -------------------------------------------
+    // The freeze runs 8 clocks, because the tails turn on at its start and
+    // the replica's storage node needs about 6 clocks at fast_hot to settle
+    // from the charge they push through the pairs' gates.
     localparam logic [9:0] RESET_CLOCKS  = 10'd10;
-    localparam logic [9:0] FREEZE_CLOCKS = 10'd2;
+    localparam logic [9:0] FREEZE_CLOCKS = 10'd8;
     localparam logic [9:0] SLOT_CLOCKS   = 10'd10;
     localparam logic [9:0] SAMPLE_CLOCK  = 10'd8;
 

@@ -15,6 +15,8 @@ module sequencer_tb;
     int checks = 0;
     int failures = 0;
 
+    localparam int FREEZE_CLOCKS = 8;
+
     sequencer dut (.*);
 
     always #12.5 clk = ~clk;
@@ -60,12 +62,14 @@ module sequencer_tb;
 
         check(sample_rises.size() == code + 1, $sformatf("n_slots %0d gives %0d strobes", code, sample_rises.size()));
         check(slot_col_rises.size() == code + 1, $sformatf("n_slots %0d gives %0d slots", code, slot_col_rises.size()));
-        check(shutter_fall - freeze_col_rise == 2, "freeze of two clocks before the shutter falls");
+        check(shutter_fall - freeze_col_rise == FREEZE_CLOCKS,
+              $sformatf("freeze of %0d clocks before the shutter falls", FREEZE_CLOCKS));
         foreach (sample_rises[index]) begin
             if (index < slot_col_rises.size())
                 check(sample_rises[index] - slot_col_rises[index] == 8, "strobe 8 clocks after column enable");
         end
-        check(cycles - 1 == 10 + 4 * integration + 4 + 10 * (code + 1), $sformatf("frame of %0d clocks", cycles - 1));
+        check(cycles - 1 == 10 + 4 * integration + FREEZE_CLOCKS + 2 + 10 * (code + 1),
+              $sformatf("frame of %0d clocks", cycles - 1));
     endtask
 
     initial begin

@@ -138,3 +138,20 @@ With reltol at 1e-3, as in the kernel deck, a sample takes 58 s (schematic
 of commit 358d7c7, nominal devices, one run). The offset read -5.451 mV in
 place of -5.477 mV with the default reltol, and the lowpass zero level
 -4.139 mV in place of -4.353 mV.
+
+10. Extracted fingers slowed the channel
+----------------------------------------
+
+Magic extracts every finger and unit of the drawn multiplier as a device of
+its own, 200 MOS devices against the schematic's 62, so the nine multipliers
+put about 1800 PSP devices into the channel. A 3.5 us window of the kernel
+deck at typical took 516 s on that netlist against 185 s on the schematics
+of the same day, with the same number of time points and iterations. The
+Makefile now merges parallel fingers of equal length back into one device
+with the summed width, junction areas and perimeters and the finger count
+as ng (tools/merge_parallel.py), drops the shorted dummies, keeps every
+extracted capacitor, and signoff/conv.toml simulates that netlist, which
+signoff matches against the schematic. The same window then took 233 s. The
+multiplier testbench gives the same weight error to 0.0001 % and the same
+SUM capacitance to 0.02 fF on either netlist at typ and fast_hot, and the
+summer's phase margin at fast_hot moves from 68.10 to 68.09 deg.

@@ -5,33 +5,239 @@
 Transconductor design notes
 ===========================
 
-The transconductor is a 100/0.6 um PMOS pair in source-tied wells with an 89
-kOhm rppd between the sources and a 40/4 um PMOS tail of 10 uA on each side.
-The tails run all the time. Column enable steers each drain current either to
-its output (ia, ib) or to a dump diode near the multiplier diode's level, and
-a keep-alive of 0.5 uA (1/20 of a tail) feeds each output. The failures below
-were met in the input_path testbench, which drives one transconductor, one
-multiplier and the bias block.
+1. Design
+---------
 
-1. Gated tails kicked the tail line
------------------------------------
+The transconductor is a 100/0.6 um PMOS pair in source-tied wells with an
+89 kOhm rppd between the sources and a 36/4 um PMOS tail on each side. Column
+enable gates the tails, so no tail current flows while the pixels
+integrate. Each tail has a PMOS switch (col_en_n) at its drain, where the
+tail moves the least gate charge, and a small PMOS that ties the drain to
+vdda while column enable is low, so the tail then has no VDS at all. A
+keep-alive of 0.5 uA (1/20 of a tail) from vbt feeds each output at all
+times and keeps the multiplier diodes biased between slots.
 
-The first cut switched each tail at its drain with col_en_n. At turn-on the
-two tails pulled vbt down 23 mV through their gate charge, and the line took
-about 150 ns to recover. The tail current followed the line, so gm and R_eff
-did too. In a copy of the typical run with the cascode line made stiff (the
-other cause, see the multiplier notes), the -15 case still drifted 0.6 % over
-the first 500 ns of the slot. In the channel eighteen tails share the line.
-The tails are now never switched, and column enable steers the drain currents
-instead, which moves the pair drains by less than 0.1 V. The tail line no
-longer moves, and settle_m15_ns at typical went from 158 ns (first cut, with
-both causes) to 36 ns once the outputs were steered.
+The tails do not sit on the shared tail line vbt. Each transconductor holds
+its own copy of the line (vbl) on a 3 pF cap_cmim. A PMOS hold switch on
+col_en connects vbl to vbt while column enable is low and opens about 1 ns
+before the tail switches close, which is the edge order of the level
+shifter. The tails' gate charge at turn-on therefore lands on the hold
+capacitor, and at turn-off it comes back off it before the hold switch
+closes. Half-size dummies on both sides of the hold switch, clocked on
+col_en_n, take back the switch's own channel charge. The held level sits
+about 20 mV below vbt during every slot and every freeze alike, which gives
+the tails 12 % more current than their size, and the tails are drawn at 0.9
+of the bias diode's unit for that reason. The hold capacitor goes to vss, so
+that after a supply ramp vbl starts low and the bias diode, which pulls up
+hard, charges it.
 
-2. Keep-alive at the sources starved the weak side
---------------------------------------------------
+The line is sized in the following table. The charge figures are from a
+check deck of nine transconductors on the bias block at typical.
 
-The first cut fed the keep-alive into the two sources. With the tails off
-and x = 0.5 V, the pair steered both keep-alive currents to the inp side, and
-the diode of ib fell to 0.16 V at typical, so a slot started from cutoff on
-the weak side. The keep-alive now feeds ia and ib directly, and both diodes
-sit at 0.53 V between slots at typical whatever x is.
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - charge that 18 tails cut at their gates move on the line
+     - about 10 pC (0.9 V on about 0.6 pF of gate each)
+   * - charge that 18 tails cut at their drains move on the line
+     - 0.6 pC (a 63 mV dip on the old 2 pF plus 7 pF of tail gates)
+   * - old tail line, 4 uA diode (gm about 24 uS) on 9 pF
+     - 0.37 us time constant, 6 mV still off 1 us after the edge
+   * - a diode that recovers 0.6 pC on 9 pF within the 10 ns "tails on" line
+     - gm of 0.9 mS, about 150 uA at the tails' density
+   * - one transconductor's two tails on its 3 pF held copy
+     - about 60 fC, a static 20 mV that returns at turn-off
+   * - vbt with nine held copies between slots (20 uA diode, 29 pF)
+     - 0.25 us time constant
+
+The table of section 4 gives the input_path figures at each corner.
+
+2. Keep-alive
+-------------
+
+The keep-alive feeds ia and ib directly and never the sources. The first cut
+fed it into the two sources, and with the tails off and x = 0.5 V the pair
+steered both keep-alive currents to the inp side, so the diode of ib fell to
+0.16 V at typical and a slot started from cutoff on the weak side. Fed to
+the outputs, both diodes sit at 0.53 V between slots at typical whatever x
+is.
+
+3. Freeze
+---------
+
+With the tails off through an exposure, the pair's sources collapse, by
+0.6 V at fast_hot and more for a bright pixel, whose source follows its gate
+down. When the tails turn on at the freeze, the sources climb back and push
+charge through the pairs' gate capacitance into every storage node. The
+replica carries nine gates and is pulled down only by its 18 uA of sinks, so
+it rises furthest, by 95 mV in a dark frame and 144 mV in a full-white frame
+at fast_hot, and needs about 150 ns to settle again. Each pixel node rises
+by up to 100 mV and settles within about 100 ns. The freeze lasts eight
+clocks, so that every storage node has settled before the shutter falls.
+The freeze testbench compares the frozen levels and the lowpass output of a
+dark and a full-white frame after 30 ms of integration. It prints the
+figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - replica_shift_mv
+     - replica storage node 10 ns after the shutter falls, white frame less
+       dark frame
+   * - lowpass_error_pct
+     - held lowpass output of the white frame less that of the dark frame,
+       less the exact kernel applied to the nine x_i (each storage node in the
+       dark frame less the same node in the white frame, 10 ns after the
+       shutter falls), in percent of 1.0 V
+   * - replica_freeze_step_mv
+     - replica storage node 10 ns after the shutter falls less its level
+       when column enable rises, white frame (for information)
+
+The limits proposed for the project follow from the kernel error budget, in
+which the reset step and droop take 0.6 % of full scale. The freeze residue
+is an error of the same kind on the frozen storage nodes, so
+replica_shift_mv is held within 3 mV either way, which alone gives 0.6 % on
+the lowpass, whose weights sum to 16. lowpass_error_pct also holds the
+path's gain error, so it is held to the specification's 4 % at every corner
+and 3 % at typical, and it catches a freeze that is far too short rather
+than the last few tenths.
+
+4. Results
+----------
+
+The following table gives the input_path testbench at each corner. The
+testbench drives one transconductor and one multiplier with the bias block,
+and eight more transconductors at x = 0, each into a pair of diodes like the
+multiplier's, put the other sixteen tails on vbt. Column enable comes through
+the channel's own level shifter. Gain error is the change of the settled
+current from x = 0.5 V to x = 0, referred to a 25 kOhm rppd, and the margins
+are VDS less the model's VDS,sat once the slot has settled. The figures come
+from `signoff sim signoff/conv.toml input_path --corner CORNER --schematic`
+on 2026-12-21 (typical and slow_cold) and the same command without
+--schematic on 2026-12-20 at fast_hot, which ran before the drawn multiplier
+existed, so
+all three are schematics.
+
+
+
+The vbt kick is a spike of about 2 ns from the hold switches' own charge,
+not from the tails, and vbt_recovery_ns is the time until vbt stays within
+0.1 mV of its level before the edge. The held copy does not move after the
+edge.
+
+The following table gives the freeze testbench, a dark and a full-white
+frame with 30 ms of integration each, before and after the freeze was made
+longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Freeze (clocks)
+     - replica_shift_mv
+     - lowpass_error_pct
+     - replica_freeze_step_mv
+     - CPU time
+   * - fast_hot
+     - 2
+     - +43.4
+     - +4.36
+     - +71.5
+     - 27.0 min
+   * - slow_cold
+     - 2
+     - +8.9
+     - +5.10
+     - +21.5
+     - 27.8 min
+   * - fast_hot
+     - 8
+     - -0.25
+     - -3.64
+     - +5.2
+     - 10.1 min
+   * - slow_cold
+     - 8
+     - -0.07
+     - +3.20
+     - +1.5
+     - 10.3 min
+
+Each row is one run of `signoff sim signoff/conv.toml freeze --corner CORNER`
+on 2026-12-21, the two-clock rows from a stimulus written with the freeze
+set to two clocks. Both simulate the drawn multiplier and summer, the
+two-clock rows with every finger extracted as its own device and the
+eight-clock rows with parallel fingers merged, which accounts for the CPU
+times. Note that lowpass_error_pct also holds the gain error of the whole
+path, which at the corners is the drift of the 2/gm share (-2.8 % at
+fast_hot and +3.0 % at slow_cold in the input_path testbench, which give
+-3.3 % and +3.1 % of full scale at these outputs). The freeze's own part is
+therefore about -0.3 % at fast_hot and +0.1 % at slow_cold once the freeze
+lasts eight clocks, against +7.8 % and +1.9 % with two. The replica
+figure holds the freeze alone.
+
+5. Failures met
+---------------
+
+5.1 Gated tails kicked the tail line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut switched each tail at its drain with col_en_n, on the shared
+line. At turn-on the two tails of one transconductor pulled vbt down 23 mV
+through their gate charge, the line took about 150 ns to recover, and gm and
+R_eff followed it. That cut then left the tails on and steered the drain
+currents instead, which drew 180 uA through every exposure. With the tails
+switched at their drains again and eighteen of them on the line, vbt fell
+63 mV at turn-on and was still 6 mV off after 1 us at typical. An active
+drive of the line rang (see the bias notes). The tails now run from held
+copies of the line, and vbt moves only by the hold switches' charge.
+
+5.2 Hold switch charge drifted the held level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without dummies, the hold switch put part of its channel charge on vbt at
+each edge, the nine copies then shared a depressed vbt in the 25 ns gap
+between slots, and the held level crept down from slot to slot, by 2.4 mV
+over eight slots with a 2 um switch and 11 mV with an 8 um one, while the
+freeze had started from a rested line. Half-size dummies on both sides of a
+4 um switch cut the creep to 0.7 mV over eight slots, most of it the line
+still settling after the supply ramp. A pull-up that ties each tail drain to
+vdda while column enable is low makes sure the tail is fully off before the
+hold switch closes.
+
+5.3 The held level raised the gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 40/4 um tails, the held level (21 mV below vbt at typical) gave the
+tails 13 % more current, and the gain error at typical rose from 0.6 % to
+1.9 %. The tails are now 36/4 um, and the gain error at typical is 0.8 %.
+
+5.4 The freeze was too short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a freeze of two clocks, the replica was still settling from the
+tails' turn-on when the shutter fell, 67 mV above its level before the
+freeze at fast_hot in a full-white frame after 2 clocks, and the frozen
+levels of the dark and the full-white frame differed (freeze testbench,
+table in section 4). The replica settles to within 0.2 mV in 6 clocks at
+fast_hot and 5 clocks at slow_cold, and the pixel nodes in 4, so the freeze
+is now eight clocks.
+
+5.5 Freeze testbench: light, steps and read times
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three things went wrong in the first runs of the freeze testbench. At
+fast_hot the off reset device leaks about 0.1 nA into the photodiode, so the
+1.3 pA that spreads full swing over 30 ms moved the storage nodes by only
+15 mV, and the white frame's light now falls in the last 20 us before the
+shutter closes (1.92 nA). At slow_cold, gear stopped with a timestep too
+small at 0.68 us whenever it was allowed steps of more than about 10 ns
+while the bias lines came up, so a dummy source sets a breakpoint every
+5 ns for the first 2 us. And $& passes a vector to meas with six
+significant digits, which at 30 ms moved every read time by up to 10 ns,
+onto the shutter's edge or past the converter's hold, so the testbench now
+finds each level where time less the read time crosses zero.

@@ -1,0 +1,118 @@
+* ----------------------------------------------------------------------------
+* freeze.sp  frozen storage levels of a dark and a full-white frame
+* ----------------------------------------------------------------------------
+* CPU time: fast_hot 10.1 min, slow_cold 10.3 min (drawn blocks merged)
+
+.include $ROOT/ip/channel.spice
+.include $ROOT/benches/converter.inc
+.include $ROOT/build/freeze/stimulus.inc
+
+* ---- supplies and references -------------------------------------------------
+* The run starts from zero with the supplies ramping, and the lines hold the
+* pixels at reset for 1.5 us while the bias lines come up.
+vvdda  vdda 0 pwl(0 0 100n {vdd})
+vvddd  vddd 0 pwl(0 0 100n {vddd})
+ibias  vdda ibias 10u
+rbias  vdda ibias 20meg
+vzero  vzero_drive 0 1.2
+rzero  vzero_drive vzero 1k
+
+* ---- sequencer lines ----------------------------------------------------------
+xbuf_rst     rst_n   rst_n_drive   vddd 0 sg13g2_buf_2
+xbuf_shutter shutter shutter_drive vddd 0 sg13g2_buf_2
+xbuf_sink    sink_en sink_en_drive vddd 0 sg13g2_buf_2
+xbuf_col     col_en  col_en_drive  vddd 0 sg13g2_buf_2
+xbuf_sample  sample  sample_drive  vddd 0 sg13g2_buf_2
+
+* ---- photodiodes ------------------------------------------------------------------
+xcpd0  pd0 0 cap_cmim w=5.77u l=5.77u
+xcpd1  pd1 0 cap_cmim w=5.77u l=5.77u
+xcpd2  pd2 0 cap_cmim w=5.77u l=5.77u
+xcpd3  pd3 0 cap_cmim w=5.77u l=5.77u
+xcpd4  pd4 0 cap_cmim w=5.77u l=5.77u
+xcpd5  pd5 0 cap_cmim w=5.77u l=5.77u
+xcpd6  pd6 0 cap_cmim w=5.77u l=5.77u
+xcpd7  pd7 0 cap_cmim w=5.77u l=5.77u
+xcpd8  pd8 0 cap_cmim w=5.77u l=5.77u
+xcpdr0 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr1 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr2 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr3 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr4 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr5 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr6 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr7 pdr 0 cap_cmim w=5.77u l=5.77u
+xcpdr8 pdr 0 cap_cmim w=5.77u l=5.77u
+
+* ---- channel and converter -------------------------------------------------------
+xchan vdda 0 vddd
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pdr
++ rst_n shutter sink_en col_en
++ w0_0 w0_1 w0_2 w0_3 s0
++ w1_0 w1_1 w1_2 w1_3 s1
++ w2_0 w2_1 w2_2 w2_3 s2
++ w3_0 w3_1 w3_2 w3_3 s3
++ w4_0 w4_1 w4_2 w4_3 s4
++ w5_0 w5_1 w5_2 w5_3 s5
++ w6_0 w6_1 w6_2 w6_3 s6
++ w7_0 w7_1 w7_2 w7_3 s7
++ w8_0 w8_1 w8_2 w8_3 s8
++ ibias vzero out channel
+xconv out held sample vddd vdda 0 converter
+
+* ---- run ----------------------------------------------------------------------------
+* Nothing switches through the 30 ms integrations, so steps of up to 20 us
+* are allowed there. Every edge is a PWL breakpoint. At slow_cold, gear
+* stops with a timestep too small at 0.68 us if it steps more than about
+* 10 ns while the bias lines come up, so a dummy source sets a breakpoint
+* every 5 ns for the first 2 us.
+vpace  pace 0 pulse(0 1m 0 1n 1n 4n 10n 200)
+rpace  pace 0 1meg
+.save v(held) v(xchan.memr) v(xchan.mem0) v(xchan.mem1) v(xchan.mem2)
++ v(xchan.mem3) v(xchan.mem4) v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)
+.tran 5n {freeze_stop} 0 200u uic
+
+.control
+run
+
+* read times are compared at full precision, because $& keeps only six
+* significant digits, 10 ns at 30 ms
+let dark_offset = time - dark_shutter
+let white_offset = time - white_shutter
+let dark_held_offset = time - dark_held
+let white_held_offset = time - white_held
+let white_freeze_offset = time - white_freeze
+
+* frozen replica level, white frame less dark frame
+meas tran replica_dark find v(xchan.memr) when dark_offset=0
+meas tran replica_white find v(xchan.memr) when white_offset=0
+let replica_shift_mv = 1000 * (replica_white - replica_dark)
+
+* storage-node signals at the shutter's fall
+let expected = 0
+let index = 0
+foreach node xchan.mem0 xchan.mem1 xchan.mem2 xchan.mem3 xchan.mem4 xchan.mem5 xchan.mem6 xchan.mem7 xchan.mem8
+  set position = "$&index"
+  meas tran node_dark find v($node) when dark_offset=0
+  meas tran node_white find v($node) when white_offset=0
+  let expected = expected + weight_{$position} * (node_dark - node_white) / 8
+  let index = index + 1
+end
+
+* held lowpass output, white frame less dark frame, less the exact kernel
+meas tran held_dark find v(held) when dark_held_offset=0
+meas tran held_white find v(held) when white_held_offset=0
+let lowpass_error_pct = 100 * ((held_white - held_dark) - expected) / 1.0
+let lowpass_expected_v = expected
+
+* replica movement in the freeze of the white frame
+meas tran replica_at_freeze find v(xchan.memr) when white_freeze_offset=0
+let replica_freeze_step_mv = 1000 * (replica_white - replica_at_freeze)
+
+echo "replica_shift_mv = $&replica_shift_mv"
+echo "lowpass_error_pct = $&lowpass_error_pct"
+echo "lowpass_expected_v = $&lowpass_expected_v"
+echo "replica_freeze_step_mv = $&replica_freeze_step_mv"
+.endc
+
+.end

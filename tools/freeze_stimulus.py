@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# freeze_stimulus.py  lines, light and coefficients of the freeze bench
+# ----------------------------------------------------------------------------
+"""Writes the PWL sources, read times and stop time of the freeze bench.
+
+    freeze_stimulus.py OUT_FOLDER
+"""
+import pathlib
+import sys
+
+from kernel_stimulus import COEFFICIENT_RESISTANCE, FULL_SWING_FC, pwl
+from kernels import KERNELS, coefficient_bits
+from timing import CLOCK_NS, FREEZE_CLOCKS, frame_edges
+
+# ---- frames ----------------------------------------------------------------------
+# A dark frame and a full-white frame, each one lowpass slot long, after the
+# pixels have been held at reset while the bias lines come up. The
+# integration is the longest the specification asks for, 30 ms, because the
+# pairs' sources collapse further the longer the tails stay off.
+POWER_UP_NS        = 1500.0
+INTEGRATION_CLOCKS = 1_200_000
+FRAMES             = (("dark", 0.0), ("white", 1.0))
+KERNEL             = "lowpass"
+SHUTTER_READ_NS    = 10.0
+HOLD_READ_NS       = 2.0
+LINES              = ("rst_n", "shutter", "sink_en", "col_en", "sample")
+
+# ---- light -----------------------------------------------------------------------
+# The white frame's light falls in the last 20 us before the shutter closes.
+# At fast_hot the off reset device leaks about 0.1 nA into the photodiode,
+# which would hold back the 1.3 pA that spreads full swing over 30 ms.
+LIGHT_NS           = 20_000.0
+
+
+def light_window_ns(integration_clocks):
+    """Time with light before the shutter's fall, within the exposure."""
+    return min(LIGHT_NS, (integration_clocks + FREEZE_CLOCKS) * CLOCK_NS)
+
+
+def full_white_na(integration_clocks):
+    """Photocurrent that takes a storage node through full swing in the light window."""
+    return 1e3 * FULL_SWING_FC / light_window_ns(integration_clocks)
+
+
+def schedule(power_up_ns=POWER_UP_NS, integration_clocks=INTEGRATION_CLOCKS):
+    """Line and light changes in ns, read times in ns and the stop time."""
+    if integration_clocks < 1:
+        raise ValueError("the freeze bench needs an integration of at least one clock")
+    lines = {"rst_n": [(0.0, 0)], "shutter": [(0.0, 1)], "sink_en": [(0.0, 1)],
+             "col_en": [(0.0, 0)], "sample": [(0.0, 0)]}
+    light, reads = [(0.0, 0.0)], {}
+    entry = power_up_ns
+    for name, level in FRAMES:
+        edges = frame_edges(entry, integration_clocks, 1)
+        slot = edges["slots"][0]
+        light += [(edges["shutter_close"] - light_window_ns(integration_clocks), level),
+                  (edges["shutter_close"], 0.0)]
+        lines["rst_n"] += [(entry + CLOCK_NS, 0), (edges["reset_release"], 1)]
+        lines["shutter"] += [(entry + CLOCK_NS, 1), (edges["shutter_close"], 0)]
+        lines["sink_en"] += [(entry + CLOCK_NS, 1), (edges["sink_off"], 0)]
+        lines["col_en"] += [(edges["freeze"], 1), (edges["sink_off"], 0),
+                            (slot["col_en_rise"], 1), (slot["col_en_fall"], 0)]
+        lines["sample"] += [(slot["sample_rise"], 1), (slot["sample_fall"], 0)]
+        reads[f"{name}_freeze"] = edges["freeze"]
+        reads[f"{name}_shutter"] = edges["shutter_close"] + SHUTTER_READ_NS
+        reads[f"{name}_held"] = slot["sample_fall"] - HOLD_READ_NS
+        entry = edges["end"]
+    return lines, light, reads, entry + CLOCK_NS
+
+
+def stimulus(power_up_ns=POWER_UP_NS, integration_clocks=INTEGRATION_CLOCKS):
+    lines, light, reads, stop = schedule(power_up_ns, integration_clocks)
+    white = full_white_na(integration_clocks)
+    text = ["* freeze_stimulus.py output, generated: freeze lines, light and coefficients"]
+
+    # sequencer lines, at VDDD into the bench's buffers
+    for line in LINES:
+        levels = [(time, "{vddd}" if level else "0") for time, level in lines[line]]
+        text.append(f"v{line} {line}_drive 0 pwl({pwl(levels)})")
+
+    # light, the same on all nine pixels
+    points = [(time, f"{level * white:.6g}n" if level else "0") for time, level in light]
+    for pixel in range(9):
+        text.append(f"ipd{pixel} pd{pixel} 0 pwl({pwl(points)})")
+
+    # lowpass coefficients, static
+    for pixel, weight in enumerate(KERNELS[KERNEL]):
+        sign, bits = coefficient_bits(weight)
+        text.append(f"vs{pixel} s{pixel}_drive 0 pwl({pwl([(0.0, '{vdd}' if sign else '0')])})")
+        text.append(f"rs{pixel} s{pixel}_drive s{pixel} {COEFFICIENT_RESISTANCE}")
+        for bit in range(4):
+            text.append(f"vw{pixel}_{bit} w{pixel}_{bit}_drive 0 pwl({pwl([(0.0, '{vdd}' if bits[bit] else '0')])})")
+            text.append(f"rw{pixel}_{bit} w{pixel}_{bit}_drive w{pixel}_{bit} {COEFFICIENT_RESISTANCE}")
+
+    # read times and run length
+    for name, time in reads.items():
+        text.append(f".csparam {name} = {time * 1e-9:.9e}")
+    for pixel, weight in enumerate(KERNELS[KERNEL]):
+        text.append(f".csparam weight_{pixel} = {weight}")
+    text.append(f".param freeze_stop = {stop * 1e-9:.9e}")
+    return "\n".join(text) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = pathlib.Path(argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.inc").write_text(stimulus())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
