@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * freeze.sp  frozen storage levels of a dark and a full-white frame
 * ----------------------------------------------------------------------------
-* CPU time: fast_hot 10.1 min, slow_cold 10.3 min (drawn blocks merged)
+* CPU time: fast_hot 7.4 min, slow_cold 7.6 min
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
@@ -61,7 +61,7 @@ xchan vdda 0 vddd
 xconv out held sample vddd vdda 0 converter
 
 * ---- run ----------------------------------------------------------------------------
-* Nothing switches through the 30 ms integrations, so steps of up to 20 us
+* Nothing switches through the 30 ms integrations, so steps of up to 200 us
 * are allowed there. Every edge is a PWL breakpoint. At slow_cold, gear
 * stops with a timestep too small at 0.68 us if it steps more than about
 * 10 ns while the bias lines come up, so a dummy source sets a breakpoint

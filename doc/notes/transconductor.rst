@@ -124,6 +124,12 @@ all three are schematics.
 
 
 
+The settle testbench, with the weights changed one clock before column
+enable and the freeze pulses of the sequencer's timing, settled every step
+within 117.7 ns at fast_hot and 118.5 ns at typical (`signoff sim
+signoff/conv.toml settle --corner CORNER`, 2026-12-21, drawn multiplier and
+summer), against 107.6 and 107.3 ns before the tails were gated.
+
 The vbt kick is a spike of about 2 ns from the hold switches' own charge,
 not from the tails, and vbt_recovery_ns is the time until vbt stays within
 0.1 mV of its level before the edge. The held copy does not move after the
@@ -159,20 +165,22 @@ longer.
      - -0.25
      - -3.64
      - +5.2
-     - 10.1 min
+     - 7.4 min
    * - slow_cold
      - 8
      - -0.07
      - +3.20
      - +1.5
-     - 10.3 min
+     - 7.6 min
 
 Each row is one run of `signoff sim signoff/conv.toml freeze --corner CORNER`
 on 2026-12-21, the two-clock rows from a stimulus written with the freeze
 set to two clocks. Both simulate the drawn multiplier and summer, the
 two-clock rows with every finger extracted as its own device and the
-eight-clock rows with parallel fingers merged, which accounts for the CPU
-times. Note that lowpass_error_pct also holds the gain error of the whole
+eight-clock rows with parallel fingers merged, which accounts for most of the
+difference in CPU time. The two-clock rows allowed steps of up to 20 us in
+the integrations and the eight-clock rows 200 us, and at eight clocks both
+step limits gave the same figures to within 0.003 %. Note that lowpass_error_pct also holds the gain error of the whole
 path, which at the corners is the drift of the 2/gm share (-2.8 % at
 fast_hot and +3.0 % at slow_cold in the input_path testbench, which give
 -3.3 % and +3.1 % of full scale at these outputs). The freeze's own part is
