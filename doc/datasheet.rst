@@ -299,7 +299,51 @@ reset with the shutter open and the sinks on. Each whole-channel kernel run
 takes 24 to 29 minutes on one thread, which is over its 12-minute budget
 and is listed in signoff/pending.
 
-6. Verification
+6. Layout
+---------
+
+The multiplier of one input and the summer are drawn by short Magic Tcl
+scripts (layout/multiplier.tcl, layout/summer.tcl), built by `make layout`
+and checked by their own configurations, signoff/multiplier.toml and
+signoff/summer.toml, which pass DRC, LVS and one row each at the three
+corners. Every channel testbench simulates their extracted netlists
+(capacitance only) with parallel fingers merged back into devices. The
+following table gives the drawn blocks, from `signoff run` of each
+configuration on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Matching
+     - Own row
+   * - multiplier
+     - 136.8 x 164.2 um
+     - 22458 um2
+     - each side's diode and copy units in one common-centroid row of 21
+       units with dummies at the ends, return mirror interdigitated ABBA
+     - weight error at most 0.35 %: 0.15 % typ, 0.11 % slow_cold, 0.25 %
+       fast_hot
+   * - summer
+     - 102.8 x 45.4 um
+     - 4671 um2
+     - input pair and mirror load each ABBA between dummies
+     - phase margin at least 60 deg: 82.0 deg typ, 94.0 deg slow_cold,
+       68.1 deg fast_hot
+
+The weight error is the largest deviation of the change in SUM current from
+zero to full input from w times a quarter of the input change, over
+w = -15..15, in percent of the ideal at |w| = 15. One extracted multiplier
+puts 101.7 fF on SUM at typ, and the summer testbench loads SUM with nine
+of them.
+
+.. image:: multiplier_layout.png
+
+.. image:: summer_layout.png
+
+7. Verification
 ---------------
 
 The figures come from the benches in the following table, each a plain

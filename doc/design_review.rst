@@ -156,8 +156,10 @@ form.
        180 uA through every exposure. Gating two tails at their drains had
        kicked vbt by 23 mV for 150 ns in the input_path bench.
      - high
-     - Tails gated by column enable on a tail line that does not move
-       (transconductor design notes).
+     - Each tail is switched at its drain by column enable and biased from
+       its transconductor's own held copy of the tail line on 3 pF, so its
+       gate charge never reaches vbt. The steering switches and dump diodes
+       are removed.
      - settle and kernel benches at every corner; integration_power_mw of
        the power bench; vbt figures of the input_path bench
    * - 10
@@ -165,11 +167,12 @@ form.
        fast_hot (lowpass 3.14 %), and one input path's gain error reaches
        -3.61 % at ff, 125 C and 3.0 V.
      - medium
-     - The larger signal ratio is the chosen lever. It changes the
-       multiplier's unit ratio and the summer's R_F, so it is carried as an
-       open item until it is built and drawn.
-     - kernel_error at every corner; input_path gain error at the corners
-       and crossings
+     - The larger signal ratio was built in four variants and halves the
+       drift, but misses the offset row at twice the copy area and the
+       settling row at four times (gain drift notes). The ratio stays at
+       0.5, and the drift stays an open item.
+     - kernel_error at every corner on the extracted blocks; input_path
+       gain error at the corners and crossings
    * - 11
      - t_int of 8 bits in units of four clocks ends at 25.5 us, far short of
        a normal exposure.
@@ -198,10 +201,12 @@ form.
        picture-dependent charge into the storage nodes, most into the
        replica's, in the 50 ns before the shutter falls.
      - high
-     - A freeze long enough for every storage node to settle after the
-       tails turn on (transconductor design notes).
-     - freeze bench at slow_cold and fast_hot, dark against full-white
-       frame after a 1 ms integration
+     - The freeze lasts eight clocks. After 30 ms of integration the
+       replica settles to 0.2 mV within six clocks at fast_hot and five at
+       slow_cold (transconductor design notes).
+     - freeze_replica_shift and freeze_lowpass_error rows of the freeze
+       bench at slow_cold and fast_hot, dark against full-white frame after
+       30 ms of integration
    * - 15
      - The CPU budget could not be reached with the named levers.
      - high
@@ -220,7 +225,8 @@ form.
        nothing that is simulated.
      - medium
      - The summer's Miller fault patches ip/summer.spice and
-       layout/summer.tcl alike and is built with the layout.
+       layout/summer.tcl alike, and its build redraws the summer and
+       extracts it again.
      - [[fault]] entries of signoff/conv.toml and signoff/summer.toml
    * - 18
      - A dump path that keeps the tail current flowing does not gate the
