@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * kernel.sp  kernel RMS error of the whole channel
 * ----------------------------------------------------------------------------
-* CPU time: typ 25 to 29 min, slow_cold 24 to 28 min, fast_hot 25 to 29 min for
-* 25.6 us simulated (two CI runs on 8 loaded cores),
-* over the 12-minute budget (listed in signoff/pending)
+* CPU time: typ 47.6 min, slow_cold 46.5 min, fast_hot 48.3 min for 29.2 us
+* simulated, drawn blocks extracted (local .ci/run of commit e2acd24 on 8
+* loaded cores); over the schematic's 25 minutes, listed in signoff/pending
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

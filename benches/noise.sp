@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * noise.sp  output noise of the whole channel, lowpass kernel
 * ----------------------------------------------------------------------------
-* CPU time: typ 55 s, slow_cold 66 s, fast_hot 62 s (each at 125 C)
+* CPU time: typ 2.1 min, slow_cold 1.6 min, fast_hot 4.3 min (local .ci/run of
+* commit e2acd24 on 8 loaded cores)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
@@ -114,6 +115,22 @@ xchan vdda 0 vddd
 + ibias vzero out channel
 xconv out held sample vddd vdda 0 converter
 
+* ---- held tail lines ------------------------------------------------------------
+* With column enable on, each transconductor's held tail line has no DC path,
+* and the operating point would leave it near VDDA. In a slot it holds what it
+* sampled from vbt, so 100 MOhm to vbt sets that level here, within a few mV
+* against the junction leakage. Its noise falls off above 530 Hz on the 3 pF
+* hold capacitor and is common to both tails.
+rheld0 xchan.xgm0.vbl xchan.vbt 1e8
+rheld1 xchan.xgm1.vbl xchan.vbt 1e8
+rheld2 xchan.xgm2.vbl xchan.vbt 1e8
+rheld3 xchan.xgm3.vbl xchan.vbt 1e8
+rheld4 xchan.xgm4.vbl xchan.vbt 1e8
+rheld5 xchan.xgm5.vbl xchan.vbt 1e8
+rheld6 xchan.xgm6.vbl xchan.vbt 1e8
+rheld7 xchan.xgm7.vbl xchan.vbt 1e8
+rheld8 xchan.xgm8.vbl xchan.vbt 1e8
+
 * temperature probe for the kTC terms, loaded by nothing
 btemp temperature 0 v=temper
 
@@ -124,6 +141,8 @@ xrcheck rcheck 0 0 rppd w=1u l=97.1u
 * ---- run ----------------------------------------------------------------------------
 .control
 op
+echo "held_line_v = $&v(xchan.xgm0.vbl)"
+echo "tail_line_v = $&v(xchan.vbt)"
 let kelvin = v(temperature) + 273.15
 noise v(out) vzero dec 20 1k 1g 1
 setplot noise2

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * settle.sp  settling of the whole channel after column enable
 * ----------------------------------------------------------------------------
-* CPU time: typ 6 min, slow_cold 6 min, fast_hot 6 min
+* CPU time: typ 10.6 min, slow_cold 10.5 min, fast_hot 10.3 min (local .ci/run of
+* commit e2acd24 on 8 loaded cores)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

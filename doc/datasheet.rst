@@ -181,10 +181,13 @@ and every channel testbench simulates their extracted layouts.
 5. Results
 ----------
 
-The figures below come from the schematic, in one run of `signoff run
-signoff/conv.toml` by `.ci/run` on a clean clone of commit d72a306, unless a
-table says otherwise. No block is drawn yet, so no figure comes from an extracted
-layout.
+The figures below come from one local run of `.ci/run` on a clean clone of
+commit e2acd24 (2026-12-21), with the multiplier and the summer extracted and
+the other blocks as schematics, unless a table says otherwise. That run
+ended in SIGNOFF FAIL on offset_sigma and on the power bench, which then held
+column enable high from power-up so that the held tail lines never sampled
+vbt. The power and noise figures come from runs after the benches were
+corrected.
 
 5.1 Kernel error
 ~~~~~~~~~~~~~~~~
@@ -203,23 +206,23 @@ typical and 4 % at every corner.
      - Laplace
      - Lowpass
    * - typ (tt, 3.3 V, 27 C)
-     - 0.53
-     - 0.43
-     - 0.51
-     - 0.18
+     - 0.56
+     - 0.47
+     - 0.60
+     - 0.25
    * - slow_cold (ss, 3.0 V, -40 C)
-     - 0.77
-     - 0.36
-     - 0.48
-     - 1.70
+     - 0.85
+     - 0.42
+     - 0.65
+     - 1.79
    * - fast_hot (ff, 3.6 V, 125 C)
-     - 1.16
-     - 1.21
-     - 1.30
-     - 3.14
+     - 1.56
+     - 1.32
+     - 1.70
+     - 3.26
 
-The worst single window misses by 7.0 mV at typical, 25.6 mV at slow_cold
-and 45.7 mV at fast_hot, each on the lowpass or the Roberts cross. The
+The worst single window misses by 8.3 mV at typical, 28.3 mV at slow_cold
+and 51.0 mV at fast_hot, each on the lowpass or the Roberts cross. The
 input_path bench (runs of `signoff sim signoff/conv.toml input_path` at each
 corner while the blocks were sized) shows the gain of one input path 2.85 % high at slow_cold and 3.2 % low at
 fast_hot, from the gm share of R_eff that the rppd of R_F does not track, and
@@ -242,8 +245,8 @@ with the worst figure over the corners that each row names.
      - Where
    * - settling to 1 % after column enable
      - 200 ns
-     - 107.6 ns
-     - fast_hot (typ 107.3 ns, slow_cold 104.1 ns)
+     - 118.5 ns
+     - typ (slow_cold 116.5 ns, fast_hot 117.7 ns)
    * - storage-node linear swing
      - at least 0.5 V
      - 1.33 V
@@ -254,23 +257,25 @@ with the worst figure over the corners that each row names.
      - slow_cold
    * - output offset sigma, Laplace, 30 samples
      - 12 mV
-     - 9.35 mV (mean -1.9 mV)
+     - 12.50 mV (mean -3.5 mV), missed and listed in signoff/pending
      - typ
    * - lowpass zero level, 30 samples
      - none
-     - mean -4.4 mV, sigma 10.0 mV
+     - mean -1.9 mV, sigma 13.7 mV
      - typ
    * - output noise, lowpass (estimate)
      - 2 mV
-     - 1.11 mV, of which 0.35 mV sampled kTC
-     - slow_cold at 125 C
+     - 0.97 mV, of which 0.35 mV sampled kTC (`signoff sim` at typ after
+       the held tail lines were given their DC level)
+     - typ at 125 C
    * - power, every block on
      - 4 mW
-     - 1.91 mW (1.76 mW with the Sobel kernel)
+     - 2.02 mW (1.87 mW with the Sobel kernel), 1.05 mW while the pixels
+       integrate (`signoff sim` after the bench fix)
      - typ
    * - summer phase margin with its loads
      - 60 deg
-     - 70.95 deg, unity gain near 23 MHz
+     - 68.1 deg, unity gain near 19 MHz
      - fast_hot
    * - summer deviation from a line, 0.5 to 2.5 V
      - 2 %
@@ -279,10 +284,10 @@ with the worst figure over the corners that each row names.
    * - level shifter delay
      - 12.5 ns
      - 2.05 ns (1.97 ns with VDDA at 3.6 V)
-     - slow_cold
+     - slow_cold, schematic
    * - storage droop over 20 us (stretch)
      - 20 mV
-     - 0.32 mV
+     - 0.32 mV (CI run of commit d72a306, schematic)
      - fast_hot
 
 .. image:: settle_fast_hot.png
@@ -296,8 +301,8 @@ From a supply ramp the bias lines need about 1 us and the supply current
 rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
 and the power bench measures from 3 us. Between frames the pixels stay at
 reset with the shutter open and the sinks on. Each whole-channel kernel run
-takes 24 to 29 minutes on one thread, which is over its 12-minute budget
-and is listed in signoff/pending.
+takes 46 to 48 minutes on one thread with the drawn blocks extracted, which
+is over its budget and is listed in signoff/pending.
 
 6. Layout
 ---------

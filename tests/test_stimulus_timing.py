@@ -55,6 +55,7 @@ def test_bench_times_follow_the_first_edge(monkeypatch, bench):
     text = bench_stimulus.stimulus(bench)
     if bench == "power":
         monkeypatch.setattr(bench_stimulus, "POWER_LEAD_NS", bench_stimulus.POWER_LEAD_NS + SHIFT_NS)
+        monkeypatch.setattr(bench_stimulus, "POWER_ENABLE_NS", bench_stimulus.POWER_ENABLE_NS + SHIFT_NS)
     else:
         scenario = dict(bench_stimulus.SCENARIOS[bench])
         scenario["power_up_ns"] += SHIFT_NS

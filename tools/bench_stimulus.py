@@ -43,6 +43,7 @@ SCENARIOS = {
     },
 }
 INTEGRATION_CLOCKS = 16
+POWER_ENABLE_NS = 1500.0
 POWER_LEAD_NS = 3000.0
 POWER_WINDOW_NS = 1000.0
 POWER_AVERAGE_NS = 500.0
@@ -88,12 +89,14 @@ def power_schedule():
     """Every block on, one test kernel a window, then a window of integration.
 
     The kernel windows hold the pixels at reset with every line on, which the
-    sequencer never does, so they bound the supply current. The last window
+    sequencer never does, so they bound the supply current. Column enable
+    rises only once the bias lines are up, because every transconductor
+    samples its held tail line while column enable is low. The last window
     releases reset and turns column enable off, as in an exposure. The supply
     current still rises for more than 2 us after the ramp, so the first window
     starts at 3 us."""
     lines = {"rst_n": [(0.0, 0)], "shutter": [(0.0, 1)], "sink_en": [(0.0, 1)],
-             "col_en": [(0.0, 1)], "sample": [(0.0, 0)]}
+             "col_en": [(0.0, 0), (POWER_ENABLE_NS, 1)], "sample": [(0.0, 0)]}
     light = [[(0.0, 0.0)] for _ in range(9)]
     starts = [POWER_LEAD_NS + POWER_WINDOW_NS * index for index in range(len(ORDER) + 1)]
     weights = [(0.0, ZERO)] + [(start, KERNELS[name]) for start, name in zip(starts, ORDER)]

@@ -31,28 +31,39 @@ injection and droop cancel without correlated double sampling.
 ## Results
 
 The following table gives each row of the specification with its worst
-figure over the corners that the row names. Every figure comes from the
-schematic (no block is drawn yet) in one run of `signoff run
-signoff/conv.toml` by `.ci/run` on a clean clone of commit d72a306, which
-ended in SIGNOFF OPEN.
+figure over the corners that the row names. The multiplier and the summer
+are drawn, and every channel testbench simulates their extracted layouts
+with the other blocks as schematics. Unless a line says otherwise, every
+figure comes from one local run of `.ci/run` on a clean clone of commit
+e2acd24 (2026-12-21), which ended in SIGNOFF FAIL on offset_sigma and on a
+power bench that held column enable high from power-up. The power bench was
+then corrected (column enable rises once the bias is up), and the noise
+bench gained a DC level for the held tail lines; both figures below come
+from `signoff sim signoff/conv.toml BENCH --corner typ` after those fixes.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| kernel_error_typ | at most 3 % | 0.53 % (Roberts), 0.43 % (Sobel), 0.51 % (Laplace), 0.18 % (lowpass) | typ |
-| kernel_error | at most 4 % | 3.14 % (lowpass, fast_hot); 1.70 % at slow_cold | every corner, schematic |
-| settling | at most 200 ns | 107.6 ns | fast_hot (typ 107.3, slow_cold 104.1) |
-| storage_swing | at least 0.5 V | 1.33 V | slow_cold |
-| storage_linearity | at most 2 % | 0.10 % | slow_cold |
-| offset_sigma | at most 12 mV | 9.35 mV (30 samples, Laplace) | typ |
-| noise | at most 2 mV | 1.11 mV (estimate, .noise plus kTC) | slow_cold at 125 C |
-| power | at most 4 mW | 1.91 mW | typ |
-| summer_phase_margin | at least 60 deg | 70.95 deg | fast_hot |
-| summer_linearity | at most 2 % | 0.0027 % | fast_hot at 3.0 V |
-| level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold |
-| level_shift_delay_3v6 | at most 12.5 ns | 1.97 ns | slow_cold at 3.6 V |
-| storage_droop (stretch) | under 20 mV | 0.32 mV | fast_hot |
+| kernel_error_typ | at most 3 % | 0.56 % (Roberts), 0.47 % (Sobel), 0.60 % (Laplace), 0.25 % (lowpass) | typ, extracted |
+| kernel_error | at most 4 % | 3.26 % (lowpass, fast_hot); 1.79 % at slow_cold | every corner, extracted |
+| settling | at most 200 ns | 118.5 ns | typ (slow_cold 116.5, fast_hot 117.7), extracted |
+| storage_swing | at least 0.5 V | 1.33 V | slow_cold, schematic |
+| storage_linearity | at most 2 % | 0.10 % | slow_cold, schematic |
+| offset_sigma | at most 12 mV | **12.50 mV, missed** (30 samples, Laplace) | typ, extracted |
+| noise | at most 2 mV | 0.97 mV at typ after the fix (estimate, .noise plus kTC); not yet rerun at the other corners | 125 C, extracted |
+| power | at most 4 mW | 2.02 mW after the fix; 1.05 mW while integrating | typ, extracted |
+| summer_phase_margin | at least 60 deg | 68.1 deg | fast_hot, extracted |
+| summer_linearity | at most 2 % | 0.0027 % | fast_hot at 3.0 V, extracted |
+| level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold, schematic |
+| level_shift_delay_3v6 | at most 12.5 ns | 1.97 ns | slow_cold at 3.6 V, schematic |
+| freeze_replica_shift (project row) | within 3 mV | -0.25 mV | fast_hot, extracted |
+| freeze_lowpass_error (project row) | within 4 % | -3.64 % | fast_hot, extracted |
 | model_agreement, model_error_noisy (stretch) | 0.5 %, 1.5 % | not built | |
 | logic rows | | not built | |
+
+The drawn multiplier passes DRC, LVS and its weight-error row (0.25 % at
+fast_hot against 0.35 %) in signoff/multiplier.toml, and the drawn summer
+passes DRC, LVS and its phase-margin row in signoff/summer.toml, both in
+SIGNOFF PASS with their planted faults caught.
 
 The four kernel errors at each corner are listed in the datasheet.
 Rows that are not built or not met, and every part of the specification that
@@ -64,18 +75,22 @@ and every figure with its run.
 ## Use
 
 Two commands do all the set-up and the work. The first builds the sequencer
-for co-simulation and the bench stimulus, then runs the kernel bench at
-typical and prints the error of each of the four test kernels. The second
-builds and passes the tests (measurement code and the directed sequencer
-bench).
+for co-simulation, the bench stimulus and the drawn blocks with their merged
+extractions, then runs the kernel bench at typical and prints the error of
+each of the four test kernels. The second builds and passes the tests
+(measurement code, stimulus timing and the directed sequencer bench).
 
     make kernel
     make test
 
+`make layout` draws the multiplier and the summer, `make layout-png` redraws
+their pictures in doc/, and `make crossings` runs the block benches at the
+crossings of the operating ranges (doc/crossings.rst).
+
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
-vlnggen, Verilator, Python 3 with NumPy and pytest, and `signoff`, the
-project's sign-off command, which judges every row against the
-specification. `make signoff` runs it in full. Only a last line of
+vlnggen, Verilator, Magic, Netgen, KLayout, Python 3 with NumPy, pytest and
+the klayout module, and `signoff`, the project's sign-off command, which
+judges every row against the specification. `make signoff` runs it in full. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. The kit is taken from `$PDK_ROOT`
 (ihp-sg13g2). CI runs `.ci/run`, which installs what it uses, runs
@@ -89,10 +104,11 @@ The following table lists the folders.
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and channel.spice, the top level |
+| layout/ | Magic Tcl scripts of the drawn multiplier and summer |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the converter model |
 | tools/ | stimulus generators and measurement code |
 | tb/ | the directed sequencer bench |
 | tests/ | pytest tests, test cases (tests/cases) and planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (channel, drawn multiplier, drawn summer), locked limits, the pending list, and the crossings configuration that `make crossings` runs outside CI |
 | doc/ | datasheet, design review and design notes |
