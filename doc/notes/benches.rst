@@ -155,3 +155,27 @@ signoff matches against the schematic. The same window then took 233 s. The
 multiplier testbench gives the same weight error to 0.0001 % and the same
 SUM capacitance to 0.02 fF on either netlist at typ and fast_hot, and the
 summer's phase margin at fast_hot moves from 68.10 to 68.09 deg.
+
+11. Held tail lines in the power and noise benches
+--------------------------------------------------
+
+Each transconductor samples its own held copy of the tail line while column
+enable is low. The power bench held column enable high from the supply
+ramp, so the held lines never sampled vbt and stayed near their starting
+level, the tails ran fully on, and the local .ci/run of commit e2acd24 read
+11.6 mW. Column enable now rises at 1.5 us, once the bias is up, and the
+bench reads 2.02 mW (`signoff sim signoff/conv.toml power --corner typ`,
+2026-12-21). The noise bench computes its operating point with column
+enable on, where a held line has no DC path, and the same run read 0.71 mV
+with the tails off. The bench now ties each held line to vbt through
+100 MOhm, which holds it within 2 mV of vbt, and reads 0.97 mV at typical.
+
+12. Offset after the tail gating
+--------------------------------
+
+The local .ci/run of commit e2acd24 read an offset sigma of 12.50 mV over
+the 30 samples at typical (mean -3.5 mV), against 9.35 mV for the first cut
+with ungated tails on schematics and 10.14 mV for the same netlists in a
+later scratch run. Twelve samples of the gated design on schematics spread
+wider still (20 mV). The cause has not been found, and the row is listed as
+missed in signoff/pending.
