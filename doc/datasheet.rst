@@ -265,9 +265,9 @@ with the worst figure over the corners that each row names.
      - typ
    * - output noise, lowpass (estimate)
      - 2 mV
-     - 0.97 mV, of which 0.35 mV sampled kTC (`signoff sim` at typ after
-       the held tail lines were given their DC level)
-     - typ at 125 C
+     - 0.99 mV, of which 0.35 mV sampled kTC (`signoff sim` at the three
+       corners after the held tail lines were given their DC level)
+     - slow_cold at 125 C
    * - power, every block on
      - 4 mW
      - 2.02 mW (1.87 mW with the Sobel kernel), 1.05 mW while the pixels

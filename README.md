@@ -39,7 +39,7 @@ e2acd24 (2026-12-21), which ended in SIGNOFF FAIL on offset_sigma and on a
 power bench that held column enable high from power-up. The power bench was
 then corrected (column enable rises once the bias is up), and the noise
 bench gained a DC level for the held tail lines; both figures below come
-from `signoff sim signoff/conv.toml BENCH --corner typ` after those fixes.
+from `signoff sim signoff/conv.toml BENCH` after those fixes.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -49,7 +49,7 @@ from `signoff sim signoff/conv.toml BENCH --corner typ` after those fixes.
 | storage_swing | at least 0.5 V | 1.33 V | slow_cold, schematic |
 | storage_linearity | at most 2 % | 0.10 % | slow_cold, schematic |
 | offset_sigma | at most 12 mV | **12.50 mV, missed** (30 samples, Laplace) | typ, extracted |
-| noise | at most 2 mV | 0.97 mV at typ after the fix (estimate, .noise plus kTC); not yet rerun at the other corners | 125 C, extracted |
+| noise | at most 2 mV | 0.99 mV after the fix (estimate, .noise plus kTC; `signoff sim signoff/conv.toml noise`) | slow_cold at 125 C, extracted |
 | power | at most 4 mW | 2.02 mW after the fix; 1.05 mW while integrating | typ, extracted |
 | summer_phase_margin | at least 60 deg | 68.1 deg | fast_hot, extracted |
 | summer_linearity | at most 2 % | 0.0027 % | fast_hot at 3.0 V, extracted |
