@@ -177,5 +177,12 @@ The local .ci/run of commit e2acd24 read an offset sigma of 12.50 mV over
 the 30 samples at typical (mean -3.5 mV), against 9.35 mV for the first cut
 with ungated tails on schematics and 10.14 mV for the same netlists in a
 later scratch run. Twelve samples of the gated design on schematics spread
-wider still (20 mV). The cause has not been found, and the row is listed as
-missed in signoff/pending.
+wider still (20 mV). Two checks on 2026-12-21, each of the 30 fixed-seed
+samples at typ through `signoff sim ... offset --samples 30`, rule out two
+suspects. Started from the supply ramp as before (uic, reltol 1e-3), the
+gated design reads 12.52 mV, so the start from the operating point is not
+the cause. With the first cut's ungated transconductor and bias and
+everything else as committed, 28 samples read 17.1 mV, so the gating is not
+the cause either. The drawn blocks' extracted netlists under mismatch and
+the draw itself remain to be examined. The row is listed as missed in
+signoff/pending.
