@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * power.sp  supply power of the whole channel, all blocks on
 * ----------------------------------------------------------------------------
-* CPU time: typ 63 to 95 s
+* CPU time: typ 3.2 min with other runs on the machine (signoff sim, 2026-12-21)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -8,6 +8,7 @@ import sys
 import pytest
 
 import freeze_stimulus
+import stimulus_times
 import timing
 
 SHIFT_NS = 100.0
@@ -15,20 +16,7 @@ INTEGRATION_CLOCKS = 4000
 
 
 def times(text):
-    """Every PWL time point, .csparam time and the stop time, by name."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == ".csparam" and not words[1].startswith("weight_"):
-            found[words[1]] = [float(words[3])]
-        if words[0] == ".param" and words[1] == "freeze_stop":
-            found["stop"] = [float(words[3])]
-        match = re.search(r"pwl\((.*)\)", line)
-        if match:
-            found[words[0]] = [float(value) for value in match.group(1).split()[2::2]]
-    return found
+    return stimulus_times.times(text, counts=("weight_",))
 
 
 def test_every_time_follows_the_first_edge():

@@ -7,25 +7,14 @@ import pytest
 
 import bench_stimulus
 import kernel_stimulus
+import stimulus_times
 import timing
 
 SHIFT_NS = 100.0
 
 
 def times(text):
-    """Every time point of the PWL sources and every .csparam time, by source."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == ".csparam" and not words[1].endswith("windows"):
-            found[words[1]] = [float(words[3])]
-        match = re.search(r"pwl\((.*)\)", line)
-        if match:
-            values = match.group(1).split()
-            found[words[0]] = [float(value) for value in values[2::2]]
-    return found
+    return stimulus_times.times(text, counts=("power_windows",))
 
 
 def moved(before, after):
