@@ -32,9 +32,10 @@ rin    sum 0 10meg
 xdut   sum vzero out vbp vdda_amp 0 summer
 
 * ---- loads -------------------------------------------------------------------
-* nine multiplier outputs, 9 x 101.7 fF, the whole SUM load of one extracted
-* multiplier at typ (sum_capacitance_ff of benches/multiplier.sp)
-xcsum  sum 0 cparasitic c=0.915p
+* nine multiplier outputs, 9 x 117.1 fF, the largest whole SUM load of one
+* extracted multiplier over the three corners (sum_capacitance_ff of
+* benches/multiplier.sp, slow_cold)
+xcsum  sum 0 cparasitic c=1.054p
 xcout  out 0 cparasitic c=50f
 
 * converter tracking, sample held low

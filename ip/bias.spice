@@ -45,7 +45,7 @@ xcvcn   vcasn  vss    cap_cmim w=26u l=26u
 
 * ---- vpark, four copy units at the nominal slot current density -------------
 xsrcpk  vpark  vbp    vdda   vdda  sg13_hv_pmos w=10.4u l=2u
-xdiopk  vpark  vpark  vss    vss   sg13_hv_nmos w=32u  l=2.5u  ng=4
+xdiopk  vpark  vpark  vss    vss   sg13_hv_nmos w=32u  l=3.5u  ng=4
 xcvpk   vpark  vss    cap_cmim w=26u l=26u
 
 * ---- wire loads ------------------------------------------------------------

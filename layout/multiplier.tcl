@@ -8,7 +8,7 @@
 # units of one array from left to right, symmetric about its centre (d is the
 # diode, 0 to 3 the copies), with one dummy unit at each end.
 #                       w (um)   l (um)
-set unit(mirror)      { 8.0      2.5  }
+set unit(mirror)      { 8.0      3.5  }
 set unit(switch)      { 4.0      0.45 }
 set unit(cascode)     { 2.0      0.5  }
 set units(d)            4
@@ -346,14 +346,15 @@ mirror_array xd gd sd sum
 
 # ---- return mirror standby ------------------------------------------------------------
 set specs {}
-lappend specs [list $nmos 2000 2000 1 xrb vbn vss] [list $nmos 2000 500 1 ret vcasn xrb]
-lappend specs [list $nmos 2000 2000 1 xsb vbn vss] [list $nmos 2000 500 1 sum vcasn xsb]
+lappend specs [list $nmos 6000 6000 1 xrb vbn vss] [list $nmos 2000 500 1 ret vcasn xrb]
+lappend specs [list $nmos 6000 6000 1 xsb vbn vss] [list $nmos 2000 500 1 sum vcasn xsb]
 place_row [pack 0 $specs]
 tie vss hvpsd hvpsc -500 $right
 
 # ---- PMOS: inverters, return mirror and its cascodes ---------------------------------
 # The mirror's input (A, xrmi) and output (B, xrmo) devices are two-finger
-# units, interdigitated ABBA so that both sides share one centroid. The
+# units of 10/1.5 um, twelve a side, interdigitated ABBA in the first row
+# and BAAB in the second, so that both sides share one centroid. The
 # cascodes follow the same pattern. Each unit has its drain in the middle,
 # shared by its two fingers, which halves the junction on SUM and on the
 # mirror's drains.
@@ -365,12 +366,16 @@ foreach bit {0 1 2 3} { lappend specs [list $pmos 2000 400 1 w${bit}_n w$bit vdd
 lappend specs [list $pmos 2000 400 1 s_n s vdda]
 place_row [pack 0 $specs]
 
-set specs {}
-foreach side {A B B A A B B A A B B A A B B A} {
-    set drain [expr {$side eq "A" ? "xpi" : "xpo"}]
-    lappend specs [list $pmos 10000 1000 2 vdda ret $drain]
+foreach order {{A B B A A B B A A B B A} {B A A B B A A B B A A B}} {
+    set specs {}
+    foreach side $order {
+        set drain [expr {$side eq "A" ? "xpi" : "xpo"}]
+        lappend specs [list $pmos 10000 1500 2 vdda ret $drain]
+    }
+    place_row [pack 0 $specs]
+    # a well tie after each row keeps every PMOS within the latch-up distance
+    tie vdda hvnsd hvnsc -500 $right
 }
-place_row [pack 0 $specs]
 
 set specs {}
 foreach side {A B B A A B B A} {

@@ -186,3 +186,28 @@ everything else as committed, 28 samples read 17.1 mV, so the gating is not
 the cause either. The drawn blocks' extracted netlists under mismatch and
 the draw itself remain to be examined. The row is listed as missed in
 signoff/pending.
+
+The cause was found on 2026-12-21 in the multiplier, not in the benches:
+its ratio error times the 10.5 uA common-mode current of each input. Its
+units, return mirror and standby sinks were enlarged (multiplier notes,
+section 6), and `signoff sim signoff/conv.toml offset --samples 30` on the
+drawn and extracted multiplier then read 9.58 mV. The first cut's 9.35 mV
+came from the same multiplier with other draws.
+
+13. Dark level of the input_path bench
+--------------------------------------
+
+The input_path bench picked the storage nodes' dark level from the supply
+alone: 1.6 V at 3.0 V, 2.3 V at 3.3 V and 2.6 V at 3.6 V, the levels of the
+three sign-off corners. At the crossing ss, -40 C, VDDA 3.6 V its operating
+point stopped with a timestep too small (`make crossings`, 2026-12-21): the
+inputs sat at the fast and hot level of 2.6 V, where the replica pixel
+sits at 2.34 V, and the pair's sources were pushed against VDDA. The bench
+now holds a replica pixel at reset, reads its storage level from the first
+operating point, and ramps the three dark sources to it from 100 to 300 ns,
+before column enable first rises. The supply's level only starts the
+operating points, with 2.35 V at 3.6 V: starting the transient's operating
+point at the replica's own 1.83 V stopped it at slow_cold. With the
+replica's level, the bench runs at all six crossings and the three corners
+(`signoff sim signoff/crossings/crossings.toml input_path --schematic` and
+`signoff sim signoff/conv.toml input_path --schematic`, 2026-12-21).

@@ -5,7 +5,7 @@
 Multiplier design notes
 =======================
 
-The multiplier has two cascoded NMOS diodes of four 8/2.5 um units, one whose
+The multiplier has two cascoded NMOS diodes of four 8/3.5 um units, one whose
 copies pull from SUM directly and one whose copies feed a cascoded PMOS
 return mirror into SUM. The sign bit swaps ia and ib between the two diodes.
 Each weight bit selects its 1, 2, 4 or 8 units on both sides by closing their
@@ -41,7 +41,8 @@ drain-source voltage was 46 mV short of VDS,sat at fast_hot. The devices are
 now 160/1 um, with the same area, and mirror_margin_v reads 0.14 V at
 typical, 0.20 V at slow_cold and 0.06 V at fast_hot. The zero-signal offset
 at \|w\| = 15 grew from -2.7 mV to -3.6 mV at fast_hot with the shorter
-devices.
+devices. Section 6 later gave them 2.25 times this area at the same W/L
+(240/1.5 um).
 
 4. Unselected copy gates
 ------------------------
@@ -81,13 +82,16 @@ and explicit wires. Every device has its gate contacts at the bottom, so its
 gates leave downwards and its drains and sources upwards on Metal1 into a
 channel of Metal2 tracks, one track a net. Nets that leave their channel run
 on Metal3 spines in a margin left of the devices, and the decoupling
-capacitors reach their spines on Metal4. The cell is 136.8 um by 164.2 um.
+capacitors reach their spines on Metal4. The cell is 156.8 um by 184.6 um
+(28948 um^2) since the longer units of section 6; it was 136.8 um by
+164.2 um (22458 um^2) before.
 
 5.1 Floorplan
 ~~~~~~~~~~~~~
 
 The rows are listed in the following table from the bottom. P-substrate ties
-run along the arrays and an n-well tie along both edges of the PMOS well.
+run along the arrays, and n-well ties run along both edges of the PMOS well
+and above each of the return mirror's two rows.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +118,7 @@ run along the arrays and an n-well tie along both edges of the PMOS well.
      - coefficient inverters (PMOS), return mirror, its cascodes
      - one well for all PMOS
 
-Each array is one row of 21 units, a unit being the mirror device (8/2.5 um)
+Each array is one row of 21 units, a unit being the mirror device (8/3.5 um)
 with its own source switch (4/0.45 um) below it and its own cascode
 (2/0.5 um) above it. The units of one group are wired in parallel, so the
 drawn netlist has the schematic's devices. The following table gives the
@@ -138,8 +142,9 @@ of the row. The end units are dummies with gate, drain and source on VSS.
      - 1 3 d 3 2 3 d 3 2
      - dummy
 
-The return mirror is 16 two-finger units of 10/1 um ordered ABBA ABBA ABBA
-ABBA (A the input device xrmi, B the output device xrmo), and its cascodes
+The return mirror is 24 two-finger units of 10/1.5 um in two rows, ordered
+ABBA ABBA ABBA in the first and BAAB BAAB BAAB in the second (A the input
+device xrmi, B the output device xrmo), and its cascodes
 are 8 such units ordered ABBA ABBA. Every unit has its drain in the middle,
 shared by both fingers. SUM has the innermost spine, between the VSS and
 VDDA spines, and an empty track on each side in every channel, while the
@@ -149,17 +154,15 @@ coefficient lines have the outermost spines.
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from `signoff run signoff/multiplier.toml` on
-2026-12-20, which ended in SIGNOFF PASS, and from `signoff extract
-signoff/multiplier.toml multiplier` on the same layout. The area
-(multiplier.area_um2) is 22458 um^2 and the wiring capacitance
-(multiplier.wiring_fF) is 1739 fF. The largest shares lie between the
-neighbouring spines of the static coefficient lines w0 to w3 (154 fF), between
-ret and VDDA (52 fF) and between VSS and the gate and source lines of the
-8-unit copies (33 fF each). The following table gives the wiring capacitance of the pins that the
-neighbouring blocks see, summed over every capacitor on the net in the
-extracted netlist, and the whole load on SUM, wiring and junctions, which the
-multiplier bench reads from the current into SUM at 1 MHz at w = +15 and
-full input.
+2026-12-21 with the units of section 6, which ended in SIGNOFF PASS, and
+from `signoff extract signoff/multiplier.toml multiplier` on the same
+layout. The area (multiplier.area_um2) is 28948 um^2 and the wiring
+capacitance (multiplier.wiring_fF) is 2037 fF; the layout of section 5.1
+before the longer units had 22458 um^2 and 1739 fF. The following table
+gives the wiring capacitance of the pins that the neighbouring blocks see,
+summed over every capacitor on the net in the extracted netlist, and the
+whole load on SUM, wiring and junctions, which the multiplier bench reads
+from the current into SUM at 1 MHz at w = +15 and full input.
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +172,9 @@ full input.
      - Largest share
      - Whole load, typ / slow_cold / fast_hot
    * - SUM
-     - 40.2 fF
-     - 9.5 fF to VDDA, 8.0 fF to VSS
-     - 101.7 / 103.0 / 100.3 fF
+     - 47.7 fF
+     - 12.8 fF to VDDA, 10.2 fF to VSS
+     - 115.8 / 117.1 / 114.4 fF
    * - ia
      - 7.1 fF
      - 3.0 fF to gr, 2.8 fF to ib
@@ -181,8 +184,8 @@ full input.
      - 2.8 fF to ia, 2.2 fF to s_n
      -
 
-The same bench on the schematic reads 43.1 fF on SUM at typical, so nine
-drawn multipliers put about 0.92 pF on the summing node.
+Nine drawn multipliers put about 1.05 pF on the summing node (0.92 pF
+before section 6), which the summer bench carries.
 
 5.3 Weight error
 ~~~~~~~~~~~~~~~~
@@ -203,7 +206,8 @@ current, which belongs to the budget's 0.5 % for return-mirror and
 common-mode residue and shows as offset. A first version of the bench, which
 took the deviation of the full-input current itself, read 0.65 % at w = -15
 at fast_hot on the schematic, mostly this residue. The following table gives
-both figures from the sign-off run above, on the extracted layout.
+both figures from the sign-off run of section 5.2, on the extracted layout
+(before section 6 they read 0.154, 0.110 and 0.252 % for the weight error).
 
 .. list-table::
    :header-rows: 1
@@ -212,14 +216,14 @@ both figures from the sign-off run above, on the extracted layout.
      - weight_error_pct
      - residue_pct
    * - typ
-     - 0.154
-     - 0.212
+     - 0.108
+     - 0.151
    * - slow_cold
-     - 0.110
-     - 0.153
+     - 0.073
+     - 0.104
    * - fast_hot
-     - 0.252
-     - 0.399
+     - 0.212
+     - 0.324
 
 Extraction moves the figure by less than 0.001 % at every corner, because
 the extraction holds capacitance only and the bench is DC.
@@ -250,3 +254,69 @@ the extraction holds capacitance only and the bench is DC.
    bench now sweeps the input from zero to full in one DC sweep at each
    weight and starts from node hints that follow the corner, which brings it
    to 6 to 7 s a corner with no shunt and no change in the figure.
+
+6. Offset from the common-mode current
+--------------------------------------
+
+The channel's offset row (Laplace kernel, 30 fixed-seed mismatch samples at
+typical) read 12.50 mV in the local .ci/run of commit e2acd24, against the
+specification's 12 mV. Its cause is the multiplier. Each input carries
+10.5 uA of common-mode current on ia and ib, and the direct and return
+paths' ratio error multiplies it into SUM at every weight, while the offset
+budget of Architecture of the 3x3 convolution channel, section 4, gave the
+multiplier 5 mV input-referred. Two studies on 2026-12-21 located it,
+each with fixed seeds and the kit's mismatch models at typical:
+
+- The whole channel at its DC operating point in the Laplace slot (pixels
+  at reset, column enable high), 20 seeds, with mismatch switched off
+  (mm_ok=0) in every block but one: the multiplier alone gave 10.7 mV,
+  the transconductors 2.3 mV and the pixels 3.0 mV, against 14.4 mV with
+  every block.
+- One multiplier with 10.5 uA into each input pin and SUM held at 1.2 V, 40
+  seeds, with mismatch in one group of devices at a time. At w = 8 the SUM
+  current's sigma was 470 nA: the diodes 302 nA, the return mirror
+  256 nA, the copies 188 nA and the two standby sinks 84 nA. At w = 1 it
+  was 135 nA, and the standby sinks add their 84 nA in every multiplier
+  whatever its weight.
+
+The mirrors ran at a high gm/ID (units of 8/2.5 um, return mirror 160/1 um
+in weak inversion), and the standby sinks were single 2/2 um vbn units.
+The fix gives each a lower current mismatch. The return mirror keeps its
+margin; the copies' margin at ff, 125 C and VDDA 3.0 V, a crossing, fell
+from 0.194 V to 0.173 V (input_path on the schematic), against the 0.2 V of
+the headroom budget, and stays listed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - After
+     - Reason
+   * - diode and copy units
+     - 8/2.5 um
+     - 8/3.5 um
+     - 1.4 times the area at a lower gm/ID; 5 um cut the offset more but the
+       settle bench read 172.6 ns at typical on the schematic
+   * - return mirror
+     - 160/1 um
+     - 240/1.5 um
+     - 2.25 times the area at the same W/L, so its saturation margin stays;
+       240/2 um with W/L 120 left -0.0002 V of margin at ff, 125 C, 3.0 V
+   * - standby sinks
+     - 2/2 um
+     - 6/6 um
+     - the vbn unit's W/L at nine times the area
+   * - vpark diode (bias block)
+     - 32/2.5 um
+     - 32/3.5 um
+     - four copy units, as before
+
+The single-multiplier sigma fell from 606 nA to 406 nA summed over the
+Laplace weights (one w = 8 and eight w = 1). On the schematic at typical
+the settle bench read 117.1 ns against 103.0 ns before, and the multiplier
+bench's weight error 0.212 % at fast_hot. `signoff sim signoff/conv.toml
+offset --samples 30` with the multiplier drawn and extracted then read
+9.58 mV (mean -4.34 mV). The first cut's 9.35 mV was read with the same
+multiplier as the 12.50 mV: the draws of 30 samples differ with the
+netlist, and a 30-sample sigma varies by about 13 % from draw to draw.
