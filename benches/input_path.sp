@@ -4,9 +4,15 @@
 * CPU time: typ 131 s, slow_cold 148 s, fast_hot 151 s (schematic)
 
 * ---- corner levels ---------------------------------------------------------
-* Storage-node dark level, picked by the corner's supply. A run with the
-* supply moved off its corner value keeps the typical 2.3 V.
-.param dark = {vdd < 3.15 ? 1.6 : (vdd > 3.45 ? 2.6 : 2.3)}
+* Storage-node dark level. The control section reads it from the replica
+* pixel below in the first operating point, and the three dark sources ramp
+* to it from 100 to 300 ns, before column enable first rises, so it follows
+* process and temperature as well as the supply. The level picked here by
+* the supply only starts both operating points: 2.6 V at 3.6 V, the level at
+* fast and hot, stopped the operating point at ss, -40 C, 3.6 V, where the
+* replica sits at 2.34 V, and starting from the replica's 1.83 V stopped it
+* at slow_cold.
+.param dark = {vdd < 3.15 ? 1.6 : (vdd > 3.45 ? 2.35 : 2.3)}
 .param vzero = 1.2
 .param vh = {vdd}
 
@@ -24,9 +30,9 @@ rbias  vddb   ibias  20meg
 * x is the fall of inp below the replica's level on inn. In each slot x is
 * held at 0.5 V for 1 us, ramped to 0 over 1.6 us and held at 0 for 200 ns,
 * slowly enough that the ramp reads as the static transfer.
-vinn   innsrc 0      {dark}
+vinn   innsrc 0      dc {dark} pwl(0 {dark} 100n {dark} 300n {dark})
 rinn   innsrc inn    2k
-vdark  dk     0      {dark}
+vdark  dk     0      dc {dark} pwl(0 {dark} 100n {dark} 300n {dark})
 vx     dk     inpsrc dc 0.5 pwl(0 0.5
 +  1500n 0.5  3100n 0  3500n 0  3600n 0.5
 +  4800n 0.5  6400n 0  6800n 0  6900n 0.5
@@ -34,6 +40,12 @@ vx     dk     inpsrc dc 0.5 pwl(0 0.5
 + 11400n 0.5 13000n 0 13400n 0 13500n 0.5
 + 14700n 0.5 16300n 0 16700n 0 16800n 0.5)
 rinp   inpsrc inp    2k
+
+* ---- replica pixel ---------------------------------------------------------
+* Held at reset, shutter closed and sink on, as in the channel between
+* frames; its own supply keeps its current out of the path's.
+vddr   vddr   0  {vdd}
+xrep   pdr memr vddr 0 vddr vbn vddr 0 replica
 
 * ---- column enable ---------------------------------------------------------
 * Through the channel's own level shifter, whose edge order (the rising
@@ -82,7 +94,7 @@ xmul   ia ib w0 w1 w2 w3 s sum vbn vcasn vcasp vpark vdda 0 multiplier
 * ---- the other sixteen tails -----------------------------------------------
 * Eight more transconductors at x = 0, on the same tail line and column
 * enable, each into a pair of diodes like the multiplier's.
-vdkn   dkn    0  {dark}
+vdkn   dkn    0  dc {dark} pwl(0 {dark} 100n {dark} 300n {dark})
 rdkn   dkn    dkin 2k
 xgm1   dkin dkin col_en col_en_n ia1 ib1 vbt vdda 0 transconductor
 xgm2   dkin dkin col_en col_en_n ia2 ib2 vbt vdda 0 transconductor
@@ -92,22 +104,22 @@ xgm5   dkin dkin col_en col_en_n ia5 ib5 vbt vdda 0 transconductor
 xgm6   dkin dkin col_en col_en_n ia6 ib6 vbt vdda 0 transconductor
 xgm7   dkin dkin col_en col_en_n ia7 ib7 vbt vdda 0 transconductor
 xgm8   dkin dkin col_en col_en_n ia8 ib8 vbt vdda 0 transconductor
-xld1a  ia1 ia1 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld1b  ib1 ib1 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld2a  ia2 ia2 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld2b  ib2 ib2 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld3a  ia3 ia3 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld3b  ib3 ib3 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld4a  ia4 ia4 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld4b  ib4 ib4 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld5a  ia5 ia5 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld5b  ib5 ib5 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld6a  ia6 ia6 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld6b  ib6 ib6 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld7a  ia7 ia7 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld7b  ib7 ib7 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld8a  ia8 ia8 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
-xld8b  ib8 ib8 0 0 sg13_hv_nmos w=32u l=2.5u ng=4
+xld1a  ia1 ia1 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld1b  ib1 ib1 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld2a  ia2 ia2 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld2b  ib2 ib2 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld3a  ia3 ia3 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld3b  ib3 ib3 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld4a  ia4 ia4 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld4b  ib4 ib4 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld5a  ia5 ia5 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld5b  ib5 ib5 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld6a  ia6 ia6 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld6b  ib6 ib6 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld7a  ia7 ia7 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld7b  ib7 ib7 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld8a  ia8 ia8 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld8b  ib8 ib8 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
 
 * ---- loads of the shared lines ---------------------------------------------
 * Gate loads of the pixel sinks (eighteen units) and an estimate for the
@@ -119,7 +131,7 @@ xldp   vddb vbp vddb vddb sg13_hv_pmos w=160u l=2u ng=16
 .csparam supply = {vdd}
 
 .control
-save i(vsum) i(vdda) i(vddb) i(vrf) v(col_en) v(dk) v(inpsrc) v(vbt) v(xgm.vbl)
+save i(vsum) i(vdda) i(vddb) i(vrf) v(col_en) v(dk) v(inpsrc) v(vbt) v(xgm.vbl) v(memr) v(innsrc)
 + v(vdda) v(xgm.tda) v(xgm.tdb)
 + v(xmul.xd3) v(xmul.xr3) v(xmul.sd3) v(xmul.sr3) v(xmul.gd) v(xmul.gr) v(xmul.xd) v(xmul.xr)
 + @n.xgm.xtaila.nsg13_hv_pmos[vdss] @n.xgm.xtailb.nsg13_hv_pmos[vdss]
@@ -132,6 +144,14 @@ let feedback = -1 / i(vrf)
 set rf = $&feedback
 let feedback_kohm = feedback / 1000
 echo "feedback_kohm = $&feedback_kohm"
+
+* dark level from the replica
+let dark_v = v(memr)
+let dark_start = v(innsrc)
+alter @vinn[pwl] = [ 0 $&dark_start 100e-9 $&dark_start 300e-9 $&dark_v ]
+alter @vdark[pwl] = [ 0 $&dark_start 100e-9 $&dark_start 300e-9 $&dark_v ]
+alter @vdkn[pwl] = [ 0 $&dark_start 100e-9 $&dark_start 300e-9 $&dark_v ]
+echo "dark_v = $&dark_v"
 
 tran 1n 16.8u
 let pull = -i(vsum)

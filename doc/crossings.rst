@@ -62,14 +62,16 @@ testbench there. `make crossings` runs them outside CI.
 2. Results
 ----------
 
-The figures below come from the two `signoff sim
-signoff/crossings/crossings.toml` calls of `make crossings` on 2026-12-21,
-at commit 6c8037a with the gated tails of the working tree. The pixel,
-summer and level shifter ran with the summer's extracted layout (Magic's
-netlist) and the other blocks as schematics. input_path probes devices by
-name and ran on the schematics. The freeze testbench was not run at the
-crossings (listed in signoff/pending). The following table gives the worst
-figure of each testbench at each crossing.
+The figures below come from three `signoff sim
+signoff/crossings/crossings.toml` runs on 2026-12-21, with the
+multiplier's 8/3.5 um units (multiplier notes, section 6) and the
+summer's load of nine such multipliers: one of the pixel, summer and level
+shifter benches, one of the freeze bench, and one of input_path with
+--schematic (it probes devices by name). The first two simulate the drawn
+multiplier and summer extracted, with parallel fingers merged; input_path
+ran on the schematics. The storage nodes of input_path sit at the dark
+level of a replica pixel at the same crossing (bench notes, section 13).
+The following table gives the worst figure of each bench at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -100,12 +102,12 @@ figure of each testbench at each crossing.
      - 0.060
    * - summer phase margin (deg)
      - at least 60
-     - 94.1
-     - 67.7
-     - 88.6
-     - 74.8
-     - 79.4
-     - 81.0
+     - 90.3
+     - 65.1
+     - 85.0
+     - 71.8
+     - 76.3
+     - 77.7
    * - summer nonlinearity (%)
      - at most 2
      - 0.0007
@@ -122,63 +124,109 @@ figure of each testbench at each crossing.
      - 1.73
      - 2.01
      - 1.78
-   * - gain error of one input path, w = +15 (%)
+   * - dark level of the replica (V)
      - none
-     - not run
-     - -3.17
-     - +1.81
-     - -0.39
-     - +1.07
-     - -0.47
+     - 2.343
+     - 1.995
+     - 2.158
+     - 2.158
+     - 1.830
+     - 2.509
+   * - gain error of one input path, worst of w = +15, -15, +8, -8, +1 (%)
+     - none
+     - +3.25
+     - -3.32
+     - +1.71
+     - -0.52
+     - +1.06
+     - -0.55
+   * - settling of one input path, worst weight (ns)
+     - none
+     - 107.7
+     - 142.9
+     - 125.2
+     - 122.2
+     - 111.1
+     - 142.4
    * - tail margin (V)
      - at least 0
-     - not run
-     - 0.674
-     - 0.141
-     - 0.139
-     - 0.434
+     - 0.295
+     - 0.285
      - 0.282
+     - 0.279
+     - 0.207
+     - 0.372
    * - copy margin (V)
      - at least 0.2
-     - not run
-     - **0.194**
      - 0.327
-     - 0.227
-     - 0.236
-     - 0.308
+     - 0.174
+     - 0.307
+     - 0.206
+     - 0.217
+     - 0.287
    * - return mirror margin (V)
      - at least 0
-     - not run
-     - 0.044
-     - 0.168
-     - 0.089
-     - 0.112
-     - 0.134
+     - 0.199
+     - 0.042
+     - 0.167
+     - 0.087
+     - 0.113
+     - 0.131
    * - vbt spike at column enable (mV)
      - none
-     - not run
+     - 16.5
      - 18.1
      - 16.1
      - 18.3
      - 12.8
      - 21.5
+   * - freeze replica shift (mV)
+     - within 3
+     - -0.08
+     - -0.21
+     - -0.09
+     - -0.21
+     - -0.16
+     - -0.11
+   * - freeze lowpass error (%)
+     - within 4
+     - +3.48
+     - -3.99
+     - +1.82
+     - -1.19
+     - +0.72
+     - -0.46
 
 3. Failures at the crossings
 ----------------------------
 
-3.1 input_path stops at ss_cold_3v6
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+3.1 input_path stopped at ss_cold_3v6
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss, -40 C and VDDA 3.6 V the input_path testbench stops in its
-operating point with a timestep too small, so nothing of one input path is
-measured there. The cause is not found yet. The case stays in
-signoff/pending.
+In the first run of `make crossings` the input_path bench stopped in its
+operating point at ss, -40 C and VDDA 3.6 V with a timestep too small. The
+bench picked the storage nodes' dark level from the supply alone, 2.6 V at
+3.6 V, the level at fast and hot, while the replica sits at 2.34 V there,
+and the pair's sources were pushed against VDDA. The bench now takes the
+level from a replica pixel at the same corner (bench notes, section 13),
+and runs at every crossing; the margins there are in the table above.
 
 3.2 Copy margin at ff_hot_3v0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ff, 125 C and VDDA 3.0 V the copies keep 0.194 V above VDS,sat, against
+At ff, 125 C and VDDA 3.0 V the copies keep 0.174 V above VDS,sat, against
 the 0.2 V of the headroom budget in section 4 of Architecture of the 3x3
-convolution channel. The copies stay saturated, and the return mirror
-keeps 0.044 V there, the least of any point. The case stays in
+convolution channel (0.194 V with the 8/2.5 um units; 0.182 V at the
+fast_hot corner). The copies stay saturated, and the return mirror keeps
+0.042 V there, the least of any point. Raising vcasn would give the copies
+more and take the same from the diode cascodes. The case stays in
 signoff/pending.
+
+3.3 Freeze lowpass error at ff_hot_3v0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The freeze bench's lowpass error reads -3.99 % at ff, 125 C and VDDA 3.0 V,
+inside the project row's 4 % by 0.01 %. The replica's shift there is
+-0.21 mV, so the figure is almost all the path's gain drift, which reads
+-3.32 % in input_path at the same crossing (finding 10 of the review of the
+first cut; pending as gm_drift_margin).

@@ -115,20 +115,63 @@ and eight more transconductors at x = 0, each into a pair of diodes like the
 multiplier's, put the other sixteen tails on vbt. Column enable comes through
 the channel's own level shifter. Gain error is the change of the settled
 current from x = 0.5 V to x = 0, referred to a 25 kOhm rppd, and the margins
-are VDS less the model's VDS,sat once the slot has settled. The figures come
-from `signoff sim signoff/conv.toml input_path --corner CORNER --schematic`
-on 2026-12-21 (typical and slow_cold) and the same command without
---schematic on 2026-12-20 at fast_hot, which ran before the drawn multiplier
-existed, so
-all three are schematics.
+are VDS less the model's VDS,sat once the slot has settled. The storage
+nodes sit at the dark level of a replica pixel at the same corner (bench
+notes, section 13). The figures come from `signoff sim signoff/conv.toml
+input_path --schematic` on 2026-12-21, with the multiplier's 8/3.5 um units
+(multiplier notes, section 6).
 
+.. list-table::
+   :header-rows: 1
 
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - dark level (V)
+     - 2.158
+     - 1.830
+     - 2.509
+   * - gain error at w = +15, -15, +1 (%)
+     - +0.67, +0.69, +0.69
+     - +3.00, +3.01, +3.01
+     - -2.94, -2.88, -2.91
+   * - settling at w = +15, -15 (ns)
+     - 123.7, 112.2
+     - 113.7, 105.8
+     - 137.6, 129.3
+   * - tail margin (V)
+     - 0.280
+     - 0.209
+     - 0.369
+   * - copy margin (V), budget 0.2
+     - 0.257
+     - 0.315
+     - **0.182**
+   * - return mirror margin (V)
+     - 0.127
+     - 0.190
+     - 0.047
+   * - diode cascode VDS (V)
+     - 0.193
+     - 0.261
+     - 0.094
+   * - vbt kick at column enable (mV), recovery (ns)
+     - 17.1, 51.6
+     - 11.3, 53.0
+     - 24.4, 77.0
+
+The copies keep 0.182 V at fast_hot against the headroom budget's 0.2 V
+(listed in signoff/pending). Raising vcasn would give them more and take
+the same from the diode cascodes, which keep 0.094 V there.
 
 The settle testbench, with the weights changed one clock before column
 enable and the freeze pulses of the sequencer's timing, settled every step
-within 117.7 ns at fast_hot and 118.5 ns at typical (`signoff sim
-signoff/conv.toml settle --corner CORNER`, 2026-12-21, drawn multiplier and
-summer), against 107.6 and 107.3 ns before the tails were gated.
+within 164.2 ns at fast_hot, 134.5 ns at slow_cold and 128.9 ns at typical
+(`signoff sim signoff/conv.toml settle`, 2026-12-21, drawn multiplier with
+its 8/3.5 um units and drawn summer). With the 8/2.5 um units it read
+117.7 ns at fast_hot and 118.5 ns at typical, and 107.6 and 107.3 ns
+before the tails were gated.
 
 The vbt kick is a spike of about 2 ns from the hold switches' own charge,
 not from the tails, and vbt_recovery_ns is the time until vbt stays within
