@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * freeze.sp  frozen storage levels of a dark and a full-white frame
 * ----------------------------------------------------------------------------
-* CPU time: fast_hot 7.4 min, slow_cold 7.6 min
+* CPU time: fast_hot 8.1 min, slow_cold 8.3 min (wall time of each run in the
+* local .ci/run of commit edb7cbf on 8 loaded cores)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

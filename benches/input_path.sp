@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * input_path.sp  one input path from storage node to SUM
 * ----------------------------------------------------------------------------
-* CPU time: typ 131 s, slow_cold 148 s, fast_hot 151 s (schematic)
+* CPU time: typ 136 s, slow_cold 143 s, fast_hot 125 s (schematic, wall time of one
+* run among up to eight on 8 cores, signoff sim of 2026-12-21)
 
 * ---- corner levels ---------------------------------------------------------
 * Storage-node dark level. The control section reads it from the replica

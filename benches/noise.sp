@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * noise.sp  output noise of the whole channel, lowpass kernel
 * ----------------------------------------------------------------------------
-* CPU time: typ 2.1 min, slow_cold 1.6 min, fast_hot 4.3 min (local .ci/run of
-* commit e2acd24 on 8 loaded cores)
+* CPU time: typ 1.6 min, slow_cold 0.9 min, fast_hot 1.5 min (wall time of each
+* run in the local .ci/run of commit edb7cbf on 8 loaded cores)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

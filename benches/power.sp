@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * power.sp  supply power of the whole channel, all blocks on
 * ----------------------------------------------------------------------------
-* CPU time: typ 3.2 min with other runs on the machine (signoff sim, 2026-12-21)
+* CPU time: typ 2.7 min (wall time in the local .ci/run of commit edb7cbf on 8
+* loaded cores)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * settle.sp  settling of the whole channel after column enable
 * ----------------------------------------------------------------------------
-* CPU time: typ 10.6 min, slow_cold 10.5 min, fast_hot 10.3 min (local .ci/run of
-* commit e2acd24 on 8 loaded cores)
+* CPU time: typ 7.9 min, slow_cold 7.8 min, fast_hot 7.5 min (wall time of each
+* run in the local .ci/run of commit edb7cbf on 8 loaded cores)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

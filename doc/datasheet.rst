@@ -182,12 +182,10 @@ and every channel testbench simulates their extracted layouts.
 ----------
 
 The figures below come from one local run of `.ci/run` on a clean clone of
-commit e2acd24 (2026-12-21), with the multiplier and the summer extracted and
+commit edb7cbf (2026-12-21), with the multiplier and the summer extracted and
 the other blocks as schematics, unless a table says otherwise. That run
-ended in SIGNOFF FAIL on offset_sigma and on the power bench, which then held
-column enable high from power-up so that the held tail lines never sampled
-vbt. The power and noise figures come from runs after the benches were
-corrected.
+exited 0, with signoff/conv.toml in SIGNOFF OPEN on the model and logic
+rows, which are not built yet.
 
 5.1 Kernel error
 ~~~~~~~~~~~~~~~~
@@ -206,27 +204,27 @@ typical and 4 % at every corner.
      - Laplace
      - Lowpass
    * - typ (tt, 3.3 V, 27 C)
-     - 0.56
-     - 0.47
-     - 0.60
-     - 0.25
+     - 0.40
+     - 0.38
+     - 0.50
+     - 0.30
    * - slow_cold (ss, 3.0 V, -40 C)
-     - 0.85
-     - 0.42
-     - 0.65
-     - 1.79
+     - 0.76
+     - 0.40
+     - 0.58
+     - 1.94
    * - fast_hot (ff, 3.6 V, 125 C)
-     - 1.56
-     - 1.32
-     - 1.70
-     - 3.26
+     - 1.47
+     - 1.22
+     - 1.58
+     - 3.12
 
-The worst single window misses by 8.3 mV at typical, 28.3 mV at slow_cold
-and 51.0 mV at fast_hot, each on the lowpass or the Roberts cross. The
-input_path bench (runs of `signoff sim signoff/conv.toml input_path` at each
-corner while the blocks were sized) shows the gain of one input path 2.85 % high at slow_cold and 3.2 % low at
-fast_hot, from the gm share of R_eff that the rppd of R_F does not track, and
-the corner figures are largest on the full-white lowpass window.
+The worst single window misses by 6.4 mV at typical (Roberts), 29.8 mV at
+slow_cold and 49.4 mV at fast_hot (both on the lowpass). The input_path
+bench (`signoff sim signoff/conv.toml input_path --schematic`, 2026-12-21)
+shows the gain of one input path 3.0 % high at slow_cold and 2.9 % low at
+fast_hot, from the gm share of R_eff that the rppd of R_F does not track,
+and the corner figures are largest on the full-white lowpass window.
 
 .. image:: kernel_typ.png
 
@@ -245,8 +243,8 @@ with the worst figure over the corners that each row names.
      - Where
    * - settling to 1 % after column enable
      - 200 ns
-     - 118.5 ns
-     - typ (slow_cold 116.5 ns, fast_hot 117.7 ns)
+     - 164.2 ns
+     - fast_hot (typ 128.9 ns, slow_cold 134.5 ns)
    * - storage-node linear swing
      - at least 0.5 V
      - 1.33 V
@@ -257,25 +255,24 @@ with the worst figure over the corners that each row names.
      - slow_cold
    * - output offset sigma, Laplace, 30 samples
      - 12 mV
-     - 12.50 mV (mean -3.5 mV), missed and listed in signoff/pending
+     - 9.58 mV (mean -4.3 mV)
      - typ
    * - lowpass zero level, 30 samples
      - none
-     - mean -1.9 mV, sigma 13.7 mV
+     - mean -2.1 mV, sigma 11.9 mV
      - typ
    * - output noise, lowpass (estimate)
      - 2 mV
-     - 0.99 mV, of which 0.35 mV sampled kTC (`signoff sim` at the three
-       corners after the held tail lines were given their DC level)
+     - 0.95 mV, of which 0.35 mV sampled kTC
      - slow_cold at 125 C
    * - power, every block on
      - 4 mW
-     - 2.02 mW (1.87 mW with the Sobel kernel), 1.05 mW while the pixels
-       integrate (`signoff sim` after the bench fix)
+     - 2.08 mW (1.92 mW with the Sobel kernel), 1.06 mW while the pixels
+       integrate
      - typ
    * - summer phase margin with its loads
      - 60 deg
-     - 68.1 deg, unity gain near 19 MHz
+     - 65.4 deg, unity gain near 17 MHz
      - fast_hot
    * - summer deviation from a line, 0.5 to 2.5 V
      - 2 %
@@ -287,7 +284,7 @@ with the worst figure over the corners that each row names.
      - slow_cold, schematic
    * - storage droop over 20 us (stretch)
      - 20 mV
-     - 0.32 mV (CI run of commit d72a306, schematic)
+     - 0.32 mV (schematic)
      - fast_hot
 
 .. image:: settle_fast_hot.png
@@ -301,8 +298,9 @@ From a supply ramp the bias lines need about 1 us and the supply current
 rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
 and the power bench measures from 3 us. Between frames the pixels stay at
 reset with the shutter open and the sinks on. Each whole-channel kernel run
-takes 46 to 48 minutes on one thread with the drawn blocks extracted, which
-is over its budget and is listed in signoff/pending.
+takes about 39 minutes on one thread with the drawn blocks extracted, and
+the whole CI run 229 CPU minutes, which is over the budget of 180 and is
+listed in signoff/pending.
 
 6. Layout
 ---------
@@ -325,24 +323,25 @@ configuration on 2026-12-21.
      - Matching
      - Own row
    * - multiplier
-     - 136.8 x 164.2 um
-     - 22458 um2
-     - each side's diode and copy units in one common-centroid row of 21
-       units with dummies at the ends, return mirror interdigitated ABBA
-     - weight error at most 0.35 %: 0.15 % typ, 0.11 % slow_cold, 0.25 %
+     - 156.8 x 184.6 um
+     - 28948 um2
+     - each side's diode and copy units (8/3.5 um) in one common-centroid
+       row of 21 units with dummies at the ends, return mirror interdigitated
+       ABBA and BAAB in two rows
+     - weight error at most 0.35 %: 0.11 % typ, 0.07 % slow_cold, 0.21 %
        fast_hot
    * - summer
      - 102.8 x 45.4 um
      - 4671 um2
      - input pair and mirror load each ABBA between dummies
-     - phase margin at least 60 deg: 82.0 deg typ, 94.0 deg slow_cold,
-       68.1 deg fast_hot
+     - phase margin at least 60 deg: 78.7 deg typ, 90.3 deg slow_cold,
+       65.4 deg fast_hot
 
 The weight error is the largest deviation of the change in SUM current from
 zero to full input from w times a quarter of the input change, over
 w = -15..15, in percent of the ideal at |w| = 15. One extracted multiplier
-puts 101.7 fF on SUM at typ, and the summer testbench loads SUM with nine
-of them.
+puts 115.8 fF on SUM at typ and 117.1 fF at slow_cold, and the summer
+testbench loads SUM with nine of the larger.
 
 .. image:: multiplier_layout.png
 

@@ -194,3 +194,11 @@ square) to 0.45 pF (17.3 um square), in the schematic and the layout script
 alike, which gives 68.1 deg, and 0.57 pF gave 74.7 deg in the same trial.
 The smaller step was kept because C_F also sets the closed-loop pole, now
 near 14 MHz, which the settling row pays for.
+
+The multiplier was later redrawn with longer units (multiplier notes,
+section 6), and its extracted netlist put 115.8 fF on SUM at typical and
+117.1 fF at slow_cold. The summer testbench now loads SUM with nine of the
+larger, 1.054 pF, and reads a least phase margin of 65.4 deg at fast_hot
+(78.7 deg at typical, 90.3 deg at slow_cold) and 0.0027 % of nonlinearity
+at fast_hot and 3.0 V (`signoff sim signoff/conv.toml summer`, 2026-12-21,
+drawn summer). The last table of section 7.2 was made with the 0.915 pF load.

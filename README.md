@@ -33,37 +33,37 @@ injection and droop cancel without correlated double sampling.
 The following table gives each row of the specification with its worst
 figure over the corners that the row names. The multiplier and the summer
 are drawn, and every channel testbench simulates their extracted layouts
-with the other blocks as schematics. Unless a line says otherwise, every
-figure comes from one local run of `.ci/run` on a clean clone of commit
-e2acd24 (2026-12-21), which ended in SIGNOFF FAIL on offset_sigma and on a
-power bench that held column enable high from power-up. The power bench was
-then corrected (column enable rises once the bias is up), and the noise
-bench gained a DC level for the held tail lines; both figures below come
-from `signoff sim signoff/conv.toml BENCH` after those fixes.
+with the other blocks as schematics. Every figure comes from one local run
+of `.ci/run` on a clean clone of commit edb7cbf (2026-12-21), which exited
+0 with signoff/conv.toml in SIGNOFF OPEN (only the model and logic rows,
+not built yet, open) and both drawn blocks' configurations in SIGNOFF PASS.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| kernel_error_typ | at most 3 % | 0.56 % (Roberts), 0.47 % (Sobel), 0.60 % (Laplace), 0.25 % (lowpass) | typ, extracted |
-| kernel_error | at most 4 % | 3.26 % (lowpass, fast_hot); 1.79 % at slow_cold | every corner, extracted |
-| settling | at most 200 ns | 118.5 ns | typ (slow_cold 116.5, fast_hot 117.7), extracted |
+| kernel_error_typ | at most 3 % | 0.40 % (Roberts), 0.38 % (Sobel), 0.50 % (Laplace), 0.30 % (lowpass) | typ, extracted |
+| kernel_error | at most 4 % | 3.12 % (lowpass, fast_hot); 1.94 % at slow_cold | every corner, extracted |
+| settling | at most 200 ns | 164.2 ns | fast_hot (typ 128.9, slow_cold 134.5), extracted |
 | storage_swing | at least 0.5 V | 1.33 V | slow_cold, schematic |
 | storage_linearity | at most 2 % | 0.10 % | slow_cold, schematic |
-| offset_sigma | at most 12 mV | **12.50 mV, missed** (30 samples, Laplace) | typ, extracted |
-| noise | at most 2 mV | 0.99 mV after the fix (estimate, .noise plus kTC; `signoff sim signoff/conv.toml noise`) | slow_cold at 125 C, extracted |
-| power | at most 4 mW | 2.02 mW after the fix; 1.05 mW while integrating | typ, extracted |
-| summer_phase_margin | at least 60 deg | 68.1 deg | fast_hot, extracted |
+| offset_sigma | at most 12 mV | 9.58 mV (30 samples, Laplace) | typ, extracted |
+| noise | at most 2 mV | 0.95 mV (estimate, .noise plus kTC) | slow_cold at 125 C, extracted |
+| power | at most 4 mW | 2.08 mW; 1.06 mW while integrating | typ, extracted |
+| summer_phase_margin | at least 60 deg | 65.4 deg | fast_hot, extracted |
 | summer_linearity | at most 2 % | 0.0027 % | fast_hot at 3.0 V, extracted |
 | level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold, schematic |
 | level_shift_delay_3v6 | at most 12.5 ns | 1.97 ns | slow_cold at 3.6 V, schematic |
-| freeze_replica_shift (project row) | within 3 mV | -0.25 mV | fast_hot, extracted |
-| freeze_lowpass_error (project row) | within 4 % | -3.64 % | fast_hot, extracted |
+| storage_droop (stretch) | at most 20 mV | 0.32 mV | fast_hot, schematic |
+| freeze_replica_shift (project row) | within 3 mV | -0.24 mV | fast_hot, extracted |
+| freeze_lowpass_error (project row) | within 4 % | -3.57 % | fast_hot, extracted |
 | model_agreement, model_error_noisy (stretch) | 0.5 %, 1.5 % | not built | |
 | logic rows | | not built | |
 
-The drawn multiplier passes DRC, LVS and its weight-error row (0.25 % at
+The drawn multiplier passes DRC, LVS and its weight-error row (0.21 % at
 fast_hot against 0.35 %) in signoff/multiplier.toml, and the drawn summer
-passes DRC, LVS and its phase-margin row in signoff/summer.toml, both in
-SIGNOFF PASS with their planted faults caught.
+passes DRC, LVS and its phase-margin row (65.4 deg at fast_hot) in
+signoff/summer.toml, both in SIGNOFF PASS with their planted faults caught.
+The same run took 229 CPU minutes (41 minutes on 8 cores), over the 180 of
+the plan's budget; this is listed in signoff/pending.
 
 The four kernel errors at each corner are listed in the datasheet.
 Rows that are not built or not met, and every part of the specification that
