@@ -254,6 +254,13 @@ the extraction holds capacitance only and the bench is DC.
    bench now sweeps the input from zero to full in one DC sweep at each
    weight and starts from node hints that follow the corner, which brings it
    to 6 to 7 s a corner with no shunt and no change in the figure.
+6. With the return mirror grown to 24 units for section 6, its one row ran
+   past the n-well and the other rows (seen in the PNG before any check).
+   It is now two rows of 12 units, ABBA and BAAB.
+7. The first DRC run of the two-row mirror found 24 of LU.a, PMOS
+   diffusion more than 20 um from an n-well tie, in the upper row. An
+   n-well tie now follows each of the two rows, and `signoff run
+   signoff/multiplier.toml` of 2026-12-21 ended in SIGNOFF PASS.
 
 6. Offset from the common-mode current
 --------------------------------------
