@@ -87,3 +87,8 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+include tb/logic.mk
+include flow/flow.mk
+include model/model.mk
+include model/records.mk

@@ -66,6 +66,7 @@ xconv out held sample vddd vdda 0 converter
 .save v(xchan.shutter_hv) v(sample) v(held)
 + v(xchan.mem0) v(xchan.mem1) v(xchan.mem2) v(xchan.mem3) v(xchan.mem4)
 + v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)
++ v(vdda) v(vddd) i(vvdda) i(vvddd)
 .tran 5n {kernel_stop} uic
 
 .control
@@ -75,6 +76,7 @@ run
 wrdata kernel.dat v(xchan.shutter_hv) v(sample) v(held)
 + v(xchan.mem0) v(xchan.mem1) v(xchan.mem2) v(xchan.mem3) v(xchan.mem4)
 + v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)
+wrdata supply.dat v(vdda) v(vddd) i(vvdda) i(vvddd)
 .endc
 
 .end

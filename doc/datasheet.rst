@@ -93,9 +93,10 @@ The sequencer's pins are listed in the following table.
    * - start
      - input
      - begins a frame when sampled high in idle
-   * - t_int[7:0]
+   * - t_int[10:0]
      - input
-     - integration time in units of four clocks
+     - integration time of m * 4^(e+1) clocks, with mantissa m = t_int[7:0]
+       and exponent e = t_int[10:8] (100 ns to 418 ms, m = 0 skips it)
    * - n_slots[2:0]
      - input
      - number of convolution slots less one (0 gives one slot, 7 gives eight)
@@ -109,22 +110,103 @@ The sequencer's pins are listed in the following table.
      - output
      - slot being converted, frame in progress
 
-3. Sequence
------------
+3. Sequence and timing
+----------------------
 
-A frame is a reset of 10 clocks with the shutter open, integration for
-4 t_int clocks, then a freeze of eight clocks in which col_en is high while
-the shutter is still open. The tails turn on at the start of the freeze, and
-its length lets every storage node settle from the charge that they push
-through the pairs' gates before the shutter falls. The shutter falls at the end of the freeze,
-col_en stays high for one more clock with sink_en, and after one clock with
-both low the n_slots + 1 slots follow. In a slot col_en is high for clocks
-0 to 8, sample is high in clocks 8 and 9, and the coefficients may change in
-clock 9. A frame therefore lasts 20 + 4 t_int + 10 (n_slots + 1) clocks,
-and the sequencer spends one idle clock before the next frame. Every line is
-registered and lags the phase by one clock. Between frames the pixels are
-held at reset with the shutter open and the sinks on, so that no storage
-node floats.
+A frame starts when start is sampled high in idle. The pixels are reset
+with the shutter open, integrate, and are frozen while column enable is
+already high, so that the tails turn on and every storage node settles
+before the shutter falls. The n_slots + 1 slots then follow, one kernel
+each, and the coefficients may change in the last clock of a slot. With
+start held high the frames run back to back with one idle clock between
+them. Every line is registered and lags the phase by one clock. Between
+frames the pixels are held at reset with the shutter open and the sinks
+on, so that no storage node floats.
+
+The phases are given in the following table, in clocks of 25 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Length
+     - pix_rst_n
+     - shutter
+     - sink_en
+     - col_en
+     - sample
+   * - idle
+     - at least 1
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - reset
+     - 10
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - integration
+     - m * 4^(e+1)
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+   * - freeze
+     - 8
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+   * - close
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+   * - gap
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - slot, clocks 0 to 7
+     - 8
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+   * - slot, clock 8
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+   * - slot, clock 9
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+
+A frame therefore lasts 20 + m * 4^(e+1) + 10 (n_slots + 1) clocks. The
+converter strobe rises 200 ns after column enable in every slot, and column
+enable falls one clock later. The freeze of 8 clocks (200 ns) is set by the
+replica's storage node, which needs about 6 clocks at fast_hot to settle
+from the charge that the tails push through the pairs' gates. The codes
+that the benches use are 0x001 (100 ns, kernel and logic benches), 0x004
+(400 ns) and 0x64a (1 212 416 clocks, 30.3 ms, the shortest code of at
+least 30 ms, freeze bench).
 
 4. Blocks
 ---------
@@ -155,9 +237,9 @@ subcircuit a file in ip/. ip/channel.spice instantiates them.
    * - multiplier
      - 9
      - two cascoded NMOS diodes, binary copies of 1, 2, 4 and 8 units of
-       8/2.5 um selected by source switches with their gates parked on
-       vpark, sign by swapping the diode inputs, cascoded PMOS return mirror
-       with a 2 uA standby
+       8/3.5 um selected by source switches with their gates parked on
+       vpark, sign by swapping the diode inputs, cascoded 240/1.5 um PMOS
+       return mirror with a 2 uA standby on 6/6 um sinks
    * - summer
      - 1
      - Miller two-stage amplifier with a PMOS input pair, 40 uA and 120 uA

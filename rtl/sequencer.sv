@@ -2,18 +2,18 @@
 // sequencer.sv  frame sequencer of the convolution channel
 // ----------------------------------------------------------------------------
 module sequencer (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic [7:0] t_int,     // in units of four clocks
-    input  logic [2:0] n_slots,   // number of slots less one
-    output logic       pix_rst_n,
-    output logic       shutter,
-    output logic       sink_en,
-    output logic       col_en,
-    output logic       sample,
-    output logic [2:0] slot,
-    output logic       busy
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [10:0] t_int,     // {exponent[2:0], mantissa[7:0]}, mantissa x 4^(exponent+1) clocks
+    input  logic [2:0]  n_slots,   // number of slots less one
+    output logic        pix_rst_n,
+    output logic        shutter,
+    output logic        sink_en,
+    output logic        col_en,
+    output logic        sample,
+    output logic [2:0]  slot,
+    output logic        busy
 );
 
     // ---- phase lengths in clocks -------------------------------------------
@@ -37,16 +37,28 @@ module sequencer (
 
     phase_t      phase;
     logic [9:0]  count;
-    logic [7:0]  t_int_held;
+    logic [15:0] prescale;
+    logic [10:0] t_int_held;
     logic [2:0]  last_slot;
     logic [2:0]  slot_index;
 
+    // ---- integration prescaler ---------------------------------------------
+    // The prescaler wraps every 4^(exponent+1) clocks, and count counts its
+    // wraps up to the mantissa.
+    logic [7:0]  mantissa;
+    logic [2:0]  exponent;
+    logic [15:0] prescale_last;
+
+    assign mantissa      = t_int_held[7:0];
+    assign exponent      = t_int_held[10:8];
+    assign prescale_last = 16'hffff >> {3'd7 - exponent, 1'b0};
+
     // ---- phase sequence ----------------------------------------------------
-    // The integration count is t_int held at start, times four clocks.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= IDLE;
             count      <= '0;
+            prescale   <= '0;
             slot_index <= '0;
             t_int_held <= '0;
             last_slot  <= '0;
@@ -65,19 +77,24 @@ module sequencer (
                 RESET: begin
                     if (count == RESET_CLOCKS - 1) begin
                         count <= '0;
-                        if (t_int_held == 0) phase <= FREEZE;
-                        else                 phase <= INTEGRATE;
+                        if (mantissa == 8'd0) phase <= FREEZE;
+                        else                  phase <= INTEGRATE;
                     end else begin
                         count <= count + 1'b1;
                     end
                 end
 
                 INTEGRATE: begin
-                    if (count == {t_int_held, 2'b00} - 1'b1) begin
-                        count <= '0;
-                        phase <= FREEZE;
+                    if (prescale == prescale_last) begin
+                        prescale <= '0;
+                        if (count[7:0] == mantissa - 8'd1) begin
+                            count <= '0;
+                            phase <= FREEZE;
+                        end else begin
+                            count <= count + 1'b1;
+                        end
                     end else begin
-                        count <= count + 1'b1;
+                        prescale <= prescale + 1'b1;
                     end
                 end
 

@@ -6,7 +6,7 @@
 // bridges hold every line low until the first evaluation, and the storage
 // nodes must then stay on their followers. Kit inverters restore them.
 module sequencer_cosim (
-    input  logic [13:0] stimulus,
+    input  logic [16:0] stimulus,
     output logic [8:0]  lines
 );
     logic shutter, sink_en;
@@ -15,8 +15,8 @@ module sequencer_cosim (
         .clk       (stimulus[0]),
         .rst_n     (stimulus[1]),
         .start     (stimulus[2]),
-        .t_int     (stimulus[10:3]),
-        .n_slots   (stimulus[13:11]),
+        .t_int     (stimulus[13:3]),
+        .n_slots   (stimulus[16:14]),
         .pix_rst_n (lines[0]),
         .shutter   (shutter),
         .sink_en   (sink_en),

@@ -91,3 +91,13 @@ def test_bad_input_fails(tmp_path):
     assert result.returncode == 2
     result = subprocess.run([sys.executable, script, str(tmp_path / "a"), "extra"], capture_output=True, text=True)
     assert result.returncode == 2
+
+
+def test_integration_is_the_shortest_code_of_30_ms():
+    code = freeze_stimulus.T_INT
+    assert freeze_stimulus.INTEGRATION_CLOCKS == timing.integration_clocks(code)
+    assert freeze_stimulus.INTEGRATION_CLOCKS * timing.CLOCK_NS >= 30e6
+    longer = [timing.integration_clocks(other) for other in range(1 << 11)
+              if timing.integration_clocks(other) * timing.CLOCK_NS >= 30e6]
+    assert min(longer) == freeze_stimulus.INTEGRATION_CLOCKS
+    assert freeze_stimulus.INTEGRATION_CLOCKS * timing.CLOCK_NS == pytest.approx(30.3104e6)

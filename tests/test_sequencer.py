@@ -5,6 +5,8 @@ import pathlib
 import re
 import subprocess
 
+import timing
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -22,3 +24,10 @@ def test_sequencer_bench(tmp_path):
     assert checks and failures, run.stdout[-2000:]
     assert int(checks[1]) > 0
     assert int(failures[1]) == 0, run.stdout
+
+    # integration measured on the RTL against the stimulus generators' encoding
+    measured = [(int(code, 16), int(clocks)) for code, clocks in
+                re.findall(r"^integration t_int 0x([0-9a-f]+) clocks (\d+)$", run.stdout, re.M)]
+    assert {code >> 8 for code, _ in measured} >= {0, 1, 2, 3}
+    for code, clocks in measured:
+        assert clocks == timing.integration_clocks(code), hex(code)

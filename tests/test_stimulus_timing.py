@@ -93,3 +93,62 @@ def test_missing_phase_length_fails(tmp_path):
 def test_missing_rtl_fails(tmp_path):
     with pytest.raises(OSError):
         timing.read_phase_lengths(tmp_path / "absent.sv")
+
+
+@pytest.mark.parametrize("code, clocks", [
+    (0x001, 4),
+    (0x0ff, 1020),
+    (0x103, 48),
+    (0x201, 64),
+    (0x64a, 74 * 16384),
+    (0x7ff, 255 * 65536),
+    (0x500, 0),
+])
+def test_integration_clocks_known_codes(code, clocks):
+    assert timing.integration_clocks(code) == clocks
+
+
+def test_integration_range_covers_the_specification():
+    assert timing.integration_clocks(1) * timing.CLOCK_NS == pytest.approx(100.0)
+    assert timing.integration_clocks(0x7ff) * timing.CLOCK_NS >= 30e6
+
+
+@pytest.mark.parametrize("code", [-1, 2048, 1.0, "1", True, None])
+def test_integration_code_out_of_range_fails(code):
+    with pytest.raises(ValueError):
+        timing.integration_clocks(code)
+
+
+def test_benches_keep_their_integration():
+    assert kernel_stimulus.INTEGRATION_CLOCKS == 4
+    assert bench_stimulus.INTEGRATION_CLOCKS == 16
+
+
+def settings_bits(lines):
+    levels = re.search(r"\[(.*)\]", lines[0]).group(1).split()
+    names = re.search(r"\[(.*)\]", lines[1]).group(1).split()
+    assert len(levels) == len(names)
+    return {name: level for name, level in zip(names, levels)}
+
+
+def test_sequencer_settings_bit_order():
+    bits = settings_bits(kernel_stimulus.sequencer_settings((5 << 8) | 0x96, 6))
+    t_int = sum(1 << bit for bit in range(11) if bits[f"d_t{bit}"] == "logic_high")
+    n_slots = sum(1 << bit for bit in range(3) if bits[f"d_n{bit}"] == "logic_high")
+    assert (t_int, n_slots) == ((5 << 8) | 0x96, 6)
+    assert bits["d_start"] == "start" and bits["d_rst_n"] == "rst_n_logic"
+    names = re.search(r"\[(.*)\]", kernel_stimulus.sequencer_settings(1, 0)[1]).group(1).split()
+    assert names[:4] == ["d_n2", "d_n1", "d_n0", "d_t10"] and names[13] == "d_t0"
+
+
+def test_sequencer_settings_match_the_cosim_vector():
+    include = (timing.RTL.parent.parent / "benches" / "sequencer.inc").read_text()
+    vector = re.search(r"^aseq \[(.*?)\]", include, re.M).group(1).split()
+    names = re.search(r"\[(.*)\]", kernel_stimulus.sequencer_settings(1, 0)[1]).group(1).split()
+    assert vector == names + ["d_clk"]
+
+
+@pytest.mark.parametrize("t_int, n_slots", [(2048, 0), (-1, 0), (1, 8), (1, -1)])
+def test_sequencer_settings_out_of_range_fail(t_int, n_slots):
+    with pytest.raises(ValueError):
+        kernel_stimulus.sequencer_settings(t_int, n_slots)

@@ -15,7 +15,7 @@ import sys
 
 from kernel_stimulus import COEFFICIENT_RESISTANCE, full_swing_na, pwl
 from kernels import KERNELS, ORDER, coefficient_bits
-from timing import CLOCK_NS, FREEZE_CLOCKS, frame_edges
+from timing import CLOCK_NS, FREEZE_CLOCKS, frame_edges, integration_clocks
 
 ZERO = (0,) * 9
 SINGLE_15 = (15, 0, 0, 0, 0, 0, 0, 0, 0)
@@ -42,7 +42,8 @@ SCENARIOS = {
         "frames": [([0.0] * 9, [KERNELS["laplace"], KERNELS["lowpass"]])],
     },
 }
-INTEGRATION_CLOCKS = 16
+T_INT = 4
+INTEGRATION_CLOCKS = integration_clocks(T_INT)
 POWER_ENABLE_NS = 1500.0
 POWER_LEAD_NS = 3000.0
 POWER_WINDOW_NS = 1000.0

@@ -11,15 +11,17 @@ import sys
 
 from kernel_stimulus import COEFFICIENT_RESISTANCE, FULL_SWING_FC, pwl
 from kernels import KERNELS, coefficient_bits
-from timing import CLOCK_NS, FREEZE_CLOCKS, frame_edges
+from timing import CLOCK_NS, FREEZE_CLOCKS, frame_edges, integration_clocks
 
 # ---- frames ----------------------------------------------------------------------
 # A dark frame and a full-white frame, each one lowpass slot long, after the
 # pixels have been held at reset while the bias lines come up. The
-# integration is the longest the specification asks for, 30 ms, because the
-# pairs' sources collapse further the longer the tails stay off.
+# integration is the longest that the specification asks for, as the shortest
+# t_int code that reaches 30 ms (mantissa 74, exponent 6, 30.3 ms), because
+# the pairs' sources collapse further the longer the tails stay off.
 POWER_UP_NS        = 1500.0
-INTEGRATION_CLOCKS = 1_200_000
+T_INT              = (6 << 8) | 74
+INTEGRATION_CLOCKS = integration_clocks(T_INT)
 FRAMES             = (("dark", 0.0), ("white", 1.0))
 KERNEL             = "lowpass"
 SHUTTER_READ_NS    = 10.0

@@ -13,7 +13,7 @@ import pathlib
 import sys
 
 from kernels import KERNELS, ORDER, coefficient_bits
-from timing import CLOCK_NS, FREEZE_CLOCKS, frame_clocks, frame_edges
+from timing import CLOCK_NS, FREEZE_CLOCKS, frame_clocks, frame_edges, integration_clocks
 
 # ---- bench timing ------------------------------------------------------------
 # The clock of benches/sequencer.inc starts low and first rises half a period
@@ -24,7 +24,7 @@ RESET_RELEASE_NS   = 1480.0
 START_NS           = 1500.0
 FIRST_EDGE_NS      = FIRST_RISE_NS + math.ceil((START_NS + 1.0 - FIRST_RISE_NS) / CLOCK_NS) * CLOCK_NS
 T_INT              = 1
-INTEGRATION_CLOCKS = 4 * T_INT
+INTEGRATION_CLOCKS = integration_clocks(T_INT)
 SLOTS              = len(ORDER)
 FRAME_CLOCKS       = frame_clocks(INTEGRATION_CLOCKS, SLOTS)
 EDGE_NS            = 2.0
@@ -77,9 +77,12 @@ def slot_change_ns(frame, slot):
 
 def sequencer_settings(t_int, n_slots):
     """The sequencer's static inputs as constant digital lines, most significant bit first."""
-    bits = [(n_slots >> bit) & 1 for bit in (2, 1, 0)] + [(t_int >> bit) & 1 for bit in range(7, -1, -1)]
+    integration_clocks(t_int)  # raises on a code out of range
+    if not 0 <= n_slots < 8:
+        raise ValueError(f"n_slots {n_slots} is not a 3-bit code")
+    bits = [(n_slots >> bit) & 1 for bit in (2, 1, 0)] + [(t_int >> bit) & 1 for bit in range(10, -1, -1)]
     levels = " ".join("logic_high" if bit else "logic_low" for bit in bits)
-    names = "d_n2 d_n1 d_n0 " + " ".join(f"d_t{bit}" for bit in range(7, -1, -1))
+    names = "d_n2 d_n1 d_n0 " + " ".join(f"d_t{bit}" for bit in range(10, -1, -1))
     return [f"aseq_in [{levels} start rst_n_logic]", f"+ [{names} d_start d_rst_n] seq_in"]
 
 

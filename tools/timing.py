@@ -28,6 +28,14 @@ SLOT_CLOCKS = PHASES["SLOT_CLOCKS"]
 SAMPLE_CLOCK = PHASES["SAMPLE_CLOCK"]
 
 
+def integration_clocks(t_int):
+    """Clocks of integration for a t_int code {exponent[2:0], mantissa[7:0]}."""
+    if isinstance(t_int, bool) or not isinstance(t_int, int) or not 0 <= t_int < 1 << 11:
+        raise ValueError(f"t_int {t_int!r} is not an 11-bit code")
+    mantissa, exponent = t_int & 0xff, t_int >> 8
+    return mantissa * 4 ** (exponent + 1)
+
+
 def frame_clocks(integration_clocks, slots):
     """Clocks from one frame's entry into reset to the next frame's."""
     return RESET_CLOCKS + integration_clocks + FREEZE_CLOCKS + 2 + slots * SLOT_CLOCKS + 1

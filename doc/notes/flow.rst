@@ -1,0 +1,164 @@
+.. ---------------------------------------------------------------------------
+.. flow.rst  design notes of the sequencer layout flow
+.. ---------------------------------------------------------------------------
+
+Sequencer flow notes
+====================
+
+The sequencer (rtl/sequencer.sv, top sequencer) is taken from RTL to a
+routed layout on sg13g2_stdcell by the kit's stock OpenROAD-flow-scripts,
+platform ihp-sg13g2. flow/sequencer_flow.sh runs the flow into a work folder
+under build/ with the settings of flow/config.mk and the constraints of
+flow/constraint.sdc. It then times the routed layout once at the slow and
+once at the fast library, checks the antennas of the final database and
+copies the router's own DRC report and metrics. tools/flow_report.py reads
+these files and prints the figures of the logic_flow bench. `make flow` runs
+both into build/flow, and `make flow-png` redraws doc/sequencer_layout.png
+from that run with tools/layout_png.py.
+
+1. Constraints
+--------------
+
+The clock is 40 MHz. The constraints are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Reason
+   * - clock period
+     - 25 ns
+     - 40 MHz
+   * - clock uncertainty
+     - 0.25 ns setup, 0.05 ns hold
+     - the tree is propagated, and the derate already widens hold
+       (section 2)
+   * - input delay
+     - 5.0 ns max, 0.5 ns min, driven by sg13g2_buf_2
+     - frame settings and start come from registers on the same clock,
+       and rst_n is timed for recovery and removal
+   * - output delay
+     - 5.0 ns max, 0.5 ns min
+     - each line feeds a kit buffer and a level shifter before the analog
+       blocks
+   * - output load
+     - 20 fF
+     - a kit buffer or inverter (5.3 fF at most) plus a level shifter input
+       (about 10 fF) and wire
+
+2. Flow settings
+----------------
+
+The settings that differ from the platform's defaults are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast
+     - the stock flow otherwise repairs the typical library alone
+   * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
+     - 0.1 ns, 0.5 ns
+     - room for the 5 % derate, which the flow does not apply
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 50 um
+     - the Liberty fanout limit of 8 holds for the clock tree too
+   * - MAKE_TRACKS
+     - 0.48 um in x, 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the 0.48 um site and the 3.78 um row
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3 on Metal2 to Metal5
+     - leaves the detailed router room, which then needs four iterations
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - decap cells are left out, as signoff's notes on closing a stock
+       flow advise for this platform
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 35 %, 0.60
+     - a trial at 25 % still had one routing violation after eleven router
+       iterations and was stopped
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the RTL uses SystemVerilog types
+
+The first run, on the sequencer with the 8-bit t_int, had 0.25 ns of clock
+uncertainty for hold as well and a hold margin of 0.2 ns. The flow then added
+64 hold delay cells to 291 cells, mostly on the short paths between
+flip-flops at the fast library. The hold uncertainty is 0.05 ns since, and the
+11-bit sequencer needs no hold delay cells.
+
+With 100 um between clock buffers, the tree builder placed the root buffer
+and the 16 leaf buffers of the 11-bit sequencer and no level between them, so
+the root drove 16 inputs against the limit of 8. At 50 um it builds 21 clock
+buffers, each with at most 4 loads.
+
+3. Figures
+----------
+
+Each corner is timed in its own OpenROAD session with only that library
+loaded, on the final database with the flow's extracted parasitics
+(6_final.spef) and with set_timing_derate -early 0.95 -late 1.05. The kit's
+extraction rules have one RC corner, so both libraries see the same
+parasitics. Every driver is annotated except the outputs of the five dummy
+loads that the tree builder adds, which drive nothing.
+
+Violations are the routing DRC violations in the detailed router's final
+report, which must agree with the router's own count, plus the antenna
+violations (nets) that check_antennas finds on the final database. A missing,
+unreadable or contradictory report fails the bench, and so does a slack of
+1e6 ns or more, which OpenSTA reports for an unconstrained design. The bench
+also prints limit_violations, the pins over a Liberty slew, capacitance or
+fanout limit at the worse corner, which is not part of the violations figure.
+
+The figures of the 11-bit t_int sequencer are given in the following table,
+from `signoff sim` of the logic_flow bench on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Worst
+   * - setup slack
+     - 18.047 ns
+     - 19.068 ns
+     - 18.047 ns
+   * - hold slack
+     - 0.274 ns
+     - 0.087 ns
+     - 0.087 ns
+   * - violations
+     -
+     -
+     - 0 (routing 0, antenna 0)
+   * - limit violations
+     - 0
+     - 0
+     - 0
+
+The core is 15807 um2 inside a die of 162.42 x 162.42 um (26380 um2), which
+keeps the platform's 17.5 um margin for the supply rings. It holds 394 cells
+(6399 um2, of them 59 flip-flops and 21 clock buffers) and 2653 fill cells.
+The flow's own last figures, over both libraries at once and without derate,
+were 18.159 ns of setup and 0.103 ns of hold slack.
+
+The bench took 259 and 247 CPU seconds in its last two runs on one thread
+(258 and 240 s of wall time). Before the clock tree was changed, two threads
+took 275 to 299 CPU seconds in three runs and one thread 265 and 285 in two,
+on the same loaded machine, so the script keeps one thread.
+
+4. Checks not in the figures
+----------------------------
+
+The platform's minimal KLayout deck (sg13g2_minimal.lydrc) was run once on
+the final GDS, outside the bench. It gave 15 markers, every one of a global
+density or fill coverage rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1
+and TopMetal2), which apply to the whole chip. No width, spacing or
+enclosure rule was flagged. The flow's `make lvs` fails as installed and was
+not run, so the sequencer layout has no LVS.

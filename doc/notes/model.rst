@@ -1,0 +1,589 @@
+.. ---------------------------------------------------------------------------
+.. model.rst  real-number model of the channel and its characterisation
+.. ---------------------------------------------------------------------------
+
+Real-number model
+=================
+
+1. Design
+---------
+
+The model in model/ is SystemVerilog with real-valued signals, one module a
+block, around the sequencer RTL (rtl/sequencer.sv, unchanged). Every block
+advances on a fixed step of 0.25 ns. Verilator builds it with
+`make model` into build/model/kernel_bench, a testbench that reads a timed
+event list and writes a table with the kernel deck's own columns, so that
+tools/kernel_error.py reads both alike. The model does not build in Icarus,
+which has no associative arrays with string keys.
+
+Each block follows the equations in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Module
+     - Transfer
+   * - pixel
+     - pixel
+     - photodiode drop Q/C_PD from reset release, storage node
+       V_dark - g d - c d^2 while the shutter is open, held after it
+   * - replica
+     - replica
+     - its own dark level plus a shift proportional to the picture's mean
+       photodiode drop, from the tails' turn-on in the freeze
+   * - transconductor
+     - transconductor
+     - x = i R_S + U ln((I_T + i)/(I_T - i)), outputs I_T + I_K +- i while
+       column enable is high and I_K alone otherwise, so that
+       R_eff = R_S + 2U/I_T and the pair compresses as it steers
+   * - multiplier
+     - multiplier
+     - per selected bit, direct ratio times the direct diode's input less
+       return ratio times the return diode's, plus a residue, the sign
+       swapping the diodes' inputs, settling as a second-order low-pass
+   * - summer
+     - summer
+     - V_zero + V_os + R_F I A/(1 + A) inside the output limits, settling
+       as a second-order low-pass
+   * - converter
+     - converter
+     - tracks while sample is low, holds V + s0 + s1 (V - V_zero) +
+       s2 (V - V_zero)^2 from the rising edge
+
+The top module channel_model has the ports in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Type
+   * - clk, rst_n, start
+     - input
+     - logic
+   * - t_int[10:0], n_slots[2:0]
+     - input
+     - logic
+   * - weight[9] (4 bits each), sign[9]
+     - input
+     - logic, unpacked arrays
+   * - photocurrent_a[9]
+     - input
+     - real, amperes
+   * - pix_rst_n, shutter, sink_en, col_en, sample, busy, slot[2:0]
+     - output
+     - logic, from the sequencer
+   * - out_v, held_v, replica_v
+     - output
+     - real, volts
+   * - memory_v[9]
+     - output
+     - real, volts
+
+The parameters come at run time from a file of lines "name value unit"
+named by +params=FILE. +noisy=1 adds noise and mismatch drawn from +seed=N.
+A missing or unreadable parameter stops the run.
+
+2. Characterisation
+-------------------
+
+tools/characterise.py OUT_DIR runs the decks of model/characterise one
+after another at the corner that signoff names, each with the corner's
+header and the netlist of the listed cells, and writes OUT_DIR/params.txt.
+The drawn multiplier and summer are simulated as extracted. The decks are
+given in the following table with their CPU time at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Content
+     - Parameters
+     - CPU time
+   * - pixel
+     - nine pixels and the replica on the level shifters with their wire
+       loads and the nine transconductors, a dark and an exposed frame on
+       the sequencer's timing
+     - C_PD, follower gain and curvature, dark levels, replica shift
+     - 55 s
+   * - transconductor
+     - one transconductor into a multiplier at weight zero, x ramped up
+       and back down
+     - R_S, tail and its slope, pair slope U, keep-alive, offset
+     - 14 s
+   * - multiplier
+     - DC steps on each side at each bit and sign, the SUM load at 1 MHz,
+       a step of the tails
+     - ratios and residues, SUM capacitance, settling
+     - 11 s
+   * - summer
+     - DC sweeps from zero to both limits, a 40 uA step with the
+       multipliers' load
+     - R_F, open-loop gain, offset, limits, settling
+     - 2 s
+   * - converter
+     - seven summers at seven output levels, each into the converter
+     - hold step, slope and curvature
+     - 5 s
+   * - noise
+     - .noise of one input path at weight 0 and 8, AC probes of the
+       storage and hold nodes
+     - summer and transconductor noise, storage and hold capacitance
+     - 4 s
+   * - mismatch, mismatch_multiplier
+     - eight transconductors and summers, then eight multipliers, under
+       the kit's mismatch sections, seed 1
+     - offset and gain sigmas, ratio sigma of each bit
+     - 22 s
+
+The whole characterisation took 113 s of CPU at typical, measured on the
+run folder's file times with three runs on the machine. The two mismatch
+decks were one at first, and its operating point at slow_cold was still in
+gmin stepping after four minutes, while either half alone converged (2.5 s
+and 70 s).
+
+The transconductor's source nodes carry about 0.2 pF, and on a one-way ramp
+their charging current read as a 34 nA offset, which is 3.4 mV on the
+lowpass. The ramp therefore runs up and back down, and the two branches are
+averaged. The converter's hold step was first taken with an ideal source
+behind 100 Ohm and came out at -3.5 mV at 1.2 V, against -2.2 mV that the
+kernel deck shows between the held value just before and after each
+strobe. With the summer driving it, the deck gives -2.3 mV. The summer's DC
+sweeps start from zero and move out to each limit, because a sweep that
+started saturated hit singular matrices at slow_cold.
+
+3. Agreement
+------------
+
+The model's kernel RMS error is compared with the transistors' at each
+corner, window by window (`model_kernel.py PARAMS SCHEDULE --reference
+windows.csv`), against the figures of the kernel bench in the local CI run
+of commit edb7cbf (build/reference_kernel). The specification holds the
+largest difference over the four kernels within 0.5 % of full scale. The
+steps and what each bought are given in the following table, in percent of
+full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - typ
+     - slow_cold
+     - fast_hot
+   * - first cut, one-way transconductor ramp, hold step from an ideal source
+     - 0.26 (Roberts)
+     - not run (summer sweep)
+     - 0.21 (Roberts)
+   * - transconductor ramp up and down (typ parameters patched by hand)
+     - 0.26 (Roberts), lowpass 0.15 to 0.06
+     -
+     -
+   * - hold step with the summer driving the converter
+     - 0.14 (Roberts)
+     - 0.09 (lowpass)
+     - 0.15 (Roberts)
+
+Every run above is `signoff sim` of a scratch copy of signoff/conv.toml with
+one command bench that runs the characterisation and then the model. The
+model's own RMS errors of the last row are given in the following table
+with the transistors' in brackets, in percent of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Roberts
+     - Sobel
+     - Laplace
+     - Lowpass
+   * - typ
+     - 0.54 (0.40)
+     - 0.35 (0.38)
+     - 0.52 (0.50)
+     - 0.27 (0.30)
+   * - slow_cold
+     - 0.80 (0.76)
+     - 0.39 (0.40)
+     - 0.57 (0.58)
+     - 1.85 (1.94)
+   * - fast_hot
+     - 1.62 (1.47)
+     - 1.24 (1.22)
+     - 1.71 (1.58)
+     - 3.24 (3.12)
+
+Window by window, the model follows the gain drift of the 2/gm share at
+both corners to within 0.5 % of the output. What remains is an offset of
+about -1.2 mV at typical and -2.8 mV at fast_hot on the Roberts kernel
+alone, the first slot of every frame, whose cause was not found, and up to
+8 mV on the window with the saturated pixel (x near 0.8 V), where the pair
+compresses less on transistors than in the model.
+
+With noise and mismatch (seed 1) the model's errors are 0.28 to 0.44 % at
+typical, 0.49 to 2.19 % at slow_cold and 1.27 to 3.25 % at fast_hot. The
+stretch row model_error_noisy (1.5 %) is met with this seed, the one that
+the kernel bench uses, at typical only, because the lowpass carries the
+transistors' own gain drift at the corners. Over 100 seeds it is missed at
+typical too (section 6).
+
+4. Model check and its fault
+----------------------------
+
+tools/model_check.py characterises the multiplier alone at typical, gives
+every other block its ideal transfer (R_eff four times R_F, a unity
+follower, no offsets or hold step), and runs the model on a dark frame and
+one window with every pixel at half of full swing. It prints the lowpass
+output's error against the exact kernel in percent of that output
+(gain_error_pct). The centre weight 4 of the lowpass runs on the 4-unit
+copies, so a copy drawn as 3 units takes 1/16 of the output. The figures
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - gain_error_pct
+     - CPU time
+   * - drawn multiplier, extracted
+     - -0.25
+     - 26 s
+   * - tests/faults/multiplier_copy_short.patch applied, redrawn and extracted
+     - -6.48
+     - 26 s
+
+The nominal figure is the common-mode current times the difference of the
+direct and return ratios of the lowpass's bits. The patched layout script
+passes DRC and LVS against the patched schematic
+(`signoff run signoff/multiplier.toml --only drc,lvs` in a patched copy).
+
+5. Noise and mismatch
+---------------------
+
+With +noisy=1 each pixel draws the kTC of its photodiode at reset release
+and of its storage node at the shutter's fall, the replica the kTC of nine
+storage units, each transconductor its input-referred noise once a slot,
+and the converter its hold kTC and the summer's output noise at each
+strobe. Every transconductor draws an input offset and an R_S error once,
+every multiplier bit a ratio error on each side, and the summer an
+offset, from the sigmas of the mismatch deck. The noise is an estimate from
+stationary .noise with the tails on, because ngspice has no periodic noise
+analysis, and the mismatch sigmas come from eight samples only.
+
+6. Records
+----------
+
+The records run the model on stimuli that the transistor benches cannot
+afford: synthetic images, the transfer of one input over every weight, and
+the kernel error over many noise and mismatch draws. `make records` runs
+the three targets of the following table, each at typ, slow_cold and
+fast_hot. Every target takes each corner's parameters from
+`signoff sim signoff/conv.toml characterise --corner CORNER`, copied to
+build/records/params/CORNER.txt, and writes its tables and log under
+build/records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Stimulus
+     - Tables
+     - Figure
+   * - records-images
+     - four 16 x 16 images of tests/cases/images (disc, edge 30 degrees off vertical,
+       gradient, bars of period 4), every 3 x 3 window, all four kernels
+     - errors.csv, windows.csv
+     - doc/model_images.png (disc at typ)
+   * - records-transfer
+     - input 4 alone, exposure 0 to 1.2 in steps of 0.02, every weight
+       from -15 to +15, the other inputs dark at weight zero
+     - transfer.csv, worst.csv
+     - doc/model_transfer.png
+   * - records-noise
+     - the kernel bench's patch with +noisy=1 at seeds 1 to 100
+     - seeds.csv, windows.csv, summary.csv, histogram.csv
+     - doc/model_noise.png
+
+The images are written by tools/make_images.py, with exposure 1.0 at full
+swing as in the patch. The errors are taken as in the kernel bench, the
+held output less the exact kernel of the storage-node signals, with the
+RMS over the windows of an image or of a seed in percent of full scale.
+Each model run holds at most 49 frames behind a dark frame of its own.
+tools/model_records.py runs two model processes at a time (RECORD_JOBS).
+
+6.1 Runs
+~~~~~~~~
+
+The runs of 2026-12-21 are given in the following table. CPU times are
+user time of the whole command on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - CPU time
+     - Wall time
+     - Result
+   * - `signoff sim signoff/conv.toml characterise --corner typ --out build/records/params/typ`
+     - 148 s
+     - 151 s
+     - params.txt
+   * - same, `--corner slow_cold`
+     - 263 s
+     - 265 s
+     - params.txt
+   * - same, `--corner fast_hot`
+     - 130 s
+     - 132 s
+     - failed in mismatch.sp (section 6.5)
+   * - scratch copy of signoff/conv.toml, characterise with
+       `--blocks pixel,transconductor,multiplier,summer,converter,noise`,
+       `--corner fast_hot`
+     - 128 s
+     - 130 s
+     - params.txt without mismatch sigmas, used for fast_hot
+   * - `make records-images`
+     - 628 s
+     - 328 s
+     - passed, three corners
+   * - `make records-transfer`
+     - 402 s
+     - 209 s
+     - passed, three corners
+   * - `make records-noise RECORD_CORNERS="typ slow_cold"`
+     - 781 s
+     - 403 s
+     - passed, fast_hot not run
+
+6.2 Test images
+~~~~~~~~~~~~~~~
+
+The RMS errors on the test images are given in the following table, in
+percent of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Image
+     - Roberts
+     - Sobel
+     - Laplace
+     - Lowpass
+   * - typ
+     - disc
+     - 0.44
+     - 0.36
+     - 0.43
+     - 0.34
+   * - typ
+     - edge
+     - 0.48
+     - 0.33
+     - 0.43
+     - 0.40
+   * - typ
+     - gradient
+     - 0.46
+     - 0.33
+     - 0.43
+     - 0.43
+   * - typ
+     - bars
+     - 0.47
+     - 0.41
+     - 0.45
+     - 0.28
+   * - slow_cold
+     - disc
+     - 0.51
+     - 0.32
+     - 0.34
+     - 1.59
+   * - slow_cold
+     - edge
+     - 0.54
+     - 0.22
+     - 0.31
+     - 1.85
+   * - slow_cold
+     - gradient
+     - 0.38
+     - 0.16
+     - 0.28
+     - 1.63
+   * - slow_cold
+     - bars
+     - 0.93
+     - 0.71
+     - 0.56
+     - 1.56
+   * - fast_hot
+     - disc
+     - 0.98
+     - 0.82
+     - 0.95
+     - 2.31
+   * - fast_hot
+     - edge
+     - 0.84
+     - 0.92
+     - 0.93
+     - 2.62
+   * - fast_hot
+     - gradient
+     - 0.83
+     - 0.84
+     - 0.92
+     - 2.07
+   * - fast_hot
+     - bars
+     - 1.25
+     - 1.00
+     - 1.07
+     - 2.44
+
+Every figure is within the specification's 3 % at typical and 4 % at the
+corners. The worst single window is -8.0 mV at typical (Roberts on the
+edge), +27.1 mV at slow_cold and -37.4 mV at fast_hot (both lowpass on the
+gradient). The lowpass, whose weights add up to 16, carries most of the
+gain error that the transfer below shows at the corners, as on the patch in
+section 3.
+
+6.3 Transfer of one input
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The signal x reaches 0.65 V at typ, 0.59 V at slow_cold and 0.71 V at
+fast_hot for exposure 1.2. The largest error over the 0.5 V signal range,
+output less w x / 8, is given in the following table for a few weights, in
+millivolts, with every weight in worst.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Weight
+     - typ
+     - slow_cold
+     - fast_hot
+   * - -15
+     - -13.8
+     - -32.3
+     - -11.9
+   * - -8
+     - -8.7
+     - -18.1
+     - -9.0
+   * - -1
+     - -3.4
+     - -3.6
+     - -6.3
+   * - 0
+     - -2.6
+     - -1.5
+     - -6.1
+   * - +1
+     - -2.6
+     - -1.5
+     - -7.1
+   * - +8
+     - -2.6
+     - +14.2
+     - -15.9
+   * - +15
+     - +7.2
+     - +28.4
+     - -23.8
+
+The gain fitted for x up to 0.3 V is 1.4 % high at typ, 3.5 % high at
+slow_cold and 1.5 % low at fast_hot. At typ the pair's compression bends
+the gain back at large x, so the error of weight +15 peaks near 0.45 V at
+about 10 mV from its value at x = 0. At fast_hot the compression adds to
+the low gain above about 0.4 V. The errors at x = 0 are offsets of -2.6 to
+-5.7 mV at typ, -1.5 to -3.4 mV at slow_cold and -5.8 to -11.9 mV at
+fast_hot, the largest on the negative weights. Past the signal range
+weight -15 reaches the summer's lower limit at typ and fast_hot.
+
+6.4 Noise and mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+The spread of the window errors over seeds 1 to 100 is given in the
+following table. Mean and sigma are taken over every window of every seed
+(1600 per kernel), in millivolts, and the RMS figures over the 16 windows
+of a seed, in percent of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kernel
+     - Mean
+     - Sigma
+     - Mean RMS
+     - Largest RMS (seed)
+   * - typ
+     - Roberts
+     - -2.87
+     - 7.92
+     - 0.77
+     - 1.81 (20)
+   * - typ
+     - Sobel
+     - -3.12
+     - 3.48
+     - 0.41
+     - 1.25 (28)
+   * - typ
+     - Laplace
+     - -3.42
+     - 7.09
+     - 0.73
+     - 1.56 (30)
+   * - typ
+     - Lowpass
+     - +2.56
+     - 5.59
+     - 0.55
+     - 1.36 (96)
+   * - slow_cold
+     - Roberts
+     - -3.51
+     - 10.11
+     - 1.01
+     - 2.14 (20)
+   * - slow_cold
+     - Sobel
+     - -0.32
+     - 5.40
+     - 0.52
+     - 1.15 (28)
+   * - slow_cold
+     - Laplace
+     - -2.38
+     - 8.33
+     - 0.82
+     - 1.67 (24)
+   * - slow_cold
+     - Lowpass
+     - +18.32
+     - 8.89
+     - 1.97
+     - 3.13 (96)
+
+At seed 1 the slow_cold figures are those of section 3 (0.49 to 2.19 %),
+while the typical lowpass gives 0.54 % against the 0.44 % given there.
+The stretch row model_error_noisy (1.5 %) is exceeded by at least one
+kernel at 7 of the 100 seeds at typical and at 83 at slow_cold, mostly by
+Roberts and Laplace at typical and by the lowpass at slow_cold.
+
+6.5 Failures
+~~~~~~~~~~~~
+
+At fast_hot the characterise bench stops in mismatch.sp. ngspice warns of
+a singular matrix at node sm1 (the second summer's input) and then
+completes dynamic gmin stepping and prints all eight samples, but
+tools/characterise.py fails any deck whose log holds "singular matrix". The
+fast_hot parameters of the image and transfer records therefore come from
+the scratch run without the mismatch decks, which the noise-free model does
+not read. The noise record was not run at fast_hot, because a noisy run
+stops on the missing sigmas. The cause of the singular matrix was not
+looked into.

@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py  tests of the characterisation's decks and readers
+# ----------------------------------------------------------------------------
+import pathlib
+import subprocess
+
+import pytest
+
+import characterise
+from tables import InputError
+from timing import CLOCK_NS, FREEZE_CLOCKS
+
+
+def test_deck_reads_header_and_netlist(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    path = characterise.write_deck(tmp_path, "multiplier", header, netlist)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("* multiplier.sp")
+    assert lines[1] == f".include {header}" and lines[2] == f".include {netlist}"
+    assert "$ROOT" not in path.read_text()
+
+
+def test_spiceinit_has_one_thread_and_the_models(tmp_path):
+    characterise.spiceinit(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "set num_threads=1" in text
+    assert sum(line.startswith("osdi ") for line in text.splitlines()) == 4
+
+
+def test_failed_simulation_raises(tmp_path, monkeypatch):
+    (tmp_path / "broken.sp").write_text("* broken\nv1 a 0 1\nxbad a 0 nosuchcell\n.end\n")
+    with pytest.raises(characterise.SimulationError):
+        characterise.run_deck(tmp_path, "broken")
+
+
+def test_pixel_lines_follow_the_sequencer():
+    frames = characterise.pixel_frames()
+    assert frames[1]["reset_release"] > frames[0]["end"]
+    text = characterise.pixel_stimulus(frames)
+    shutter = next(line for line in text.splitlines() if line.startswith("vshutter"))
+    times = [float(word) for word in shutter.split("pwl(")[1].rstrip(")").split()[0::2]]
+    falls = [frames[index]["shutter_close"] * 1e-9 for index in range(2)]
+    assert all(any(abs(time - fall) < 1e-12 for time in times) for fall in falls)
+    # integration plus freeze, with exposure 1.0 carrying the bench's full-swing charge
+    assert characterise.exposure_current() * (4 + FREEZE_CLOCKS) * CLOCK_NS * 1e-9 == pytest.approx(38.4e-15)
+
+
+def test_mismatch_header_switches_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerMOShv.lib mos_ss\n"
+                      ".lib /kit/cornerRES.lib res_wcs\n.lib /kit/cornerCAP.lib cap_wcs\n")
+    text = characterise.mismatch_header(header, tmp_path).read_text()
+    assert "cornerMOShv.lib mos_ss_mismatch" in text and "cornerMOSlv.lib mos_ss_mismatch" in text
+    assert "cornerRES.lib res_wcs_mismatch" in text and "cornerCAP.lib cap_wcs\n" in text
+
+
+def test_mismatch_header_without_sections_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(InputError):
+        characterise.mismatch_header(header, tmp_path)
+
+
+def test_multiplier_points_parse_and_reject():
+    log = "point 1 a 1.0e-5 1.0e-5 -2e-9\npoint 1 a 1.5e-5 1.0e-5 -1.25e-6\nsum_capacitance 1.1e-13\n"
+    points, capacitance = characterise.multiplier_points(log)
+    assert points[(1, "a")][1] == pytest.approx((1.5e-5, 1.0e-5, 1.25e-6))
+    assert capacitance == pytest.approx(1.1e-13)
+    with pytest.raises(InputError):
+        characterise.multiplier_points(log.replace("sum_capacitance 1.1e-13\n", ""))
+    with pytest.raises(InputError):
+        characterise.multiplier_points("point 1 a 1.0e-5 1.0e-5\nsum_capacitance 1e-13\n")
+    with pytest.raises(InputError):
+        characterise.multiplier_points("point 1 a 1.0e-5 1.0e-5 0\nsum_capacitance 1e-13\n")
+
+
+def test_command_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert characterise.main([str(tmp_path)]) == 2
+    assert not (tmp_path / "params.txt").exists()
+
+
+def test_unknown_block_fails(tmp_path):
+    assert characterise.main([str(tmp_path), "--blocks", "multiplier,nokit"]) == 2
+
+
+def test_block_order_is_enforced(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert characterise.main([str(tmp_path), "--blocks", "transconductor"]) == 1
+    assert not (tmp_path / "params.txt").exists()
+
+
+def test_params_file_lines(tmp_path):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, [("summer_feedback_resistance", 25016.7, "Ohm")])
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("#")
+    assert lines[1].split() == ["summer_feedback_resistance", "25016.7", "Ohm"]
+
+
+def test_tagged_lines_drop_the_quotes():
+    log = 'sample x 0 0.25\n"sample gm 0 1e-5 1.2e-5"\nnoise idle 4e-4\n'
+    assert characterise.tagged_lines(log, "sample") == [["x", "0", "0.25"], ["gm", "0", "1e-5", "1.2e-5"]]
+    assert characterise.tagged_lines(log, "noise") == [["idle", "4e-4"]]
