@@ -19,6 +19,7 @@ import sys
 
 import numpy
 
+import kernel_stimulus
 import model_fits
 import tables
 from kernel_stimulus import FULL_SWING_FC, INTEGRATION_CLOCKS
@@ -109,13 +110,7 @@ def pixel_frames():
 
 
 def pwl(points):
-    text, level = [f"0 {points[0][1]}"], points[0][1]
-    for time, value in points[1:]:
-        if value != level:
-            text.append(f"{time * 1e-9:.7e} {level}")
-            text.append(f"{(time + EDGE_NS) * 1e-9:.7e} {value}")
-            level = value
-    return " ".join(text)
+    return kernel_stimulus.pwl(points, EDGE_NS)
 
 
 def pixel_stimulus(frames):

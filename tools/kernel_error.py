@@ -104,6 +104,17 @@ def worst(listed):
     return max(listed, key=lambda entry: abs(entry["error"]))
 
 
+def write_windows(path, result, slots):
+    """Each window's held and exact output and its error, as CSV."""
+    with open(path, "w") as handle:
+        handle.write("kernel,row,column,held_v,expected_v,error_mv\n")
+        for name in slots:
+            for entry in result.get(name, (0, []))[1]:
+                row, column = entry["window"]
+                handle.write(f"{name},{row},{column},{entry['held']:.6f},{entry['expected']:.6f},"
+                             f"{1000 * entry['error']:.3f}\n")
+
+
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
@@ -128,12 +139,7 @@ def main(argv=None):
             print(f"{name}_error_pct = {percent:.4f}")
             print(f"{name}_worst_mv = {1000 * worst(listed)['error']:.3f}")
     if arguments.windows:
-        with open(arguments.windows, "w") as handle:
-            handle.write("kernel,row,column,held_v,expected_v,error_mv\n")
-            for name in slots:
-                for entry in result.get(name, (0, []))[1]:
-                    row, column = entry["window"]
-                    handle.write(f"{name},{row},{column},{entry['held']:.6f},{entry['expected']:.6f},{1000 * entry['error']:.3f}\n")
+        write_windows(arguments.windows, result, slots)
     return 0
 
 

@@ -86,13 +86,13 @@ def sequencer_settings(t_int, n_slots):
     return [f"aseq_in [{levels} start rst_n_logic]", f"+ [{names} d_start d_rst_n] seq_in"]
 
 
-def pwl(points):
-    """A PWL list holding each value until the next change, with EDGE_NS edges."""
+def pwl(points, edge_ns=EDGE_NS):
+    """A PWL list holding each value until the next change, with edges of edge_ns."""
     text, level = [f"0 {points[0][1]}"], points[0][1]
     for time, value in points[1:]:
         if value != level:
             text.append(f"{time * 1e-9:.7e} {level}")
-            text.append(f"{(time + EDGE_NS) * 1e-9:.7e} {value}")
+            text.append(f"{(time + edge_ns) * 1e-9:.7e} {value}")
             level = value
     return " ".join(text)
 

@@ -148,13 +148,7 @@ def main(argv=None):
             print(f"{name}_difference_pct = {differences[name]:.4f}")
         print(f"agreement_pct = {max(abs(value) for value in differences.values()):.4f}")
     if arguments.windows:
-        with open(arguments.windows, "w") as handle:
-            handle.write("kernel,row,column,held_v,expected_v,error_mv\n")
-            for name in slots:
-                for entry in result[name][1]:
-                    row, column = entry["window"]
-                    handle.write(f"{name},{row},{column},{entry['held']:.6f},{entry['expected']:.6f},"
-                                 f"{1000 * entry['error']:.3f}\n")
+        kernel_error.write_windows(arguments.windows, result, slots)
     return 0
 
 

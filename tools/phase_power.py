@@ -14,11 +14,11 @@ that kernel_stimulus.py wrote; the phase boundaries come from the
 sequencer's timing, as the stimulus generator places the frames.
 """
 import argparse
-import json
 import sys
 
 import numpy
 
+import kernel_error
 import kernel_stimulus
 import tables
 from tables import InputError
@@ -71,14 +71,7 @@ def main(argv=None):
     parser.add_argument("schedule")
     arguments = parser.parse_args(argv)
     try:
-        try:
-            with open(arguments.schedule) as handle:
-                schedule = json.load(handle)
-            frames, slots = schedule["frames"], schedule["slots"]
-        except OSError as error:
-            raise InputError(f"cannot read {arguments.schedule}: {error.strerror}")
-        except (ValueError, KeyError, TypeError) as error:
-            raise InputError(f"{arguments.schedule}: not a kernel schedule ({error})")
+        frames, slots = kernel_error.read_schedule(arguments.schedule)
         table = tables.read_table(arguments.table, 5)
         result = phase_power(table, len(frames), kernel_stimulus.INTEGRATION_CLOCKS, len(slots))
     except InputError as error:
