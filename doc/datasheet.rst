@@ -263,45 +263,233 @@ and every channel testbench simulates their extracted layouts.
 5. Results
 ----------
 
-The figures below come from one local run of `.ci/run` on a clean clone of
-commit edb7cbf (2026-12-21), with the multiplier and the summer extracted and
-the other blocks as schematics, unless a table says otherwise. That run
-exited 0, with signoff/conv.toml in SIGNOFF OPEN on the model and logic
-rows, which are not built yet.
+The figures below come from the local run of `.ci/run` on a clean clone of
+commit 6d893e4 (2026-12-21), with the multiplier and the summer extracted
+and the other blocks as schematics, unless a table says otherwise. That
+run exited 0 with signoff/conv.toml, signoff/multiplier.toml and
+signoff/summer.toml each in SIGNOFF PASS and every planted fault caught. The
+sources are named in the tables: extracted (the channel with both drawn
+blocks extracted), schematic, model (the real-number model with parameters
+from block simulations at the same corner), RTL, or routed (the sequencer
+after the stock flow).
 
-5.1 Kernel error
+5.1 Summary
+~~~~~~~~~~~
+
+Every row of the specification is given in the following table with its
+worst figure over the corners that the row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - Source
+   * - kernel RMS error, typical
+     - 3 %
+     - 0.50 % (Laplace)
+     - typ
+     - extracted
+   * - kernel RMS error, every corner
+     - 4 %
+     - 3.12 % (lowpass)
+     - fast_hot
+     - extracted
+   * - settling to 1 % after column enable
+     - 200 ns
+     - 164.2 ns
+     - fast_hot
+     - extracted
+   * - storage-node linear swing
+     - at least 0.5 V
+     - 1.33 V
+     - slow_cold
+     - schematic
+   * - storage-node deviation from a line over 0.5 V
+     - 2 %
+     - 0.10 %
+     - slow_cold
+     - schematic
+   * - output offset sigma, Laplace, 30 samples
+     - 12 mV
+     - 9.58 mV (mean -4.3 mV)
+     - typ
+     - extracted
+   * - output noise, lowpass (estimate)
+     - 2 mV
+     - 0.95 mV, of which 0.35 mV sampled kTC
+     - slow_cold at 125 C
+     - extracted
+   * - power, every block on
+     - 4 mW
+     - 2.08 mW
+     - typ
+     - extracted
+   * - model agreement, largest over the four kernels
+     - 0.5 %
+     - 0.15 % (typ 0.14 %, slow_cold 0.09 %)
+     - fast_hot
+     - model against extracted
+   * - summer phase margin with its loads
+     - at least 60 deg
+     - 65.4 deg
+     - fast_hot
+     - extracted
+   * - summer deviation from a line, 0.5 to 2.5 V
+     - 2 %
+     - 0.0027 %
+     - fast_hot at 3.0 V
+     - extracted
+   * - level shifter delay
+     - 12.5 ns
+     - 2.05 ns
+     - slow_cold
+     - schematic
+   * - level shifter delay, VDDA at 3.6 V
+     - 12.5 ns
+     - 1.97 ns
+     - slow_cold
+     - schematic
+   * - logic bench failures
+     - 0
+     - 0 of 571 checks around the model, 0 of 595 on the RTL alone
+     - none
+     - RTL and model
+   * - unknown outputs after reset
+     - 0
+     - 0
+     - none
+     - RTL in Icarus
+   * - sequencer setup slack, 5 % derate
+     - at least 0
+     - 18.05 ns
+     - slow library
+     - routed
+   * - sequencer hold slack, 5 % derate
+     - at least 0
+     - 0.087 ns
+     - fast library
+     - routed
+   * - sequencer routing and antenna violations
+     - 0
+     - 0
+     - none
+     - routed
+   * - storage droop over 20 us (stretch)
+     - 20 mV
+     - 0.32 mV
+     - fast_hot
+     - schematic
+   * - model kernel RMS error with noise and mismatch (stretch)
+     - 1.5 %
+     - 2.95 % (lowpass); 0.54 % at typ, 2.19 % at slow_cold
+     - fast_hot
+     - model, seed 1
+
+The project adds the rows of the following table to the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - frozen replica shift, full-white against dark frame, 30 ms
+     - within 3 mV
+     - -0.24 mV
+     - fast_hot
+     - extracted
+   * - lowpass error of a full-white frame after 30 ms
+     - within 4 %
+     - -3.57 %
+     - fast_hot
+     - extracted
+   * - model lowpass gain error, characterised multiplier
+     - within 1 %
+     - -0.25 %
+     - typ
+     - model, extracted multiplier
+
+5.2 Kernel error
 ~~~~~~~~~~~~~~~~
 
 The kernel RMS error of each test kernel over the 16 windows of the patch is
 given in the following table, in percent of the 1.0 V full scale, untrimmed
-and referred to the 1.2 V zero level. The specification's limits are 3 % at
-typical and 4 % at every corner.
+and referred to the 1.2 V zero level, on the extracted channel and on the
+model with the parameters of the same corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Source
      - Roberts
      - Sobel
      - Laplace
      - Lowpass
    * - typ (tt, 3.3 V, 27 C)
+     - extracted
      - 0.40
      - 0.38
      - 0.50
      - 0.30
+   * - typ (tt, 3.3 V, 27 C)
+     - model
+     - 0.54
+     - 0.35
+     - 0.52
+     - 0.27
+   * - typ (tt, 3.3 V, 27 C)
+     - model, noise and mismatch (seed 1)
+     - 0.43
+     - 0.28
+     - 0.41
+     - 0.54
    * - slow_cold (ss, 3.0 V, -40 C)
+     - extracted
      - 0.76
      - 0.40
      - 0.58
      - 1.94
+   * - slow_cold (ss, 3.0 V, -40 C)
+     - model
+     - 0.80
+     - 0.39
+     - 0.57
+     - 1.85
+   * - slow_cold (ss, 3.0 V, -40 C)
+     - model, noise and mismatch (seed 1)
+     - 0.71
+     - 0.49
+     - 0.61
+     - 2.19
    * - fast_hot (ff, 3.6 V, 125 C)
+     - extracted
      - 1.47
      - 1.22
      - 1.58
      - 3.12
+   * - fast_hot (ff, 3.6 V, 125 C)
+     - model
+     - 1.62
+     - 1.24
+     - 1.71
+     - 3.24
+   * - fast_hot (ff, 3.6 V, 125 C)
+     - model, noise and mismatch (seed 1)
+     - 1.55
+     - 1.13
+     - 1.61
+     - 2.95
 
-The worst single window misses by 6.4 mV at typical (Roberts), 29.8 mV at
+The model's agreement, the largest difference of its kernel RMS error
+from the transistors' over the four kernels, is 0.14 % at typ (Roberts),
+0.09 % at slow_cold (lowpass) and 0.15 % at fast_hot (Roberts), against
+the specification's 0.5 %. The worst single window misses by 6.4 mV at typical (Roberts), 29.8 mV at
 slow_cold and 49.4 mV at fast_hot (both on the lowpass). The input_path
 bench (`signoff sim signoff/conv.toml input_path --schematic`, 2026-12-21)
 shows the gain of one input path 3.0 % high at slow_cold and 2.9 % low at
@@ -310,81 +498,155 @@ and the corner figures are largest on the full-white lowpass window.
 
 .. image:: kernel_typ.png
 
-5.2 Other rows
-~~~~~~~~~~~~~~
+5.3 Power
+~~~~~~~~~
 
-The remaining rows of the specification are given in the following table
-with the worst figure over the corners that each row names.
+The supply power in each phase of the frame is given in the following
+table, averaged over the 16 window frames of the kernel bench (VDDA and
+VDDD together). The kernel deck's converter model shares VDDA, so its level
+shifter and switch are counted too, unlike in the power row. The freeze
+and the slots carry the tail currents, and reset and integration do not.
+Integration lasts 100 ns in the kernel bench. The power row itself is taken
+with every line on at once, which the sequencer never does.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Figure
-     - Where
-   * - settling to 1 % after column enable
-     - 200 ns
-     - 164.2 ns
-     - fast_hot (typ 128.9 ns, slow_cold 134.5 ns)
-   * - storage-node linear swing
-     - at least 0.5 V
-     - 1.33 V
+   * - Phase
+     - typ
      - slow_cold
-   * - storage-node deviation from a line over 0.5 V
-     - 2 %
-     - 0.10 %
-     - slow_cold
-   * - output offset sigma, Laplace, 30 samples
-     - 12 mV
-     - 9.58 mV (mean -4.3 mV)
-     - typ
-   * - lowpass zero level, 30 samples
-     - none
-     - mean -2.1 mV, sigma 11.9 mV
-     - typ
-   * - output noise, lowpass (estimate)
-     - 2 mV
-     - 0.95 mV, of which 0.35 mV sampled kTC
-     - slow_cold at 125 C
-   * - power, every block on
-     - 4 mW
-     - 2.08 mW (1.92 mW with the Sobel kernel), 1.06 mW while the pixels
-       integrate
-     - typ
-   * - summer phase margin with its loads
-     - 60 deg
-     - 65.4 deg, unity gain near 17 MHz
      - fast_hot
-   * - summer deviation from a line, 0.5 to 2.5 V
-     - 2 %
-     - 0.0027 %
-     - fast_hot at 3.0 V
-   * - level shifter delay
-     - 12.5 ns
-     - 2.05 ns (1.97 ns with VDDA at 3.6 V)
-     - slow_cold, schematic
-   * - storage droop over 20 us (stretch)
-     - 20 mV
-     - 0.32 mV (schematic)
-     - fast_hot
+   * - reset
+     - 1.11 mW
+     - 0.98 mW
+     - 1.24 mW
+   * - integration
+     - 1.09 mW
+     - 0.97 mW
+     - 1.22 mW
+   * - freeze
+     - 2.00 mW
+     - 1.78 mW
+     - 2.22 mW
+   * - conversion
+     - 1.82 mW
+     - 1.61 mW
+     - 2.04 mW
+
+
+5.4 Start-up
+~~~~~~~~~~~~
+
+From a supply ramp the bias lines need about 1 us and the supply current
+rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
+and the power bench measures from 3 us. Between frames the pixels stay at
+reset with the shutter open and the sinks on.
 
 .. image:: settle_fast_hot.png
 
 .. image:: pixel_transfer.png
 
-5.3 Start-up and timing
-~~~~~~~~~~~~~~~~~~~~~~~
+6. Model
+--------
 
-From a supply ramp the bias lines need about 1 us and the supply current
-rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
-and the power bench measures from 3 us. Between frames the pixels stay at
-reset with the shutter open and the sinks on. Each whole-channel kernel run
-takes about 39 minutes on one thread with the drawn blocks extracted, and
-the whole CI run 229 CPU minutes, which is over the budget of 180 and is
-listed in signoff/pending.
+The real-number model (model/) is SystemVerilog with one module a block
+around the sequencer's own RTL. Its transfers are given in the following
+table. Every parameter is measured at the corner by short decks on the
+blocks' own netlists, extracted where a block is drawn (tools/characterise.py,
+about two CPU minutes a corner), and the model runs a patch in about two
+seconds.
 
-6. Layout
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Transfer
+   * - pixel
+     - photodiode drop Q/C_PD, storage node V_dark - g d - c d^2 while
+       the shutter is open
+   * - replica
+     - its dark level plus a shift with the picture's mean drop, from the
+       tails' turn-on in the freeze
+   * - transconductor
+     - x = i R_S + U ln((I_T + i)/(I_T - i)), so that
+       R_eff = R_S + 2U/I_T and the pair compresses as it steers
+   * - multiplier
+     - direct ratio times the direct diode's input less the return ratio
+       times the return diode's for each selected bit, plus a residue,
+       settling as a second-order low-pass
+   * - summer
+     - V_zero + V_os + R_F I A/(1 + A) inside its output limits, settling
+       as a second-order low-pass
+   * - converter
+     - tracks while sample is low, holds with a step, slope and curvature
+
+The model's kernel errors and their agreement with the transistors are in
+section 5.2. With noise and mismatch (+noisy=1, seed 1) each pixel draws the
+kTC of its photodiode and storage node, each transconductor its
+input-referred noise from .noise once a slot and an offset and R_S error
+from a fixed-seed Monte Carlo of the kit's mismatch models, and each
+multiplier bit a ratio error.
+
+The records that are too long for CI run on the model through
+`make records` at the three corners, with the parameters that the
+characterise bench measures at each (2026-12-21, about 27 minutes on two
+cores). They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - typ
+     - slow_cold
+     - fast_hot
+   * - four 16 x 16 test images (tests/cases/images), every window, RMS
+       error of Roberts, Sobel and Laplace
+     - 0.33 to 0.48 %
+     - 0.16 to 0.93 %
+     - 0.82 to 1.25 %
+   * - the same, lowpass
+     - 0.28 to 0.43 %
+     - 1.56 to 1.85 %
+     - 2.07 to 2.62 %
+   * - worst single window of the images
+     - -8.0 mV
+     - +27.1 mV
+     - -37.4 mV
+   * - one input over w = -15..15 and x up to 0.5 V, worst error
+     - -13.8 mV (w = -15)
+     - -32.3 mV (w = -15)
+     - -23.8 mV (w = +15)
+   * - gain of one input for x up to 0.3 V
+     - 1.4 % high
+     - 3.5 % high
+     - 1.5 % low
+   * - kernel error with noise and mismatch, seeds 1 to 100, mean RMS
+       over the four kernels
+     - 0.41 to 0.77 %
+     - 0.52 to 1.97 %
+     - 1.24 to 3.16 %
+   * - the same, largest RMS of any seed
+     - 1.81 % (Roberts)
+     - 3.13 % (lowpass)
+     - 4.11 % (lowpass)
+   * - seeds at which a kernel exceeds 1.5 %
+     - 7 of 100
+     - 83 of 100
+     - 100 of 100
+
+With noise and mismatch, the lowpass at the corners carries the gain drift
+of the 2/gm share on top of the spread, so the stretch row of 1.5 % is met
+at typical with the kernel bench's seed only. The noise is an estimate from
+stationary .noise with the tails on, and the mismatch sigmas come from
+eight fixed-seed samples of each block.
+
+.. image:: model_images.png
+
+.. image:: model_transfer.png
+
+.. image:: model_noise.png
+
+7. Layout
 ---------
 
 The multiplier of one input and the summer are drawn by short Magic Tcl
@@ -393,8 +655,9 @@ and checked by their own configurations, signoff/multiplier.toml and
 signoff/summer.toml, which pass DRC, LVS and one row each at the three
 corners. Every channel testbench simulates their extracted netlists
 (capacitance only) with parallel fingers merged back into devices. The
-following table gives the drawn blocks, from `signoff run` of each
-configuration on 2026-12-21.
+sequencer is placed and routed by the kit's stock OpenROAD flow
+(flow/sequencer_flow.sh). The drawn blocks are given in the following
+table, from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +665,7 @@ configuration on 2026-12-21.
    * - Block
      - Size
      - Area
-     - Matching
+     - Matching or timing
      - Own row
    * - multiplier
      - 156.8 x 184.6 um
@@ -418,22 +681,34 @@ configuration on 2026-12-21.
      - input pair and mirror load each ABBA between dummies
      - phase margin at least 60 deg: 78.7 deg typ, 90.3 deg slow_cold,
        65.4 deg fast_hot
+   * - sequencer
+     - 162.4 x 162.4 um die, 15807 um2 core
+     - 6399 um2 of 394 cells (59 flip-flops)
+     - 40 MHz with a 5 % derate: setup slack 18.05 ns (slow), hold slack
+       0.087 ns (fast)
+     - no routing or antenna violation
 
 The weight error is the largest deviation of the change in SUM current from
 zero to full input from w times a quarter of the input change, over
-w = -15..15, in percent of the ideal at |w| = 15. One extracted multiplier
+w = -15..15, in percent of the ideal at \|w\| = 15. One extracted multiplier
 puts 115.8 fF on SUM at typ and 117.1 fF at slow_cold, and the summer
-testbench loads SUM with nine of the larger.
+testbench loads SUM with nine of the larger. The sequencer's parasitics
+come from the kit's one RC corner at both libraries, and it has no LVS,
+because the flow's own LVS target fails as installed.
 
 .. image:: multiplier_layout.png
 
 .. image:: summer_layout.png
 
-7. Verification
+.. image:: sequencer_layout.png
+
+8. Verification
 ---------------
 
-The figures come from the benches in the following table, each a plain
-ngspice deck in benches/ that signoff runs at the corners of its rows.
+The figures come from the benches in the following table. Plain ngspice
+decks in benches/ run at the corners of their rows, and command benches
+run their own simulations through the corner's models and the blocks'
+netlists that signoff gives them.
 
 .. list-table::
    :header-rows: 1
@@ -441,9 +716,11 @@ ngspice deck in benches/ that signoff runs at the corners of its rows.
    * - Bench
      - Circuit
      - Prints
-   * - kernel
-     - whole channel, sequencer through d_cosim and Verilator
-     - error_pct once per kernel
+   * - kernel (command)
+     - the kernel deck (whole channel, sequencer through d_cosim and
+       Verilator), the block characterisation and the model
+     - error_pct once per kernel, agreement_pct, noisy_error_pct, power
+       in each phase
    * - settle
      - whole channel, lines from kit buffers
      - settle_ns for each slot
@@ -459,15 +736,35 @@ ngspice deck in benches/ that signoff runs at the corners of its rows.
    * - power
      - whole channel, every block on
      - power_mw once per kernel
+   * - freeze
+     - whole channel with PWL lines, 30 ms of integration
+     - replica_shift_mv, lowpass_error_pct
    * - summer
      - summer with its loads
      - phase_margin_deg, nonlinearity_pct
    * - level_shifter
      - level shifter with its load
      - delay_ns for both edges of both outputs
+   * - model_check (command)
+     - the multiplier characterised at typical, the model on one uniform
+       window
+     - gain_error_pct
+   * - logic (command)
+     - the sequencer RTL alone, then the model with parameters from typical,
+       under Verilator
+     - failures, checks
+   * - logic_reset (command)
+     - the sequencer RTL in Icarus
+     - unknown_outputs
+   * - logic_flow (command)
+     - the stock OpenROAD flow and timing at the slow and fast libraries
+     - setup_slack_ns, hold_slack_ns, violations
    * - input_path
      - one transconductor, multiplier and the bias block
      - gain error, offset, settling and headroom of one input
+   * - characterise (command)
+     - the block characterisation alone, for the model's records
+     - none
 
 The kernel bench runs a dark frame and then the 16 windows of a 6x6 patch
 (tests/cases/patch.txt, written by tools/make_patch.py), each as a frame of
@@ -477,7 +774,40 @@ edges, a gradient and one pixel exposed to 1.6 times full swing. The kernel
 error of a window is the held converter voltage, less 1.2 V, less the exact
 kernel applied to the nine signals, in percent of 1.0 V. Each signal is the
 storage node at the shutter's falling edge in the dark frame less the same
-node at that edge in the window's frame. Nothing is trimmed.
+node at that edge in the window's frame. Nothing is trimmed. The model runs
+the same patch, and its error is taken alike from its own storage nodes.
+agreement_pct is the largest absolute difference between the model's and
+the transistors' kernel RMS error over the four kernels.
+
+The logic bench runs frames with n_slots codes 0 and 7, the shortest and
+longest integration codes (the longest on the RTL alone), start held high
+and pulsed, and reset in the middle of a frame. It checks the freeze order,
+the strobe 200 ns after column enable in every slot, the idle state, the
+held outputs against the exact kernel within 20 mV, and that the summer
+output at the strobe is within 1 mV of its value one clock later, which a
+strobe one clock early misses.
+
+The planted faults are given in the following table. Each is a patch that
+signoff applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - summer_miller_halved
+     - the summer's Miller capacitor halved in schematic and layout
+     - summer_phase_margin
+   * - multiplier_copy_short
+     - a 4-unit multiplier copy drawn as 3 units in schematic and layout
+     - model_multiplier_gain
+   * - multiplier_unit_swapped (signoff/multiplier.toml)
+     - a multiplier unit wired to the wrong side in the layout script
+     - LVS
+   * - sample_early
+     - the converter strobe raised one clock early
+     - logic_failures
 
 The converter is modelled by the channel's own level shifter on sample
 driving an hv transmission gate into a 1 pF cap_cmim, which tracks while
@@ -486,3 +816,9 @@ analysis, so noise_mv is an estimate: the integrated output noise of .noise
 with the pixels tracking, plus the sampled kTC of the photodiode reset and
 the storage capacitor of the pixels and the replica, referred to the output
 with the lowpass weights. It counts the pixels' own noise twice.
+
+The whole CI run of commit 6d893e4 took 198 CPU minutes (11881 s of user and
+system time under /usr/bin/time) and 46 minutes on 8 cores. The kernel
+command took 36 to 37 minutes a corner, of which the deck took 31 to 33,
+and the 30 offset samples 53 minutes in all. This is over the 180 CPU
+minutes of the plan's budget, and is listed in signoff/pending.

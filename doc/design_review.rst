@@ -84,14 +84,15 @@ fix and the test or run that covers it.
      - medium
      - The model fault is planted in a leaf block and caught by a short
        characterisation of the multiplier at typical.
-     - not built yet (listed in signoff/pending)
+     - model_check bench and the planted fault multiplier_copy_short
    * - 8
      - Kind analog configurations without locked limits were thought to
        fail the lock check.
      - none
      - No change. A trial run shows such a configuration passes with a
        note that its limits are its own.
-     - not built yet (drawn blocks are listed in signoff/pending)
+     - signoff/multiplier.toml and signoff/summer.toml, each with one row
+       on its own block
 
 2. Second reading
 -----------------
@@ -125,14 +126,13 @@ fix and the test or run that covers it.
      - The model's figure is defined as the largest absolute difference
        between the model's and the transistors' kernel RMS error over the
        four kernels.
-     - not built yet (listed in signoff/pending)
+     - agreement_pct of the kernel bench at every corner
    * - 2.3
      - n_slots has two usual encodings that differ by one slot.
      - medium
      - n_slots holds the number of slots less one (0 gives one slot, 7
        gives eight).
-     - kernel bench (n_slots = 3, four slots); logic bench codes 0 and 7
-       not built yet (listed in signoff/pending)
+     - kernel bench (n_slots = 3, four slots); logic bench at codes 0 and 7
 
 3. Review of the first cut
 --------------------------
@@ -177,10 +177,10 @@ form.
      - t_int of 8 bits in units of four clocks ends at 25.5 us, far short of
        a normal exposure.
      - medium
-     - Integration time from 100 ns to at least 30 ms, with its encoding in
-       the pin table.
-     - logic bench at the shortest and longest codes (not built yet, listed
-       in signoff/pending)
+     - Integration time of m * 4^(e+1) clocks from an 8-bit mantissa and a
+       3-bit exponent, 100 ns to 418 ms, in the pin table.
+     - logic bench at the shortest and longest codes (0x001 on the model,
+       0x64a and 0x7ff on the RTL); freeze bench at 0x64a (30.3 ms)
    * - 12
      - Read times and windows were typed in the decks and again in the
        stimulus generators.

@@ -354,6 +354,11 @@ user time of the whole command on a machine shared with other runs.
      - 781 s
      - 403 s
      - passed, fast_hot not run
+   * - `make records` after the fix of section 6.5, all three corners
+     - not measured
+     - 27 min
+     - passed; the images and the transfer redrew identical PNGs, and
+       the noise record added fast_hot
 
 6.2 Test images
 ~~~~~~~~~~~~~~~
@@ -568,22 +573,49 @@ of a seed, in percent of full scale.
      - 8.89
      - 1.97
      - 3.13 (96)
+   * - fast_hot
+     - Roberts
+     - -3.92
+     - 16.64
+     - 1.70
+     - 2.23 (20)
+   * - fast_hot
+     - Sobel
+     - -10.52
+     - 6.86
+     - 1.24
+     - 1.95 (28)
+   * - fast_hot
+     - Laplace
+     - -7.18
+     - 16.35
+     - 1.78
+     - 2.30 (30)
+   * - fast_hot
+     - Lowpass
+     - -29.76
+     - 11.49
+     - 3.16
+     - 4.11 (5)
 
 At seed 1 the slow_cold figures are those of section 3 (0.49 to 2.19 %),
 while the typical lowpass gives 0.54 % against the 0.44 % given there.
 The stretch row model_error_noisy (1.5 %) is exceeded by at least one
-kernel at 7 of the 100 seeds at typical and at 83 at slow_cold, mostly by
-Roberts and Laplace at typical and by the lowpass at slow_cold.
+kernel at 7 of the 100 seeds at typical, at 83 at slow_cold and at every
+seed at fast_hot, mostly by Roberts and Laplace at typical and by the
+lowpass at the corners, which carries the gain drift of the 2/gm share.
 
 6.5 Failures
 ~~~~~~~~~~~~
 
-At fast_hot the characterise bench stops in mismatch.sp. ngspice warns of
-a singular matrix at node sm1 (the second summer's input) and then
-completes dynamic gmin stepping and prints all eight samples, but
-tools/characterise.py fails any deck whose log holds "singular matrix". The
-fast_hot parameters of the image and transfer records therefore come from
-the scratch run without the mismatch decks, which the noise-free model does
-not read. The noise record was not run at fast_hot, because a noisy run
-stops on the missing sigmas. The cause of the singular matrix was not
-looked into.
+The first run of the characterise bench at fast_hot stopped in
+mismatch.sp. ngspice warned of a singular matrix at node sm1 (the second
+summer's input) and then completed dynamic gmin stepping and printed all
+eight samples, but tools/characterise.py fails any deck whose log holds
+"singular matrix". The summers' inputs carry no current at DC, so the deck
+now sets them and the summers' outputs to 1.2 V with .nodeset. The warning
+is gone at fast_hot, and the samples at typ and slow_cold are unchanged to
+the printed digits. The first image and transfer records at fast_hot used
+a scratch run without the mismatch decks, which the noise-free model does
+not read, and the rerun after the fix redrew identical image and transfer
+PNGs.

@@ -31,12 +31,13 @@ injection and droop cancel without correlated double sampling.
 ## Results
 
 The following table gives each row of the specification with its worst
-figure over the corners that the row names. The multiplier and the summer
-are drawn, and every channel testbench simulates their extracted layouts
-with the other blocks as schematics. Every figure comes from one local run
-of `.ci/run` on a clean clone of commit edb7cbf (2026-12-21), which exited
-0 with signoff/conv.toml in SIGNOFF OPEN (only the model and logic rows,
-not built yet, open) and both drawn blocks' configurations in SIGNOFF PASS.
+figure over the corners that the row names, and its source: the channel
+with the drawn multiplier and summer extracted and the other blocks as
+schematics, a schematic bench, the real-number model, the sequencer RTL, or
+the routed sequencer. Every figure comes from the local run of `.ci/run` on
+a clean clone of commit 6d893e4 (2026-12-21), which exited 0 with
+signoff/conv.toml, signoff/multiplier.toml and signoff/summer.toml each in
+SIGNOFF PASS.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -48,49 +49,61 @@ not built yet, open) and both drawn blocks' configurations in SIGNOFF PASS.
 | offset_sigma | at most 12 mV | 9.58 mV (30 samples, Laplace) | typ, extracted |
 | noise | at most 2 mV | 0.95 mV (estimate, .noise plus kTC) | slow_cold at 125 C, extracted |
 | power | at most 4 mW | 2.08 mW; 1.06 mW while integrating | typ, extracted |
+| model_agreement | at most 0.5 % | 0.15 % at fast_hot (typ 0.14 %, slow_cold 0.09 %) | every corner, model against extracted |
 | summer_phase_margin | at least 60 deg | 65.4 deg | fast_hot, extracted |
 | summer_linearity | at most 2 % | 0.0027 % | fast_hot at 3.0 V, extracted |
 | level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold, schematic |
 | level_shift_delay_3v6 | at most 12.5 ns | 1.97 ns | slow_cold at 3.6 V, schematic |
+| logic_failures, logic_checks | 0 failures, at least 1 check | 0 of 571 (model) and 0 of 595 (RTL alone) | RTL and model under Verilator |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
+| logic_setup_slack, logic_hold_slack | at least 0 | 18.05 ns (slow), 0.087 ns (fast), 5 % derate | routed |
+| logic_violations | 0 | 0 | routed |
 | storage_droop (stretch) | at most 20 mV | 0.32 mV | fast_hot, schematic |
+| model_error_noisy (stretch) | at most 1.5 % | 2.95 % (lowpass, fast_hot), not met at the corners; 0.54 % at typ | model, seed 1 |
 | freeze_replica_shift (project row) | within 3 mV | -0.24 mV | fast_hot, extracted |
 | freeze_lowpass_error (project row) | within 4 % | -3.57 % | fast_hot, extracted |
-| model_agreement, model_error_noisy (stretch) | 0.5 %, 1.5 % | not built | |
-| logic rows | | not built | |
+| model_multiplier_gain (project row) | within 1 % | -0.25 % | typ, model with the extracted multiplier |
 
 The drawn multiplier passes DRC, LVS and its weight-error row (0.21 % at
 fast_hot against 0.35 %) in signoff/multiplier.toml, and the drawn summer
 passes DRC, LVS and its phase-margin row (65.4 deg at fast_hot) in
-signoff/summer.toml, both in SIGNOFF PASS with their planted faults caught.
-The same run took 229 CPU minutes (41 minutes on 8 cores), over the 180 of
-the plan's budget; this is listed in signoff/pending.
+signoff/summer.toml. The sequencer takes 15807 um2 of core (394 cells)
+after the stock OpenROAD flow. The four planted faults are caught. The run
+took 198 CPU minutes (46 minutes on 8 cores), over the 180 of the plan's
+budget; this is listed in signoff/pending.
 
-The four kernel errors at each corner are listed in the datasheet.
-Rows that are not built or not met, and every part of the specification that
-is not built yet, are listed in `signoff/pending`, which CI prints.
-
-The datasheet, doc/datasheet.rst, gives the pins, the sequence, the blocks
-and every figure with its run.
+The four kernel errors at each corner, on the transistors and on the model,
+the power in each phase of the frame and the model's records are in the
+datasheet, doc/datasheet.rst, which also gives the pins, the sequence and
+timing, the blocks and the layouts. Items that are not met stand in
+`signoff/pending`, which CI prints.
 
 ## Use
 
 Two commands do all the set-up and the work. The first builds the sequencer
-for co-simulation, the bench stimulus and the drawn blocks with their merged
-extractions, then runs the kernel bench at typical and prints the error of
-each of the four test kernels. The second builds and passes the tests
-(measurement code, stimulus timing and the directed sequencer bench).
+for co-simulation, the model and the logic benches, the bench stimulus and
+the drawn blocks with their merged extractions, then runs the kernel bench
+at typical: the kernel deck, the block characterisation and the model, and
+prints the error of each test kernel on both and their agreement. The
+second builds and passes the tests (measurement code, stimulus timing, the
+reset test's own cases and the directed sequencer bench).
 
     make kernel
     make test
 
 `make layout` draws the multiplier and the summer, `make layout-png` redraws
-their pictures in doc/, and `make crossings` runs the block benches at the
+their pictures in doc/, `make flow` takes the sequencer through the stock
+OpenROAD flow, `make records` runs the model's records (test images, the
+transfer of one input and the noise histogram at each corner, about half an
+hour on two cores), and `make crossings` runs the block benches at the
 crossings of the operating ranges (doc/crossings.rst).
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
-vlnggen, Verilator, Magic, Netgen, KLayout, Python 3 with NumPy, pytest and
-the klayout module, and `signoff`, the project's sign-off command, which
-judges every row against the specification. `make signoff` runs it in full. Only a last line of
+vlnggen, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with NumPy, pytest and
+the klayout module (matplotlib for `make records`, which installs it), and
+`signoff`, the project's sign-off command, which judges every row against
+the specification. `make signoff` runs it in full. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. The kit is taken from `$PDK_ROOT`
 (ihp-sg13g2). CI runs `.ci/run`, which installs what it uses, runs
@@ -106,9 +119,11 @@ The following table lists the folders.
 | ip/ | one SPICE subcircuit a block, and channel.spice, the top level |
 | layout/ | Magic Tcl scripts of the drawn multiplier and summer |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number model, its characterisation decks and the records' make targets |
+| flow/ | the stock OpenROAD flow script of the sequencer, its settings and constraints |
 | benches/ | ngspice testbenches and the converter model |
 | tools/ | stimulus generators and measurement code |
-| tb/ | the directed sequencer bench |
+| tb/ | the directed sequencer bench, the logic bench and the reset test |
 | tests/ | pytest tests, test cases (tests/cases) and planted faults |
 | signoff/ | sign-off configurations (channel, drawn multiplier, drawn summer), locked limits, the pending list, and the crossings configuration that `make crossings` runs outside CI |
 | doc/ | datasheet, design review and design notes |
