@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * kernel.sp  kernel RMS error of the whole channel
 * ----------------------------------------------------------------------------
-* CPU time: typ 39.4 min, slow_cold 38.5 min, fast_hot 39.1 min for 29.2 us
-* simulated, drawn blocks extracted (wall time of each run in the local
-* .ci/run of commit edb7cbf on 8 loaded cores); over the schematic's 25
-* minutes, listed in signoff/pending
+* CPU time: typ 33 min, slow_cold 31 min, fast_hot 33 min for 29.2 us
+* simulated, drawn blocks extracted (wall time of the deck in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores); over
+* the schematic's 25 minutes, listed in signoff/pending
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -8,6 +8,9 @@
 // build runs the frames up to 12.8 us of integration, and the RTL_ONLY
 // build runs the sequencer alone with the same line checks, followed by
 // 30 ms and the longest code.
+//
+// CPU time: 1.5 min for both builds' runs and the characterisation at typ
+// (wall time of the logic bench in the local .ci/run of commit 6d893e4)
 module logic_tb;
 
     // ---- sequencer timing in clocks --------------------------------------------

@@ -11,6 +11,10 @@ their agreement.
 It runs as a signoff command: SIGNOFF_HEADER and SIGNOFF_NETLIST name the
 corner's models and the leaf cells, and SIGNOFF_DIR is the run folder. Every
 step runs one after another, because a command counts as one core.
+
+CPU time: 36.9 min at typ, 37.3 min at slow_cold, 36.9 min at fast_hot, of
+which the deck takes 31 to 33 min (wall time in the local .ci/run of commit
+6d893e4 on 8 loaded cores).
 """
 import argparse
 import os

@@ -10,6 +10,8 @@ error against the exact kernel, in percent.
 
 Every other block takes its ideal transfer, so the figure is the
 multiplier's own: the lowpass's centre weight 4 runs on the 4-unit copies.
+
+CPU time: 0.2 min at typ (wall time in the local .ci/run of commit 6d893e4).
 """
 import argparse
 import pathlib
