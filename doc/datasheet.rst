@@ -267,7 +267,9 @@ The figures below come from the local run of `.ci/run` on a clean clone of
 commit 6d893e4 (2026-12-21), with the multiplier and the summer extracted
 and the other blocks as schematics, unless a table says otherwise. That
 run exited 0 with signoff/conv.toml, signoff/multiplier.toml and
-signoff/summer.toml each in SIGNOFF PASS and every planted fault caught. The
+signoff/summer.toml each in SIGNOFF PASS and every planted fault caught.
+`signoff run signoff/conv.toml --release` on a clean clone of commit
+38b4481, whose code is that of 6d893e4, also ended in SIGNOFF PASS. The
 sources are named in the tables: extracted (the channel with both drawn
 blocks extracted), schematic, model (the real-number model with parameters
 from block simulations at the same corner), RTL, or routed (the sequencer

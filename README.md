@@ -37,7 +37,8 @@ schematics, a schematic bench, the real-number model, the sequencer RTL, or
 the routed sequencer. Every figure comes from the local run of `.ci/run` on
 a clean clone of commit 6d893e4 (2026-12-21), which exited 0 with
 signoff/conv.toml, signoff/multiplier.toml and signoff/summer.toml each in
-SIGNOFF PASS.
+SIGNOFF PASS. `signoff run signoff/conv.toml --release` on a clean clone of
+commit 38b4481, whose code is that of 6d893e4, also ended in SIGNOFF PASS.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
