@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// CPU time: under 1 s in Icarus (logic_reset bench in the local .ci/run of
+// commit 6d893e4)
 module logic_reset_tb;
     localparam int OUTPUT_BITS = 9;
 

@@ -1,5 +1,7 @@
 * converter.sp  held step of the converter at each output level
 * ----------------------------------------------------------------------------
+* CPU time: typ 12 s, slow_cold 14 s, fast_hot 10 s (wall time in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 .include $ROOT/benches/converter.inc
 

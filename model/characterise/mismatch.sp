@@ -1,5 +1,7 @@
 * mismatch.sp  fixed-seed DC Monte Carlo of the input path
 * ----------------------------------------------------------------------------
+* CPU time: typ 3 s, slow_cold 2 s, fast_hot 3 s (wall time in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}

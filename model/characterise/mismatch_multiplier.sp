@@ -1,5 +1,7 @@
 * mismatch_multiplier.sp  fixed-seed DC Monte Carlo of the multiplier
 * ----------------------------------------------------------------------------
+* CPU time: typ 22 s, slow_cold 104 s, fast_hot 11 s (wall time in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}

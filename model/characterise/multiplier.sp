@@ -1,5 +1,7 @@
 * multiplier.sp  copy ratios of each weight bit, both signs
 * ----------------------------------------------------------------------------
+* CPU time: typ 18 s, slow_cold 27 s, fast_hot 16 s (wall time in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}

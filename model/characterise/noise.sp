@@ -1,5 +1,7 @@
 * noise.sp  path output noise and sampling capacitances
 * ----------------------------------------------------------------------------
+* CPU time: typ 5 s, slow_cold 11 s, fast_hot 23 s (wall time in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 .include $ROOT/benches/converter.inc
 

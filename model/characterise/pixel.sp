@@ -1,5 +1,7 @@
 * pixel.sp  storage levels of the pixels and the replica
 * ----------------------------------------------------------------------------
+* CPU time: typ 82 s, slow_cold 131 s, fast_hot 85 s (wall time in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}

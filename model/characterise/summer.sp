@@ -1,5 +1,7 @@
 * summer.sp  summer transresistance, limits and settling
 * ----------------------------------------------------------------------------
+* CPU time: typ 3 s, slow_cold 4 s, fast_hot 3 s (wall time in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 .include $ROOT/benches/converter.inc
 

@@ -1,5 +1,7 @@
 * transconductor.sp  transconductor output currents over the signal range
 * ----------------------------------------------------------------------------
+* CPU time: typ 28 s, slow_cold 30 s, fast_hot 26 s (wall time in the kernel
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}
