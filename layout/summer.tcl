@@ -19,7 +19,8 @@ set sizes {
     xcc       cap_cmim       20.0   20.0    1
     xcf       cap_cmim       17.3   17.3    1
     xrz       rppd            1.0   40.0    1
-    xrf       rppd            1.0   97.1    1
+    xrf       rppd            1.0   89.0    1
+    xrs       rsil            0.5   75.0    1
 }
 
 drc off
@@ -112,7 +113,8 @@ proc gate_y {name} {
 # the output source at the right. NMOS row below: the mirror straight under
 # the pair, so n1 and n2 drop short, and the driver under the source. The
 # capacitors sit at the right beside OUT. R_F runs along the bottom across
-# the whole width, with R_Z under it from n2 to the C_C top plate.
+# the whole width, with R_Z under it from n2 to the C_C top plate. The two
+# rsil sections of R_F lie under R_Z and return to OUT at the right edge.
 # Units are um; rows are given by their centres.
 set row_p      0.0
 set row_n    -18.0
@@ -348,8 +350,11 @@ place xcc cap_cmim $cc_x $cc_y 0 w [param xcc w] l [param xcc l]
 
 # ---- resistors -----------------------------------------------------------------
 set y_rf  -29.0
+set y_rs1 -34.5
+set y_rs2 -36.5
 set rf_l  [param xrf l]
 set rz_l  [param xrz l]
+set rs_l  [param xrs l]
 set x_sum [expr {[gate_x xinn $a_first 0] + 0.1}]
 set rf_x  [expr {$x_sum + $rf_l / 2.0 + 0.28}]
 set rz_x  [expr {$x_n2 + $rz_l / 2.0 + 0.28}]
@@ -358,11 +363,30 @@ place xrz rppd $rz_x $y_rz 90 w [param xrz w] l $rz_l bar 0 guard 0
 set rf_right [expr {$rf_x + $rf_l / 2.0 + 0.28}]
 set rz_right [expr {$rz_x + $rz_l / 2.0 + 0.28}]
 
+# rsil sections: the first from the rppd's right end leftwards, the second
+# back to the OUT column at the right edge
+set x_out_right [expr {max($rf_right, $cc_x + $cc_half) + 3.0}]
+set rs1_x [expr {$rf_right - $rs_l / 2.0 - 0.2}]
+set rs2_x [expr {$x_out_right - $rs_l / 2.0 - 0.2}]
+place xrs1 rsil $rs1_x $y_rs1 90 w [param xrs w] l $rs_l bar 0 guard 0
+place xrs2 rsil $rs2_x $y_rs2 90 w [param xrs w] l $rs_l bar 0 guard 0
+set rs1_left [expr {$rs1_x - $rs_l / 2.0 - 0.2}]
+set rs2_left [expr {$rs2_x - $rs_l / 2.0 - 0.2}]
+
+stack 2 4 $rf_right $y_rf
+wire m4 $track $rf_right $y_rf $rf_right $y_rs1
+stack 2 4 $rf_right $y_rs1
+stack 2 3 $rs1_left $y_rs1
+stack 2 3 $rs2_left $y_rs2
+wire m3 $track $rs1_left $y_rs1 $rs1_left $y_rs2
+wire m3 $track $rs1_left $y_rs2 $rs2_left $y_rs2
+
 # ---- SUM -------------------------------------------------------------------------
-# from the pair gates down to R_F, and along the channel to the C_F bottom plate
+# from the channel down to R_F, and along the channel to the C_F bottom plate.
+# The pair gates stay on a pin of their own (gate), which the channel ties
+# to SUM, so that a testbench can break the loop there.
 set x_cf_tab [expr {$cf_x - [param xcf w] / 2.0 - 3.6}]
-wire m4 $track $x_sum $y_gtop $x_sum $y_rf
-via 3 $x_sum $y_gtop
+wire m4 $track $x_sum $y_sum_channel $x_sum $y_rf
 via 3 $x_sum $y_sum_channel
 stack 2 4 $x_sum $y_rf
 wire m3 $track $x_sum $y_sum_channel $x_cf_tab $y_sum_channel
@@ -372,13 +396,12 @@ via 4 $x_cf_tab $cf_y
 wire m5 1.0 $x_cf_tab $cf_y [expr {$cf_x - [param xcf w] / 2.0 + 0.3}] $cf_y
 
 # ---- OUT -------------------------------------------------------------------------
-# channel line to the right edge, down to R_F, into the C_C bottom plate and
-# up to the C_F top plate
-set x_out_right $rf_right
+# channel line to the right edge, down to the second rsil section, into the
+# C_C bottom plate and up to the C_F top plate
 wire m3 $track $x_out $y_out_channel $x_out_right $y_out_channel
 via 3 $x_out_right $y_out_channel
-wire m4 $track $x_out_right $cf_y $x_out_right $y_rf
-stack 2 4 $x_out_right $y_rf
+wire m4 $track $x_out_right $cf_y $x_out_right $y_rs2
+stack 2 4 $x_out_right $y_rs2
 via 4 $x_out_right $cc_y
 wire m5 1.0 [expr {$cc_x + $cc_half}] $cc_y $x_out_right $cc_y
 via 4 $x_out_right $cf_y
@@ -400,7 +423,8 @@ rect via5 [expr {$x_ccm - 0.31}] [expr {$y_ccm - 0.31}] [expr {$x_ccm + 0.31}] [
 rect m6 [expr {$x_ccm - 0.9}] [expr {$y_ccm - 0.9}] [expr {$cc_x - $cc_half + 1.0}] [expr {$y_ccm + 0.9}]
 
 # ---- ports -----------------------------------------------------------------------
-label_port sum   m3 [expr {($a_first + $a_last) / 2.0}] $y_gtop
+label_port gate  m3 [expr {($a_first + $a_last) / 2.0}] $y_gtop
+label_port sum   m3 [expr {$x_sum + 2.0}] $y_sum_channel
 label_port vzero m3 [expr {($b_first + $b_last) / 2.0}] $y_gbot
 label_port out   m3 [expr {$x_out + 4.0}] $y_out_channel
 label_port vbp   m3 $tail_x $y_gtop
