@@ -19,8 +19,8 @@ set sizes {
     xcc       cap_cmim       20.0   20.0    1
     xcf       cap_cmim       17.3   17.3    1
     xrz       rppd            1.0   40.0    1
-    xrf       rppd            1.0   89.0    1
-    xrs       rsil            0.5   75.0    1
+    xrf       rppd            1.0   88.8    1
+    xrs       rsil            0.5   77.8    1
 }
 
 drc off
@@ -113,8 +113,9 @@ proc gate_y {name} {
 # the output source at the right. NMOS row below: the mirror straight under
 # the pair, so n1 and n2 drop short, and the driver under the source. The
 # capacitors sit at the right beside OUT. R_F runs along the bottom across
-# the whole width, with R_Z under it from n2 to the C_C top plate. The two
-# rsil sections of R_F lie under R_Z and return to OUT at the right edge.
+# the whole width, with R_Z under it from n2 to the C_C top plate. The rsil
+# section of R_F lies under R_Z in two segments, from SUM and back to the
+# left end of the rppd part.
 # Units are um; rows are given by their centres.
 set row_p      0.0
 set row_n    -18.0
@@ -349,6 +350,8 @@ place xcf cap_cmim $cf_x $cf_y 0 w [param xcf w] l [param xcf l]
 place xcc cap_cmim $cc_x $cc_y 0 w [param xcc w] l [param xcc l]
 
 # ---- resistors -----------------------------------------------------------------
+# R_F runs SUM, rsil section, mid, rppd part, OUT. The rppd part ends at the
+# OUT column on the right edge.
 set y_rf  -29.0
 set y_rs1 -34.5
 set y_rs2 -36.5
@@ -356,39 +359,40 @@ set rf_l  [param xrf l]
 set rz_l  [param xrz l]
 set rs_l  [param xrs l]
 set x_sum [expr {[gate_x xinn $a_first 0] + 0.1}]
-set rf_x  [expr {$x_sum + $rf_l / 2.0 + 0.28}]
+set x_mid [expr {$x_sum + 3.0}]
+set rf_x  [expr {$x_mid + $rf_l / 2.0 + 0.28}]
 set rz_x  [expr {$x_n2 + $rz_l / 2.0 + 0.28}]
 place xrf rppd $rf_x $y_rf 90 w [param xrf w] l $rf_l bar 0 guard 0
 place xrz rppd $rz_x $y_rz 90 w [param xrz w] l $rz_l bar 0 guard 0
 set rf_right [expr {$rf_x + $rf_l / 2.0 + 0.28}]
 set rz_right [expr {$rz_x + $rz_l / 2.0 + 0.28}]
+if {$rf_right < $cc_x + $cc_half + 3.0} {error "R_F ends under C_C"}
 
-# rsil sections: the first from the rppd's right end leftwards, the second
-# back to the OUT column at the right edge
-set x_out_right [expr {max($rf_right, $cc_x + $cc_half) + 3.0}]
-set rs1_x [expr {$rf_right - $rs_l / 2.0 - 0.2}]
-set rs2_x [expr {$x_out_right - $rs_l / 2.0 - 0.2}]
+# the first segment from SUM to the right, the second back to mid, 3 um
+# further right so that the mid column clears the SUM column
+set rs1_x [expr {$x_sum + $rs_l / 2.0 + 0.2}]
+set rs2_x [expr {$x_mid + $rs_l / 2.0 + 0.2}]
 place xrs1 rsil $rs1_x $y_rs1 90 w [param xrs w] l $rs_l bar 0 guard 0
 place xrs2 rsil $rs2_x $y_rs2 90 w [param xrs w] l $rs_l bar 0 guard 0
-set rs1_left [expr {$rs1_x - $rs_l / 2.0 - 0.2}]
-set rs2_left [expr {$rs2_x - $rs_l / 2.0 - 0.2}]
+set rs1_right [expr {$rs1_x + $rs_l / 2.0 + 0.2}]
+set rs2_right [expr {$rs2_x + $rs_l / 2.0 + 0.2}]
+stack 2 3 $rs1_right $y_rs1
+stack 2 3 $rs2_right $y_rs2
+wire m3 $track $rs1_right $y_rs1 $rs1_right $y_rs2
+wire m3 $track $rs1_right $y_rs2 $rs2_right $y_rs2
 
-stack 2 4 $rf_right $y_rf
-wire m4 $track $rf_right $y_rf $rf_right $y_rs1
-stack 2 4 $rf_right $y_rs1
-stack 2 3 $rs1_left $y_rs1
-stack 2 3 $rs2_left $y_rs2
-wire m3 $track $rs1_left $y_rs1 $rs1_left $y_rs2
-wire m3 $track $rs1_left $y_rs2 $rs2_left $y_rs2
+stack 2 4 $x_mid $y_rs2
+wire m4 $track $x_mid $y_rs2 $x_mid $y_rf
+stack 2 4 $x_mid $y_rf
 
 # ---- SUM -------------------------------------------------------------------------
-# from the channel down to R_F, and along the channel to the C_F bottom plate.
-# The pair gates stay on a pin of their own (gate), which the channel ties
-# to SUM, so that a testbench can break the loop there.
+# from the channel down to the rsil section, and along the channel to the
+# C_F bottom plate. The pair gates stay on a pin of their own (gate), which
+# the channel ties to SUM, so that a testbench can break the loop there.
 set x_cf_tab [expr {$cf_x - [param xcf w] / 2.0 - 3.6}]
-wire m4 $track $x_sum $y_sum_channel $x_sum $y_rf
+wire m4 $track $x_sum $y_sum_channel $x_sum $y_rs1
 via 3 $x_sum $y_sum_channel
-stack 2 4 $x_sum $y_rf
+stack 2 4 $x_sum $y_rs1
 wire m3 $track $x_sum $y_sum_channel $x_cf_tab $y_sum_channel
 via 3 $x_cf_tab $y_sum_channel
 wire m4 $track $x_cf_tab $y_sum_channel $x_cf_tab $cf_y
@@ -396,12 +400,13 @@ via 4 $x_cf_tab $cf_y
 wire m5 1.0 $x_cf_tab $cf_y [expr {$cf_x - [param xcf w] / 2.0 + 0.3}] $cf_y
 
 # ---- OUT -------------------------------------------------------------------------
-# channel line to the right edge, down to the second rsil section, into the
-# C_C bottom plate and up to the C_F top plate
+# channel line to the right edge, down to R_F, into the C_C bottom plate and
+# up to the C_F top plate
+set x_out_right $rf_right
 wire m3 $track $x_out $y_out_channel $x_out_right $y_out_channel
 via 3 $x_out_right $y_out_channel
-wire m4 $track $x_out_right $cf_y $x_out_right $y_rs2
-stack 2 4 $x_out_right $y_rs2
+wire m4 $track $x_out_right $cf_y $x_out_right $y_rf
+stack 2 4 $x_out_right $y_rf
 via 4 $x_out_right $cc_y
 wire m5 1.0 [expr {$cc_x + $cc_half}] $cc_y $x_out_right $cc_y
 via 4 $x_out_right $cf_y
