@@ -19,8 +19,8 @@ set sizes {
     xcc       cap_cmim       20.0   20.0    1
     xcf       cap_cmim       17.3   17.3    1
     xrz       rppd            1.0   40.0    1
-    xrf       rppd            1.0   88.8    1
-    xrs       rsil            0.5   77.8    1
+    xrf       rppd            1.0   89.2    1
+    xrs       rsil            0.5   75.45   1
 }
 
 drc off
