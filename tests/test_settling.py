@@ -85,3 +85,101 @@ def test_short_pulses_left_out(tmp_path):
 def test_only_short_pulses_fail(tmp_path):
     path = write(tmp_path, [(100e-9, 75e-9, 1.5, 40e-9)])
     assert settling.main([str(path), "--shortest", "5e-7"]) == 1
+
+
+# ---- overshoot ------------------------------------------------------------------
+
+def ringing(tmp_path, steps, name="ring.dat", damping=0.5):
+    """steps: (start, length, final) of 1 us slots; the output rings into each
+    final value as a second-order system with a 10 ns natural period from
+    the level it held when the previous slot ended (1.2 V at first)."""
+    omega = 2 * math.pi / 10e-9
+    damped = omega * math.sqrt(1 - damping**2)
+    rows, time, level = [], 0.0, 1.2
+    end = max(start + length for start, length, _ in steps) + 50e-9
+    held = []
+    for start, length, final in steps:
+        held.append(level)
+        level = final
+    while time <= end:
+        enable, out = 0.0, held[0]
+        for (start, length, final), before in zip(steps, held):
+            if start <= time < start + length:
+                enable = 1.2
+                elapsed = time - start
+                decay = math.exp(-damping * omega * elapsed)
+                shape = decay * (math.cos(damped * elapsed) + damping / math.sqrt(1 - damping**2) * math.sin(damped * elapsed))
+                out = final + (before - final) * shape
+            elif time >= start + length:
+                out = final
+        rows.append((time, enable, out))
+        time += 0.1e-9
+    path = tmp_path / name
+    path.write_text("time col_en out\n" + "\n".join(f"{t:.10e} {e:.6f} {o:.9f}" for t, e, o in rows) + "\n")
+    return path
+
+
+def peak(damping):
+    return math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+
+
+def test_known_overshoot(tmp_path):
+    # damping 0.5 peaks 16.3 % past the final value
+    result = settling.overshoots(settling.read_table(ringing(tmp_path, [(100e-9, 1e-6, 2.2)])), 0.1)
+    assert result[0][1] == pytest.approx(1.0, abs=1e-3)
+    assert result[0][2] == pytest.approx(peak(0.5), abs=2e-3)
+
+
+def test_overshoot_is_relative_to_the_step(tmp_path):
+    full = settling.overshoots(settling.read_table(ringing(tmp_path, [(100e-9, 1e-6, 2.2)], "a.dat")), 0.1)
+    half = settling.overshoots(settling.read_table(ringing(tmp_path, [(100e-9, 1e-6, 1.7)], "b.dat")), 0.1)
+    assert half[0][1] == pytest.approx(0.5 * full[0][1], abs=1e-3)
+    assert half[0][2] == pytest.approx(full[0][2], abs=2e-3)
+
+
+def test_overshoot_doubles(tmp_path):
+    # damping 0.2155 peaks near 50 %, about twice the 25 % of damping 0.4037
+    light = settling.overshoots(settling.read_table(ringing(tmp_path, [(100e-9, 1e-6, 2.2)], "a.dat", 0.4037)), 0.1)
+    heavy = settling.overshoots(settling.read_table(ringing(tmp_path, [(100e-9, 1e-6, 2.2)], "b.dat", 0.2155)), 0.1)
+    assert light[0][2] == pytest.approx(0.25, abs=3e-3)
+    assert heavy[0][2] == pytest.approx(0.50, abs=3e-3)
+
+
+def test_falling_step_from_the_held_level(tmp_path):
+    # The second slot starts from the 2.2 V that the first one held, 25 ns
+    # after it, and falls by 1.5 V.
+    path = ringing(tmp_path, [(100e-9, 1e-6, 2.2), (1.125e-6, 1e-6, 0.7)])
+    result = settling.overshoots(settling.read_table(path), 0.1)
+    assert [round(step, 3) for _, step, _ in result] == [1.0, -1.5]
+    assert result[1][2] == pytest.approx(peak(0.5), abs=2e-3)
+
+
+def test_overshoot_in_both_orders(tmp_path):
+    first = ringing(tmp_path, [(100e-9, 1e-6, 2.2), (1.2e-6, 1e-6, 0.7)], "a.dat")
+    second = ringing(tmp_path, [(100e-9, 1e-6, 0.7), (1.2e-6, 1e-6, 2.2)], "b.dat")
+    one = settling.overshoots(settling.read_table(first), 0.1)
+    other = settling.overshoots(settling.read_table(second), 0.1)
+    assert [round(step, 3) for _, step, _ in one] == [1.0, -1.5]
+    assert [round(step, 3) for _, step, _ in other] == [-0.5, 1.5]
+
+
+def test_monotonic_step_has_no_overshoot(tmp_path):
+    result = settling.overshoots(settling.read_table(write(tmp_path, [(100e-9, 1e-6, 2.2, 20e-9)])), 0.1)
+    assert result[0][2] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_small_steps_left_out(tmp_path):
+    path = ringing(tmp_path, [(100e-9, 1e-6, 1.25), (1.2e-6, 1e-6, 2.2)])
+    result = settling.overshoots(settling.read_table(path), 0.1)
+    assert len(result) == 1 and result[0][0] == pytest.approx(1.2e-6, abs=1e-9)
+
+
+def test_only_small_steps_fail(tmp_path):
+    assert settling.main([str(ringing(tmp_path, [(100e-9, 1e-6, 1.25)]))]) == 1
+
+
+def test_overshoot_printed(tmp_path, capsys):
+    assert settling.main([str(ringing(tmp_path, [(100e-9, 1e-6, 2.2)]))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["overshoot_pct"]) == pytest.approx(100 * peak(0.5), abs=0.2)
+    assert float(printed["step_v"]) == pytest.approx(1.0, abs=1e-3)
