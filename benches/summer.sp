@@ -1,51 +1,135 @@
 * ----------------------------------------------------------------------------
 * summer.sp  summing amplifier loop gain and output linearity
 * ----------------------------------------------------------------------------
-* CPU time with the extracted summer: typ 1.5 s, slow_cold 1.8 s, fast_hot 1.5 s,
-* and 1.6 to 1.9 s for each 3.0 V run
+* CPU time with the schematic summer and multipliers: about 45 s a run
+* (96 s for typ and typ at 3.0 V, signoff sim of 2026-12-21)
 
-.include converter.inc
+.include $ROOT/ip/bias.spice
+.include $ROOT/benches/converter.inc
 
 * ---- supplies ----------------------------------------------------------------
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
 vsup   vdda vdda_amp 0
 
-* ---- bias ------------------------------------------------------------------------
-* The vbp line as the bias block makes it: the unit diode fed from a 10 uA
-* bench current with a finite output resistance.
-ibias  vbp 0 10u
-rbias  vbp 0 100meg
-xbias  vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u
+* ---- bias lines --------------------------------------------------------------
+ibias  vdda ibias 10u
+rbias  vdda ibias 20meg
+xbias  ibias vbn vbp vbt vcasn vcasp vpark vdda 0 bias
 
 * ---- zero level --------------------------------------------------------------
-vzsrc  zsrc 0 1.2 ac 1
+vzsrc  zsrc 0 1.2
 rzsrc  zsrc vzero 1k
 
 * ---- input current -----------------------------------------------------------
-* The 10 MOhm stands for the output resistance of the multipliers.
 iin    0 isrc dc 0
 vimeas isrc sum 0
-rin    sum 0 10meg
+
+* ---- loop break --------------------------------------------------------------
+* The gate pin of the inverting input is fed from SUM through vinj, and iinj
+* injects into SUM, for the two runs of the double injection.
+vinj   gate sum dc 0 ac 0
+iinj   0 sum dc 0 ac 0
 
 * ---- device under test -------------------------------------------------------
-xdut   sum vzero out vbp vdda_amp 0 summer
+xdut   sum gate vzero out vbp vdda_amp 0 summer
 
-* ---- loads -------------------------------------------------------------------
-* nine multiplier outputs, 9 x 117.1 fF, the largest whole SUM load of one
-* extracted multiplier over the three corners (sum_capacitance_ff of
-* benches/multiplier.sp, slow_cold)
-xcsum  sum 0 cparasitic c=1.054p
-xcout  out 0 cparasitic c=50f
+* ---- SUM load, nine multipliers ----------------------------------------------
+* Nine of the multiplier cell itself, so the load follows every redraw. Each
+* sits at w = +15 with equal pin currents (a tail and the keep-alive on each),
+* so its copies and return mirror conduct as in a slot and cancel on SUM.
+* Their cascodes hide part of the copies' capacitance near the unity-gain
+* frequency, which a plain capacitor would not.
+.param pin_current = 10.5u
+vweight whigh 0 {vdd}
+vsign   wsign 0 0
+ima0   vdda ma0 {pin_current}
+imb0   vdda mb0 {pin_current}
+ima1   vdda ma1 {pin_current}
+imb1   vdda mb1 {pin_current}
+ima2   vdda ma2 {pin_current}
+imb2   vdda mb2 {pin_current}
+ima3   vdda ma3 {pin_current}
+imb3   vdda mb3 {pin_current}
+ima4   vdda ma4 {pin_current}
+imb4   vdda mb4 {pin_current}
+ima5   vdda ma5 {pin_current}
+imb5   vdda mb5 {pin_current}
+ima6   vdda ma6 {pin_current}
+imb6   vdda mb6 {pin_current}
+ima7   vdda ma7 {pin_current}
+imb7   vdda mb7 {pin_current}
+ima8   vdda ma8 {pin_current}
+imb8   vdda mb8 {pin_current}
+xmul0  ma0 mb0 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul1  ma1 mb1 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul2  ma2 mb2 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul3  ma3 mb3 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul4  ma4 mb4 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul5  ma5 mb5 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul6  ma6 mb6 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul7  ma7 mb7 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul8  ma8 mb8 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+
+* ---- wire loads and converter ------------------------------------------------
+* the channel's own estimates on SUM and OUT
+xcwsum sum 0 cparasitic c=100f
+xcwout out 0 cparasitic c=50f
 
 * converter tracking, sample held low
 vsamp  ssrc 0 0
 rsamp  ssrc sample 500
 xconv  out held sample vddd vdda 0 converter
 
+* ---- starting point ----------------------------------------------------------
+* Hints for the bias lines and each multiplier, as in the multiplier bench.
+* Each operating point of nine multipliers took about a minute from zero and
+* takes a few seconds from these, which do not change the solution.
+.param drift = {vdd - 3.3}
+.nodeset v(vbn)={0.79 - 0.32*drift} v(ibias)={0.79 - 0.32*drift}
++ v(vcasn)={1.28 - 0.44*drift} v(xbias.ncas)={0.48 - 0.11*drift} v(vpark)={0.70 - 0.36*drift}
++ v(vbp)={2.27 + 1.31*drift} v(vcasp)={2.02 + 1.57*drift} v(xbias.pcas)={2.93 + 1.09*drift}
+.nodeset v(ma0)={0.75 - 0.37*drift} v(mb0)={0.75 - 0.37*drift} v(xmul0.gd)={0.74 - 0.37*drift} v(xmul0.gr)={0.74 - 0.37*drift}
++ v(xmul0.ret)={2.60 + 1.47*drift} v(xmul0.xpi)={2.90 + 1.10*drift} v(xmul0.xpo)={2.90 + 1.10*drift}
++ v(xmul0.xd0)={0.48 - 0.1*drift} v(xmul0.xd1)={0.48 - 0.1*drift} v(xmul0.xd2)={0.48 - 0.1*drift} v(xmul0.xd3)={0.48 - 0.1*drift}
++ v(xmul0.xr0)={0.50 - 0.1*drift} v(xmul0.xr1)={0.50 - 0.1*drift} v(xmul0.xr2)={0.50 - 0.1*drift} v(xmul0.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma1)={0.75 - 0.37*drift} v(mb1)={0.75 - 0.37*drift} v(xmul1.gd)={0.74 - 0.37*drift} v(xmul1.gr)={0.74 - 0.37*drift}
++ v(xmul1.ret)={2.60 + 1.47*drift} v(xmul1.xpi)={2.90 + 1.10*drift} v(xmul1.xpo)={2.90 + 1.10*drift}
++ v(xmul1.xd0)={0.48 - 0.1*drift} v(xmul1.xd1)={0.48 - 0.1*drift} v(xmul1.xd2)={0.48 - 0.1*drift} v(xmul1.xd3)={0.48 - 0.1*drift}
++ v(xmul1.xr0)={0.50 - 0.1*drift} v(xmul1.xr1)={0.50 - 0.1*drift} v(xmul1.xr2)={0.50 - 0.1*drift} v(xmul1.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma2)={0.75 - 0.37*drift} v(mb2)={0.75 - 0.37*drift} v(xmul2.gd)={0.74 - 0.37*drift} v(xmul2.gr)={0.74 - 0.37*drift}
++ v(xmul2.ret)={2.60 + 1.47*drift} v(xmul2.xpi)={2.90 + 1.10*drift} v(xmul2.xpo)={2.90 + 1.10*drift}
++ v(xmul2.xd0)={0.48 - 0.1*drift} v(xmul2.xd1)={0.48 - 0.1*drift} v(xmul2.xd2)={0.48 - 0.1*drift} v(xmul2.xd3)={0.48 - 0.1*drift}
++ v(xmul2.xr0)={0.50 - 0.1*drift} v(xmul2.xr1)={0.50 - 0.1*drift} v(xmul2.xr2)={0.50 - 0.1*drift} v(xmul2.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma3)={0.75 - 0.37*drift} v(mb3)={0.75 - 0.37*drift} v(xmul3.gd)={0.74 - 0.37*drift} v(xmul3.gr)={0.74 - 0.37*drift}
++ v(xmul3.ret)={2.60 + 1.47*drift} v(xmul3.xpi)={2.90 + 1.10*drift} v(xmul3.xpo)={2.90 + 1.10*drift}
++ v(xmul3.xd0)={0.48 - 0.1*drift} v(xmul3.xd1)={0.48 - 0.1*drift} v(xmul3.xd2)={0.48 - 0.1*drift} v(xmul3.xd3)={0.48 - 0.1*drift}
++ v(xmul3.xr0)={0.50 - 0.1*drift} v(xmul3.xr1)={0.50 - 0.1*drift} v(xmul3.xr2)={0.50 - 0.1*drift} v(xmul3.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma4)={0.75 - 0.37*drift} v(mb4)={0.75 - 0.37*drift} v(xmul4.gd)={0.74 - 0.37*drift} v(xmul4.gr)={0.74 - 0.37*drift}
++ v(xmul4.ret)={2.60 + 1.47*drift} v(xmul4.xpi)={2.90 + 1.10*drift} v(xmul4.xpo)={2.90 + 1.10*drift}
++ v(xmul4.xd0)={0.48 - 0.1*drift} v(xmul4.xd1)={0.48 - 0.1*drift} v(xmul4.xd2)={0.48 - 0.1*drift} v(xmul4.xd3)={0.48 - 0.1*drift}
++ v(xmul4.xr0)={0.50 - 0.1*drift} v(xmul4.xr1)={0.50 - 0.1*drift} v(xmul4.xr2)={0.50 - 0.1*drift} v(xmul4.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma5)={0.75 - 0.37*drift} v(mb5)={0.75 - 0.37*drift} v(xmul5.gd)={0.74 - 0.37*drift} v(xmul5.gr)={0.74 - 0.37*drift}
++ v(xmul5.ret)={2.60 + 1.47*drift} v(xmul5.xpi)={2.90 + 1.10*drift} v(xmul5.xpo)={2.90 + 1.10*drift}
++ v(xmul5.xd0)={0.48 - 0.1*drift} v(xmul5.xd1)={0.48 - 0.1*drift} v(xmul5.xd2)={0.48 - 0.1*drift} v(xmul5.xd3)={0.48 - 0.1*drift}
++ v(xmul5.xr0)={0.50 - 0.1*drift} v(xmul5.xr1)={0.50 - 0.1*drift} v(xmul5.xr2)={0.50 - 0.1*drift} v(xmul5.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma6)={0.75 - 0.37*drift} v(mb6)={0.75 - 0.37*drift} v(xmul6.gd)={0.74 - 0.37*drift} v(xmul6.gr)={0.74 - 0.37*drift}
++ v(xmul6.ret)={2.60 + 1.47*drift} v(xmul6.xpi)={2.90 + 1.10*drift} v(xmul6.xpo)={2.90 + 1.10*drift}
++ v(xmul6.xd0)={0.48 - 0.1*drift} v(xmul6.xd1)={0.48 - 0.1*drift} v(xmul6.xd2)={0.48 - 0.1*drift} v(xmul6.xd3)={0.48 - 0.1*drift}
++ v(xmul6.xr0)={0.50 - 0.1*drift} v(xmul6.xr1)={0.50 - 0.1*drift} v(xmul6.xr2)={0.50 - 0.1*drift} v(xmul6.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma7)={0.75 - 0.37*drift} v(mb7)={0.75 - 0.37*drift} v(xmul7.gd)={0.74 - 0.37*drift} v(xmul7.gr)={0.74 - 0.37*drift}
++ v(xmul7.ret)={2.60 + 1.47*drift} v(xmul7.xpi)={2.90 + 1.10*drift} v(xmul7.xpo)={2.90 + 1.10*drift}
++ v(xmul7.xd0)={0.48 - 0.1*drift} v(xmul7.xd1)={0.48 - 0.1*drift} v(xmul7.xd2)={0.48 - 0.1*drift} v(xmul7.xd3)={0.48 - 0.1*drift}
++ v(xmul7.xr0)={0.50 - 0.1*drift} v(xmul7.xr1)={0.50 - 0.1*drift} v(xmul7.xr2)={0.50 - 0.1*drift} v(xmul7.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma8)={0.75 - 0.37*drift} v(mb8)={0.75 - 0.37*drift} v(xmul8.gd)={0.74 - 0.37*drift} v(xmul8.gr)={0.74 - 0.37*drift}
++ v(xmul8.ret)={2.60 + 1.47*drift} v(xmul8.xpi)={2.90 + 1.10*drift} v(xmul8.xpo)={2.90 + 1.10*drift}
++ v(xmul8.xd0)={0.48 - 0.1*drift} v(xmul8.xd1)={0.48 - 0.1*drift} v(xmul8.xd2)={0.48 - 0.1*drift} v(xmul8.xd3)={0.48 - 0.1*drift}
++ v(xmul8.xr0)={0.50 - 0.1*drift} v(xmul8.xr1)={0.50 - 0.1*drift} v(xmul8.xr2)={0.50 - 0.1*drift} v(xmul8.xr3)={0.50 - 0.1*drift}
++ v(sum)=1.2 v(gate)=1.2 v(out)=1.2
+
 * ---- measurement -------------------------------------------------------------
 .control
-save out sum vzero held i(vsup) i(vimeas)
+save out sum gate vzero held i(vsup) i(vimeas) i(vinj)
 
 * ---- output range ------------------------------------------------------------
 dc iin -90u 60u 1u
@@ -69,15 +153,26 @@ let transresistance_kohm = -slope/1e3
 print nonlinearity_pct transresistance_kohm
 
 * ---- loop gain ---------------------------------------------------------------
-* The loop closes inside the cell and cannot be broken here, so T is derived
-* from the closed-loop response to VZERO, v(sum)/v(vzero) = T/(1 + T). Input
-* pair feedthrough makes this read a few degrees above a break at the
-* inverting gate. T is taken at mid-scale and at both ends of the range.
+* Middlebrook's double injection at the break: T_v = -v(sum)/v(gate) with the
+* voltage source driven, T_i = i(sum side)/i(gate side) with the current
+* source driven, and T = (T_v*T_i - 1)/(T_v + T_i + 2). Taken at mid-scale and
+* at both ends of the output range.
 foreach level 0 $level_top $level_bottom
   alter iin dc = $level
+
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
   ac dec 40 10k 1g
-  let h    = v(sum)/v(vzero)
-  let t    = h/(1 - h)
+  set voltage_run = $curplot
+  let t_voltage = -v(sum)/v(gate)
+
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 10k 1g
+  let gate_current = -i(vinj)
+  let t_current    = (1 - gate_current)/gate_current
+  let t_voltage    = {$voltage_run}.t_voltage
+  let t    = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
   let t_db = db(t)
   let t_ph = 180/pi*cph(t)
   meas ac f_unity when t_db=0
@@ -88,6 +183,8 @@ foreach level 0 $level_top $level_bottom
 end
 
 * ---- supply current ----------------------------------------------------------
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 0
 alter iin dc = 0
 tran 1n 400n
 meas tran i_supply avg i(vsup) from=200n to=400n

@@ -60,7 +60,7 @@ xmul7 ia7 ib7 w7_0 w7_1 w7_2 w7_3 s7 sum vbn vcasn vcasp vpark vdda vss multipli
 xmul8 ia8 ib8 w8_0 w8_1 w8_2 w8_3 s8 sum vbn vcasn vcasp vpark vdda vss multiplier
 
 * ---- summer -------------------------------------------------------------------
-xsum sum vzero out vbp vdda vss summer
+xsum sum sum vzero out vbp vdda vss summer
 
 * ---- wire loads ----------------------------------------------------------------
 * Estimates for the routes across the array, dropped once the channel is drawn.

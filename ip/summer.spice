@@ -2,7 +2,7 @@
 * summer.spice  Miller two-stage summing amplifier with rppd feedback
 * ----------------------------------------------------------------------------
 
-.subckt summer sum vzero out vbp vdda vss
+.subckt summer sum gate vzero out vbp vdda vss
 
 * ---- input stage -------------------------------------------------------------
 * tail, four vbp units for 40 uA
@@ -10,7 +10,7 @@ xtail tail  vbp   vdda vdda sg13_hv_pmos w=40u  l=2u   ng=4
 
 * SUM drives the diode side of the mirror, so it is the inverting input.
 * 40 um2 per side keeps the pair near 1 mV of offset sigma.
-xinn  n1    sum   tail vdda sg13_hv_pmos w=40u  l=1u   ng=4
+xinn  n1    gate  tail vdda sg13_hv_pmos w=40u  l=1u   ng=4
 xinp  n2    vzero tail vdda sg13_hv_pmos w=40u  l=1u   ng=4
 
 * W/L of 8 gives the VGS of xdrv at 120 uA, for a systematic offset under

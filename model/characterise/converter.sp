@@ -27,37 +27,37 @@ rzero  vzero_drive vzero 1k
 .param unit_current = {1 / 25e3}
 isum0  sum0 0 {(0.6 - 1.2) * unit_current}
 csum0  sum0 0 {sum_capacitance}
-xsum0  sum0 vzero out0 vbp vdda 0 summer
+xsum0  sum0 sum0 vzero out0 vbp vdda 0 summer
 xcw0   out0 0 cparasitic c=50f
 xconv0 out0 held0 sample vddd vdda 0 converter
 isum1  sum1 0 {(0.9 - 1.2) * unit_current}
 csum1  sum1 0 {sum_capacitance}
-xsum1  sum1 vzero out1 vbp vdda 0 summer
+xsum1  sum1 sum1 vzero out1 vbp vdda 0 summer
 xcw1   out1 0 cparasitic c=50f
 xconv1 out1 held1 sample vddd vdda 0 converter
 isum2  sum2 0 {(1.2 - 1.2) * unit_current}
 csum2  sum2 0 {sum_capacitance}
-xsum2  sum2 vzero out2 vbp vdda 0 summer
+xsum2  sum2 sum2 vzero out2 vbp vdda 0 summer
 xcw2   out2 0 cparasitic c=50f
 xconv2 out2 held2 sample vddd vdda 0 converter
 isum3  sum3 0 {(1.5 - 1.2) * unit_current}
 csum3  sum3 0 {sum_capacitance}
-xsum3  sum3 vzero out3 vbp vdda 0 summer
+xsum3  sum3 sum3 vzero out3 vbp vdda 0 summer
 xcw3   out3 0 cparasitic c=50f
 xconv3 out3 held3 sample vddd vdda 0 converter
 isum4  sum4 0 {(1.8 - 1.2) * unit_current}
 csum4  sum4 0 {sum_capacitance}
-xsum4  sum4 vzero out4 vbp vdda 0 summer
+xsum4  sum4 sum4 vzero out4 vbp vdda 0 summer
 xcw4   out4 0 cparasitic c=50f
 xconv4 out4 held4 sample vddd vdda 0 converter
 isum5  sum5 0 {(2.1 - 1.2) * unit_current}
 csum5  sum5 0 {sum_capacitance}
-xsum5  sum5 vzero out5 vbp vdda 0 summer
+xsum5  sum5 sum5 vzero out5 vbp vdda 0 summer
 xcw5   out5 0 cparasitic c=50f
 xconv5 out5 held5 sample vddd vdda 0 converter
 isum6  sum6 0 {(2.4 - 1.2) * unit_current}
 csum6  sum6 0 {sum_capacitance}
-xsum6  sum6 vzero out6 vbp vdda 0 summer
+xsum6  sum6 sum6 vzero out6 vbp vdda 0 summer
 xcw6   out6 0 cparasitic c=50f
 xconv6 out6 held6 sample vddd vdda 0 converter
 

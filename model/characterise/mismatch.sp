@@ -69,14 +69,14 @@ xdb7   db7 db7 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
 
 * ---- summers -----------------------------------------------------------------
 vzero  vzero 0 1.2
-xsum0  sm0 vzero out0 vbp vdda 0 summer
-xsum1  sm1 vzero out1 vbp vdda 0 summer
-xsum2  sm2 vzero out2 vbp vdda 0 summer
-xsum3  sm3 vzero out3 vbp vdda 0 summer
-xsum4  sm4 vzero out4 vbp vdda 0 summer
-xsum5  sm5 vzero out5 vbp vdda 0 summer
-xsum6  sm6 vzero out6 vbp vdda 0 summer
-xsum7  sm7 vzero out7 vbp vdda 0 summer
+xsum0  sm0 sm0 vzero out0 vbp vdda 0 summer
+xsum1  sm1 sm1 vzero out1 vbp vdda 0 summer
+xsum2  sm2 sm2 vzero out2 vbp vdda 0 summer
+xsum3  sm3 sm3 vzero out3 vbp vdda 0 summer
+xsum4  sm4 sm4 vzero out4 vbp vdda 0 summer
+xsum5  sm5 sm5 vzero out5 vbp vdda 0 summer
+xsum6  sm6 sm6 vzero out6 vbp vdda 0 summer
+xsum7  sm7 sm7 vzero out7 vbp vdda 0 summer
 
 * The summers have no input current at DC, so their inputs are set near
 * the zero level, without which fast_hot stopped on a singular matrix at

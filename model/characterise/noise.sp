@@ -34,7 +34,7 @@ rzero  vzero_drive vzero 1k
 csum   sum 0 {other_capacitance}
 xcw_sum sum 0 cparasitic c=100f
 xcw_out out 0 cparasitic c=50f
-xsum   sum vzero out vbp vdda 0 summer
+xsum   sum sum vzero out vbp vdda 0 summer
 vtrack track 0 0
 xconv  out held track vddd vdda 0 converter
 

@@ -28,7 +28,7 @@ vsample sample 0 0
 xconv  out held sample vddd vdda 0 converter
 
 * ---- device under test -------------------------------------------------------
-xsum   sum vzero out vbp vdda 0 summer
+xsum   sum sum vzero out vbp vdda 0 summer
 
 * ---- run -----------------------------------------------------------------------
 .control
