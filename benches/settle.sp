@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * settle.sp  settling of the whole channel after column enable
 * ----------------------------------------------------------------------------
-* CPU time: typ 7.9 min, slow_cold 7.8 min, fast_hot 7.5 min (wall time of each
-* run in the local .ci/run of commit edb7cbf on 8 loaded cores)
+* CPU time: fast_hot 6.6 min (ngspice alone on the deck of commit fbbe382,
+* 2026-12-21, 8 loaded cores); typ 7.9 min and slow_cold 7.8 min (wall time
+* in the local .ci/run of commit edb7cbf)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * summer.sp  summing amplifier loop gain and output linearity
 * ----------------------------------------------------------------------------
-* CPU time with the schematic summer and multipliers: about 45 s a run
-* (96 s for typ and typ at 3.0 V, signoff sim of 2026-12-21)
+* CPU time with the schematic summer and multipliers: typ 0.8 min, slow_cold
+* 5.4 min, fast_hot 2.5 min a run (signoff sim --schematic, 2026-12-21)
 
 .include $ROOT/ip/bias.spice
 .include $ROOT/benches/converter.inc

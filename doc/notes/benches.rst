@@ -211,3 +211,78 @@ point at the replica's own 1.83 V stopped it at slow_cold. With the
 replica's level, the bench runs at all six crossings and the three corners
 (`signoff sim signoff/crossings/crossings.toml input_path --schematic` and
 `signoff sim signoff/conv.toml input_path --schematic`, 2026-12-21).
+
+14. Overshoot of a full-scale step
+----------------------------------
+
+At fast_hot the lowpass step of the settle bench (all nine pixels lit, a
+1.18 V step) reached 3.05 V for a final 2.38 V, 57 % of the step, and the
+step of the zero slot that follows the Roberts slot fell 41 % past its final
+value. The figures of this section come from ngspice runs, at fast_hot on
+2026-12-21, of the deck that `signoff sim signoff/conv.toml settle --corner
+fast_hot` writes for commit fbbe382, with extra saves and with one change at
+a time in its cells. The settle bench now prints overshoot_pct for every
+slot that steps by at least 0.1 V, measured from the level where the slot
+begins.
+
+The following table gives the lowpass slot at fast_hot, with times from the
+rising edge of column enable.
+
+===========================================  ========  ========  ==========
+Quantity                                     Start     Final     90 % at
+===========================================  ========  ========  ==========
+pixel-side source, srca (V)                  2.213     2.376     1.8 ns
+replica-side source, srcb (V)                2.413     2.903     17.8 ns
+pixel-side output, ia (V)                    0.516     0.692     17.8 ns
+replica-side output, ib (V)                  0.439     0.539     39.0 ns
+direct diode, gd at w = +4 (V)               0.524     0.673     20.9 ns
+return mirror gate, ret at w = +4 (V)        3.208     3.146     70.4 ns
+current drawn from SUM, nine multipliers     --        51.3 uA   peak 74.8 uA at 50 ns
+SUM (V)                                      1.200     1.200     least 0.931 at 30 ns
+===========================================  ========  ========  ==========
+
+The current reaches SUM in about 20 ns, faster than the summer can follow
+with the 1.2 pF that nine drawn multipliers and the wire put on SUM. The
+summer slews, SUM falls 0.27 V below VZERO, and the charge then held on SUM
+(about 0.3 pC) returns through C_F and drives OUT past its final value by
+about that charge over C_F. Two lags add to it, and both make the direct
+copies lead. In the 25 ns with the tails off, R_S drains the replica-side
+source into the lit pixel side, so srcb starts 0.49 V low against 0.16 V for
+srca and ib comes up about 20 ns after ia. The return mirror of a multiplier
+at a small weight carries a few microamperes on about 720 um2 of gate and
+reaches its level in 70 ns, against 21 ns for the direct diode, so the
+current drawn from SUM peaks 46 % above its final value (the multipliers'
+own capacitance recharging is part of the peak).
+
+The following table gives the worst three slots after one change at a time.
+Only the first row is the committed design. The others are trials in
+scratch copies of the cells, and none is committed.
+
+==================================================  ========  ========  ==========  ==========
+Cells                                               Lowpass   Roberts   Zero after  Worst
+                                                    (%)       (%)       Roberts     settling
+                                                                        (%)         (ns)
+==================================================  ========  ========  ==========  ==========
+extracted multiplier and summer, as committed       57.2      36.6      41.5        164.2
+schematic multiplier                                48.7      36.9      39.1        149.4
+schematic multiplier, return standby 6 uA           43.1      28.0      31.9        125.5
+schematic multiplier, return standby 10 uA          41.8      25.2      26.7        123.5
+R_S split by a switch that opens with the tails     50.9      26.2      47.2        165.8
+1 pF on ia and on ib                                21.5      13.0      41.7        179.2
+summer with tail, mirror and output stage doubled   33.6      33.2      38.9        164.0
+doubled summer and 10 uA standby                    22.5      22.9      25.3        124.2
+doubled summer, 10 uA standby and R_S split         12.8      15.0      31.6        112.9
+==================================================  ========  ========  ==========  ==========
+
+No change to the blocks that are not drawn brings the overshoot near 10 %.
+A capacitor on the transconductor outputs slows the rising steps enough but
+leaves the falling ones and costs 15 ns of settling, and opening R_S
+shortens the replica-side lag without helping. The largest share lies in
+the drawn summer, whose slew rate no longer matches the SUM load of the
+drawn multipliers, and the next in the multiplier's return mirror. The
+three changes together bring the rising steps to 13 and 15 % and the worst
+settling to 113 ns, but the zero slot after the Roberts slot still falls
+32 % past its value, so the end of a slot, where the tails turn off with
+the copies still selected, needs a look of its own. The design is left
+unchanged, and settle_overshoot fails at fast_hot until the summer and the
+multiplier are redrawn for it.

@@ -202,3 +202,68 @@ larger, 1.054 pF, and reads a least phase margin of 65.4 deg at fast_hot
 (78.7 deg at typical, 90.3 deg at slow_cold) and 0.0027 % of nonlinearity
 at fast_hot and 3.0 V (`signoff sim signoff/conv.toml summer`, 2026-12-21,
 drawn summer). The last table of section 7.2 was made with the 0.915 pF load.
+
+9. Loop gain with a real break
+------------------------------
+
+The summer has a pin of its own, gate, for the gate of its inverting input
+xinn, and the channel and every other deck tie it to SUM. The summer
+testbench breaks the loop there. A voltage source between SUM and gate and a
+current source into SUM give Middlebrook's double injection in two AC runs:
+T_v = -v(sum)/v(gate) with the voltage source driven, T_i as the ratio of
+the currents into the SUM side and the gate side with the current source
+driven, and T = (T_v T_i - 1)/(T_v + T_i + 2). On a linear test loop whose
+exact T is known (a gate-like input with Miller feedthrough), the formula
+agreed to 1e-12.
+
+SUM is loaded by nine instances of the multiplier cell at w = +15 with
+equal pin currents, fed by the bias block, and by the channel's 100 fF wire
+estimate. The load therefore comes from the extracted multiplier whenever
+the configuration has one, and follows a redraw. A make step that reads the
+capacitors of build/extracted/multiplier_merged.spice was not chosen,
+because the extracted netlist holds only the wiring and leaves the devices'
+junction and overlap capacitance to the models, and because
+signoff/summer.toml would then judge a file that it does not build. The
+multiplier is a cell of signoff/summer.toml for that reason. At typical the
+nine extracted multipliers present 1.044 pF at 1 MHz, as the typed
+1.054 pF did, but only 0.748 pF and 20 uS at 20 MHz, because the cascodes
+hide part of the copies' capacitance near the unity-gain frequency.
+
+The following table gives the least phase margin over mid-scale and both
+ends of the output range, and the unity-gain frequencies, from `signoff sim
+signoff/conv.toml summer --schematic --corner CORNER` of 2026-12-21 (summer
+and multipliers as schematics, since the drawn summer has no gate pin yet).
+The last column gives the old derivation from the closed-loop response to
+VZERO in a scratch copy of the same deck.
+
+=========  =========  ===============  ============  ===============
+Corner     Least PM   PM at mid-scale  Unity gain    Old method, least
+           (deg)      (deg)            (MHz)         PM (deg)
+=========  =========  ===============  ============  ===============
+typ        95.0       101.3            29.6 to 33.5  98.9
+slow_cold  107.8      112.1            38.3 to 49.9  not run
+fast_hot   78.9       86.1             24.5 to 26.2  82.4
+=========  =========  ===============  ============  ===============
+
+A scratch run at typical with the extracted multiplier and the extracted
+summer, rewired by hand for the gate pin, read 89.4 deg (95.1 at
+mid-scale, 21.0 to 22.4 MHz), and 91.8 deg by the old method. The break
+reads 2.3 to 4.2 deg below the old method, as section 5 found. The figures
+are far above the 65.4 deg that the old testbench gave at fast_hot, mostly
+because its 1.054 pF capacitor overstated the load near the unity-gain
+frequency. The schematic figures lack the drawn wiring of both blocks, which
+took 5.6 deg at typical, so the row must be read again on the redrawn
+summer.
+
+With the Miller capacitor halved (the schematic part of
+tests/faults/summer_miller_halved.patch, applied to a scratch copy of the
+fast_hot deck), the least margin at fast_hot falls only to 64.0 deg (71.7 at
+mid-scale, 40.4 MHz), so on the schematic summer_phase_margin no longer
+catches that fault. The old testbench, with its capacitor on SUM, read
+56.4 deg. The fault was not changed, and it must be judged again on the
+redrawn summer.
+
+The testbench takes 48 s a run at typical, 2.5 minutes at fast_hot and
+5.4 minutes at slow_cold, where every operating point of the nine
+multipliers needs gmin stepping despite the hints, against under 2 s
+before.
