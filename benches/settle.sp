@@ -1,9 +1,8 @@
 * ----------------------------------------------------------------------------
 * settle.sp  settling of the whole channel after column enable
 * ----------------------------------------------------------------------------
-* CPU time: fast_hot 6.6 min (ngspice alone on the deck of commit fbbe382,
-* 2026-12-21, 8 loaded cores); typ 7.9 min and slow_cold 7.8 min (wall time
-* in the local .ci/run of commit edb7cbf)
+* CPU time: typ 7.3 min, slow_cold 7.6 min, fast_hot 6.6 min (ngspice alone on
+* the deck of commit fbbe382, 2026-12-21, 8 loaded cores)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
