@@ -278,14 +278,14 @@ The committed design overshoots in the same way at every corner. The
 following table gives its settle bench at the three corners, from the same
 deck with each corner's models and supplies.
 
-=========  ==============  ==============  =============
-Corner     Worst settling  Worst overshoot Slot of the
-           (ns)            (%)             worst overshoot
-=========  ==============  ==============  =============
-typ        128.8           60.0            lowpass
-slow_cold  134.5           57.9            lowpass
-fast_hot   164.2           57.2            lowpass
-=========  ==============  ==============  =============
+=========  ==============  ===============  ===============
+Corner     Worst settling  Worst overshoot  Slot of the
+           (ns)            (%)              worst overshoot
+=========  ==============  ===============  ===============
+typ        128.8           60.0             lowpass
+slow_cold  134.5           57.9             lowpass
+fast_hot   164.2           57.2             lowpass
+=========  ==============  ===============  ===============
 
 No change to the blocks that are not drawn brings the overshoot near 10 %.
 A capacitor on the transconductor outputs slows the rising steps enough but
