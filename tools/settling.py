@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# settling.py  settling time after each column-enable pulse
+# settling.py  settling and overshoot after each column-enable pulse
 # ----------------------------------------------------------------------------
 """Settling time and overshoot of the output after each rising edge of
 column enable.
@@ -18,8 +18,9 @@ slots and are left out.
 The step runs to the final value from the output where the slot begins, at
 the previous falling edge of column enable or START_LEAD_S before the rising
 edge, whichever is later. The overshoot is the furthest excursion past the
-final value in the step's direction from then on, in percent of the step. Steps under --least-step get no overshoot
-figure, since a zero-weight slot has nothing to overshoot.
+final value in the step's direction from then on, in percent of the step.
+Steps under --least-step get no overshoot figure, since a zero-weight slot
+has nothing to overshoot.
 """
 import argparse
 import sys
