@@ -34,7 +34,7 @@ xrz   n2    ccm   vss rppd w=1u l=40u
 
 * ---- feedback ----------------------------------------------------------------
 * R_F 25 kOhm, set by its measured transresistance at typical
-xrf   out   sum   vss rppd w=1u l=97.1u
+xrf   out   sum   vss feedback
 
 * C_F 0.45 pF, a closed-loop pole near 14 MHz. Its zero with R_F offsets the
 * pole that R_F makes with about 1.1 pF on SUM (nine drawn multipliers and the
