@@ -6,9 +6,9 @@ COSIM      := $(BUILD)/cosim
 RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 PYTHON     ?= python3
 
-.PHONY: all cosim stimulus layout extracted layout-png crossings test kernel signoff clean
+.PHONY: all cosim stimulus layout extracted loads layout-png crossings test kernel signoff clean
 
-all: cosim stimulus layout extracted
+all: cosim stimulus layout extracted loads
 
 # ---- bench stimulus ------------------------------------------------------------
 stimulus: $(BUILD)/kernel/stimulus.inc $(addprefix $(BUILD)/,$(addsuffix /stimulus.inc,settle offset power freeze))
@@ -61,6 +61,13 @@ extracted: $(addprefix $(EXTRACTED)/,$(addsuffix _merged.spice,$(BLOCKS)))
 $(EXTRACTED)/%_merged.spice: $(LAYOUT)/%.gds ip/%.spice tools/merge_parallel.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) tools/merge_parallel.py $(EXTRACTED)/$*.spice $@
+
+# ---- input_path loads ----------------------------------------------------------
+loads: $(BUILD)/input_path/multiplier_load.spice
+
+$(BUILD)/input_path/multiplier_load.spice: $(EXTRACTED)/multiplier_merged.spice tools/load_diodes.py
+	mkdir -p $(dir $@)
+	$(PYTHON) tools/load_diodes.py $< $@
 
 layout-png: layout
 	for block in $(BLOCKS); do \

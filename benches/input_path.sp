@@ -4,6 +4,8 @@
 * CPU time: typ 136 s, slow_cold 143 s, fast_hot 125 s (schematic, wall time of one
 * run among up to eight on 8 cores, signoff sim of 2026-12-21)
 
+.include $ROOT/build/input_path/multiplier_load.spice
+
 * ---- corner levels ---------------------------------------------------------
 * Storage-node dark level. The control section reads it from the replica
 * pixel below in the first operating point, and the three dark sources ramp
@@ -16,6 +18,11 @@
 .param dark = {vdd < 3.15 ? 1.6 : (vdd > 3.45 ? 2.35 : 2.3)}
 .param vzero = 1.2
 .param vh = {vdd}
+
+* Device probes of the multiplier need its schematic, since the extraction
+* renumbers the devices. The copy, cascode and return-mirror margins are
+* therefore read only with multiplier_probes = 1 and --schematic.
+.param multiplier_probes = 0
 
 * ---- supplies --------------------------------------------------------------
 * The bias block has its own source, so the path's current can be read alone.
@@ -81,20 +88,25 @@ rsgn   ssrc   s  1k
 vsum   sum    0  {vzero}
 xcsum  sum    0  cparasitic c=0.5p
 
-* ---- feedback resistor replica ---------------------------------------------
-* A 25 kOhm rppd like the summer's R_F. Currents are referred to it, so the
-* rppd corner cancels against R_S here as it does in the channel.
-vrf    rfa    0  1
-xrf    rfa    0  0  rppd w=1u l=97.5u
+* ---- feedback network ------------------------------------------------------
+* The summer's own R_F cell, biased as in the channel with SUM at the zero
+* level and 0.5 V across. Currents are referred to it, so the resistor corner
+* and temperature coefficient of R_F act on the figures as they do in the
+* channel.
+vrfs   rfs    0    {vzero}
+vrf    rfo    rfs  0.5
+xrf    rfo    rfs  0  feedback
 
 * ---- device under test -----------------------------------------------------
 xbias  ibias vbn vbp vbt vcasn vcasp vpark vddb 0 bias
 xgm    inp inn col_en col_en_n ia ib vbt vdda 0 transconductor
 xmul   ia ib w0 w1 w2 w3 s sum vbn vcasn vcasp vpark vdda 0 multiplier
 
-* ---- the other sixteen tails -----------------------------------------------
+* ---- the other eight paths ------------------------------------------------
 * Eight more transconductors at x = 0, on the same tail line and column
-* enable, each into a pair of diodes like the multiplier's.
+* enable, each into the input side of a multiplier with its weight bits low.
+* The load is written at build time from the extracted multiplier, so it
+* follows every redraw.
 vdkn   dkn    0  dc {dark} pwl(0 {dark} 100n {dark} 300n {dark})
 rdkn   dkn    dkin 2k
 xgm1   dkin dkin col_en col_en_n ia1 ib1 vbt vdda 0 transconductor
@@ -105,22 +117,19 @@ xgm5   dkin dkin col_en col_en_n ia5 ib5 vbt vdda 0 transconductor
 xgm6   dkin dkin col_en col_en_n ia6 ib6 vbt vdda 0 transconductor
 xgm7   dkin dkin col_en col_en_n ia7 ib7 vbt vdda 0 transconductor
 xgm8   dkin dkin col_en col_en_n ia8 ib8 vbt vdda 0 transconductor
-xld1a  ia1 ia1 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld1b  ib1 ib1 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld2a  ia2 ia2 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld2b  ib2 ib2 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld3a  ia3 ia3 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld3b  ib3 ib3 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld4a  ia4 ia4 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld4b  ib4 ib4 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld5a  ia5 ia5 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld5b  ib5 ib5 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld6a  ia6 ia6 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld6b  ib6 ib6 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld7a  ia7 ia7 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld7b  ib7 ib7 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld8a  ia8 ia8 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
-xld8b  ib8 ib8 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
+xld1   ia1 ib1 0 vcasn vdda 0 multiplier_load
+xld2   ia2 ib2 0 vcasn vdda 0 multiplier_load
+xld3   ia3 ib3 0 vcasn vdda 0 multiplier_load
+xld4   ia4 ib4 0 vcasn vdda 0 multiplier_load
+xld5   ia5 ib5 0 vcasn vdda 0 multiplier_load
+xld6   ia6 ib6 0 vcasn vdda 0 multiplier_load
+xld7   ia7 ib7 0 vcasn vdda 0 multiplier_load
+xld8   ia8 ib8 0 vcasn vdda 0 multiplier_load
+
+* The operating point at ss, -40 C and 3.6 V stopped with a load's diode node
+* at NaN. A 1 TOhm shunt on every node lets it converge and takes under 4 pA,
+* against the path's microamperes.
+.option rshunt=1e12
 
 * ---- loads of the shared lines ---------------------------------------------
 * Gate loads of the pixel sinks (eighteen units) and an estimate for the
@@ -130,18 +139,21 @@ xldp   vddb vbp vddb vddb sg13_hv_pmos w=160u l=2u ng=16
 
 * ---- measurement -----------------------------------------------------------
 .csparam supply = {vdd}
+.csparam probes = {multiplier_probes}
 
 .control
 save i(vsum) i(vdda) i(vddb) i(vrf) v(col_en) v(dk) v(inpsrc) v(vbt) v(xgm.vbl) v(memr) v(innsrc)
 + v(vdda) v(xgm.tda) v(xgm.tdb)
 + v(xmul.xd3) v(xmul.xr3) v(xmul.sd3) v(xmul.sr3) v(xmul.gd) v(xmul.gr) v(xmul.xd) v(xmul.xr)
-+ @n.xgm.xtaila.nsg13_hv_pmos[vdss] @n.xgm.xtailb.nsg13_hv_pmos[vdss]
-+ @n.xmul.xdc3.nsg13_hv_nmos[vdss] @n.xmul.xrc3.nsg13_hv_nmos[vdss]
-+ v(xmul.xpi) v(xmul.xpo) @n.xmul.xrmi.nsg13_hv_pmos[vdss] @n.xmul.xrmo.nsg13_hv_pmos[vdss]
++ v(xmul.xpi) v(xmul.xpo) @n.xgm.xtaila.nsg13_hv_pmos[vdss] @n.xgm.xtailb.nsg13_hv_pmos[vdss]
+if probes > 0
+  save @n.xmul.xdc3.nsg13_hv_nmos[vdss] @n.xmul.xrc3.nsg13_hv_nmos[vdss]
+  save @n.xmul.xrmi.nsg13_hv_pmos[vdss] @n.xmul.xrmo.nsg13_hv_pmos[vdss]
+end
 
 * feedback resistance
 op
-let feedback = -1 / i(vrf)
+let feedback = -0.5 / i(vrf)
 set rf = $&feedback
 let feedback_kohm = feedback / 1000
 echo "feedback_kohm = $&feedback_kohm"
@@ -161,11 +173,11 @@ let half = supply / 2
 
 * per slot
 * Gain error is the change of the settled current from x = 0.5 V to x = 0,
-* referred to the replica R_F. Offset is the current at x = 0 times R_F, and
-* nonlinearity is the largest deviation from the best-fit line over the
-* ramp, in percent of the fitted span. Settling is to 1 % of the slot's own
-* final current at x = 0.5 V. Margins are VDS less the model's VDS,sat, and
-* the 8-unit copies stand for all copies, which run at the same density.
+* referred to R_F. Offset is the current at x = 0 times R_F, and nonlinearity
+* is the largest deviation from the best-fit line over the ramp, in percent of
+* the fitted span. Settling is to 1 % of the slot's own final current at
+* x = 0.5 V. Margins are VDS less the model's VDS,sat, and the 8-unit copies
+* stand for all copies, which run at the same density.
 let slot = 0
 foreach label p15 m15 p8 m8 p1
   if slot = 0
@@ -229,6 +241,7 @@ foreach label p15 m15 p8 m8 p1
   let nonlinearity = 100 * vecmax(deviation) / (abs(slope) * (ramp_x_from - ramp_x_to))
 
   echo "gain_error_{$label}_pct = $&gain_error"
+  echo "gain_error_pct = $&gain_error"
   echo "nonlinearity_{$label}_pct = $&nonlinearity"
   echo "offset_{$label}_mv = $&offset"
   echo "settle_{$label}_ns = $&settle"
@@ -247,14 +260,6 @@ foreach label p15 m15 p8 m8 p1
     let tail_margin = margin_b
   end
   if slot = 0
-    let copy_d = v(xmul.xd3) - v(xmul.sd3) - @n.xmul.xdc3.nsg13_hv_nmos[vdss]
-    let copy_r = v(xmul.xr3) - v(xmul.sr3) - @n.xmul.xrc3.nsg13_hv_nmos[vdss]
-    meas tran copy_margin_d min copy_d from=$&on_from to=$&on_to
-    meas tran copy_margin_r min copy_r from=$&on_from to=$&on_to
-    let copy_margin = copy_margin_d
-    if copy_margin_r < copy_margin
-      let copy_margin = copy_margin_r
-    end
     let cascode_d = v(xmul.gd) - v(xmul.xd)
     let cascode_r = v(xmul.gr) - v(xmul.xr)
     meas tran cascode_vds_d min cascode_d from=$&on_from to=$&on_to
@@ -268,12 +273,22 @@ foreach label p15 m15 p8 m8 p1
     let idd_path_ua = -1e6 * idd_path
     let idd_bias_ua = -1e6 * idd_bias
     echo "tail_margin_v = $&tail_margin"
-    echo "copy_margin_v = $&copy_margin"
     echo "diode_cascode_vds_v = $&cascode_vds"
     echo "idd_path_ua = $&idd_path_ua"
     echo "idd_bias_ua = $&idd_bias_ua"
   end
-  if slot = 1
+  if slot = 0 & probes > 0
+    let copy_d = v(xmul.xd3) - v(xmul.sd3) - @n.xmul.xdc3.nsg13_hv_nmos[vdss]
+    let copy_r = v(xmul.xr3) - v(xmul.sr3) - @n.xmul.xrc3.nsg13_hv_nmos[vdss]
+    meas tran copy_margin_d min copy_d from=$&on_from to=$&on_to
+    meas tran copy_margin_r min copy_r from=$&on_from to=$&on_to
+    let copy_margin = copy_margin_d
+    if copy_margin_r < copy_margin
+      let copy_margin = copy_margin_r
+    end
+    echo "copy_margin_v = $&copy_margin"
+  end
+  if slot = 1 & probes > 0
     let mirror_o = v(vdda) - v(xmul.xpo) - @n.xmul.xrmo.nsg13_hv_pmos[vdss]
     let mirror_i = v(vdda) - v(xmul.xpi) - @n.xmul.xrmi.nsg13_hv_pmos[vdss]
     meas tran mirror_margin_o min mirror_o from=$&on_from to=$&on_to
