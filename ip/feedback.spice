@@ -5,13 +5,15 @@
 .subckt feedback out sum vss
 
 * ---- rppd part -------------------------------------------------------------
-* 22.9 kOhm, the bulk of R_F, matched to R_S in sheet and corner
-xrpd  out   mid   vss rppd w=1u l=88.8u
+* 23.0 kOhm, the bulk of R_F, on the same sheet as R_S so that their corners
+* cancel
+xrpd  out   mid   vss rppd w=1u l=89.2u
 
 * ---- rsil section ----------------------------------------------------------
-* 2.1 kOhm, 8.5 % of R_F. rsil's +3100 ppm/K against rppd's +170 raises
-* R_F by the 2/gm share's drift of R_eff, so the path gain holds over
-* temperature. Its +-14 % corner spread adds to the gain's resistor part.
-xrsl  mid   sum   vss rsil w=1u l=308u
+* 2.07 kOhm, 8.3 % of R_F. rsil's +3100 ppm/K against rppd's +170 raises R_F
+* with the 2/gm share of R_eff, so the path gain holds over temperature. The
+* length is centred on the worst case of the corners and crossings, and R_F
+* comes out 0.2 % above 25 kOhm at typical to centre the path's gain.
+xrsl  mid   sum   vss rsil w=1u l=300u
 
 .ends feedback
