@@ -80,7 +80,9 @@ layout-png: layout
 crossings: all
 	signoff sim signoff/crossings/crossings.toml pixel summer level_shifter freeze -j 4 --out $(BUILD)/crossings/blocks
 	signoff sim signoff/crossings/crossings.toml input_path --schematic -j 4 --out $(BUILD)/crossings/input_path
-	cat $(BUILD)/crossings/blocks/spec/table.md $(BUILD)/crossings/input_path/spec/table.md > $(BUILD)/crossings/table.md
+	signoff sim signoff/crossings/crossings.toml kernel settle --corner ff_hot_3v0,ss_cold_3v6 -j 4 --out $(BUILD)/crossings/kernel
+	cat $(BUILD)/crossings/blocks/spec/table.md $(BUILD)/crossings/input_path/spec/table.md \
+	    $(BUILD)/crossings/kernel/spec/table.md > $(BUILD)/crossings/table.md
 
 # ---- tests and sign-off -------------------------------------------------------
 test:
