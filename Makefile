@@ -6,9 +6,9 @@ COSIM      := $(BUILD)/cosim
 RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 PYTHON     ?= python3
 
-.PHONY: all cosim stimulus layout extracted layout-png crossings test kernel signoff clean
+.PHONY: all cosim stimulus layout extracted loads layout-png crossings test kernel signoff clean
 
-all: cosim stimulus layout extracted
+all: cosim stimulus layout extracted loads
 
 # ---- bench stimulus ------------------------------------------------------------
 stimulus: $(BUILD)/kernel/stimulus.inc $(addprefix $(BUILD)/,$(addsuffix /stimulus.inc,settle offset power freeze))
@@ -62,6 +62,13 @@ $(EXTRACTED)/%_merged.spice: $(LAYOUT)/%.gds ip/%.spice tools/merge_parallel.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) tools/merge_parallel.py $(EXTRACTED)/$*.spice $@
 
+# ---- input_path loads ----------------------------------------------------------
+loads: $(BUILD)/input_path/multiplier_load.spice
+
+$(BUILD)/input_path/multiplier_load.spice: $(EXTRACTED)/multiplier_merged.spice tools/load_diodes.py
+	mkdir -p $(dir $@)
+	$(PYTHON) tools/load_diodes.py $< $@
+
 layout-png: layout
 	for block in $(BLOCKS); do \
 	    klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
@@ -73,7 +80,9 @@ layout-png: layout
 crossings: all
 	signoff sim signoff/crossings/crossings.toml pixel summer level_shifter freeze -j 4 --out $(BUILD)/crossings/blocks
 	signoff sim signoff/crossings/crossings.toml input_path --schematic -j 4 --out $(BUILD)/crossings/input_path
-	cat $(BUILD)/crossings/blocks/spec/table.md $(BUILD)/crossings/input_path/spec/table.md > $(BUILD)/crossings/table.md
+	signoff sim signoff/crossings/crossings.toml kernel settle --corner ff_hot_3v0,ss_cold_3v6 -j 4 --out $(BUILD)/crossings/kernel
+	cat $(BUILD)/crossings/blocks/spec/table.md $(BUILD)/crossings/input_path/spec/table.md \
+	    $(BUILD)/crossings/kernel/spec/table.md > $(BUILD)/crossings/table.md
 
 # ---- tests and sign-off -------------------------------------------------------
 test:
