@@ -35,41 +35,19 @@ iinj   0 sum dc 0 ac 0
 xdut   sum gate vzero out vbp vdda_amp 0 summer
 
 * ---- SUM load, nine multipliers ----------------------------------------------
-* Nine of the multiplier cell itself, so the load follows every redraw. Each
-* sits at w = +15 with equal pin currents (a tail and the keep-alive on each),
-* so its copies and return mirror conduct as in a slot and cancel on SUM.
-* Their cascodes hide part of the copies' capacitance near the unity-gain
-* frequency, which a plain capacitor would not.
+* The multiplier cell itself, nine in parallel (m = 9), so the load follows
+* every redraw. It sits at w = +15 with equal pin currents (a tail and the
+* keep-alive on each input), so its copies and return mirror conduct as in a
+* slot and cancel on SUM. Their cascodes hide part of the copies'
+* capacitance near the unity-gain frequency, which a plain capacitor would
+* not. Nine separate instances read 0.3 deg more margin at typical and took
+* twelve times as long.
 .param pin_current = 10.5u
 vweight whigh 0 {vdd}
 vsign   wsign 0 0
-ima0   vdda ma0 {pin_current}
-imb0   vdda mb0 {pin_current}
-ima1   vdda ma1 {pin_current}
-imb1   vdda mb1 {pin_current}
-ima2   vdda ma2 {pin_current}
-imb2   vdda mb2 {pin_current}
-ima3   vdda ma3 {pin_current}
-imb3   vdda mb3 {pin_current}
-ima4   vdda ma4 {pin_current}
-imb4   vdda mb4 {pin_current}
-ima5   vdda ma5 {pin_current}
-imb5   vdda mb5 {pin_current}
-ima6   vdda ma6 {pin_current}
-imb6   vdda mb6 {pin_current}
-ima7   vdda ma7 {pin_current}
-imb7   vdda mb7 {pin_current}
-ima8   vdda ma8 {pin_current}
-imb8   vdda mb8 {pin_current}
-xmul0  ma0 mb0 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
-xmul1  ma1 mb1 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
-xmul2  ma2 mb2 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
-xmul3  ma3 mb3 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
-xmul4  ma4 mb4 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
-xmul5  ma5 mb5 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
-xmul6  ma6 mb6 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
-xmul7  ma7 mb7 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
-xmul8  ma8 mb8 whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier
+ima    vdda ma {9*pin_current}
+imb    vdda mb {9*pin_current}
+xmul   ma mb whigh whigh whigh whigh wsign sum vbn vcasn vcasp vpark vdda 0 multiplier m=9
 
 * ---- wire loads and converter ------------------------------------------------
 * the channel's own estimates on SUM and OUT
@@ -82,49 +60,16 @@ rsamp  ssrc sample 500
 xconv  out held sample vddd vdda 0 converter
 
 * ---- starting point ----------------------------------------------------------
-* Hints for the bias lines and each multiplier, as in the multiplier bench.
-* Each operating point of nine multipliers took about a minute from zero and
-* takes a few seconds from these, which do not change the solution.
+* Hints for the bias lines and the multiplier, as in the multiplier bench,
+* which speed the operating point and do not change the solution.
 .param drift = {vdd - 3.3}
 .nodeset v(vbn)={0.79 - 0.32*drift} v(ibias)={0.79 - 0.32*drift}
 + v(vcasn)={1.28 - 0.44*drift} v(xbias.ncas)={0.48 - 0.11*drift} v(vpark)={0.70 - 0.36*drift}
 + v(vbp)={2.27 + 1.31*drift} v(vcasp)={2.02 + 1.57*drift} v(xbias.pcas)={2.93 + 1.09*drift}
-.nodeset v(ma0)={0.75 - 0.37*drift} v(mb0)={0.75 - 0.37*drift} v(xmul0.gd)={0.74 - 0.37*drift} v(xmul0.gr)={0.74 - 0.37*drift}
-+ v(xmul0.ret)={2.60 + 1.47*drift} v(xmul0.xpi)={2.90 + 1.10*drift} v(xmul0.xpo)={2.90 + 1.10*drift}
-+ v(xmul0.xd0)={0.48 - 0.1*drift} v(xmul0.xd1)={0.48 - 0.1*drift} v(xmul0.xd2)={0.48 - 0.1*drift} v(xmul0.xd3)={0.48 - 0.1*drift}
-+ v(xmul0.xr0)={0.50 - 0.1*drift} v(xmul0.xr1)={0.50 - 0.1*drift} v(xmul0.xr2)={0.50 - 0.1*drift} v(xmul0.xr3)={0.50 - 0.1*drift}
-.nodeset v(ma1)={0.75 - 0.37*drift} v(mb1)={0.75 - 0.37*drift} v(xmul1.gd)={0.74 - 0.37*drift} v(xmul1.gr)={0.74 - 0.37*drift}
-+ v(xmul1.ret)={2.60 + 1.47*drift} v(xmul1.xpi)={2.90 + 1.10*drift} v(xmul1.xpo)={2.90 + 1.10*drift}
-+ v(xmul1.xd0)={0.48 - 0.1*drift} v(xmul1.xd1)={0.48 - 0.1*drift} v(xmul1.xd2)={0.48 - 0.1*drift} v(xmul1.xd3)={0.48 - 0.1*drift}
-+ v(xmul1.xr0)={0.50 - 0.1*drift} v(xmul1.xr1)={0.50 - 0.1*drift} v(xmul1.xr2)={0.50 - 0.1*drift} v(xmul1.xr3)={0.50 - 0.1*drift}
-.nodeset v(ma2)={0.75 - 0.37*drift} v(mb2)={0.75 - 0.37*drift} v(xmul2.gd)={0.74 - 0.37*drift} v(xmul2.gr)={0.74 - 0.37*drift}
-+ v(xmul2.ret)={2.60 + 1.47*drift} v(xmul2.xpi)={2.90 + 1.10*drift} v(xmul2.xpo)={2.90 + 1.10*drift}
-+ v(xmul2.xd0)={0.48 - 0.1*drift} v(xmul2.xd1)={0.48 - 0.1*drift} v(xmul2.xd2)={0.48 - 0.1*drift} v(xmul2.xd3)={0.48 - 0.1*drift}
-+ v(xmul2.xr0)={0.50 - 0.1*drift} v(xmul2.xr1)={0.50 - 0.1*drift} v(xmul2.xr2)={0.50 - 0.1*drift} v(xmul2.xr3)={0.50 - 0.1*drift}
-.nodeset v(ma3)={0.75 - 0.37*drift} v(mb3)={0.75 - 0.37*drift} v(xmul3.gd)={0.74 - 0.37*drift} v(xmul3.gr)={0.74 - 0.37*drift}
-+ v(xmul3.ret)={2.60 + 1.47*drift} v(xmul3.xpi)={2.90 + 1.10*drift} v(xmul3.xpo)={2.90 + 1.10*drift}
-+ v(xmul3.xd0)={0.48 - 0.1*drift} v(xmul3.xd1)={0.48 - 0.1*drift} v(xmul3.xd2)={0.48 - 0.1*drift} v(xmul3.xd3)={0.48 - 0.1*drift}
-+ v(xmul3.xr0)={0.50 - 0.1*drift} v(xmul3.xr1)={0.50 - 0.1*drift} v(xmul3.xr2)={0.50 - 0.1*drift} v(xmul3.xr3)={0.50 - 0.1*drift}
-.nodeset v(ma4)={0.75 - 0.37*drift} v(mb4)={0.75 - 0.37*drift} v(xmul4.gd)={0.74 - 0.37*drift} v(xmul4.gr)={0.74 - 0.37*drift}
-+ v(xmul4.ret)={2.60 + 1.47*drift} v(xmul4.xpi)={2.90 + 1.10*drift} v(xmul4.xpo)={2.90 + 1.10*drift}
-+ v(xmul4.xd0)={0.48 - 0.1*drift} v(xmul4.xd1)={0.48 - 0.1*drift} v(xmul4.xd2)={0.48 - 0.1*drift} v(xmul4.xd3)={0.48 - 0.1*drift}
-+ v(xmul4.xr0)={0.50 - 0.1*drift} v(xmul4.xr1)={0.50 - 0.1*drift} v(xmul4.xr2)={0.50 - 0.1*drift} v(xmul4.xr3)={0.50 - 0.1*drift}
-.nodeset v(ma5)={0.75 - 0.37*drift} v(mb5)={0.75 - 0.37*drift} v(xmul5.gd)={0.74 - 0.37*drift} v(xmul5.gr)={0.74 - 0.37*drift}
-+ v(xmul5.ret)={2.60 + 1.47*drift} v(xmul5.xpi)={2.90 + 1.10*drift} v(xmul5.xpo)={2.90 + 1.10*drift}
-+ v(xmul5.xd0)={0.48 - 0.1*drift} v(xmul5.xd1)={0.48 - 0.1*drift} v(xmul5.xd2)={0.48 - 0.1*drift} v(xmul5.xd3)={0.48 - 0.1*drift}
-+ v(xmul5.xr0)={0.50 - 0.1*drift} v(xmul5.xr1)={0.50 - 0.1*drift} v(xmul5.xr2)={0.50 - 0.1*drift} v(xmul5.xr3)={0.50 - 0.1*drift}
-.nodeset v(ma6)={0.75 - 0.37*drift} v(mb6)={0.75 - 0.37*drift} v(xmul6.gd)={0.74 - 0.37*drift} v(xmul6.gr)={0.74 - 0.37*drift}
-+ v(xmul6.ret)={2.60 + 1.47*drift} v(xmul6.xpi)={2.90 + 1.10*drift} v(xmul6.xpo)={2.90 + 1.10*drift}
-+ v(xmul6.xd0)={0.48 - 0.1*drift} v(xmul6.xd1)={0.48 - 0.1*drift} v(xmul6.xd2)={0.48 - 0.1*drift} v(xmul6.xd3)={0.48 - 0.1*drift}
-+ v(xmul6.xr0)={0.50 - 0.1*drift} v(xmul6.xr1)={0.50 - 0.1*drift} v(xmul6.xr2)={0.50 - 0.1*drift} v(xmul6.xr3)={0.50 - 0.1*drift}
-.nodeset v(ma7)={0.75 - 0.37*drift} v(mb7)={0.75 - 0.37*drift} v(xmul7.gd)={0.74 - 0.37*drift} v(xmul7.gr)={0.74 - 0.37*drift}
-+ v(xmul7.ret)={2.60 + 1.47*drift} v(xmul7.xpi)={2.90 + 1.10*drift} v(xmul7.xpo)={2.90 + 1.10*drift}
-+ v(xmul7.xd0)={0.48 - 0.1*drift} v(xmul7.xd1)={0.48 - 0.1*drift} v(xmul7.xd2)={0.48 - 0.1*drift} v(xmul7.xd3)={0.48 - 0.1*drift}
-+ v(xmul7.xr0)={0.50 - 0.1*drift} v(xmul7.xr1)={0.50 - 0.1*drift} v(xmul7.xr2)={0.50 - 0.1*drift} v(xmul7.xr3)={0.50 - 0.1*drift}
-.nodeset v(ma8)={0.75 - 0.37*drift} v(mb8)={0.75 - 0.37*drift} v(xmul8.gd)={0.74 - 0.37*drift} v(xmul8.gr)={0.74 - 0.37*drift}
-+ v(xmul8.ret)={2.60 + 1.47*drift} v(xmul8.xpi)={2.90 + 1.10*drift} v(xmul8.xpo)={2.90 + 1.10*drift}
-+ v(xmul8.xd0)={0.48 - 0.1*drift} v(xmul8.xd1)={0.48 - 0.1*drift} v(xmul8.xd2)={0.48 - 0.1*drift} v(xmul8.xd3)={0.48 - 0.1*drift}
-+ v(xmul8.xr0)={0.50 - 0.1*drift} v(xmul8.xr1)={0.50 - 0.1*drift} v(xmul8.xr2)={0.50 - 0.1*drift} v(xmul8.xr3)={0.50 - 0.1*drift}
+.nodeset v(ma)={0.75 - 0.37*drift} v(mb)={0.75 - 0.37*drift} v(xmul.gd)={0.74 - 0.37*drift} v(xmul.gr)={0.74 - 0.37*drift}
++ v(xmul.ret)={2.60 + 1.47*drift} v(xmul.xpi)={2.90 + 1.10*drift} v(xmul.xpo)={2.90 + 1.10*drift}
++ v(xmul.xd0)={0.48 - 0.1*drift} v(xmul.xd1)={0.48 - 0.1*drift} v(xmul.xd2)={0.48 - 0.1*drift} v(xmul.xd3)={0.48 - 0.1*drift}
++ v(xmul.xr0)={0.50 - 0.1*drift} v(xmul.xr1)={0.50 - 0.1*drift} v(xmul.xr2)={0.50 - 0.1*drift} v(xmul.xr3)={0.50 - 0.1*drift}
 + v(sum)=1.2 v(gate)=1.2 v(out)=1.2
 
 * ---- measurement -------------------------------------------------------------

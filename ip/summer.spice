@@ -8,8 +8,10 @@
 * tail, four vbp units for 40 uA
 xtail tail  vbp   vdda vdda sg13_hv_pmos w=40u  l=2u   ng=4
 
-* SUM drives the diode side of the mirror, so it is the inverting input.
-* 40 um2 per side keeps the pair near 1 mV of offset sigma.
+* gate drives the diode side of the mirror, so it is the inverting input.
+* It is a pin of its own, which the channel ties to SUM, so that a testbench
+* can break the loop there. 40 um2 per side keeps the pair near 1 mV of
+* offset sigma.
 xinn  n1    gate  tail vdda sg13_hv_pmos w=40u  l=1u   ng=4
 xinp  n2    vzero tail vdda sg13_hv_pmos w=40u  l=1u   ng=4
 
@@ -33,7 +35,8 @@ xcc   ccm   out   cap_cmim w=20u l=20u
 xrz   n2    ccm   vss rppd w=1u l=40u
 
 * ---- feedback ----------------------------------------------------------------
-* R_F 25 kOhm, set by its measured transresistance at typical
+* R_F 25 kOhm at typical, rppd with an rsil section that tracks the pairs'
+* 2/gm drift
 xrf   out   sum   vss feedback
 
 * C_F 0.45 pF, a closed-loop pole near 14 MHz. Its zero with R_F offsets the
