@@ -216,54 +216,72 @@ driven, and T = (T_v T_i - 1)/(T_v + T_i + 2). On a linear test loop whose
 exact T is known (a gate-like input with Miller feedthrough), the formula
 agreed to 1e-12.
 
-SUM is loaded by nine instances of the multiplier cell at w = +15 with
-equal pin currents, fed by the bias block, and by the channel's 100 fF wire
-estimate. The load therefore comes from the extracted multiplier whenever
-the configuration has one, and follows a redraw. A make step that reads the
-capacitors of build/extracted/multiplier_merged.spice was not chosen,
-because the extracted netlist holds only the wiring and leaves the devices'
-junction and overlap capacitance to the models, and because
-signoff/summer.toml would then judge a file that it does not build. The
-multiplier is a cell of signoff/summer.toml for that reason. At typical the
-nine extracted multipliers present 1.044 pF at 1 MHz, as the typed
-1.054 pF did, but only 0.748 pF and 20 uS at 20 MHz, because the cascodes
-hide part of the copies' capacitance near the unity-gain frequency.
+SUM is loaded by the multiplier cell itself at w = +15 with equal pin
+currents, fed by the bias block, nine in parallel as one instance with
+m = 9, and by the channel's 100 fF wire estimate. The load therefore comes
+from the extracted multiplier whenever the configuration has one, and
+follows a redraw. The multiplier is a cell of signoff/summer.toml for that
+reason. A make step that reads the capacitors of the merged extraction was
+not chosen, because the extracted netlist holds only the wiring and leaves
+the devices' junction and overlap capacitance to the models. At typical the
+nine extracted multipliers present 1.044 pF at 1 MHz, as the typed 1.054 pF
+did, but only 0.748 pF and 20 uS at 20 MHz, because the cascodes hide part
+of the copies' capacitance near the unity-gain frequency.
+
+Nine separate instances took 150 s a run at typical and 5.4 min at
+slow_cold, almost all of it in the AC analyses. The m = 9 instance took
+12 s at typical and read 0.3 deg less margin (94.20 against 94.50 deg at
+mid-scale, one ngspice run of each deck at typical on 2026-12-21), so the
+bench uses it.
 
 The following table gives the least phase margin over mid-scale and both
-ends of the output range, and the unity-gain frequencies, from `signoff sim
-signoff/conv.toml summer --schematic --corner CORNER` of 2026-12-21 (summer
-and multipliers as schematics, since the drawn summer has no gate pin yet).
-The last column gives the old derivation from the closed-loop response to
-VZERO in a scratch copy of the same deck.
+ends of the output range, with the drawn summer and multiplier extracted,
+from `signoff sim signoff/conv.toml summer --corner CORNER` of 2026-12-21
+(commit b89cd60). The old derivation from the closed-loop response to
+VZERO, run in a scratch copy of the deck with nine separate multipliers,
+read 2.3 to 4.2 deg higher.
 
-=========  =========  ===============  ============  ===============
-Corner     Least PM   PM at mid-scale  Unity gain    Old method, least
-           (deg)      (deg)            (MHz)         PM (deg)
-=========  =========  ===============  ============  ===============
-typ        95.0       101.3            29.6 to 33.5  98.9
-slow_cold  107.8      112.1            38.3 to 49.9  not run
-fast_hot   78.9       86.1             24.5 to 26.2  82.4
-=========  =========  ===============  ============  ===============
+=========  =========  ===============  ============  ==============
+Corner     Least PM   Least PM         Unity gain    Nonlinearity
+           (deg)      at 3.0 V (deg)   (MHz)         at 3.0 V (%)
+=========  =========  ===============  ============  ==============
+typ        88.6       87.9             20.4 to 21.7  0.0012
+slow_cold  101.5      101.5            23.8 to 26.7  0.00074
+fast_hot   74.2       73.1             18.0 to 18.8  0.0023
+=========  =========  ===============  ============  ==============
 
-A scratch run at typical with the extracted multiplier and the extracted
-summer, rewired by hand for the gate pin, read 89.4 deg (95.1 at
-mid-scale, 21.0 to 22.4 MHz), and 91.8 deg by the old method. The break
-reads 2.3 to 4.2 deg below the old method, as section 5 found. The figures
-are far above the 65.4 deg that the old testbench gave at fast_hot, mostly
-because its 1.054 pF capacitor overstated the load near the unity-gain
-frequency. The schematic figures lack the drawn wiring of both blocks, which
-took 5.6 deg at typical, so the row must be read again on the redrawn
-summer.
+The 65.4 deg that the old testbench gave at fast_hot came mostly from its
+1.054 pF capacitor, which overstated the load near the unity-gain
+frequency.
 
-With the Miller capacitor halved (the schematic part of
-tests/faults/summer_miller_halved.patch, applied to a scratch copy of the
-fast_hot deck), the least margin at fast_hot falls only to 64.0 deg (71.7 at
-mid-scale, 40.4 MHz), so on the schematic summer_phase_margin no longer
-catches that fault. The old testbench, with its capacitor on SUM, read
-56.4 deg. The fault was not changed, and it must be judged again on the
-redrawn summer.
+10. Planted faults with the true loop gain
+------------------------------------------
 
-The testbench takes 48 s a run at typical, 2.5 minutes at fast_hot and
-5.4 minutes at slow_cold, where every operating point of the nine
-multipliers needs gmin stepping despite the hints, against under 2 s
-before.
+With the loop gain read at the break, the planted fault that halves C_C in
+the schematic and the layout script alike reads 62.4 deg at fast_hot
+(`signoff sim signoff/conv.toml summer --corner fast_hot` on a copy with the
+patch applied, 2026-12-21), so summer_phase_margin no longer catches it. The
+amplifier is stable with half its Miller capacitor, and the fault is kept as
+a listed miss in signoff/pending. C_C was not cut to make the fault visible.
+A trial with C_C at 0.45 pF read 69.9 deg at fast_hot and 55.9 deg with the
+fault, but it changed neither the overshoot nor the settling of the settle
+bench at fast_hot (57.9 % and 164.8 ns against 57.1 % and 165.1 ns, benches
+notes, section 14), so it brought nothing to the design.
+
+A second fault draws the nulling resistor R_Z a tenth as long (1 kOhm in
+place of 10 kOhm), the size that the first draft had (section 2), in the
+schematic and the layout script alike. It reads 46.9 deg at fast_hot in the
+same kind of run and is caught.
+
+11. R_F with an rsil section
+----------------------------
+
+R_F is the feedback cell (ip/feedback.spice), which the summer and the
+input_path testbench both instantiate. It is drawn in the summer as a
+straight rppd part of 1/89.2 um from OUT at the right edge to the mid node,
+and the rsil section as two 0.5/75.45 um segments under R_Z, from the mid
+node to the right and back to SUM at the left. The two segments read within
+5 Ohm of one 1/300 um rsil at every resistor corner and at -40, 27 and 125 C
+(an ngspice DC run on the kit's models, 2026-12-21). The block grows to
+97.9 by 49.7 um (4862.7 um2), against 102.8 by 44.1 um before. DRC and LVS pass in `signoff run
+signoff/summer.toml` of 2026-12-21.
