@@ -9,7 +9,8 @@ import pytest
 
 import flow_report
 
-CASE = pathlib.Path(__file__).resolve().parent / "cases" / "flow"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+CASE = CASES / "flow"
 
 
 def timing_text(corner, setup, hold):
@@ -27,7 +28,9 @@ def run(tmp_path):
 # The case holds real slow and fast reports of one run, a real routing report
 # stopped after the first router iteration (11 spacing violations and 9 shorts)
 # with the router's count set to match, and an antenna check edited to 2 nets
-# on 3 pins.
+# on 3 pins. Its finish report comes from a later clean run, and the
+# flow_limits case is that report with one slew, one capacitance and one
+# fanout violator added.
 
 def test_known_run(run):
     result = flow_report.figures(run)
@@ -41,6 +44,9 @@ def test_known_run(run):
     assert result["antenna_violations"] == 2
     assert result["violations"] == 22
     assert result["limit_violations"] == 0
+    assert result["slew_violations"] == 0
+    assert result["capacitance_violations"] == 0
+    assert result["fanout_violations"] == 0
     assert result["core_area_um2"] == pytest.approx(15807.1, abs=0.1)
     assert result["cell_count"] == 390
 
@@ -70,6 +76,26 @@ def test_limit_violations_worst_corner(run, slow, fast):
         path = run / f"timing_{corner}.rpt"
         path.write_text(line * count + path.read_text())
     assert flow_report.figures(run)["limit_violations"] == 3
+
+
+def test_one_violation_of_each_limit(run):
+    shutil.copy(CASES / "flow_limits" / "6_finish.rpt", run / flow_report.FINISH_REPORT)
+    result = flow_report.figures(run)
+    assert result["slew_violations"] == 1
+    assert result["capacitance_violations"] == 1
+    assert result["fanout_violations"] == 1
+    assert result["violations"] == 22 + 3
+
+
+@pytest.mark.parametrize("label, count", [("max slew", 1), ("max cap", 2), ("max fanout", 4)])
+def test_each_limit_counts_on_its_own(run, label, count):
+    path = run / flow_report.FINISH_REPORT
+    path.write_text(path.read_text().replace(f"{label} violation count 0", f"{label} violation count {count}"))
+    result = flow_report.figures(run)
+    kinds = {"max slew": "slew", "max cap": "capacitance", "max fanout": "fanout"}
+    for name, kind in kinds.items():
+        assert result[f"{kind}_violations"] == (count if name == label else 0)
+    assert result["violations"] == 22 + count
 
 
 def test_negative_slack_keeps_its_sign():
@@ -122,6 +148,40 @@ def test_swapped_corner_reports_fail(run):
     slow = (run / "timing_slow.rpt").read_text()
     (run / "timing_slow.rpt").write_text((run / "timing_fast.rpt").read_text())
     (run / "timing_fast.rpt").write_text(slow)
+    with pytest.raises(flow_report.FlowReportError):
+        flow_report.figures(run)
+
+
+def test_missing_finish_report_fails(run, capsys):
+    (run / flow_report.FINISH_REPORT).unlink()
+    assert flow_report.main(["flow_report.py", str(run)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("section, line", [
+    ("max_slew_violation_count", "max slew violation count 0"),
+    ("max_cap_violation_count", "max cap violation count 0"),
+    ("max_fanout_violation_count", "max fanout violation count 0"),
+])
+def test_missing_limit_section_fails(run, section, line):
+    path = run / flow_report.FINISH_REPORT
+    text = path.read_text()
+    for removed in (f"finish {section}\n", f"{line}\n"):
+        path.write_text(text.replace(removed, ""))
+        with pytest.raises(flow_report.FlowReportError):
+            flow_report.figures(run)
+
+
+@pytest.mark.parametrize("garbled", [
+    "max cap violation count\n",
+    "max cap violation count -1\n",
+    "max cap violation count 1.5\n",
+    "max cap violation count nan\n",
+    "max cap violation count 0\nmax cap violation count 0\n",
+])
+def test_garbled_limit_count_fails(run, garbled):
+    path = run / flow_report.FINISH_REPORT
+    path.write_text(path.read_text().replace("max cap violation count 0\n", garbled))
     with pytest.raises(flow_report.FlowReportError):
         flow_report.figures(run)
 

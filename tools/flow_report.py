@@ -24,6 +24,12 @@ ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.")
 LIMIT_VIOLATION = re.compile(r"^(?!.*\bslack \(VIOLATED\)).*\(VIOLATED\)\s*$", re.MULTILINE)
 
+# ---- finish report ---------------------------------------------------------
+FINISH_REPORT = pathlib.Path("reports") / "ihp-sg13g2" / "sequencer" / "base" / "6_finish.rpt"
+LIMIT_KINDS = (("slew", "max_slew", "max slew"),
+               ("capacitance", "max_cap", "max cap"),
+               ("fanout", "max_fanout", "max fanout"))
+
 # OpenSTA reports an unconstrained design as a huge slack.
 SLACK_LIMIT_NS = 1e6
 
@@ -83,6 +89,20 @@ def limit_violations(text):
     return len(LIMIT_VIOLATION.findall(text))
 
 
+def finish_limit_violations(text):
+    """Slew, capacitance and fanout violation counts of the flow's finish report."""
+    counts = {}
+    for kind, section, label in LIMIT_KINDS:
+        headers = re.findall(rf"^finish {section}_violation_count\s*$", text, re.MULTILINE)
+        if len(headers) != 1:
+            raise FlowReportError(f"finish report has {len(headers)} {section}_violation_count sections")
+        found = re.findall(rf"^{label} violation count (.*)$", text, re.MULTILINE)
+        if len(found) != 1 or not re.fullmatch(r"\d+", found[0].strip()):
+            raise FlowReportError(f"finish report: {label} violation count reads {found}")
+        counts[kind] = int(found[0])
+    return counts
+
+
 def worst_slack(slacks):
     """Worst setup and hold slack over the corners of {corner: (setup, hold)}."""
     if not slacks:
@@ -133,6 +153,8 @@ def figures(work):
     setup, hold = worst_slack(slacks)
     routing = route_violations(read_text(work / "route_drc.rpt"), read_metrics(work / "route.json"))
     antenna_nets, _ = antenna_violations(read_text(work / "layout.rpt"))
+    limits = finish_limit_violations(read_text(work / FINISH_REPORT))
+    corner_limits = max(limit_violations(text) for text in reports.values())
 
     result = {}
     for corner in CORNERS:
@@ -142,8 +164,12 @@ def figures(work):
     result["hold_slack_ns"] = hold
     result["route_drc_violations"] = routing
     result["antenna_violations"] = antenna_nets
-    result["violations"] = routing + antenna_nets
-    result["limit_violations"] = max(limit_violations(text) for text in reports.values())
+    for kind, count in limits.items():
+        result[f"{kind}_violations"] = count
+    result["limit_violations"] = corner_limits
+    # A pin over a limit in the finish report and at a corner counts twice,
+    # which only matters once the figure is already above its limit of 0.
+    result["violations"] = routing + antenna_nets + sum(limits.values()) + corner_limits
     result.update(area_figures(read_metrics(work / "final.json")))
     return result
 

@@ -107,13 +107,19 @@ extraction rules have one RC corner, so both libraries see the same
 parasitics. Every driver is annotated except the outputs of the five dummy
 loads that the tree builder adds, which drive nothing.
 
-Violations are the routing DRC violations in the detailed router's final
-report, which must agree with the router's own count, plus the antenna
-violations (nets) that check_antennas finds on the final database. A missing,
-unreadable or contradictory report fails the bench, and so does a slack of
-1e6 ns or more, which OpenSTA reports for an unconstrained design. The bench
-also prints limit_violations, the pins over a Liberty slew, capacitance or
-fanout limit at the worse corner, which is not part of the violations figure.
+Violations are the sum of four counts. The first is the routing DRC
+violations in the detailed router's final report, which must agree with the
+router's own count. The second is the antenna violations (nets) that
+check_antennas finds on the final database. The third is the slew,
+capacitance and fanout violations that the flow's finish report
+(6_finish.rpt) counts at the platform's typical library, each printed as a
+figure of its own. The fourth is limit_violations, the pins over a Liberty
+slew, capacitance or fanout limit in the worse of the two corner reports. A
+pin over a limit in both the finish report and a corner report counts twice,
+which only matters once the figure is already above its limit of 0. A
+missing, unreadable or contradictory report or count fails the bench, and so
+does a slack of 1e6 ns or more, which OpenSTA reports for an unconstrained
+design.
 
 The figures of the 11-bit t_int sequencer are given in the following table,
 from `signoff sim` of the logic_flow bench on 2026-12-21.
@@ -136,7 +142,7 @@ from `signoff sim` of the logic_flow bench on 2026-12-21.
    * - violations
      -
      -
-     - 0 (routing 0, antenna 0)
+     - 0 (routing 0, antenna 0, finish report 0, corners 0)
    * - limit violations
      - 0
      - 0
