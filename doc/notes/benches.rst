@@ -211,3 +211,106 @@ point at the replica's own 1.83 V stopped it at slow_cold. With the
 replica's level, the bench runs at all six crossings and the three corners
 (`signoff sim signoff/crossings/crossings.toml input_path --schematic` and
 `signoff sim signoff/conv.toml input_path --schematic`, 2026-12-21).
+
+14. Solver of the kernel deck
+-----------------------------
+
+The kernel deck's first 4 us (power-up, the dark frame and the first slot
+of the next frame) were counted at typical with the drawn multiplier and
+summer extracted, one variant a run, through `signoff sim` of a scratch
+copy of signoff/conv.toml whose command bench writes the deck as the kernel
+bench does, stops it at 4 us and adds `rusage all` after the run. The
+runs were made on 2026-12-21 from commit 8de1829 on a machine shared with
+other simulations, which moved the CPU time of two identical runs by up to
+13 %. The counts are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Variant
+     - CPU time (s)
+     - Load (s)
+     - Factor and solve (s)
+     - Iterations
+     - Accepted points
+     - Rejected points
+   * - deck as it stood, Sparse 1.3 solver
+     - 179.0
+     - 120.0
+     - 47.7
+     - 12022
+     - 2475
+     - 737
+   * - `.option klu`
+     - 121.0
+     - 95.4
+     - 14.8
+     - 12192
+     - 2494
+     - 749
+   * - `.option klu itl4=30`
+     - 136.2
+     - 108.3
+     - 18.0
+     - 12192
+     - 2494
+     - 749
+
+The deck has 7205 equations. The channel holds 888 MOS devices, of which
+the nine extracted multipliers hold 612, and 6252 extracted capacitors.
+Every PSP device is evaluated at every iteration, so the load of the
+devices takes two thirds of the analysis and the factor and solve of the
+matrix most of the rest. ngspice chose its Sparse 1.3 solver, because the
+kit's .spiceinit leaves KLU unselected.
+
+Between 2.0 and 4.0 us the run accepts 1833 points. Ten of them fall on the
+corners of the coefficient sources (two at each slot boundary) and four on
+an edge of the digital clock, while 1113 fall within 2 ns after a corner of
+a bridge ramp. Each edge of a sequencer line costs 55 to 60 points in the
+3 ns after its bridge starts to ramp, while the kit buffers, the level
+shifters and the 150 to 200 fF lines switch, and about one point a
+nanosecond after that. 980 steps are shorter than 0.1 ns. A larger itl4
+changes no count, so the rejected points come from the truncation error
+test and not from Newton failures.
+
+KLU is taken, in the deck's own options. The stored and held voltages of
+the window move by at most 0.024 mV against the Sparse run. The whole
+kernel command at typical was run before and after (`signoff sim
+signoff/conv.toml kernel --corner typ`, 2026-12-21, the deck from commit
+8de1829 with and without the option), with the results in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Solver
+     - Deck (min)
+     - Command (min)
+     - Roberts (%)
+     - Sobel (%)
+     - Laplace (%)
+     - Lowpass (%)
+   * - Sparse 1.3
+     - 31.2
+     - 33.3
+     - 0.3998
+     - 0.3782
+     - 0.4952
+     - 0.3034
+   * - KLU
+     - 23.4
+     - 26.1
+     - 0.3998
+     - 0.3783
+     - 0.4953
+     - 0.3039
+
+The worst window of each kernel moved by 0.005 mV or less, except the
+lowpass's, which moved by 0.024 mV, and the model's agreement stayed at
+0.1435 %. The times are wall times of single-threaded runs on the shared
+machine, and the Sparse command took 33.3 min of user and system time
+under /usr/bin/time. Neither larger itl4 nor the breakpoint lever of
+section 8 is taken. KLU breaks .noise, so the noise deck of the
+characterisation and the noise bench keep the Sparse solver.
