@@ -34,8 +34,10 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 # ---- pixel frames --------------------------------------------------------------
 # Two frames of one slot each, dark and then exposed, the nine pixels spread
-# from dark to the patch's saturated level.
-FIRST_ENTRY_NS    = 50.0
+# from dark to the patch's saturated level. The first frame waits 1.5 us
+# after the supply ramp for the bias lines, as in the kernel deck.
+SUPPLY_RAMP_NS    = 100.0
+FIRST_ENTRY_NS    = 1500.0
 EXPOSURES         = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 EDGE_NS           = 0.2
 SLOT_READ_NS      = 10.0
@@ -130,7 +132,14 @@ def pixel_stimulus(frames):
         lines["sink"].append((edges["end"], high))
     drives = (("vrst", "rst_n_drive", "rst_n"), ("vshutter", "shutter_drive", "shutter"),
               ("vsink", "sink_drive", "sink"), ("vcol", "col_drive", "col"))
-    text = [f"{source} {node} 0 pwl({pwl(lines[line])})" for source, node, line in drives]
+    text = []
+    for source, node, line in drives:
+        points = pwl(lines[line])
+
+        # lines that start high rise with VDDD
+        if lines[line][0][1] == high:
+            points = f"0 0 {SUPPLY_RAMP_NS * 1e-9:.7e} {high}" + points[len(f"0 {high}"):]
+        text.append(f"{source} {node} 0 pwl({points})")
     change_ns = frames[1]["reset_release"] - 5 * CLOCK_NS
     for pixel, exposure in enumerate(EXPOSURES):
         current = exposure * exposure_current()

@@ -215,10 +215,11 @@ with the transistors' in brackets, in percent of full scale.
 
 Window by window, the model follows the gain drift of the 2/gm share at
 both corners to within 0.5 % of the output. What remains is an offset of
-about -1.2 mV at typical and -2.8 mV at fast_hot on the Roberts kernel
-alone, the first slot of every frame, whose cause was not found, and up to
-8 mV on the window with the saturated pixel (x near 0.8 V), where the pair
-compresses less on transistors than in the model.
+about -1.2 mV at typical and -2.8 mV at fast_hot on the Roberts kernel,
+which runs in the first slot of every frame, and up to 8 mV on the window
+with the saturated pixel (x near 0.8 V), where the pair compresses less on
+transistors than in the model. The first of these belongs to the slot and
+not to the kernel (section 7).
 
 With noise and mismatch (seed 1) the model's errors are 0.28 to 0.44 % at
 typical, 0.49 to 2.19 % at slow_cold and 1.27 to 3.25 % at fast_hot. The
@@ -619,3 +620,117 @@ the printed digits. The first image and transfer records at fast_hot used
 a scratch run without the mismatch decks, which the noise-free model does
 not read, and the rerun after the fix redrew identical image and transfer
 PNGs.
+
+7. Offset of the first slot
+---------------------------
+
+The kernel deck was run a second time at typical with the slots in the
+order Sobel, Laplace, lowpass, Roberts in place of Roberts, Sobel, Laplace,
+lowpass, from a scratch copy of the stimulus and the deck (KLU, drawn blocks
+extracted, 2026-12-21), and the model was run on the same schedule with the
+parameters of the typical characterisation. The model's windows do not
+depend on the order. On the transistors, each kernel's held output moved
+with its slot, as the following table gives as the median over the 16
+windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kernel
+     - Slot, then slot
+     - Held output shift (mV)
+     - Model less transistors (mV), first order
+     - Model less transistors (mV), second order
+   * - Roberts
+     - 1, then 4
+     - -2.55
+     - -1.19
+     - +1.36
+   * - Sobel
+     - 2, then 1
+     - +1.44
+     - +0.46
+     - -0.99
+   * - Laplace
+     - 3, then 2
+     - +0.09
+     - +0.41
+     - +0.27
+   * - lowpass
+     - 4, then 3
+     - +0.06
+     - -0.53
+     - -0.64
+
+The first slot of a frame reads about 0.17 mV higher per selected copy
+unit than the later slots (16 units for Roberts, 8 for Sobel), whatever the
+signal, and the model has no such term, so the Roberts residue of the
+kernel bench is the first slot's. The first slot is the only one whose
+coefficients did not change just before its column enable, because they
+were set at the end of the previous frame and held through reset,
+integration and the freeze. Every later slot follows a coefficient change
+half a clock before the end of the previous slot, while the tails are off
+and the diode nodes carry only the keep-alive current. The change is
+therefore the likely source, through the charge that the switched copy
+selects inject into the diode nodes while those recover slowly at low
+current. The model is unchanged. A kick at each coefficient change, scaled
+by the switched units and decaying with the diode node's keep-alive time
+constant, would have to be characterised from a deck that changes the
+coefficients with the tails off, which does not exist yet.
+
+8. Characterisation from a supply ramp
+--------------------------------------
+
+At ss, -40 C, VDDA 3.6 V (wcs resistors, VDDD 1.08 V) the pixel deck stopped
+in its operating point with "Transient op failed, timestep too small"
+(`signoff sim signoff/conv.toml characterise --corner slow_cold --at
+vdd=3.6`, 2026-12-21). The pixel deck now starts from zero with both
+supplies ramping in 100 ns, as the channel's benches do (`uic`), the lines
+that start high rise with VDDD, and the first frame begins 1.5 us after the
+start. The same command then ran through every deck and wrote the
+parameters, in 1728 s. The other decks need their operating points (DC
+sweeps, .ac and .noise) and did not fail there, so they are unchanged. Of
+that time mismatch_multiplier.sp took 1595 s, against 15 to 22 s at
+typical, in five rounds of dynamic gmin stepping, because its node sets
+follow the supply but not the process or the temperature. The run is
+therefore close to the 30 minutes that signoff gives a bench, and node sets
+that also follow the corner are the next step there.
+
+At typical the ramp moves the characterised parameters by little, as the
+following table gives for those that moved by more than 0.01 %, from the
+kernel bench's characterisation before (`signoff sim signoff/conv.toml
+kernel --corner typ`) and the characterise bench after (`signoff sim
+signoff/conv.toml characterise --corner typ`), both on 2026-12-21. The
+other 51 parameters are unchanged to the printed digits or within 0.01 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - From the operating point
+     - From the ramp
+   * - follower_curvature
+     - -0.0152431 1/V
+     - -0.0152249 1/V
+   * - follower_fit_residue
+     - 0.693 mV
+     - 0.693 mV
+   * - replica_shift_ratio
+     - -0.00177881
+     - -0.00176148
+   * - transconductor_offset_sigma
+     - 1.68313 mV
+     - 1.68372 mV
+   * - transconductor_resistance_sigma
+     - 0.000824174
+     - 0.000819831
+
+The dark levels moved by 0.02 mV and the follower gain by 0.003 %. On the
+same schedule and against the same transistor windows, model_kernel.py
+gives the same errors for Roberts, Sobel and Laplace (0.5433, 0.3476 and
+0.5246 %), 0.2730 % in place of 0.2717 % for the lowpass, and an agreement
+of 0.1434 % with either file. model_check, whose multiplier deck is
+unchanged, reads a gain_error_pct of -0.2518 %. The pixel deck took 84 s in
+place of 53 to 63 s, because the 1.45 us of start runs at the deck's 0.5 ns
+step limit, and the whole characterisation 151 s.
+

@@ -4,8 +4,10 @@
 * command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
 * ---- supplies and bias -------------------------------------------------------
-vvdda  vdda   0 {vdd}
-vvddd  vddd   0 {vddd}
+* The supplies ramp from zero as in the channel's benches, because the
+* operating point stopped with a timestep too small at ss, -40 C, VDDA 3.6 V.
+vvdda  vdda   0 pwl(0 0 100n {vdd})
+vvddd  vddd   0 pwl(0 0 100n {vddd})
 ibias  vdda   ibias 10u
 rbias  vdda   ibias 20meg
 xbias  ibias  vbn vbp vbt vcasn vcasp vpark vdda 0 bias
@@ -96,13 +98,13 @@ xld8a ia8 ia8 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
 xld8b ib8 ib8 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
 
 * ---- run -----------------------------------------------------------------------
-* From the operating point with the pixels held at reset, as between frames.
+* From zero with the pixels held at reset until the first frame.
 .control
 save v(shutter_hv) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8)
 + v(mem0) v(mem1) v(mem2) v(mem3) v(mem4) v(mem5) v(mem6) v(mem7) v(mem8) v(memr)
 set wr_singlescale
 set wr_vecnames
-tran 0.5n $&pixel_stop
+tran 0.5n $&pixel_stop uic
 wrdata pixel.dat v(shutter_hv) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8)
 + v(mem0) v(mem1) v(mem2) v(mem3) v(mem4) v(mem5) v(mem6) v(mem7) v(mem8) v(memr)
 .endc
