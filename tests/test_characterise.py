@@ -45,6 +45,18 @@ def test_pixel_lines_follow_the_sequencer():
     assert characterise.exposure_current() * (4 + FREEZE_CLOCKS) * CLOCK_NS * 1e-9 == pytest.approx(38.4e-15)
 
 
+def test_pixel_lines_start_with_the_supply_ramp():
+    frames = characterise.pixel_frames()
+    assert frames[0]["reset_release"] > characterise.FIRST_ENTRY_NS >= 1500.0
+    lines = {line.split()[0]: line.split("pwl(")[1].rstrip(")").split()
+             for line in characterise.pixel_stimulus(frames).splitlines() if line.startswith("v")}
+    ramp = f"{characterise.SUPPLY_RAMP_NS * 1e-9:.7e}"
+    for source in ("vshutter", "vsink"):
+        assert lines[source][:4] == ["0", "0", ramp, "{vddd}"]
+    for source in ("vrst", "vcol"):
+        assert lines[source][:2] == ["0", "0"] and float(lines[source][2]) > 1e-6
+
+
 def test_mismatch_header_switches_sections(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerMOShv.lib mos_ss\n"

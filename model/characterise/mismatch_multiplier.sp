@@ -1,7 +1,9 @@
 * mismatch_multiplier.sp  fixed-seed DC Monte Carlo of the multiplier
 * ----------------------------------------------------------------------------
 * CPU time: typ 22 s, slow_cold 104 s, fast_hot 11 s (wall time in the kernel
-* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
+* command of the local .ci/run of commit 6d893e4 on 8 loaded cores), and
+* 1595 s at ss, -40 C, VDDA 3.6 V in gmin stepping (`signoff sim
+* signoff/conv.toml characterise`, 2026-12-21)
 
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}

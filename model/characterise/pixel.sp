@@ -1,7 +1,8 @@
 * pixel.sp  storage levels of the pixels and the replica
 * ----------------------------------------------------------------------------
-* CPU time: typ 82 s, slow_cold 131 s, fast_hot 85 s (wall time in the kernel
-* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
+* CPU time: typ 84 s, and 81 s at ss, -40 C, VDDA 3.6 V (wall time in
+* `signoff sim signoff/conv.toml characterise` on a shared machine,
+* 2026-12-21)
 
 * ---- supplies and bias -------------------------------------------------------
 * The supplies ramp from zero as in the channel's benches, because the
