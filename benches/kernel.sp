@@ -62,9 +62,9 @@ xconv out held sample vddd vdda 0 converter
 * ---- run ----------------------------------------------------------------------------
 * reltol 1e-3 halves the run against 1e-4, and moved the stored and held
 * voltages of the first two frames by less than 0.4 mV at typ.
-* KLU takes about a third off the run against the default Sparse solver,
-* which the load and factor of some 7200 equations dominate. It breaks
-* .noise, so it stays out of the decks that have one.
+* KLU takes a quarter off the run against the default Sparse solver and
+* moved no held output by more than 0.07 mV at typ. It breaks .noise, so it
+* stays out of the decks that have one.
 .option reltol=1e-3 klu
 .save v(xchan.shutter_hv) v(sample) v(held)
 + v(xchan.mem0) v(xchan.mem1) v(xchan.mem2) v(xchan.mem3) v(xchan.mem4)

@@ -308,9 +308,36 @@ table.
      - 0.3039
 
 The worst window of each kernel moved by 0.005 mV or less, except the
-lowpass's, which moved by 0.024 mV, and the model's agreement stayed at
-0.1435 %. The times are wall times of single-threaded runs on the shared
+lowpass's, which moved by 0.024 mV. No held output moved by more than
+0.07 mV and no signal by more than 0.04 mV, and the model's agreement
+stayed at 0.1435 %. The times are wall times of single-threaded runs on the shared
 machine, and the Sparse command took 33.3 min of user and system time
 under /usr/bin/time. Neither larger itl4 nor the breakpoint lever of
 section 8 is taken. KLU breaks .noise, so the noise deck of the
 characterisation and the noise bench keep the Sparse solver.
+
+The kernel command's other steps were timed on the same two runs from the
+run folder's file times. The characterisation took 2.0 and 2.5 min, with
+the pixel deck the longest at 53 to 63 s, then mismatch_multiplier.sp at 15
+to 22 s, the transconductor at 15 to 20 s and the multiplier at 14 to 16 s.
+The model's two runs took 8 s in all. Neither is cut. The pixel deck's
+0.5 ns step limit (the tran step) is the one lever left there, and it was
+not measured.
+
+15. Configurations side by side in CI
+-------------------------------------
+
+.ci/run starts signoff/multiplier.toml and signoff/summer.toml with -j 1
+each beside signoff/conv.toml with -j 6, so that the three runs hold the 8
+cores between them. The channel's run ends on its three kernel commands,
+one core each, so six cores are enough for it. Each run writes its own
+folder (build/signoff/NAME) and log (build/NAME.signoff.txt), and the logs
+are printed in the order of the configurations once each run has ended. A
+non-zero exit or a last line other than SIGNOFF PASS or SIGNOFF OPEN of any
+run fails CI. The script ends by printing the wall time and the user and
+system time of all its children from bash's `times`. Its logic was checked
+on a temporary copy in which `signoff` was a stub that printed a chosen
+verdict and exit code, with a pass, a FAIL with exit 1, a garbled verdict
+and an empty log with exit 0, an OPEN, an ERROR with exit 2 and a PASS with
+exit 1, which exited 0 only for the pass and the OPEN. .ci/run itself was
+not run, so the whole run's time with KLU is not measured.
