@@ -261,12 +261,13 @@ The deck has 7205 equations. The channel holds 888 MOS devices, of which
 the nine extracted multipliers hold 612, and 6252 extracted capacitors.
 Every PSP device is evaluated at every iteration, so the load of the
 devices takes two thirds of the analysis and the factor and solve of the
-matrix most of the rest. ngspice chose its Sparse 1.3 solver, because the
-kit's .spiceinit leaves KLU unselected.
+matrix most of the rest. This ngspice build uses its Sparse 1.3 solver
+unless a deck asks for KLU, and neither signoff's nor the kit's .spiceinit
+does.
 
-Between 2.0 and 4.0 us the run accepts 1833 points. Ten of them fall on the
-corners of the coefficient sources (two at each slot boundary) and four on
-an edge of the digital clock, while 1113 fall within 2 ns after a corner of
+Between 2.0 and 4.0 us the run accepts 1833 points. Ten of them fall on
+PWL corners (the coefficient sources at four slot boundaries and one change
+of the photocurrents) and four on an edge of the digital clock, while 1113 fall within 2 ns after a corner of
 a bridge ramp. Each edge of a sequencer line costs 55 to 60 points in the
 3 ns after its bridge starts to ramp, while the kit buffers, the level
 shifters and the 150 to 200 fF lines switch, and about one point a
