@@ -317,7 +317,18 @@ under /usr/bin/time. Neither larger itl4 nor the breakpoint lever of
 section 8 is taken. KLU breaks .noise, so the noise deck of the
 characterisation and the noise bench keep the Sparse solver.
 
-The kernel command's other steps were timed on the same two runs from the
+The kernel command with KLU and the pixel deck of the characterisation
+started from a supply ramp (model notes, section 8) was then run at
+slow_cold on 2026-12-21 with the code of commit a33d754 and six to seven
+runs on the 8 cores. Its deck took 26.5 min against 31 min in the local
+.ci/run of commit 6d893e4, the characterisation 4.4 min and the model 10 s,
+31.0 min in all against 37.3 min. The kernel errors were 0.7566 % (Roberts),
+0.3971 % (Sobel), 0.5832 % (Laplace) and 1.9347 % (lowpass), against 0.76,
+0.40, 0.58 and 1.94 % before, and the agreement 0.0784 %. The bar of 30
+minutes a corner is met at typical and missed by a minute at slow_cold on
+this load.
+
+The kernel command's other steps were timed on the two typical runs from the
 run folder's file times. The characterisation took 2.0 and 2.5 min, with
 the pixel deck the longest at 53 to 63 s, then mismatch_multiplier.sp at 15
 to 22 s, the transconductor at 15 to 20 s and the multiplier at 14 to 16 s.
