@@ -332,9 +332,11 @@ The kernel command's other steps were timed on the two typical runs from the
 run folder's file times. The characterisation took 2.0 and 2.5 min, with
 the pixel deck the longest at 53 to 63 s, then mismatch_multiplier.sp at 15
 to 22 s, the transconductor at 15 to 20 s and the multiplier at 14 to 16 s.
-The model's two runs took 8 s in all. Neither is cut. The pixel deck's
-0.5 ns step limit (the tran step) is the one lever left there, and it was
-not measured.
+The model's two runs took 8 s in all and are not cut. The pixel deck ran
+with a step limit of 0.5 ns, its tran step, which is now the kernel deck's
+5 ns. Run alone from a scratch copy of the decks, the pixel block then took
+45 s in place of 84 s at typical and 60 s in place of 91 s at slow_cold,
+and the dark levels moved by 0.04 mV or less (model notes, section 8).
 
 15. Configurations side by side in CI
 -------------------------------------

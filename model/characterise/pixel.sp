@@ -1,8 +1,7 @@
 * pixel.sp  storage levels of the pixels and the replica
 * ----------------------------------------------------------------------------
-* CPU time: typ 84 s, and 81 s at ss, -40 C, VDDA 3.6 V (wall time in
-* `signoff sim signoff/conv.toml characterise` on a shared machine,
-* 2026-12-21)
+* CPU time: typ 45 s, slow_cold 60 s (the pixel block alone from a scratch
+* copy of the decks under `signoff sim`, on a shared machine, 2026-12-21)
 
 * ---- supplies and bias -------------------------------------------------------
 * The supplies ramp from zero as in the channel's benches, because the
@@ -99,13 +98,15 @@ xld8a ia8 ia8 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
 xld8b ib8 ib8 0 0 sg13_hv_nmos w=32u l=3.5u ng=4
 
 * ---- run -----------------------------------------------------------------------
-* From zero with the pixels held at reset until the first frame.
+* From zero with the pixels held at reset until the first frame. The step
+* limit is the kernel deck's 5 ns. At 0.5 ns the deck took 84 s in place of
+* 45 s at typ and the dark levels differed by 0.04 mV or less.
 .control
 save v(shutter_hv) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8)
 + v(mem0) v(mem1) v(mem2) v(mem3) v(mem4) v(mem5) v(mem6) v(mem7) v(mem8) v(memr)
 set wr_singlescale
 set wr_vecnames
-tran 0.5n $&pixel_stop uic
+tran 5n $&pixel_stop uic
 wrdata pixel.dat v(shutter_hv) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8)
 + v(mem0) v(mem1) v(mem2) v(mem3) v(mem4) v(mem5) v(mem6) v(mem7) v(mem8) v(memr)
 .endc
