@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * kernel.sp  kernel RMS error of the whole channel
 * ----------------------------------------------------------------------------
-* CPU time: typ 23.4 min, slow_cold 26.5 min for 29.2 us simulated, drawn
-* blocks extracted, against 31.2 min at typ before the KLU solver (wall time
-* of the deck in `signoff sim signoff/conv.toml kernel` on a shared
-* machine, 2026-12-21)
+* CPU time: typ 23.4 min, slow_cold 26.5 min, fast_hot 29.0 min for 29.2 us
+* simulated, drawn blocks extracted, against 31.2 min at typ before the KLU
+* solver (wall time of the deck in `signoff sim signoff/conv.toml kernel`
+* on a shared machine, 2026-12-21)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -13,9 +13,10 @@ corner's models and the leaf cells, and SIGNOFF_DIR is the run folder. Every
 step runs one after another, because a command counts as one core.
 
 CPU time: 26.1 min at typ (the deck 23.4 min, the characterisation 2.5 min,
-the model 8 s) against 33.3 min before the deck's KLU solver, and 31.0 min
-at slow_cold (the deck 26.5 min, the characterisation 4.4 min), wall time
-of `signoff sim signoff/conv.toml kernel` on a shared machine, 2026-12-21.
+the model 8 s) against 33.3 min before the deck's KLU solver, 31.0 min at
+slow_cold (the deck 26.5 min) and 31.9 min at fast_hot (the deck 29.0 min),
+wall time of `signoff sim signoff/conv.toml kernel` on a shared machine,
+2026-12-21.
 """
 import argparse
 import os

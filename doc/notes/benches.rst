@@ -319,14 +319,55 @@ characterisation and the noise bench keep the Sparse solver.
 
 The kernel command with KLU and the pixel deck of the characterisation
 started from a supply ramp (model notes, section 8) was then run at
-slow_cold on 2026-12-21 with the code of commit a33d754 and six to seven
-runs on the 8 cores. Its deck took 26.5 min against 31 min in the local
-.ci/run of commit 6d893e4, the characterisation 4.4 min and the model 10 s,
-31.0 min in all against 37.3 min. The kernel errors were 0.7566 % (Roberts),
-0.3971 % (Sobel), 0.5832 % (Laplace) and 1.9347 % (lowpass), against 0.76,
-0.40, 0.58 and 1.94 % before, and the agreement 0.0784 %. The bar of 30
-minutes a corner is met at typical and missed by a minute at slow_cold on
-this load.
+slow_cold and fast_hot on 2026-12-21 with the code of commit a33d754 and six
+to seven runs on the 8 cores, with the results in the following table. The
+times before are those of the local .ci/run of commit 6d893e4, and the
+errors before are those of the model notes, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Deck (min)
+     - Command (min)
+     - Roberts (%)
+     - Sobel (%)
+     - Laplace (%)
+     - Lowpass (%)
+   * - slow_cold, before
+     - 31
+     - 37.3
+     - 0.76
+     - 0.40
+     - 0.58
+     - 1.94
+   * - slow_cold, KLU
+     - 26.5
+     - 31.0
+     - 0.7566
+     - 0.3971
+     - 0.5832
+     - 1.9347
+   * - fast_hot, before
+     - 33
+     - 36.9
+     - 1.47
+     - 1.22
+     - 1.58
+     - 3.12
+   * - fast_hot, KLU
+     - 29.0
+     - 31.9
+     - 1.4729
+     - 1.2215
+     - 1.5813
+     - 3.1170
+
+The agreement was 0.0784 % at slow_cold and 0.1469 % at fast_hot. The bar of
+30 minutes a corner is met at typical and missed by one to two minutes at
+the other corners on this load, of which the 5 ns step limit of the pixel
+deck below takes back about half a minute.
 
 The kernel command's other steps were timed on the two typical runs from the
 run folder's file times. The characterisation took 2.0 and 2.5 min, with
