@@ -665,7 +665,9 @@ windows.
 The first slot of a frame reads about 0.17 mV higher per selected copy
 unit than the later slots (16 units for Roberts, 8 for Sobel), whatever the
 signal, and the model has no such term, so the Roberts residue of the
-kernel bench is the first slot's. The first slot is the only one whose
+kernel bench is the first slot's. At fast_hot the kernel bench of the same
+day read a median residue of -2.82 mV on Roberts against +0.86, +0.15 and
+-0.99 mV on the other three, with Roberts again in the first slot. The first slot is the only one whose
 coefficients did not change just before its column enable, because they
 were set at the end of the previous frame and held through reset,
 integration and the freeze. Every later slot follows a coefficient change
