@@ -737,7 +737,7 @@ place of 53 to 63 s, because the 1.45 us of start ran at the deck's 0.5 ns
 step limit, and the whole characterisation 151 s. The step limit is now the
 kernel deck's 5 ns. The pixel block alone then took 45 s at typ and 60 s at
 slow_cold, the pixel dark level moved by -0.006 and -0.040 mV, the follower
-gain by less than 0.002 % and its curvature by 0.01 and 0.12 %. The
-characterise bench was not repeated at ss, -40 C, VDDA 3.6 V with the
-5 ns limit.
+gain by less than 0.002 % and its curvature by 0.01 and 0.12 %. At ss,
+-40 C, VDDA 3.6 V the pixel block alone ran with the 5 ns limit too, but
+the whole characterise bench was not repeated there.
 
