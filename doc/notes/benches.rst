@@ -299,3 +299,188 @@ settling to 113 ns, but the zero slot after the Roberts slot still falls
 the copies still selected, needs a look of its own. The design is left
 unchanged, and settle_overshoot fails at fast_hot until the summer and the
 multiplier are redrawn for it.
+
+15. Solver of the kernel deck
+-----------------------------
+
+The kernel deck's first 4 us (power-up, the dark frame and the first slot
+of the next frame) were counted at typical with the drawn multiplier and
+summer extracted, one variant a run, through `signoff sim` of a scratch
+copy of signoff/conv.toml whose command bench writes the deck as the kernel
+bench does, stops it at 4 us and adds `rusage all` after the run. The
+runs were made on 2026-12-21 from commit 8de1829 on a machine shared with
+other simulations, which moved the CPU time of two identical runs by up to
+13 %. The counts are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Variant
+     - CPU time (s)
+     - Load (s)
+     - Factor and solve (s)
+     - Iterations
+     - Accepted points
+     - Rejected points
+   * - deck as it stood, Sparse 1.3 solver
+     - 179.0
+     - 120.0
+     - 47.7
+     - 12022
+     - 2475
+     - 737
+   * - `.option klu`
+     - 121.0
+     - 95.4
+     - 14.8
+     - 12192
+     - 2494
+     - 749
+   * - `.option klu itl4=30`
+     - 136.2
+     - 108.3
+     - 18.0
+     - 12192
+     - 2494
+     - 749
+
+The deck has 7205 equations. The channel holds 888 MOS devices, of which
+the nine extracted multipliers hold 612, and 6252 extracted capacitors.
+Every PSP device is evaluated at every iteration, so the load of the
+devices takes two thirds of the analysis and the factor and solve of the
+matrix most of the rest. This ngspice build uses its Sparse 1.3 solver
+unless a deck asks for KLU, and neither signoff's nor the kit's .spiceinit
+does.
+
+Between 2.0 and 4.0 us the run accepts 1833 points. Ten of them fall on
+PWL corners (the coefficient sources at four slot boundaries and one change
+of the photocurrents) and four on an edge of the digital clock, while 1113 fall within 2 ns after a corner of
+a bridge ramp. Each edge of a sequencer line costs 55 to 60 points in the
+3 ns after its bridge starts to ramp, while the kit buffers, the level
+shifters and the 150 to 200 fF lines switch, and about one point a
+nanosecond after that. 980 steps are shorter than 0.1 ns. A larger itl4
+changes no count, so the rejected points come from the truncation error
+test and not from Newton failures.
+
+KLU is taken, in the deck's own options. The stored and held voltages of
+the window move by at most 0.024 mV against the Sparse run. The whole
+kernel command at typical was run before and after (`signoff sim
+signoff/conv.toml kernel --corner typ`, 2026-12-21, the deck from commit
+8de1829 with and without the option), with the results in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Solver
+     - Deck (min)
+     - Command (min)
+     - Roberts (%)
+     - Sobel (%)
+     - Laplace (%)
+     - Lowpass (%)
+   * - Sparse 1.3
+     - 31.2
+     - 33.3
+     - 0.3998
+     - 0.3782
+     - 0.4952
+     - 0.3034
+   * - KLU
+     - 23.4
+     - 26.1
+     - 0.3998
+     - 0.3783
+     - 0.4953
+     - 0.3039
+
+The worst window of each kernel moved by 0.005 mV or less, except the
+lowpass's, which moved by 0.024 mV. No held output moved by more than
+0.07 mV and no signal by more than 0.04 mV, and the model's agreement
+stayed at 0.1435 %. The times are wall times of single-threaded runs on the shared
+machine, and the Sparse command took 33.3 min of user and system time
+under /usr/bin/time. Neither larger itl4 nor the breakpoint lever of
+section 8 is taken. KLU breaks .noise, so the noise deck of the
+characterisation and the noise bench keep the Sparse solver.
+
+The kernel command with KLU and the pixel deck of the characterisation
+started from a supply ramp (model notes, section 8) was then run at
+slow_cold and fast_hot on 2026-12-21 with the code of commit a33d754 and six
+to seven runs on the 8 cores, with the results in the following table. The
+times before are those of the local .ci/run of commit 6d893e4, and the
+errors before are those of the model notes, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Deck (min)
+     - Command (min)
+     - Roberts (%)
+     - Sobel (%)
+     - Laplace (%)
+     - Lowpass (%)
+   * - slow_cold, before
+     - 31
+     - 37.3
+     - 0.76
+     - 0.40
+     - 0.58
+     - 1.94
+   * - slow_cold, KLU
+     - 26.5
+     - 31.0
+     - 0.7566
+     - 0.3971
+     - 0.5832
+     - 1.9347
+   * - fast_hot, before
+     - 33
+     - 36.9
+     - 1.47
+     - 1.22
+     - 1.58
+     - 3.12
+   * - fast_hot, KLU
+     - 29.0
+     - 31.9
+     - 1.4729
+     - 1.2215
+     - 1.5813
+     - 3.1170
+
+The agreement was 0.0784 % at slow_cold and 0.1469 % at fast_hot. The bar of
+30 minutes a corner is met at typical and missed by one to two minutes at
+the other corners on this load, of which the 5 ns step limit of the pixel
+deck below takes back about half a minute.
+
+The kernel command's other steps were timed on the two typical runs from the
+run folder's file times. The characterisation took 2.0 and 2.5 min, with
+the pixel deck the longest at 53 to 63 s, then mismatch_multiplier.sp at 15
+to 22 s, the transconductor at 15 to 20 s and the multiplier at 14 to 16 s.
+The model's two runs took 8 s in all and are not cut. The pixel deck ran
+with a step limit of 0.5 ns, its tran step, which is now the kernel deck's
+5 ns. Run alone from a scratch copy of the decks, the pixel block then took
+45 s in place of 84 s at typical and 60 s in place of 91 s at slow_cold,
+and the dark levels moved by 0.04 mV or less (model notes, section 8).
+
+16. Configurations side by side in CI
+-------------------------------------
+
+.ci/run starts signoff/multiplier.toml and signoff/summer.toml with -j 1
+each beside signoff/conv.toml with -j 6, so that the three runs hold the 8
+cores between them. The channel's run ends on its three kernel commands,
+one core each, so six cores are enough for it. Each run writes its own
+folder (build/signoff/NAME) and log (build/NAME.signoff.txt), and the logs
+are printed in the order of the configurations once each run has ended. A
+non-zero exit or a last line other than SIGNOFF PASS or SIGNOFF OPEN of any
+run fails CI. The script ends by printing the wall time and the user and
+system time of all its children from bash's `times`. Its logic was checked
+on a temporary copy in which `signoff` was a stub that printed a chosen
+verdict and exit code, with a pass, a FAIL with exit 1, a garbled verdict
+and an empty log with exit 0, an OPEN, an ERROR with exit 2 and a PASS with
+exit 1, which exited 0 only for the pass and the OPEN. .ci/run itself was
+not run, so the whole run's time with KLU is not measured.
