@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * input_path.sp  one input path from storage node to SUM
 * ----------------------------------------------------------------------------
-* CPU time: typ 136 s, slow_cold 143 s, fast_hot 125 s (schematic, wall time of one
-* run among up to eight on 8 cores, signoff sim of 2026-12-21)
+* CPU time: typ 185 s, slow_cold 194 s, fast_hot 210 s, ss_cold_3v6 203 s
+* (schematic, multiplier_probes = 1, wall time of one run among about six on
+* 8 cores, signoff sim of commit 28fc63d, 2026-12-21)
 
 .include $ROOT/build/input_path/multiplier_load.spice
 

@@ -11,7 +11,12 @@ Crossings of the operating ranges
 The sign-off corners tie process, supply and temperature together. The
 crossings below are points inside the specification's ranges that no corner
 reaches, and signoff/crossings/crossings.toml runs each block's shortest
-testbench there. `make crossings` runs them outside CI.
+testbench there. `make crossings` runs them outside CI. It also runs the
+kernel and settle testbenches at ff_hot_3v0 and ss_cold_3v6, where the gain
+drift and the resistor corners stack, and judges them on the
+specification's kernel error and settling limits. The input_path testbench
+runs there with --schematic and multiplier_probes = 1, because its margin
+rows probe the multiplier's devices by name.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +201,32 @@ The following table gives the worst figure of each bench at each crossing.
      - -1.19
      - +0.72
      - -0.46
+
+The input_path figures above predate the rsil section of R_F. With the
+section (commit 28fc63d, `signoff sim signoff/crossings/crossings.toml
+input_path --schematic --at multiplier_probes=1`, 2026-12-21) the worst gain
+errors are given in the following table, and the copy and return-mirror
+margins are unchanged to 1 mV (Gain drift of the 2/gm share, design notes,
+section 7). The kernel and settle testbenches were not run at the crossings
+with the section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - tt_wcs
+     - tt_bcs
+     - ss_bcs
+     - ff_wcs
+   * - gain error of one input path, worst weight (%)
+     - +1.54
+     - -1.79
+     - +1.75
+     - -1.13
+     - -1.19
+     - +1.95
 
 3. Failures at the crossings
 ----------------------------
