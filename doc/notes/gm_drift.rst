@@ -122,9 +122,10 @@ rsil's thermal node plays no part. Both make thermal noise in .noise: at
 1 MHz the rppd part gives 19.58 nV/sqrt(Hz), 1.006 times 4kTR, and the rsil
 part 5.85 nV/sqrt(Hz), 1.000 times 4kTR. At 1 kHz the rsil part reads 1.022
 times 4kTR, the flicker share of its model at 50 uA. The same deck at the
-first attempt's 1/88.8 um and 1/308 um gave the same coefficients.
+first attempt's 1/88.8 um and 1/308 um gave the same coefficients. The deck
+is the following.
 
-.. code-block:: none
+::
 
    * resistor temperature check, rppd and rsil at the feedback geometry
    .param iload = 50u
