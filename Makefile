@@ -62,6 +62,11 @@ $(EXTRACTED)/%_merged.spice: $(LAYOUT)/%.gds ip/%.spice tools/merge_parallel.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) tools/merge_parallel.py $(EXTRACTED)/$*.spice $@
 
+layout-png: layout
+	for block in $(BLOCKS); do \
+	    klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
+	done
+
 # ---- input_path loads ----------------------------------------------------------
 loads: $(BUILD)/input_path/multiplier_load.spice
 
@@ -69,17 +74,12 @@ $(BUILD)/input_path/multiplier_load.spice: $(EXTRACTED)/multiplier_merged.spice 
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/load_diodes.py $< $@
 
-layout-png: layout
-	for block in $(BLOCKS); do \
-	    klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
-	done
-
 # ---- crossings -----------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI. input_path probes
-# devices by name, so it runs on the schematics.
+# the multiplier's devices by name, so it runs on the schematics.
 crossings: all
 	signoff sim signoff/crossings/crossings.toml pixel summer level_shifter freeze -j 4 --out $(BUILD)/crossings/blocks
-	signoff sim signoff/crossings/crossings.toml input_path --schematic -j 4 --out $(BUILD)/crossings/input_path
+	signoff sim signoff/crossings/crossings.toml input_path --schematic --at multiplier_probes=1 -j 4 --out $(BUILD)/crossings/input_path
 	signoff sim signoff/crossings/crossings.toml kernel settle --corner ff_hot_3v0,ss_cold_3v6 -j 4 --out $(BUILD)/crossings/kernel
 	cat $(BUILD)/crossings/blocks/spec/table.md $(BUILD)/crossings/input_path/spec/table.md \
 	    $(BUILD)/crossings/kernel/spec/table.md > $(BUILD)/crossings/table.md
