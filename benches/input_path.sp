@@ -21,8 +21,8 @@
 .param vh = {vdd}
 
 * Device probes of the multiplier need its schematic, since the extraction
-* renumbers the devices. The copy, cascode and return-mirror margins are
-* therefore read only with multiplier_probes = 1 and --schematic.
+* renumbers the devices. The copy and return-mirror margins are therefore
+* read only with multiplier_probes = 1 and --schematic.
 .param multiplier_probes = 0
 
 * ---- supplies --------------------------------------------------------------
