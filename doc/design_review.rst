@@ -234,3 +234,121 @@ form.
      - low
      - The steering switches and dump diodes are removed.
      - integration_power_mw of the power bench
+
+4. Review of the completed specification
+----------------------------------------
+
+The completed channel was read again from its netlists, layouts, benches,
+waveforms and pending list, and its kernel and settle benches were run at
+the two worst crossings. The work beyond the specification was then read by
+a reviewer who had no part in it. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - At ff, 125 C, VDDA 3.0 V with bcs resistors one input path's gain
+       is -3.32 % and the freeze bench's full-white lowpass reads -3.99 %
+       against 4 %. The 2/gm share drifts about -0.025 %/K and does not
+       follow the rppd corners, and the sign-off corners stack both.
+     - high
+     - R_F carries an rsil section that gives it the temperature
+       coefficient of the 2/gm share (gm drift design notes).
+     - input_path_gain at every corner, kernel_error_margin at every
+       corner, `make crossings`
+   * - 20
+     - A full-scale step of the settle bench overshoots by about half of
+       the step at fast_hot and reaches 2.89 V at ff, 125 C, 3.0 V.
+     - medium
+     - Not mended. The cause is a summer that slews against the 1.2 pF of
+       the drawn multipliers on SUM and a return mirror that turns on about
+       50 ns after the direct copies (bench notes, section 14). Each trial
+       that reaches the cause needs a redrawn summer or multiplier, and the
+       row stays pending with its figures and attempts.
+     - settle_overshoot and settling at every corner, `make crossings`
+   * - 21
+     - The phase margin derived from the closed-loop response to VZERO
+       reads 2 to 5 degrees high.
+     - medium
+     - The summer's inverting gate is a pin of its own, which the channel
+       ties to SUM, and the summer bench breaks the loop there.
+     - summer_phase_margin at every corner on the extracted summer, and
+       the Miller fault
+   * - 22
+     - The summer bench's SUM load and the input_path bench's load diodes
+       were typed from the multiplier.
+     - low
+     - The summer bench loads SUM with the multiplier cell itself, nine in
+       parallel, and input_path loads its other paths with the multiplier's
+       input side, written from its extracted netlist at build time.
+     - summer_phase_margin and input_path_gain after any redraw of the
+       multiplier
+   * - 23
+     - CI ran 46 minutes on 8 cores against the aim of 30, with the kernel
+       command as the critical path and the configurations one after
+       another.
+     - medium
+     - The kernel deck runs on the KLU solver (bench notes, section 15),
+       and .ci/run runs the multiplier's and the summer's configurations
+       beside the channel's and prints the wall and CPU time of the run.
+     - CPU time in each bench's header and the wall and CPU time that
+       .ci/run prints
+   * - 24
+     - About -1.2 mV (typ) and -2.8 mV (fast_hot) on the Roberts slot and
+       up to 8 mV on the saturated pixel's window are not explained by the
+       model.
+     - low
+     - The Roberts residue belongs to the first slot of a frame, whichever
+       kernel it converts (model notes, section 7). The model is not
+       changed, and the saturated pixel's window is not explained yet.
+     - model_agreement at every corner
+   * - 25
+     - The flow's slew, capacitance and fanout violations did not count in
+       logic_violations.
+     - low
+     - The flow report counts them.
+     - logic_violations, tests of the flow report
+   * - 26
+     - The input_path bench referred the path current to a plain rppd of
+       its own, which cannot see a change of R_F.
+     - high
+     - R_F is one subcircuit (feedback), which the summer and the bench
+       both use.
+     - input_path_gain
+   * - 27
+     - An rsil section cannot bring the path within +-1.0 %, because rsil
+       spreads +-14 % over its corners against rppd's +-10 %.
+     - medium
+     - The goal for the rsil section is +-1.5 % with the section centred.
+       The constant-gm tail bias was not built.
+     - input_path_gain and the crossings
+   * - 28
+     - A dark CDS frame cannot show that the storage nodes return after the
+       reset read.
+     - medium
+     - Not built yet. The CDS mode is later work.
+     - none yet, listed in signoff/pending
+   * - 29
+     - The CDS frame and the coefficient shifters do not fit the CPU
+       budget as first planned.
+     - medium
+     - Not built yet. Each addition takes back its own cost.
+     - none yet
+   * - 30
+     - A bare latch cannot drive the bit-3 coefficient lines in time.
+     - low
+     - Not built yet. The coefficient shadow register is later work.
+     - none yet
+   * - 31
+     - The characterisation's pixel deck stopped at ss, -40 C, 3.6 V with
+       "timestep too small", so the kernel bench had no model figure there.
+     - medium
+     - The pixel characterisation starts from a supply ramp and runs at
+       the kernel deck's step limit (model notes, section 8).
+     - kernel bench at ss_cold_3v6 through `make crossings`
