@@ -333,7 +333,7 @@ a reviewer who had no part in it. The findings are listed below.
        reset read.
      - medium
      - Not built yet. The CDS mode is later work.
-     - none yet, listed in signoff/pending
+     - none yet
    * - 29
      - The CDS frame and the coefficient shifters do not fit the CPU
        budget as first planned.
