@@ -306,32 +306,37 @@ the testbench holds SUM at the zero level. The gains come within 0.001 % of
 those computed in attempt 2, which confirms the scaling. In the channel the
 section moves only R_F, so the kernel error follows the path's gain.
 
-The kernel testbench ran once with the section, at fast_hot with
---schematic (`signoff sim signoff/conv.toml kernel --corner fast_hot
---schematic`, commit 28fc63d, 2026-12-21), and its deck took 30.3 minutes.
-The following table gives the kernel RMS errors.
+The kernel testbench ran with the section at fast_hot and slow_cold with
+--schematic (`signoff sim signoff/conv.toml kernel --corner CORNER
+--schematic`, commit 28fc63d, 2026-12-21), and its deck took 30.3 and 28.3
+minutes. The following table gives the kernel RMS errors.
 
 .. list-table::
    :header-rows: 1
 
    * - Kernel
-     - Kernel RMS error
+     - fast_hot
+     - slow_cold
    * - Roberts
      - 1.07 %
+     - 0.45 %
    * - Sobel
      - 1.00 %
+     - 0.26 %
    * - Laplace
      - 1.28 %
+     - 0.40 %
    * - lowpass
      - 1.60 %
+     - 1.05 %
 
-Every kernel is inside the 2.0 % of the row kernel_error_margin at
-fast_hot, and the lowpass has come down from the first cut's 3.14 % on the
-schematic. The same run gave a model agreement of 0.32 %, against 0.15 %
+Every kernel is inside the 2.0 % of the row kernel_error_margin at both
+corners, and the lowpass has come down from the first cut's 3.14 % at
+fast_hot and 1.70 % at slow_cold on the schematic. The same run gave a model agreement of 0.32 %, against 0.15 %
 before the section, because the model's lowpass reads 1.91 %. Its cause
 was not looked into, and the figure still meets the specification's
-0.5 %. The row was not run at typ or slow_cold, nor on the extracted
-channel, which needs the summer drawn with the section.
+0.5 %. The row was not run at typ, nor on the extracted channel, which
+needs the summer drawn with the section.
 
 8. Failures met in the input_path testbench
 -------------------------------------------
