@@ -332,10 +332,10 @@ minutes. The following table gives the kernel RMS errors.
 
 Every kernel is inside the 2.0 % of the row kernel_error_margin at both
 corners, and the lowpass has come down from the first cut's 3.14 % at
-fast_hot and 1.70 % at slow_cold on the schematic. The same run gave a model agreement of 0.32 %, against 0.15 %
+fast_hot and 1.70 % at slow_cold on the schematic. The fast_hot run gave a model agreement of 0.32 %, against 0.15 %
 before the section, because the model's lowpass reads 1.91 %. Its cause
 was not looked into, and the figure still meets the specification's
-0.5 %. The row was not run at typ, nor on the extracted channel, which
+0.5 %. At slow_cold the agreement is 0.08 %. The row was not run at typ, nor on the extracted channel, which
 needs the summer drawn with the section.
 
 8. Failures met in the input_path testbench
