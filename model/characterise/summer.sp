@@ -5,6 +5,13 @@
 
 .include $ROOT/benches/converter.inc
 
+* ---- solver --------------------------------------------------------------------
+* At ss, -40 C and 3.6 V the first operating point reported a singular matrix
+* on the two nodes inside R_F, which join resistor bodies only, and only gmin
+* stepping went on. A 1 TOhm shunt from every node (1.2 pA at the zero
+* level) gives them a conductance from the start.
+.option rshunt=1e12
+
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}
 vvddd  vddd   0 {vddd}
