@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * freeze.sp  frozen storage levels of a dark and a full-white frame
 * ----------------------------------------------------------------------------
-* CPU time: fast_hot 8.1 min, slow_cold 8.3 min (wall time of each run in the
-* local .ci/run of commit edb7cbf on 8 loaded cores)
+* CPU time: fast_hot 7.7 min, slow_cold 7.6 min (wall time of each run in the
+* local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

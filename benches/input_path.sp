@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * input_path.sp  one input path from storage node to SUM
 * ----------------------------------------------------------------------------
-* CPU time: typ 185 s, slow_cold 194 s, fast_hot 210 s, ss_cold_3v6 203 s
-* (schematic, multiplier_probes = 1, wall time of one run among about six on
-* 8 cores, signoff sim of commit 28fc63d, 2026-12-21)
+* CPU time: 3.6 min a corner (wall time in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs); typ 185 s,
+* slow_cold 194 s, fast_hot 210 s and ss_cold_3v6 203 s with multiplier_probes = 1
+* (schematic, signoff sim of commit 28fc63d)
 
 .include $ROOT/build/input_path/multiplier_load.spice
 

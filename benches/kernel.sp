@@ -4,7 +4,9 @@
 * CPU time: typ 23.4 min, slow_cold 26.5 min, fast_hot 29.0 min for 29.2 us
 * simulated, drawn blocks extracted, against 31.2 min at typ before the KLU
 * solver (wall time of the deck in `signoff sim signoff/conv.toml kernel`
-* on a shared machine, 2026-12-21)
+* on a shared machine, 2026-12-21); the whole kernel command took 31.9, 33.5
+* and 31.9 min in the local .ci/run of commit c358a87 on 8 cores shared with
+* crossing runs
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

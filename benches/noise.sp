@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * noise.sp  output noise of the whole channel, lowpass kernel
 * ----------------------------------------------------------------------------
-* CPU time: typ 1.6 min, slow_cold 0.9 min, fast_hot 1.5 min (wall time of each
-* run in the local .ci/run of commit edb7cbf on 8 loaded cores)
+* CPU time: typ 1.5 min, slow_cold 0.8 min, fast_hot 1.7 min (wall time of each
+* run in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * offset.sp  output offset of the whole channel in a dark frame
 * ----------------------------------------------------------------------------
-* CPU time: 58 s a sample at typ alone, 2.1 min a sample on average with eight
-* runs at once (local .ci/run of commit edb7cbf, 63 min for the 30), against
-* 146 to 160 s when it started from a supply ramp
+* CPU time: 58 s a sample at typ alone, 2.2 min a sample on average with the
+* other benches running (66 min for the 30 in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs),
+* against 146 to 160 s when it started from a supply ramp
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

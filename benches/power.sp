@@ -1,8 +1,7 @@
 * ----------------------------------------------------------------------------
 * power.sp  supply power of the whole channel, all blocks on
 * ----------------------------------------------------------------------------
-* CPU time: typ 2.7 min (wall time in the local .ci/run of commit edb7cbf on 8
-* loaded cores)
+* CPU time: typ 2.7 min (wall time in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

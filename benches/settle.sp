@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * settle.sp  settling of the whole channel after column enable
 * ----------------------------------------------------------------------------
-* CPU time: typ 7.3 min, slow_cold 7.6 min, fast_hot 6.6 min (ngspice alone on
-* the deck of commit fbbe382, 2026-12-21, 8 loaded cores)
+* CPU time: typ 9.5 min, slow_cold 9.8 min, fast_hot 9.4 min (wall time in the
+* local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing
+* runs); 6.6 to 7.6 min with ngspice alone on the deck of commit fbbe382
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * summer.sp  summing amplifier loop gain and output linearity
 * ----------------------------------------------------------------------------
-* CPU time with the schematic summer and multipliers: typ 0.8 min, slow_cold
-* 5.4 min, fast_hot 2.5 min a run (signoff sim --schematic, 2026-12-21)
+* CPU time: typ 6 s, slow_cold 18 s, fast_hot 6 s a run, and 12 to 14 s at
+* 3.0 V (wall time in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs)
 
 .include $ROOT/ip/bias.spice
 .include $ROOT/benches/converter.inc

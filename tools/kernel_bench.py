@@ -16,7 +16,8 @@ CPU time: 26.1 min at typ (the deck 23.4 min, the characterisation 2.5 min,
 the model 8 s) against 33.3 min before the deck's KLU solver, 31.0 min at
 slow_cold (the deck 26.5 min) and 31.9 min at fast_hot (the deck 29.0 min),
 wall time of `signoff sim signoff/conv.toml kernel` on a shared machine,
-2026-12-21.
+2026-12-21; 31.9, 33.5 and 31.9 min at typ, slow_cold and fast_hot in the
+local .ci/run of commit c358a87 on 8 cores shared with crossing runs.
 """
 import argparse
 import os
