@@ -24,7 +24,7 @@ injection and droop cancel without correlated double sampling.
  PDR ───────► replica ──memr──────────┘ (inn of all nine)      W_i[3:0], S_i    │ SUM
                  ▲                                                              ▼
  RST_N SHUTTER   │ VDDA-level lines                              VZERO ──► summer ──► OUT
- SINK_EN COL_EN ─┴─ level_shifter ×4 ◄── sequencer (VDDD)                   (R_F 25 kOhm)
+ SINK_EN COL_EN ─┴─ level_shifter ×4 ◄── sequencer (VDDD)          (R_F 25 kOhm, rppd + rsil)
  IBIAS ──► bias ──► vbn vbp vbt vcasn vcasp vpark
 ```
 
@@ -35,49 +35,64 @@ figure over the corners that the row names, and its source: the channel
 with the drawn multiplier and summer extracted and the other blocks as
 schematics, a schematic bench, the real-number model, the sequencer RTL, or
 the routed sequencer. Every figure comes from the local run of `.ci/run` on
-a clean clone of commit 6d893e4 (2026-12-21), which exited 0 with
-signoff/conv.toml, signoff/multiplier.toml and signoff/summer.toml each in
-SIGNOFF PASS. `signoff run signoff/conv.toml --release` on a clean clone of
-commit 38b4481, whose code is that of 6d893e4, also ended in SIGNOFF PASS.
+a clean clone of commit c358a87 (2026-12-21), which exited 0 with
+signoff/multiplier.toml in SIGNOFF PASS and signoff/conv.toml and
+signoff/summer.toml in SIGNOFF OPEN, the open items being those of
+signoff/pending: the overshoot row and the halved Miller capacitor, which
+the loop gain read at a real break no longer catches.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| kernel_error_typ | at most 3 % | 0.40 % (Roberts), 0.38 % (Sobel), 0.50 % (Laplace), 0.30 % (lowpass) | typ, extracted |
-| kernel_error | at most 4 % | 3.12 % (lowpass, fast_hot); 1.94 % at slow_cold | every corner, extracted |
-| settling | at most 200 ns | 164.2 ns | fast_hot (typ 128.9, slow_cold 134.5), extracted |
+| kernel_error_typ | at most 3 % | 0.41 % (Roberts), 0.37 % (Sobel), 0.49 % (Laplace), 0.40 % (lowpass) | typ, extracted |
+| kernel_error | at most 4 % | 1.60 % (lowpass, fast_hot); 1.09 % at slow_cold | every corner, extracted |
+| settling | at most 200 ns | 165.1 ns | fast_hot (typ 129.4, slow_cold 133.9), extracted |
 | storage_swing | at least 0.5 V | 1.33 V | slow_cold, schematic |
 | storage_linearity | at most 2 % | 0.10 % | slow_cold, schematic |
-| offset_sigma | at most 12 mV | 9.58 mV (30 samples, Laplace) | typ, extracted |
-| noise | at most 2 mV | 0.95 mV (estimate, .noise plus kTC) | slow_cold at 125 C, extracted |
+| offset_sigma | at most 12 mV | 9.53 mV (30 samples, Laplace) | typ, extracted |
+| noise | at most 2 mV | 0.96 mV (estimate, .noise plus kTC) | slow_cold at 125 C, extracted |
 | power | at most 4 mW | 2.08 mW; 1.06 mW while integrating | typ, extracted |
-| model_agreement | at most 0.5 % | 0.15 % at fast_hot (typ 0.14 %, slow_cold 0.09 %) | every corner, model against extracted |
-| summer_phase_margin | at least 60 deg | 65.4 deg | fast_hot, extracted |
-| summer_linearity | at most 2 % | 0.0027 % | fast_hot at 3.0 V, extracted |
+| model_agreement | at most 0.5 % | 0.23 % at fast_hot (typ 0.14 %, slow_cold 0.08 %) | every corner, model against extracted |
+| summer_phase_margin | at least 60 deg | 74.2 deg, loop broken at the inverting gate | fast_hot (typ 88.6, slow_cold 101.5), extracted |
+| summer_linearity | at most 2 % | 0.0023 % | fast_hot at 3.0 V, extracted |
 | level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold, schematic |
 | level_shift_delay_3v6 | at most 12.5 ns | 1.97 ns | slow_cold at 3.6 V, schematic |
 | logic_failures, logic_checks | 0 failures, at least 1 check | 0 of 571 (model) and 0 of 595 (RTL alone) | RTL and model under Verilator |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | logic_setup_slack, logic_hold_slack | at least 0 | 18.05 ns (slow), 0.087 ns (fast), 5 % derate | routed |
-| logic_violations | 0 | 0 | routed |
+| logic_violations | 0 | 0 routing, antenna, slew, capacitance or fanout violations | routed |
 | storage_droop (stretch) | at most 20 mV | 0.32 mV | fast_hot, schematic |
-| model_error_noisy (stretch) | at most 1.5 % | 2.95 % (lowpass, fast_hot), not met at the corners; 0.54 % at typ | model, seed 1 |
+| model_error_noisy (stretch) | at most 1.5 % | 1.51 % (lowpass, fast_hot), missed by 0.01 %; 0.54 % at typ, 1.24 % at slow_cold | model, seed 1 |
 | freeze_replica_shift (project row) | within 3 mV | -0.24 mV | fast_hot, extracted |
-| freeze_lowpass_error (project row) | within 4 % | -3.57 % | fast_hot, extracted |
+| freeze_lowpass_error (project row) | within 4 % | +1.85 % (slow_cold), -1.22 % (fast_hot) | extracted |
 | model_multiplier_gain (project row) | within 1 % | -0.25 % | typ, model with the extracted multiplier |
+| input_path_gain (project row) | within 1.5 % | -1.39 % (fast_hot), +1.32 % (slow_cold), +0.46 % (typ) | one input path, extracted multiplier and schematic transconductor |
+| kernel_error_margin (project row) | at most 2 % | 1.60 % (lowpass, fast_hot) | every corner, extracted |
+| settle_overshoot (project row) | at most 10 % | 60.1 % (typ), 58.8 % (slow_cold), 57.1 % (fast_hot), **missed**, pending | extracted |
 
-The drawn multiplier passes DRC, LVS and its weight-error row (0.21 % at
-fast_hot against 0.35 %) in signoff/multiplier.toml, and the drawn summer
-passes DRC, LVS and its phase-margin row (65.4 deg at fast_hot) in
-signoff/summer.toml. The sequencer takes 15807 um2 of core (394 cells)
-after the stock OpenROAD flow. The four planted faults are caught. The run
-took 198 CPU minutes (46 minutes on 8 cores), over the 180 of the plan's
-budget; this is listed in signoff/pending.
+R_F carries an rsil section (8.3 % of R_F) whose temperature coefficient
+follows the 2/gm share of the transconductors' R_eff, so one input path's
+gain, which drifted from +2.85 % at slow_cold to -3.18 % at fast_hot, now
+stays within 1.4 % at the three corners, and the kernel error at fast_hot
+falls from 3.12 % to 1.60 %. At the crossings of the ranges the path
+reaches +1.95 % and -1.79 % (doc/crossings.rst), because the rppd and rsil
+corners still spread it, and the kernel error at ff, 125 C, 3.0 V is 1.43 %.
 
-The four kernel errors at each corner, on the transistors and on the model,
-the power in each phase of the frame and the model's records are in the
-datasheet, doc/datasheet.rst, which also gives the pins, the sequence and
-timing, the blocks and the layouts. Items that are not met stand in
-`signoff/pending`, which CI prints.
+The drawn multiplier passes DRC, LVS and its weight-error row in
+signoff/multiplier.toml, and the drawn summer passes DRC, LVS and its
+phase-margin row (74.2 deg at fast_hot) in signoff/summer.toml. The
+sequencer takes 15807 um2 of core (394 cells) after the stock OpenROAD
+flow. Four of the five planted faults are caught; the halved Miller
+capacitor reads 62.4 deg at fast_hot and stays a listed miss, and a
+nulling resistor drawn a tenth as long (46.9 deg) is caught. The run took
+49.1 minutes of wall time and 251 CPU minutes on 8 cores, while runs of
+`make crossings` shared the machine at low priority; CPU time over the plan's
+180 minutes is listed in signoff/pending.
+
+The four kernel errors at each corner and at two crossings, on the
+transistors and on the model, the power in each phase of the frame and the
+model's records are in the datasheet, doc/datasheet.rst, which also gives
+the pins, the sequence and timing, the blocks and the layouts. Items that
+are not met stand in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -108,8 +123,10 @@ the specification. `make signoff` runs it in full. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. The kit is taken from `$PDK_ROOT`
 (ihp-sg13g2). CI runs `.ci/run`, which installs what it uses, runs
-`make test` and `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`.
+`make test`, runs `signoff run` on the channel's configuration with six
+cores and on the multiplier's and the summer's beside it with one core
+each, prints `signoff/pending`, and ends with the wall and CPU time of the
+run.
 
 ## Layout of the repository
 
@@ -126,5 +143,5 @@ The following table lists the folders.
 | tools/ | stimulus generators and measurement code |
 | tb/ | the directed sequencer bench, the logic bench and the reset test |
 | tests/ | pytest tests, test cases (tests/cases) and planted faults |
-| signoff/ | sign-off configurations (channel, drawn multiplier, drawn summer), locked limits, the pending list, and the crossings configuration that `make crossings` runs outside CI |
+| signoff/ | sign-off configurations (channel, drawn multiplier, drawn summer), locked limits, the pending list, and the crossings configuration that `make crossings` runs outside CI (block benches, and the kernel and settle benches at ff_hot_3v0 and ss_cold_3v6) |
 | doc/ | datasheet, design review and design notes |
