@@ -243,7 +243,9 @@ subcircuit a file in ip/. ip/channel.spice instantiates them.
    * - summer
      - 1
      - Miller two-stage amplifier with a PMOS input pair, 40 uA and 120 uA
-       stages, 25 kOhm rppd feedback with 0.45 pF cap_cmim across it
+       stages, 25 kOhm feedback of 23.0 kOhm rppd and a 2.07 kOhm rsil
+       section with 0.45 pF cap_cmim across it; the inverting gate is a
+       pin of its own (gate), which the channel ties to SUM
    * - level_shifter
      - 4
      - hv NMOS pull-downs, 1/2 um cross-coupled hv PMOS keepers, input
@@ -264,12 +266,14 @@ and every channel testbench simulates their extracted layouts.
 ----------
 
 The figures below come from the local run of `.ci/run` on a clean clone of
-commit 6d893e4 (2026-12-21), with the multiplier and the summer extracted
+commit c358a87 (2026-12-21), with the multiplier and the summer extracted
 and the other blocks as schematics, unless a table says otherwise. That
-run exited 0 with signoff/conv.toml, signoff/multiplier.toml and
-signoff/summer.toml each in SIGNOFF PASS and every planted fault caught.
-`signoff run signoff/conv.toml --release` on a clean clone of commit
-38b4481, whose code is that of 6d893e4, also ended in SIGNOFF PASS. The
+run exited 0 with signoff/multiplier.toml in SIGNOFF PASS and
+signoff/conv.toml and signoff/summer.toml in SIGNOFF OPEN. The open items
+are those of signoff/pending: the overshoot row, which no design has met
+yet, and the halved Miller capacitor, which the loop gain read at a real
+break no longer catches. Every row of the specification is met. No
+release run was made with this design. The
 sources are named in the tables: extracted (the channel with both drawn
 blocks extracted), schematic, model (the real-number model with parameters
 from block simulations at the same corner), RTL, or routed (the sequencer
@@ -291,17 +295,17 @@ worst figure over the corners that the row names.
      - Source
    * - kernel RMS error, typical
      - 3 %
-     - 0.50 % (Laplace)
+     - 0.49 % (Laplace)
      - typ
      - extracted
    * - kernel RMS error, every corner
      - 4 %
-     - 3.12 % (lowpass)
+     - 1.60 % (lowpass)
      - fast_hot
      - extracted
    * - settling to 1 % after column enable
      - 200 ns
-     - 164.2 ns
+     - 165.1 ns
      - fast_hot
      - extracted
    * - storage-node linear swing
@@ -316,12 +320,12 @@ worst figure over the corners that the row names.
      - schematic
    * - output offset sigma, Laplace, 30 samples
      - 12 mV
-     - 9.58 mV (mean -4.3 mV)
+     - 9.53 mV
      - typ
      - extracted
    * - output noise, lowpass (estimate)
      - 2 mV
-     - 0.95 mV, of which 0.35 mV sampled kTC
+     - 0.96 mV, of which 0.35 mV sampled kTC
      - slow_cold at 125 C
      - extracted
    * - power, every block on
@@ -331,17 +335,17 @@ worst figure over the corners that the row names.
      - extracted
    * - model agreement, largest over the four kernels
      - 0.5 %
-     - 0.15 % (typ 0.14 %, slow_cold 0.09 %)
+     - 0.23 % (typ 0.14 %, slow_cold 0.08 %)
      - fast_hot
      - model against extracted
    * - summer phase margin with its loads
      - at least 60 deg
-     - 65.4 deg
+     - 74.2 deg, loop broken at the inverting gate
      - fast_hot
      - extracted
    * - summer deviation from a line, 0.5 to 2.5 V
      - 2 %
-     - 0.0027 %
+     - 0.0023 %
      - fast_hot at 3.0 V
      - extracted
    * - level shifter delay
@@ -374,7 +378,8 @@ worst figure over the corners that the row names.
      - 0.087 ns
      - fast library
      - routed
-   * - sequencer routing and antenna violations
+   * - sequencer routing, antenna, slew, capacitance and fanout
+       violations
      - 0
      - 0
      - none
@@ -386,7 +391,8 @@ worst figure over the corners that the row names.
      - schematic
    * - model kernel RMS error with noise and mismatch (stretch)
      - 1.5 %
-     - 2.95 % (lowpass); 0.54 % at typ, 2.19 % at slow_cold
+     - 1.51 % (lowpass), missed by 0.01 %; 0.54 % at typ, 1.24 % at
+       slow_cold
      - fast_hot
      - model, seed 1
 
@@ -407,14 +413,30 @@ The project adds the rows of the following table to the specification's.
      - extracted
    * - lowpass error of a full-white frame after 30 ms
      - within 4 %
-     - -3.57 %
-     - fast_hot
+     - +1.85 % at slow_cold, -1.22 % at fast_hot
+     - both
      - extracted
    * - model lowpass gain error, characterised multiplier
      - within 1 %
      - -0.25 %
      - typ
      - model, extracted multiplier
+   * - gain error of one input path, w = +15, -15, +8, -8, +1
+     - within 1.5 %
+     - -1.39 % at fast_hot, +1.32 % at slow_cold, +0.46 % at typ
+     - every corner
+     - extracted multiplier, schematic transconductor
+   * - kernel RMS error with half of the specification's margin
+     - 2 %
+     - 1.60 % (lowpass)
+     - fast_hot
+     - extracted
+   * - overshoot of a full-scale step, in percent of the step
+     - 10 %
+     - 60.1 % at typ, 58.8 % at slow_cold, 57.1 % at fast_hot, missed
+       and pending
+     - every corner
+     - extracted
 
 5.2 Kernel error
 ~~~~~~~~~~~~~~~~
@@ -435,68 +457,83 @@ model with the parameters of the same corner.
      - Lowpass
    * - typ (tt, 3.3 V, 27 C)
      - extracted
+     - 0.41
+     - 0.37
+     - 0.49
+     - 0.40
+   * - typ (tt, 3.3 V, 27 C)
+     - model
+     - 0.55
+     - 0.34
+     - 0.52
+     - 0.36
+   * - typ (tt, 3.3 V, 27 C)
+     - model, noise and mismatch (seed 1)
      - 0.40
      - 0.38
-     - 0.50
-     - 0.30
-   * - typ (tt, 3.3 V, 27 C)
-     - model
+     - 0.43
      - 0.54
-     - 0.35
-     - 0.52
+   * - slow_cold (ss, 3.0 V, -40 C)
+     - extracted
+     - 0.45
      - 0.27
-   * - typ (tt, 3.3 V, 27 C)
+     - 0.38
+     - 1.09
+   * - slow_cold (ss, 3.0 V, -40 C)
+     - model
+     - 0.51
+     - 0.26
+     - 0.37
+     - 1.01
+   * - slow_cold (ss, 3.0 V, -40 C)
      - model, noise and mismatch (seed 1)
      - 0.43
-     - 0.28
-     - 0.41
-     - 0.54
-   * - slow_cold (ss, 3.0 V, -40 C)
-     - extracted
-     - 0.76
-     - 0.40
-     - 0.58
-     - 1.94
-   * - slow_cold (ss, 3.0 V, -40 C)
-     - model
-     - 0.80
-     - 0.39
-     - 0.57
-     - 1.85
-   * - slow_cold (ss, 3.0 V, -40 C)
-     - model, noise and mismatch (seed 1)
-     - 0.71
-     - 0.49
-     - 0.61
-     - 2.19
-   * - fast_hot (ff, 3.6 V, 125 C)
-     - extracted
-     - 1.47
-     - 1.22
-     - 1.58
-     - 3.12
-   * - fast_hot (ff, 3.6 V, 125 C)
-     - model
-     - 1.62
+     - 0.32
+     - 0.36
      - 1.24
-     - 1.71
-     - 3.24
+   * - fast_hot (ff, 3.6 V, 125 C)
+     - extracted
+     - 1.04
+     - 1.01
+     - 1.26
+     - 1.60
+   * - fast_hot (ff, 3.6 V, 125 C)
+     - model
+     - 1.27
+     - 1.01
+     - 1.37
+     - 1.69
    * - fast_hot (ff, 3.6 V, 125 C)
      - model, noise and mismatch (seed 1)
-     - 1.55
-     - 1.13
-     - 1.61
-     - 2.95
+     - 1.16
+     - 1.03
+     - 1.31
+     - 1.51
+   * - ff_hot_3v0 (ff, 3.0 V, 125 C, bcs)
+     - extracted
+     - 1.05
+     - 0.64
+     - 1.07
+     - 1.43
+   * - ff_hot_3v0 (ff, 3.0 V, 125 C, bcs)
+     - model
+     - 1.11
+     - 0.64
+     - 1.21
+     - 1.44
 
 The model's agreement, the largest difference of its kernel RMS error
-from the transistors' over the four kernels, is 0.14 % at typ (Roberts),
-0.09 % at slow_cold (lowpass) and 0.15 % at fast_hot (Roberts), against
-the specification's 0.5 %. The worst single window misses by 6.4 mV at typical (Roberts), 29.8 mV at
-slow_cold and 49.4 mV at fast_hot (both on the lowpass). The input_path
-bench (`signoff sim signoff/conv.toml input_path --schematic`, 2026-12-21)
-shows the gain of one input path 3.0 % high at slow_cold and 2.9 % low at
-fast_hot, from the gm share of R_eff that the rppd of R_F does not track,
-and the corner figures are largest on the full-white lowpass window.
+from the transistors' over the four kernels, is 0.14 % at typ, 0.08 % at
+slow_cold and 0.23 % at fast_hot (Roberts), against the specification's
+0.5 %. The crossing rows come from `signoff sim
+signoff/crossings/crossings.toml kernel --corner ff_hot_3v0` of
+2026-12-21 (commit c358a87, agreement 0.14 %). At ss_cold_3v6 the first
+such run stopped in the characterisation's summer deck on a singular
+matrix inside R_F, which the deck now avoids (model notes); its figures
+are in doc/crossings.rst. The rsil section of R_F follows the temperature
+drift of the pairs' 2/gm share, which took the lowpass from 3.12 % to
+1.60 % at fast_hot and from 1.94 % to 1.09 % at slow_cold. One input
+path's gain stays within 1.4 % at the three corners (input_path bench).
 
 .. image:: kernel_typ.png
 
@@ -592,7 +629,9 @@ multiplier bit a ratio error.
 The records that are too long for CI run on the model through
 `make records` at the three corners, with the parameters that the
 characterise bench measures at each (2026-12-21, about 27 minutes on two
-cores). They are given in the following table.
+cores, commit 6d893e4). They were made before R_F gained its rsil section
+and were not run again, so their corner figures still carry the gain drift
+that the section removes. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -678,11 +717,12 @@ table, from the same CI run.
      - weight error at most 0.35 %: 0.11 % typ, 0.07 % slow_cold, 0.21 %
        fast_hot
    * - summer
-     - 102.8 x 45.4 um
-     - 4671 um2
-     - input pair and mirror load each ABBA between dummies
-     - phase margin at least 60 deg: 78.7 deg typ, 90.3 deg slow_cold,
-       65.4 deg fast_hot
+     - 97.9 x 49.7 um
+     - 4863 um2
+     - input pair and mirror load each ABBA between dummies; R_F as a
+       straight rppd part and two rsil segments
+     - phase margin at least 60 deg, loop broken at the gate pin:
+       88.6 deg typ, 101.5 deg slow_cold, 74.2 deg fast_hot
    * - sequencer
      - 162.4 x 162.4 um die, 15807 um2 core
      - 6399 um2 of 394 cells (59 flip-flops)
@@ -692,9 +732,9 @@ table, from the same CI run.
 
 The weight error is the largest deviation of the change in SUM current from
 zero to full input from w times a quarter of the input change, over
-w = -15..15, in percent of the ideal at \|w\| = 15. One extracted multiplier
-puts 115.8 fF on SUM at typ and 117.1 fF at slow_cold, and the summer
-testbench loads SUM with nine of the larger. The sequencer's parasitics
+w = -15..15, in percent of the ideal at \|w\| = 15. The summer testbench
+loads SUM with the extracted multiplier itself, nine in parallel, and breaks
+the loop between SUM and the gate pin with Middlebrook's double injection. The sequencer's parasitics
 come from the kit's one RC corner at both libraries, and it has no LVS,
 because the flow's own LVS target fails as installed.
 
@@ -725,7 +765,7 @@ netlists that signoff gives them.
        in each phase
    * - settle
      - whole channel, lines from kit buffers
-     - settle_ns for each slot
+     - settle_ns and overshoot_pct for each slot
    * - pixel
      - pixel and replica with level shifters
      - swing_v, nonlinearity_pct, droop_mv
@@ -742,7 +782,8 @@ netlists that signoff gives them.
      - whole channel with PWL lines, 30 ms of integration
      - replica_shift_mv, lowpass_error_pct
    * - summer
-     - summer with its loads
+     - summer with the extracted multiplier (m = 9) on SUM and the
+       converter on OUT, loop broken at the gate pin
      - phase_margin_deg, nonlinearity_pct
    * - level_shifter
      - level shifter with its load
@@ -762,8 +803,10 @@ netlists that signoff gives them.
      - the stock OpenROAD flow and timing at the slow and fast libraries
      - setup_slack_ns, hold_slack_ns, violations
    * - input_path
-     - one transconductor, multiplier and the bias block
-     - gain error, offset, settling and headroom of one input
+     - one transconductor, multiplier and the bias block, with the
+       feedback cell as the reference of the current
+     - gain_error_pct once per weight, offset, settling and headroom of
+       one input
    * - characterise (command)
      - the block characterisation alone, for the model's records
      - none
@@ -800,7 +843,11 @@ signoff applies to a copy of the project.
      - Caught by
    * - summer_miller_halved
      - the summer's Miller capacitor halved in schematic and layout
-     - summer_phase_margin
+     - not caught: 62.4 deg at fast_hot, listed in signoff/pending
+   * - summer_nulling_short
+     - the summer's nulling resistor drawn a tenth as long in schematic
+       and layout
+     - summer_phase_margin (46.9 deg at fast_hot)
    * - multiplier_copy_short
      - a 4-unit multiplier copy drawn as 3 units in schematic and layout
      - model_multiplier_gain
@@ -819,8 +866,10 @@ with the pixels tracking, plus the sampled kTC of the photodiode reset and
 the storage capacitor of the pixels and the replica, referred to the output
 with the lowpass weights. It counts the pixels' own noise twice.
 
-The whole CI run of commit 6d893e4 took 198 CPU minutes (11881 s of user and
-system time under /usr/bin/time) and 46 minutes on 8 cores. The kernel
-command took 36 to 37 minutes a corner, of which the deck took 31 to 33,
-and the 30 offset samples 53 minutes in all. This is over the 180 CPU
-minutes of the plan's budget, and is listed in signoff/pending.
+The whole CI run of commit c358a87 took 251 CPU minutes (15060 s of user and
+system time) and 49.1 minutes on 8 cores, while runs of `make crossings`
+shared the machine at low priority. The kernel command took 31.9 to
+33.5 minutes a corner, and 26.1 minutes at typ on its own with the deck on
+the KLU solver, against 33.3 minutes before (bench notes, section 15). The
+CPU time is over the 180 minutes of the plan's budget, and is listed in
+signoff/pending.
