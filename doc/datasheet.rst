@@ -629,7 +629,7 @@ multiplier bit a ratio error.
 The records that are too long for CI run on the model through
 `make records` at the three corners, with the parameters that the
 characterise bench measures at each (2026-12-21, about 27 minutes on two
-cores, commit 6d893e4). They were made before R_F gained its rsil section
+cores). They were made before R_F gained its rsil section
 and were not run again, so their corner figures still carry the gain drift
 that the section removes. They are given in the following table.
 
