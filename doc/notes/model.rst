@@ -741,3 +741,19 @@ gain by less than 0.002 % and its curvature by 0.01 and 0.12 %. At ss,
 -40 C, VDDA 3.6 V the pixel block alone ran with the 5 ns limit too, but
 the whole characterise bench was not repeated there.
 
+
+9. Singular matrix inside R_F at ss_cold_3v6
+--------------------------------------------
+
+With R_F drawn as an rppd part and two rsil segments, the kernel bench at
+ss, -40 C, VDDA 3.6 V stopped in the characterisation's summer deck
+(`signoff sim signoff/crossings/crossings.toml kernel settle --corner
+ff_hot_3v0,ss_cold_3v6`, commit c358a87, 2026-12-21). ngspice reported a
+singular matrix on the two nodes inside R_F, which join resistor bodies
+only, in the first operating point of each DC sweep, and went on through
+dynamic gmin stepping. The deck itself ran to its end, but tools/characterise.py
+takes any singular matrix as a failure, so the command exited 1. The summer
+deck now sets `.option rshunt=1e12`, a 1 TOhm shunt from every node that
+draws 1.2 pA at the zero level, and the same deck then ran without the
+warning (one ngspice run in that run's folder). The deck's figures at the
+sign-off corners are unchanged by a current of that size.
