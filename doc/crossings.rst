@@ -67,16 +67,16 @@ rows probe the multiplier's devices by name.
 2. Results
 ----------
 
-The figures below come from three `signoff sim
-signoff/crossings/crossings.toml` runs on 2026-12-21, with the
-multiplier's 8/3.5 um units (multiplier notes, section 6) and the
-summer's load of nine such multipliers: one of the pixel, summer and level
-shifter benches, one of the freeze bench, and one of input_path with
---schematic (it probes devices by name). The first two simulate the drawn
-multiplier and summer extracted, with parallel fingers merged; input_path
-ran on the schematics. The storage nodes of input_path sit at the dark
-level of a replica pixel at the same crossing (bench notes, section 13).
-The following table gives the worst figure of each bench at each crossing.
+The figures below come from `signoff sim signoff/crossings/crossings.toml`
+runs of commit c358a87 on 2026-12-21, with R_F's rsil section and the
+summer's gate pin, run as `make crossings` runs them: one of the pixel,
+summer, level shifter and freeze benches, and one of input_path with
+--schematic and multiplier_probes = 1 (it probes the multiplier's devices by
+name). The first simulates the drawn multiplier and summer extracted, with
+parallel fingers merged, and input_path ran on the schematics. The storage
+nodes of input_path sit at the dark level of a replica pixel at the same
+crossing (bench notes, section 13). The following table gives the worst
+figure of each bench at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -105,22 +105,22 @@ The following table gives the worst figure of each bench at each crossing.
      - 0.105
      - 0.145
      - 0.060
-   * - summer phase margin (deg)
+   * - summer phase margin, loop broken at the gate pin (deg)
      - at least 60
+     - 102.8
+     - 73.1
+     - 97.2
+     - 79.6
+     - 82.9
      - 90.3
-     - 65.1
-     - 85.0
-     - 71.8
-     - 76.3
-     - 77.7
    * - summer nonlinearity (%)
      - at most 2
      - 0.0007
-     - 0.0027
-     - 0.0010
-     - 0.0017
-     - 0.0013
+     - 0.0023
+     - 0.0009
      - 0.0015
+     - 0.0013
+     - 0.0012
    * - level shifter delay (ns)
      - at most 12.5
      - 1.97
@@ -138,21 +138,21 @@ The following table gives the worst figure of each bench at each crossing.
      - 1.830
      - 2.509
    * - gain error of one input path, worst of w = +15, -15, +8, -8, +1 (%)
-     - none
-     - +3.25
-     - -3.32
-     - +1.71
-     - -0.52
-     - +1.06
-     - -0.55
+     - goal within 1.5
+     - +1.53
+     - -1.77
+     - +1.73
+     - -1.12
+     - -1.17
+     - +1.93
    * - settling of one input path, worst weight (ns)
      - none
-     - 107.7
-     - 142.9
-     - 125.2
-     - 122.2
-     - 111.1
-     - 142.4
+     - 173.6
+     - 142.8
+     - 173.0
+     - 166.2
+     - 148.2
+     - 142.3
    * - tail margin (V)
      - at least 0
      - 0.295
@@ -168,7 +168,7 @@ The following table gives the worst figure of each bench at each crossing.
      - 0.307
      - 0.206
      - 0.217
-     - 0.287
+     - 0.288
    * - return mirror margin (V)
      - at least 0
      - 0.199
@@ -194,39 +194,76 @@ The following table gives the worst figure of each bench at each crossing.
      - -0.16
      - -0.11
    * - freeze lowpass error (%)
-     - within 4
-     - +3.48
-     - -3.99
-     - +1.82
-     - -1.19
-     - +0.72
-     - -0.46
+     - goal within 2
+     - +2.10
+     - -1.69
+     - +2.28
+     - -1.44
+     - -1.50
+     - +2.34
 
-The input_path figures above predate the rsil section of R_F. With the
-section (commit 28fc63d, `signoff sim signoff/crossings/crossings.toml
-input_path --schematic --at multiplier_probes=1`, 2026-12-21) the worst gain
-errors are given in the following table, and the copy and return-mirror
-margins are unchanged to 1 mV (Gain drift of the 2/gm share, design notes,
-section 7). The kernel and settle testbenches were not run at the crossings
-with the section.
+Before the rsil section the gain error of one input path read +3.25 % at
+ss_cold_3v6 and -3.32 % at ff_hot_3v0, and the freeze lowpass error +3.48 %
+and -3.99 % (the runs that this document gave before the section, on the
+same day). The section brings the hot, low-supply
+crossing within both goals. At the wcs crossings the path and the freeze
+lowpass stay 0.2 to 0.4 % outside them, because the rsil section follows
+temperature but the rppd and rsil corners still move R_F against R_S
+(Gain drift of the 2/gm share, design notes). This is listed in
+signoff/pending as gm_drift_margin.
+
+2.1 Kernel and settle benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kernel and settle benches run at the two crossings where the gain
+drift and the resistor corners stack, because the kernel command takes
+about half an hour a crossing. The following table gives their figures
+from `signoff sim signoff/crossings/crossings.toml kernel settle --corner
+ff_hot_3v0,ss_cold_3v6` of commit c358a87 (2026-12-21), with the drawn
+blocks extracted. The kernel errors are RMS over the 16 windows, in percent
+of full scale.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ss_cold_3v6
+     - Limit
      - ff_hot_3v0
-     - tt_wcs
-     - tt_bcs
-     - ss_bcs
-     - ff_wcs
-   * - gain error of one input path, worst weight (%)
-     - +1.54
-     - -1.79
-     - +1.75
-     - -1.13
-     - -1.19
-     - +1.95
+     - ss_cold_3v6
+   * - kernel RMS error, Roberts (%)
+     - at most 4
+     - 1.05
+     - stopped
+   * - kernel RMS error, Sobel (%)
+     - at most 4
+     - 0.64
+     - stopped
+   * - kernel RMS error, Laplace (%)
+     - at most 4
+     - 1.07
+     - stopped
+   * - kernel RMS error, lowpass (%)
+     - at most 4
+     - 1.43
+     - stopped
+   * - model agreement (%)
+     - at most 0.5
+     - 0.14
+     - stopped
+   * - settling, worst slot (ns)
+     - at most 200, goal 150
+     - 165.8
+     - 131.3
+   * - overshoot, worst slot (% of the step)
+     - at most 10
+     - 43.4
+     - 58.7
+
+At ss_cold_3v6 the kernel command stopped in the characterisation's summer
+deck, before the model ran (section 3.4), so that run gave no kernel error
+there. The settle bench ran at both crossings. The rising full-scale step
+overshoots at both, as at the sign-off corners (signoff/pending), and
+settling stays within 200 ns but over the 150 ns goal at ff_hot_3v0.
 
 3. Failures at the crossings
 ----------------------------
@@ -261,3 +298,13 @@ inside the project row's 4 % by 0.01 %. The replica's shift there is
 -0.21 mV, so the figure is almost all the path's gain drift, which reads
 -3.32 % in input_path at the same crossing (finding 10 of the review of the
 first cut; pending as gm_drift_margin).
+With the rsil section it reads -1.69 % there, and the largest figure,
++2.34 %, moves to ff_wcs.
+
+3.4 Characterisation stopped at ss_cold_3v6
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With R_F drawn as an rppd part and two rsil segments, the summer deck of
+the characterisation reported a singular matrix on the two nodes inside
+R_F at ss_cold_3v6, and the kernel command exited 1. The deck now shunts
+every node with 1 TOhm (model notes, section 9).
