@@ -293,12 +293,11 @@ signoff/pending.
 3.3 Freeze lowpass error at ff_hot_3v0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The freeze bench's lowpass error reads -3.99 % at ff, 125 C and VDDA 3.0 V,
-inside the project row's 4 % by 0.01 %. The replica's shift there is
--0.21 mV, so the figure is almost all the path's gain drift, which reads
--3.32 % in input_path at the same crossing (finding 10 of the review of the
-first cut; pending as gm_drift_margin).
-With the rsil section it reads -1.69 % there, and the largest figure,
+Before the rsil section the freeze bench's lowpass error read -3.99 % at ff,
+125 C and VDDA 3.0 V, inside the project row's 4 % by 0.01 %. The replica's
+shift there is -0.21 mV, so the figure was almost all the path's gain drift,
+which read -3.32 % in input_path at the same crossing (finding 10 of the
+review of the first cut). With the rsil section it reads -1.69 % there, and the largest figure,
 +2.34 %, moves to ff_wcs.
 
 3.4 Characterisation stopped at ss_cold_3v6
