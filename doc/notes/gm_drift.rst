@@ -379,3 +379,16 @@ same gains to 0.002 %. One transconductor and one multiplier with m = 8 in
 place of eight of each gave the same gains to 0.004 % in 98 s, but 45 uA
 more supply current than eight separate instances. That cause was not
 found, so m is not used.
+
+9. Drawn section
+----------------
+
+The summer draws the rsil section as two 0.5/75.45 um segments in series,
+and ip/feedback.spice carries the same two devices, so that the schematic
+and the extraction agree. The two segments read within 5 Ohm of the
+1/300 um section of the centring runs at every resistor corner and at -40,
+27 and 125 C (an ngspice DC run on the kit's models, 2026-12-21). With the
+drawn and extracted summer, the local .ci/run of commit c358a87 read one
+input path at +0.40 to +0.46 % at typ, +1.27 to +1.32 % at slow_cold and
+-1.28 to -1.39 % at fast_hot, and the lowpass kernel error at 0.40 %,
+1.09 % and 1.60 %, against 0.30 %, 1.94 % and 3.12 % before the section.
