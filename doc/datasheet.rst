@@ -868,8 +868,10 @@ with the lowpass weights. It counts the pixels' own noise twice.
 
 The whole CI run of commit c358a87 took 251 CPU minutes (15060 s of user and
 system time) and 49.1 minutes on 8 cores, while runs of `make crossings`
-shared the machine at low priority. The kernel command took 31.9 to
-33.5 minutes a corner, and 26.1 minutes at typ on its own with the deck on
-the KLU solver, against 33.3 minutes before (bench notes, section 15). The
-CPU time is over the 180 minutes of the plan's budget, and is listed in
+shared the machine at low priority, and that of commit f55f834, which
+reproduced every figure of this section, took 259 CPU minutes and
+49.5 minutes. The kernel command took 34.7 to 35.6 minutes a corner in the
+second run, and 26.1 minutes at typ on its own with the deck on the KLU
+solver, against 33.3 minutes before (bench notes, section 15). The CPU time
+is over the 180 minutes of the plan's budget, and is listed in
 signoff/pending.

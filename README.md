@@ -85,8 +85,10 @@ flow. Four of the five planted faults are caught; the halved Miller
 capacitor reads 62.4 deg at fast_hot and stays a listed miss, and a
 nulling resistor drawn a tenth as long (46.9 deg) is caught. The run took
 49.1 minutes of wall time and 251 CPU minutes on 8 cores, while runs of
-`make crossings` shared the machine at low priority; CPU time over the plan's
-180 minutes is listed in signoff/pending.
+`make crossings` shared the machine at low priority. The local run of
+`.ci/run` on a clean clone of commit f55f834 reproduced every figure of the
+table in 49.5 minutes and 259 CPU minutes. CPU time over the plan's 180
+minutes is listed in signoff/pending.
 
 The four kernel errors at each corner and at two crossings, on the
 transistors and on the model, the power in each phase of the frame and the
