@@ -233,23 +233,23 @@ of full scale.
    * - kernel RMS error, Roberts (%)
      - at most 4
      - 1.05
-     - stopped
+     - 0.67
    * - kernel RMS error, Sobel (%)
      - at most 4
      - 0.64
-     - stopped
+     - 0.43
    * - kernel RMS error, Laplace (%)
      - at most 4
      - 1.07
-     - stopped
+     - 0.62
    * - kernel RMS error, lowpass (%)
      - at most 4
      - 1.43
-     - stopped
+     - 1.04
    * - model agreement (%)
      - at most 0.5
      - 0.14
-     - stopped
+     - 0.09
    * - settling, worst slot (ns)
      - at most 200, goal 150
      - 165.8
@@ -259,9 +259,14 @@ of full scale.
      - 43.4
      - 58.7
 
-At ss_cold_3v6 the kernel command stopped in the characterisation's summer
-deck, before the model ran (section 3.4), so that run gave no kernel error
-there. The settle bench ran at both crossings. The rising full-scale step
+At ss_cold_3v6 the kernel command of that run stopped in the
+characterisation's summer deck (section 3.4). The ss_cold_3v6 column comes
+from the same command run again at commit aef7758, which mends the deck
+(`signoff sim signoff/crossings/crossings.toml kernel --corner
+ss_cold_3v6`, 2026-12-21). It took 68 minutes on a machine shared with a CI
+run, most of it in the characterisation's mismatch_multiplier deck, whose
+node sets do not follow the corner (model notes, section 8). The settle
+bench ran at both crossings. The rising full-scale step
 overshoots at both, as at the sign-off corners (signoff/pending), and
 settling stays within 200 ns but over the 150 ns goal at ff_hot_3v0.
 

@@ -521,16 +521,28 @@ model with the parameters of the same corner.
      - 0.64
      - 1.21
      - 1.44
+   * - ss_cold_3v6 (ss, 3.6 V, -40 C, wcs)
+     - extracted
+     - 0.67
+     - 0.43
+     - 0.62
+     - 1.04
+   * - ss_cold_3v6 (ss, 3.6 V, -40 C, wcs)
+     - model
+     - 0.76
+     - 0.41
+     - 0.60
+     - 0.98
 
 The model's agreement, the largest difference of its kernel RMS error
 from the transistors' over the four kernels, is 0.14 % at typ, 0.08 % at
 slow_cold and 0.23 % at fast_hot (Roberts), against the specification's
 0.5 %. The crossing rows come from `signoff sim
 signoff/crossings/crossings.toml kernel --corner ff_hot_3v0` of
-2026-12-21 (commit c358a87, agreement 0.14 %). At ss_cold_3v6 the first
-such run stopped in the characterisation's summer deck on a singular
-matrix inside R_F, which the deck now avoids (model notes); its figures
-are in doc/crossings.rst. The rsil section of R_F follows the temperature
+2026-12-21 (commit c358a87, agreement 0.14 %) and of the same command at
+ss_cold_3v6 (commit aef7758, agreement 0.09 %). The first run at
+ss_cold_3v6 stopped in the characterisation's summer deck on a singular
+matrix inside R_F, which the deck now avoids (model notes, section 9). The rsil section of R_F follows the temperature
 drift of the pairs' 2/gm share, which took the lowpass from 3.12 % to
 1.60 % at fast_hot and from 1.94 % to 1.09 % at slow_cold. One input
 path's gain stays within 1.4 % at the three corners (input_path bench).

@@ -755,5 +755,7 @@ dynamic gmin stepping. The deck itself ran to its end, but tools/characterise.py
 takes any singular matrix as a failure, so the command exited 1. The summer
 deck now sets `.option rshunt=1e12`, a 1 TOhm shunt from every node that
 draws 1.2 pA at the zero level, and the same deck then ran without the
-warning (one ngspice run in that run's folder). The deck's figures at the
-sign-off corners are unchanged by a current of that size.
+warning (one ngspice run in that run's folder). The whole kernel command
+then ran through at ss_cold_3v6 (commit aef7758, agreement 0.09 %), and the
+CI run of commit f55f834 gave the kernel and model figures of that of
+c358a87 at the three corners to 0.0001 %.

@@ -75,7 +75,8 @@ gain, which drifted from +2.85 % at slow_cold to -3.18 % at fast_hot, now
 stays within 1.4 % at the three corners, and the kernel error at fast_hot
 falls from 3.12 % to 1.60 %. At the crossings of the ranges the path
 reaches +1.95 % and -1.79 % (doc/crossings.rst), because the rppd and rsil
-corners still spread it, and the kernel error at ff, 125 C, 3.0 V is 1.43 %.
+corners still spread it. The kernel error is 1.43 % at ff, 125 C, 3.0 V and
+1.04 % at ss, -40 C, 3.6 V.
 
 The drawn multiplier passes DRC, LVS and its weight-error row in
 signoff/multiplier.toml, and the drawn summer passes DRC, LVS and its
