@@ -6,9 +6,9 @@ COSIM      := $(BUILD)/cosim
 RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 PYTHON     ?= python3
 
-.PHONY: all cosim stimulus layout extracted loads layout-png crossings test kernel signoff clean
+.PHONY: all cosim stimulus layout lef extracted loads layout-png crossings test kernel signoff clean
 
-all: cosim stimulus layout extracted loads
+all: cosim stimulus layout lef extracted loads
 
 # ---- bench stimulus ------------------------------------------------------------
 stimulus: $(BUILD)/kernel/stimulus.inc $(addprefix $(BUILD)/,$(addsuffix /stimulus.inc,settle offset power freeze))
@@ -50,6 +50,19 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 \
 	    || { tail -n 30 $*.log; exit 1; }
 	test -s $@ || { tail -n 30 $(LAYOUT)/$*.log; exit 1; }
+
+# Magic writes each block's LEF abstract from its GDS, and the pin check then
+# refuses a pin that has no clear square for a via on or above it.
+LEF        := $(BUILD)/lef
+
+lef: $(addprefix $(LEF)/,$(addsuffix .lef,$(BLOCKS)))
+
+$(LEF)/%.lef: $(LAYOUT)/%.gds layout/lef.tcl tools/lef_pins.py
+	mkdir -p $(LEF) && rm -f $@
+	cd $(LEF) && BLOCK=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lef.tcl) < /dev/null > $*.log 2>&1 \
+	    || { tail -n 30 $*.log; exit 1; }
+	test -s $@ || { tail -n 30 $(LEF)/$*.log; exit 1; }
+	$(PYTHON) tools/lef_pins.py $@ > $(LEF)/$*.pins.txt || { rm -f $@; exit 1; }
 
 # Magic extracts every finger as a device of its own, which made the whole
 # channel nearly three times slower per time point. The channel simulates the
