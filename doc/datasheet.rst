@@ -756,6 +756,172 @@ because the flow's own LVS target fails as installed.
 
 .. image:: sequencer_layout.png
 
+7.1 Abstracts
+~~~~~~~~~~~~~
+
+Every drawn block has a LEF abstract, build/lef/BLOCK.lef, which `make lef`
+writes with Magic from the block's GDS. It is a macro of CLASS BLOCK of the
+GDS's full size. Each pin is the port label's wire on the label's own layer,
+and every other piece of metal, the rest of the pin's net included, is an
+obstruction of its own shape, so the block can be routed over where it has
+no metal. The build refuses a pin that holds no clear 0.29 um square with
+nothing over it on the layer above, and signoff's lef check passes both
+abstracts below. The tables of sections 7.2 and 7.3 were written by
+`python3 tools/lef_pins.py build/lef/BLOCK.lef --describe layout/BLOCK.pins`
+on the abstracts that `make lef` built at commit 306df33 (2026-12-21). The
+directions and functions come from layout/BLOCK.pins, which follows the
+schematic, and the layer column names the layer from which each pin is
+reached.
+
+7.2 Multiplier abstract
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The multiplier is 156.80 x 184.62 um (28948 um2). Its pins are given in the
+following table, with the rectangle of each from the block's lower-left
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Rectangle (um)
+     - Function
+   * - ia
+     - input
+     - Metal3, from Metal4
+     - x 50.55 to 50.85, y 63.02 to 63.92
+     - current of the transconductor's side A, into a diode
+   * - ib
+     - input
+     - Metal3, from Metal4
+     - x 49.95 to 50.25, y 63.62 to 64.52
+     - current of the transconductor's side B, into a diode
+   * - w0
+     - input
+     - Metal3, from Metal4
+     - x 29.55 to 29.85, y 2.37 to 129.42
+     - weight bit 0 (1 unit), VDDA level
+   * - w1
+     - input
+     - Metal3, from Metal4
+     - x 28.95 to 29.25, y 2.97 to 130.02
+     - weight bit 1 (2 units), VDDA level
+   * - w2
+     - input
+     - Metal3, from Metal4
+     - x 28.35 to 28.65, y 3.57 to 130.62
+     - weight bit 2 (4 units), VDDA level
+   * - w3
+     - input
+     - Metal3, from Metal4
+     - x 27.75 to 28.05, y 4.17 to 131.22
+     - weight bit 3 (8 units), VDDA level
+   * - s
+     - input
+     - Metal3, from Metal4
+     - x 27.15 to 27.45, y 55.47 to 128.82
+     - weight sign (1 = negative), VDDA level
+   * - sum
+     - output
+     - Metal3, from Metal4
+     - x 54.15 to 54.45, y 105.07 to 180.92
+     - weighted current into the summing node
+   * - vbn
+     - input
+     - Metal3, from Metal4
+     - x 51.75 to 52.05, y 111.07 to 111.97
+     - NMOS bias of the return mirror's standby sinks
+   * - vcasn
+     - input
+     - Metal3, from Metal4
+     - x 52.95 to 53.25, y 32.67 to 111.97
+     - NMOS cascode bias
+   * - vcasp
+     - input
+     - Metal3, from Metal4
+     - x 52.35 to 52.65, y 168.07 to 168.97
+     - PMOS cascode bias of the return mirror
+   * - vpark
+     - input
+     - Metal3, from Metal4
+     - x 51.15 to 51.45, y 54.57 to 56.87
+     - parking level of unselected copy gates
+   * - vdda
+     - supply
+     - Metal3, from Metal4
+     - x 53.55 to 53.85, y 1.77 to 183.77
+     - analog supply
+   * - vss
+     - supply
+     - Metal3, from Metal4
+     - x 54.75 to 55.05, y 0.42 to 123.97
+     - ground
+
+7.3 Summer abstract
+~~~~~~~~~~~~~~~~~~~
+
+The summer is 97.88 x 49.68 um (4863 um2). Its pins are given in the
+following table, with the rectangle of each from the block's lower-left
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Rectangle (um)
+     - Function
+   * - sum
+     - inout
+     - Metal3, from Metal4
+     - x 4.02 to 64.23, y 25.73 to 26.13
+     - summing node: multiplier currents in, R_F and C_F to OUT
+   * - gate
+     - input
+     - Metal3, from Metal4
+     - x 3.92 to 16.68, y 41.95 to 42.35
+     - inverting input (pair gate), tied to SUM by the channel
+   * - vzero
+     - input
+     - Metal3, from Metal4
+     - x 7.58 to 13.02, y 31.51 to 31.91
+     - non-inverting input, 1.2 V zero level
+   * - out
+     - output
+     - Metal3, from Metal4
+     - x 39.65 to 97.18, y 27.73 to 28.13
+     - result, to the converter
+   * - vbp
+     - input
+     - Metal3, from Metal4
+     - x 22.24 to 60.14, y 41.95 to 42.35
+     - PMOS bias of the tail and the output source
+   * - vdda
+     - supply
+     - Metal1, from Metal2
+     - x 0.60 to 61.68, y 44.53 to 45.33
+     - analog supply
+   * - vss
+     - supply
+     - Metal1, from Metal2
+     - x 0.60 to 42.85, y 11.53 to 12.33
+     - ground
+
+7.4 Transconductor abstract
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transconductor's size and pin table will be given here in the form of
+section 7.2 once its layout is part of the build.
+
+7.5 Bias abstract
+~~~~~~~~~~~~~~~~~
+
+The bias block's size and pin table will be given here in the form of
+section 7.2 once its layout is part of the build.
+
 8. Verification
 ---------------
 
