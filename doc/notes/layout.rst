@@ -118,11 +118,21 @@ property. The following table gives both.
 4. Checks
 ---------
 
-`signoff run signoff/multiplier.toml --only lef` and the same on
-signoff/summer.toml pass the items cover (no metal outside a PIN or OBS),
-pins (each pin on its own net's metal) and size. The summer's configuration
-judges the multiplier's abstract too, since the multiplier is a cell there,
-and notes the feedback cell as not laid out.
+The whole runs `signoff run signoff/multiplier.toml` and `signoff run
+signoff/summer.toml` at commit 7c408d3 (2026-12-21) passed the lef items
+cover (no metal outside a PIN or OBS), pins (each pin on its own net's
+metal) and size, beside DRC, LVS, extraction and the spec rows. The
+multiplier ended in SIGNOFF PASS, and the summer in SIGNOFF OPEN on its
+listed fault alone. The summer's configuration judges the multiplier's
+abstract too, since the multiplier is a cell there, and notes the feedback
+cell as not laid out. OpenROAD read both abstracts after the kit's
+sg13g2_tech.lef as two BLOCK masters of 14 and 7 pins with the sizes of
+section 3.
+
+A block's pin table in the datasheet comes from `python3 tools/lef_pins.py
+build/lef/BLOCK.lef --describe layout/BLOCK.pins`, where layout/BLOCK.pins
+gives the direction and function of each pin and must name exactly the
+pins of the abstract.
 
 The size item passed an abstract whose SIZE was cut from 97.88 to 90.00 um,
 with metal then past the macro's edge, and it passed Magic's own box of
