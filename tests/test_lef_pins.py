@@ -123,6 +123,27 @@ def test_blocked_pin_fails_the_command(tmp_path, capsys):
                      "cell b Metal1 0.000 -1.000 2.000 -0.600 from Metal2"]
 
 
+# ---- footprint -------------------------------------------------------------------------
+@pytest.mark.parametrize("change", [
+    ("SIZE 10.000 BY 8.000", "SIZE 4.000 BY 8.000"),
+    ("SIZE 10.000 BY 8.000", "SIZE 10.000 BY 6.000"),
+    ("ORIGIN 1.000 2.000", "ORIGIN -1.000 -2.000"),
+    ("ORIGIN 1.000 2.000", "ORIGIN 1.000 0.500"),
+])
+def test_shape_past_the_footprint_fails(tmp_path, change):
+    text = LEF.replace("{cover}", "1.600")
+    assert lef_pins.main([write(tmp_path, text)]) == 0
+    assert lef_pins.main([write(tmp_path, text.replace(*change))]) == 1
+
+
+def test_footprint_edges_are_inclusive():
+    text = LEF.replace("{cover}", "1.600").replace("SIZE 10.000 BY 8.000", "SIZE 6.000 BY 7.000")
+    cell = parse(text)
+    assert cell["size"] == (6.0, 7.0)
+    with pytest.raises(LefError):
+        parse(text.replace("SIZE 6.000 BY 7.000", "SIZE 5.990 BY 7.000"))
+
+
 # ---- bad input -----------------------------------------------------------------------
 @pytest.mark.parametrize("damage", [
     lambda text: text.replace("END cell", ""),

@@ -4,13 +4,15 @@
 # ----------------------------------------------------------------------------
 """Reads the one macro of a LEF abstract and checks that every pin can be
 reached: some part of it at least LANDING um square must lie clear of every
-other shape on its own layer and on the layer above. Without --describe it
+other shape on its own layer and on the layer above. Every shape must lie
+inside the footprint that ORIGIN and SIZE give. Without --describe it
 prints one line a pin; with it, the block's size and an RST pin table.
 
     lef_pins.py BLOCK.lef [--describe BLOCK.pins] [--landing 0.29]
 
 The description file has one pin a line: name, direction, then the function.
-Exits 1 on a missing or garbled file, a pin without access, or a pin that
+Exits 1 on a missing or garbled file, a shape past the footprint, a pin
+without access, or a pin that
 the LEF and the description do not both hold.
 """
 import argparse
@@ -118,7 +120,22 @@ def parse(text):
         raise LefError(f"MACRO {macro['name']} has no SIZE or ORIGIN")
     if not macro["pins"]:
         raise LefError(f"MACRO {macro['name']} has no pins")
+    outside(macro)
     return macro
+
+
+def outside(macro):
+    """Fails when a pin or an obstruction reaches past the footprint that
+    ORIGIN and SIZE give, (-x0, -y0) to (width - x0, height - y0)."""
+    x0, y0 = macro["origin"]
+    width, height = macro["size"]
+    left, bottom, right, top = -x0, -y0, width - x0, height - y0
+    found = [(layer, rect) for entry in macro["pins"].values() for layer, rect in entry["shapes"]]
+    found += macro["obstructions"]
+    for layer, (x1, y1, x2, y2) in found:
+        if x1 < left - EPSILON or y1 < bottom - EPSILON or x2 > right + EPSILON or y2 > top + EPSILON:
+            raise LefError(f"{layer} shape {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} lies past the footprint "
+                           f"{left:.3f} {bottom:.3f} {right:.3f} {top:.3f}")
 
 
 def pin(words, index, macro):

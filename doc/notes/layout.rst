@@ -138,7 +138,9 @@ The size item passed an abstract whose SIZE was cut from 97.88 to 90.00 um,
 with metal then past the macro's edge, and it passed Magic's own box of
 section 3. It does not judge whether a pin can be reached either: the -hide
 abstract passed every item. Both are left to the pin check and to the
-footprint of section 3.
+footprint of section 3, and the size item stays open in signoff/pending
+with a reason that starts with "tool:". tools/lef_pins.py refuses any pin
+or obstruction that lies past the footprint given by ORIGIN and SIZE.
 
 5. Failures met
 ---------------
