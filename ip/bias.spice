@@ -36,7 +36,7 @@ xdiocp  vcasp  vcasp  pcas   vdda  sg13_hv_pmos w=64u  l=1u  ng=8
 xsnkc   vcasp  vbn    vss    vss   sg13_hv_nmos w=16u  l=2u  ng=8
 xcvcp   vdda   vcasp  cap_cmim w=26u l=26u
 
-* ---- vcasn, 16 uA through 28.5 kOhm-----------------------------------------
+* ---- vcasn, 16 uA through 28.5 kOhm ----------------------------------------
 * Sets 0.45 V under the copy cascodes, which keeps the copies 0.2 V clear of
 * saturation at fast and hot, where the rppd is 10 % low. The replica
 * cascode sits on the resistor, so its body effect matches the copies'.
