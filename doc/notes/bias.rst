@@ -9,11 +9,12 @@ The bias block takes the 10 uA reference into five vbn units and mirrors it
 into vbp, the tail line vbt, the two cascode lines and the parking line
 vpark. The tail line runs 20 uA into a diode of two tail units, because it
 also charges the nine held copies of the line in the transconductors (27 pF
-in all) between slots and after power-up. The NMOS cascode line is set by 8 uA through an rppd resistor with a
-replica cascode stacked on it, so the voltage under the cascodes follows the
-resistor and not the threshold. Every line has its own cap_cmim decoupling.
-The failures below were met in the input_path testbench and in a check deck
-of nine transconductors on the bias block.
+in all) between slots and after power-up. Each cascode line is set by 16 uA
+through an rppd resistor with a replica cascode stacked on it, so the voltage
+across the mirror devices follows the resistor and not the threshold. Every
+line has its own cap_cmim decoupling. The failures of sections 1 to 4 were
+met in the input_path testbench and in a check deck of nine transconductors
+on the bias block, and that of section 5 in the bias testbench.
 
 1. Copy headroom at fast and hot
 --------------------------------
@@ -61,3 +62,232 @@ their drains. With 9 pF on the line it rang (a 66 mV dip at turn-on was
 followed by a 42 mV overshoot) and its pull-down slewed on the 10 uA bias,
 and damping the high-impedance node slowed the first 40 mV of recovery to
 20 ns or more. The tails' charge is now kept off the line instead.
+
+5. Cascode lines slow after a supply ramp
+-----------------------------------------
+
+The bias testbench (section 6.3) reads every line 1.5 us into a run that
+starts with a 100 ns supply ramp, when the sequencer of the kernel deck
+enters its first frame. With the 2 uA vcasp leg (175 kOhm and an 8/1 um
+diode) vcasp was still 360 mV above its level at typ, 482 mV at slow_cold
+and 255 mV at fast_hot. The decoupling capacitor and the cascode gates of
+the nine return mirrors (about 4 pF) start at VDDA, and the 2 uA sink
+pulled them down in about 1 us before the leg's 0.2 MOhm settled them with
+a time constant near 0.8 us. The 8 uA vcasn leg read 3.4, 6.8 and 2.4 mV.
+These figures come from `signoff sim signoff/bias.toml bias --schematic`
+with the testbench of commit 5245ca9 on the bias schematic of commit
+c38aad1 without its wire loads, on 2026-12-21.
+
+The vcasp leg now runs 16 uA, with eight times the diode width (64/1 um)
+and the sink (8 vbn units) and an eighth of the resistor, and the vcasn leg
+runs 16 uA with twice the source and diode width and half the resistor.
+Both resistors are a little short of the scaled length (42.5 um against
+42.75 um and 54.9 um against 55 um) so that their 70 Ohm contacts keep the
+same drop, and the settled levels moved by at most 0.4 mV at every corner.
+The bias block draws about 22 uA more (81 uA in the input_path testbench at
+typ), which is 73 uW of the channel's power.
+
+6. Layout
+---------
+
+The bias block is drawn by the layout script with the kit's Magic device
+generators and explicit wires, in the style of the multiplier, and built by
+`make build/layout/bias.gds`. Every device has its gate contacts at the
+bottom, so its gates leave downwards and its drains and sources upwards on
+Metal1 into a channel of Metal2 tracks, one track a net. Every net runs on a
+Metal3 spine in a margin left of the devices, and the decoupling capacitors
+reach their spines on Metal4. The devices have the sizes of the schematic of
+section 5.
+
+6.1 Floorplan
+~~~~~~~~~~~~~
+
+The block is 187.8 um wide and 98.1 um high. The rows are listed in the
+following table from the bottom. Substrate ties run under and over each
+NMOS row, and n-well ties along both edges of each PMOS row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Reason for the place
+   * - resistors
+     - xrcasp (0.5/42.5 um), xrcasn (0.5/54.9 um), xrfilt (0.5/40 um)
+     - one straight rppd each, both ends next to the spines
+   * - vbn mirror
+     - xref, xsnkt, xsnkp, xsnkc as 25 units of 2/2 um
+     - one row of equal units for the whole mirror
+   * - NMOS diodes
+     - xdiopk (4 fingers of 8/3.5 um), xdiocn (8 fingers of 1.5/0.5 um)
+     - each between shorted dummies of its own size
+   * - vbp mirror
+     - xsrcn, xdiop, xsrcpk
+     - the diode between its two sources, in one n-well with the next row
+   * - tail and vcasp diodes
+     - xdiot (8 fingers of 10/4 um), xdiocp (8 fingers of 8/1 um)
+     - the tail diode between dummies of its own size
+
+The vbn mirror row holds 5 reference units (r), 10 vbt sink units (t), 2
+vbp sink units (p) and 8 vcasp sink units (c) in the order t c t r c t p c t
+r c t, r, and the same twelve mirrored, so that every group has its
+centroid on the middle reference unit. A shorted dummy ends the row on each
+side. The end dummies of every row have drain, source and gate on their own
+rail and are dropped by LVS and by the finger merge.
+
+Each resistor is one straight segment whose left terminal meets its spine
+and whose right terminal comes back on a Metal2 track 1 um above the
+segment. The six capacitors stand in two columns right of the devices,
+vbn (36 um), vbp and vcasp (26 um) on the left and vbt (36 um), vcasn and
+vpark (26 um) on the right. The right column's Metal4 links run 10 um from
+each centre and the left column's 4 um, so that they pass each other's via
+stacks. The spines run from the devices outwards in the order vss, vdda,
+ncas, pcas, ibias, vbn, vbp, vbt, vcasn, vcasp and vpark, so the output
+lines are outermost. The nine ports are labelled on Metal3 where their
+spines leave the top edge, which faces the channel.
+
+6.2 Extracted figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the drawn figures of `signoff run
+signoff/bias.toml --out build/signoff/bias` at commit 5245ca9 of
+2026-12-21, which ended in SIGNOFF PASS with zero DRC errors and 20 devices
+and 9 ports matched by LVS.
+
+========================  ============
+Figure                    Value
+========================  ============
+bias.area_um2             18424 um2
+bias.wiring_fF            659.8 fF
+========================  ============
+
+The following table gives the wiring capacitance attached to each line in
+the extracted netlist of that run, where a capacitor between two nets counts
+for both, against the estimate to VSS that the schematic carried before it
+was drawn. Each line carries 1.0 or 1.9 pF of its own decoupling and several
+pF of gates and capacitors in the channel, so the wiring is a few percent of
+its load.
+
+=========  ==========  ==========  ======================================
+Line       Extracted   Estimate    Largest shares
+=========  ==========  ==========  ======================================
+vbn        102.6 fF    100 fF      55.9 fF to vss, 27.9 fF to ibias
+vbp        94.9 fF     50 fF       23.9 fF to vdda, 23.5 fF to vbt
+vbt        162.7 fF    100 fF      50.8 fF to vdda, 35.0 fF to vss
+vcasn      78.0 fF     100 fF      22.4 fF to vss, 12.7 fF to vbt
+vcasp      136.4 fF    100 fF      37.6 fF to vdda, 36.1 fF to vss
+vpark      76.0 fF     100 fF      43.3 fF to vss, 14.1 fF to vcasp
+ibias      68.8 fF     none        27.9 fF to vbn, 14.2 fF to vss
+=========  ==========  ==========  ======================================
+
+Magic puts the capacitance of each rppd body (5.9 to 7.8 fF) on a node of
+its own, which connects to nothing else and is counted in the wiring
+figure, as in the summer.
+
+6.3 Start-up testbench
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bias testbench ramps VDDA over 100 ns with the 10 uA reference through
+20 MOhm and loads every line as the channel does between slots: nine
+transconductors (m = 9) with column enable low, so that each hold switch
+connects its 3 pF copy and the gated tails to vbt and the keep-alive
+currents flow, nine multipliers (m = 9) at weight zero with SUM held at
+1.2 V through 1 kOhm, the pixel and replica sinks on vbn, and the summer's
+tail and output source on vbp. It prints each line's level, taken as the
+mean over 11 to 12 us, its deviation from that level at 1.5 us, and the
+largest deviation as start_error_mv. The row bias_start_error holds it to
+3 mV at every corner. 3 mV on vbt moves every 10 uA tail by about 2 %
+(2 dV/Vov with Vov near 0.3 V) and the kernel gain by about 0.2 % through
+the 2/gm share of R_eff (about 10 %), which is the settling residue at the
+sampling instant that the kernel error budget of Architecture of the 3x3
+convolution channel, section 4, allows. The cascode and parking lines are
+held to the same figure, although the copies and their diodes share them.
+
+The following table gives the deviation of each line at 1.5 us, on the
+extraction from the sign-off run of section 6.2 and on the schematic from
+`signoff sim signoff/bias.toml bias --schematic` at the same commit.
+
+===========  =====  =====  =====  =====  =====  =====  ===========
+Corner       vbn    vbp    vbt    vcasn  vcasp  vpark  Netlist
+             (mV)   (mV)   (mV)   (mV)   (mV)   (mV)
+===========  =====  =====  =====  =====  =====  =====  ===========
+typ          0.009  0.120  0.116  0.660  0.542  0.220  extracted
+typ          0.006  0.112  0.123  0.610  0.522  0.340  schematic
+slow_cold    0.034  0.236  0.200  2.439  1.543  0.719  extracted
+slow_cold    0.028  0.219  0.207  2.364  1.521  1.064  schematic
+fast_hot     0.007  0.103  0.123  0.657  0.739  0.355  extracted
+fast_hot     0.005  0.099  0.132  0.616  0.767  0.286  schematic
+===========  =====  =====  =====  =====  =====  =====  ===========
+
+The settled levels are the same on both netlists within 0.02 mV at typ
+(vbn 0.792 V, vbp 2.265 V, vbt 2.373 V, vcasn 1.276 V, vcasp 2.016 V and
+vpark 0.730 V). vcasn at slow_cold is the worst case. It overshoots its
+level by about 35 mV near 1 us after the ramp and is still 2.4 mV high at
+1.5 us, so the row holds with 0.56 mV to spare.
+
+6.4 Channel testbenches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In signoff/conv.toml the bias block has its layout and extracted keys, so
+every channel testbench simulates build/extracted/bias_merged.spice, the
+extraction with parallel fingers merged. The summer and multiplier
+testbenches include the bias schematic themselves, and signoff replaces
+that copy with the extraction. The following table compares the summer and
+input_path testbenches at typ with every drawn block extracted and with
+every block as a schematic (`--schematic`), from `signoff sim
+signoff/conv.toml summer|input_path --corner typ` at commit 3a24922 of
+2026-12-21. The kernel testbench was not run.
+
+================================  ============  ============
+Figure at typ                     Extracted     Schematic
+================================  ============  ============
+summer phase margin (deg)         88.6          93.8
+summer unity gain (MHz)           20.7 to 22.0  28.8 to 32.3
+summer nonlinearity at 3.0 V (%)  0.0012        0.0013
+path gain error, worst (%)        +0.459        +0.459
+path gain error, w = +15 (%)      +0.395        +0.408
+path settling, w = +15 (ns)       178.6         169.4
+path offset, w = +15 (mV)         -0.90         -1.02
+vbt kick at column enable (mV)    16.9          17.6
+bias supply current (uA)          81.3          81.3
+================================  ============  ============
+
+The extracted phase margin is the 88.6 deg that the README gives at typ for
+the channel before the bias block was drawn, so the extracted bias moves
+nothing there, and the difference from the schematic column comes from the
+extracted summer and multipliers. In the input_path testbench the gain
+errors of the two columns agree within 0.02 %, and the extraction moves the
+settling at w = +15 by 9 ns and the vbt kick by 0.7 mV, which the extracted
+multiplier load shares with the extracted bias.
+
+The same testbench with the bias schematic of commit c38aad1 (section 5,
+without its wire loads, `--schematic`) read a worst gain error of +0.461 %,
+169.6 ns of settling at w = +15 and a bias supply current of 57.8 uA. The
+faster cascode legs therefore cost 23.5 uA and move the path by less than
+0.01 % of gain and 0.2 ns of settling.
+
+6.5 Simulation cost
+~~~~~~~~~~~~~~~~~~~
+
+The merged extraction has the schematic's 20 devices and 71 wiring
+capacitors, where the schematic had 6 estimated loads, so it adds little to
+any channel deck. The kernel command was not run with it, so what it adds
+there is not measured. The bias configuration itself took 70 s of wall time
+and 2.1 CPU minutes for DRC, LVS, extraction and the three corners of its
+testbench (`signoff run signoff/bias.toml -j 2`). CI runs every short
+configuration on a core of its own beside the channel's, so the channel's
+run has five cores where it had six.
+
+6.6 Failures met in the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DRC and LVS passed at the first run of the first cut, whose wiring had one
+flaw.
+
+1. The first cut drew the 342 um vcasp resistor as six 57 um segments and
+   the 110 um vcasn and 40 um filter resistors as two each, joined by
+   Metal2, which passed LVS because series resistors are merged. Each joint adds two 70 Ohm
+   contacts that the schematic's single device does not have, and the
+   extracted vcasp sat 2.1 mV below the schematic's at typ. With the
+   shorter resistors of section 5 every resistor is one straight segment,
+   and the two netlists agree within 0.02 mV.
