@@ -4,11 +4,10 @@
 
 # ---- grid ----------------------------------------------------------------------
 # Coordinates are integer nanometres. Stubs are metal1, channel tracks and
-# resistor links metal2, spines metal3 and the capacitor links metal4.
+# resistor returns metal2, spines metal3 and the capacitor links metal4.
 set track_pitch   600
 set spine_pitch   600
 set device_gap    700
-set segment_pitch 2000
 
 proc nm {um} { return [expr {int(round($um * 1000.0))}] }
 proc um {nm} { return [format %.3f [expr {$nm / 1000.0}]] }
@@ -139,38 +138,23 @@ proc tie {net diffusion contact x1 x2} {
 }
 
 # ---- resistors -------------------------------------------------------------------
-# A resistor is drawn as equal straight segments, one above the other, joined
-# end to end by metal2 links. Its first terminal is at the left end next to
-# the spines. With an odd segment count the last terminal is at the right
-# end and comes back on a metal2 track 1 um above the top segment.
-proc resistor {first last length segments} {
-    global cursor tracks segment_pitch
+# One straight horizontal rppd, 0.5 um wide. The first terminal is at the
+# left end next to the spines, and the second comes back from the right end
+# on a metal2 track 1 um above the body.
+proc resistor {first last length} {
+    global cursor tracks
     set x_left 1000
     set x_right [expr {$x_left + $length + 480}]
-    set center_x [expr {($x_left + $x_right) / 2}]
+    set y [expr {$cursor + 1000}]
+    set y_return [expr {$y + 1000}]
     set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l [um $length] bar 0 guard 0 doports 0]
     load bias
-    set ys {}
-    for {set k 0} {$k < $segments} {incr k} {
-        set y [expr {$cursor + 1000 + $k * $segment_pitch}]
-        lappend ys $y
-        box values 0 0 0 0
-        getcell $cell 90 child 0 0 parent [um $center_x]um [um $y]um
-        if {$k == 0} { continue }
-        set x [expr {$k % 2 == 1 ? $x_right : $x_left}]
-        set below [lindex $ys [expr {$k - 1}]]
-        rect metal2 [expr {$x - 150}] [expr {$below - 150}] [expr {$x + 150}] [expr {$y + 150}]
-    }
-    set y_top [lindex $ys end]
-    lappend tracks($first) [list [lindex $ys 0] $x_left $x_left]
-    if {$segments % 2 == 0} {
-        lappend tracks($last) [list $y_top $x_left $x_left]
-    } else {
-        set y_top [expr {$y_top + 1000}]
-        rect metal2 [expr {$x_right - 150}] [expr {[lindex $ys end] - 150}] [expr {$x_right + 150}] [expr {$y_top + 150}]
-        lappend tracks($last) [list $y_top $x_left $x_right]
-    }
-    set cursor [expr {$y_top + 1000}]
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [um [expr {($x_left + $x_right) / 2}]]um [um $y]um
+    rect metal2 [expr {$x_right - 150}] [expr {$y - 150}] [expr {$x_right + 150}] [expr {$y_return + 150}]
+    lappend tracks($first) [list $y $x_left $x_left]
+    lappend tracks($last) [list $y_return $x_left $x_right]
+    set cursor [expr {$y_return + 1000}]
     return $x_right
 }
 
@@ -253,7 +237,6 @@ proc place_cap {top bottom size cx cy offset} {
     rect metal4 [expr {$xi - 300}] [expr {$yb - 300}] [expr {$xi + 300}] [expr {$yb + 300}]
     via via4 $xi $yb
     lappend tracks($bottom) [list $yb $xi $xi metal4]
-    return [expr {$xi + 900}]
 }
 
 # ---- floorplan ------------------------------------------------------------------
@@ -274,11 +257,10 @@ set ports  {ibias vbn vbp vbt vcasn vcasp vpark vdda vss}
 set spines {vss vdda ncas pcas ibias vbn vbp vbt vcasn vcasp vpark}
 
 # ---- resistors -------------------------------------------------------------------
-# rppd 0.5 um wide, one straight segment each
 set res_right 0
-set res_right [expr {max($res_right, [resistor pcas vdda 42500 1])}]
-set res_right [expr {max($res_right, [resistor ncas vss 54900 1])}]
-set res_right [expr {max($res_right, [resistor ibias vbn 40000 1])}]
+set res_right [expr {max($res_right, [resistor pcas vdda 42500])}]
+set res_right [expr {max($res_right, [resistor ncas vss 54900])}]
+set res_right [expr {max($res_right, [resistor ibias vbn 40000])}]
 
 # ---- vbn mirror ----------------------------------------------------------------------
 # The reference diode (r, 5 units), the vbt sink (t, 10), the vbp sink
@@ -354,18 +336,17 @@ set device_top $cursor
 # ---- decoupling capacitors -----------------------------------------------------------
 # Left column vbn, vbp, vcasp and right column vbt, vcasn, vpark, the two
 # large ones at the bottom. The right column's links run 6 um further from
-# each centre, so that they pass the left column's via stacks.
+# each centre than the left column's, so that they pass its via stacks.
 set column_left  [expr {$right + 3000}]
 set left_center  [expr {$column_left + 18600}]
 set right_center [expr {$left_center + 18600 + 3600 + 4000 + 18600}]
-set cap_right 0
 set y0 [expr {18600 + 500}]
 set y1 [expr {$y0 + 18600 + 2500 + 13600}]
 set y2 [expr {$y1 + 13600 + 2500 + 13600}]
 place_cap vbn   vss   36000 $left_center  $y0 4000
 place_cap vdda  vbp   26000 $left_center  $y1 4000
 place_cap vdda  vcasp 26000 $left_center  $y2 4000
-set cap_right [place_cap vdda  vbt   36000 $right_center $y0 10000]
+place_cap vdda  vbt   36000 $right_center $y0 10000
 place_cap vcasn vss   26000 $right_center $y1 10000
 place_cap vpark vss   26000 $right_center $y2 10000
 set top [expr {max($device_top, $y2 + 13600) + 1500}]
