@@ -266,6 +266,16 @@ without its wire loads, `--schematic`) read a worst gain error of +0.461 %,
 faster cascode legs therefore cost 23.5 uA and move the path by less than
 0.01 % of gain and 0.2 ns of settling.
 
+Two more channel testbenches were run at typ with the extracted bias block,
+`signoff sim signoff/conv.toml power|settle --corner typ` at commit 5e5309e
+of 2026-12-21. The power testbench read 2.151 mW with all blocks on and
+1.138 mW while integrating, against the 2.08 and 1.06 mW that the README
+gives from before the bias block was drawn, which is the 23.5 uA of the
+faster cascode legs. The settle testbench read 129.0 ns of settling and an
+overshoot of 59.8 %, against 129.4 ns and 60.1 % in the README. The other
+channel testbenches, the kernel testbench among them, and every corner but
+typ were not run.
+
 6.5 Simulation cost
 ~~~~~~~~~~~~~~~~~~~
 
