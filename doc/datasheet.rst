@@ -919,8 +919,63 @@ section 7.2 once its layout is part of the build.
 7.5 Bias abstract
 ~~~~~~~~~~~~~~~~~
 
-The bias block's size and pin table will be given here in the form of
-section 7.2 once its layout is part of the build.
+The bias block is 187.81 x 98.10 um (18424 um2). Its pins are given in the
+following table, with the rectangle of each from the block's lower-left
+corner. Every pin is a Metal3 spine that runs up the block's left edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Rectangle (um)
+     - Function
+   * - ibias
+     - input
+     - Metal3, from Metal4
+     - x 3.60 to 3.90, y 6.35 to 98.10
+     - 10 uA reference current, into the reference diode
+   * - vbn
+     - output
+     - Metal3, from Metal4
+     - x 3.00 to 3.30, y 7.35 to 98.10
+     - NMOS bias of the pixel sinks and the return mirror's standby sinks
+   * - vbp
+     - output
+     - Metal3, from Metal4
+     - x 2.40 to 2.70, y 15.45 to 98.10
+     - PMOS bias of the summer's tail and output source
+   * - vbt
+     - output
+     - Metal3, from Metal4
+     - x 1.80 to 2.10, y 8.45 to 98.10
+     - tail line of the transconductors, held in each one
+   * - vcasn
+     - output
+     - Metal3, from Metal4
+     - x 1.20 to 1.50, y 19.65 to 98.10
+     - NMOS cascode bias of the multipliers
+   * - vcasp
+     - output
+     - Metal3, from Metal4
+     - x 0.60 to 0.90, y 16.65 to 98.10
+     - PMOS cascode bias of the return mirrors
+   * - vpark
+     - output
+     - Metal3, from Metal4
+     - x 0.00 to 0.30, y 20.25 to 98.10
+     - parking level of the multipliers' unselected copy gates
+   * - vdda
+     - supply
+     - Metal3, from Metal4
+     - x 5.40 to 5.70, y 1.35 to 98.10
+     - analog supply
+   * - vss
+     - supply
+     - Metal3, from Metal4
+     - x 6.00 to 6.30, y 4.35 to 98.10
+     - ground
 
 8. Verification
 ---------------
