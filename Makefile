@@ -41,7 +41,7 @@ $(COSIM)/sequencer_cosim.so: $(RTL)
 # the folder it is started in.
 LAYOUT     := $(BUILD)/layout
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS     := multiplier summer
+BLOCKS     := multiplier summer transconductor
 
 layout: $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(BLOCKS)))
 

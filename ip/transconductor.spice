@@ -52,13 +52,4 @@ xrs     srca   srcb     vss    rppd  w=1u   l=347.5u
 xkeepa  ia     vbt      vdda   vdda  sg13_hv_pmos w=2u   l=4u
 xkeepb  ib     vbt      vdda   vdda  sg13_hv_pmos w=2u   l=4u
 
-* ---- wire loads ------------------------------------------------------------
-* The pair's own wells add about 0.1 pF to each source.
-xcwsa   srca   vss      cparasitic c=100f
-xcwsb   srcb   vss      cparasitic c=100f
-xcwia   ia     vss      cparasitic c=10f
-xcwib   ib     vss      cparasitic c=10f
-xcwen   col_en   vss    cparasitic c=10f
-xcwenn  col_en_n vss    cparasitic c=10f
-
 .ends transconductor
