@@ -44,7 +44,8 @@ proc fet_cell {type w l nf} {
 # is the net of diffusion strips 0, 2, ... from the left and odd that of
 # strips 1, 3, ... Placing a row draws the stubs and books one track a net
 # in the channel below (gates) and the channel above (drains and sources).
-proc place_row {devices} {
+# The gate tracks follow gate_order from the bottom where it is given.
+proc place_row {devices {gate_order {}}} {
     global cursor track_pitch tracks
 
     set wmax 0
@@ -57,6 +58,10 @@ proc place_row {devices} {
         lappend side_nets $even $odd
     }
     set gate_nets [lsort -unique $gate_nets]
+    if {$gate_order ne ""} {
+        if {[lsort $gate_order] ne $gate_nets} { error "gate order $gate_order does not match $gate_nets" }
+        set gate_nets $gate_order
+    }
     set side_nets [lsort -unique $side_nets]
 
     # gate channel
@@ -353,7 +358,9 @@ foreach well $wells {
 set cursor [expr {$cursor + 2400}]
 set well_bottom $cursor
 tie vdda hvnsd hvnsc -500 $right
-place_row $pmos_row
+# vbl lies next to the quiet vbt, two tracks from col_en and three from
+# col_en_n, whose edge would otherwise couple onto the held level.
+place_row $pmos_row {col_en_n col_en vbt vbl}
 tie vdda hvnsd hvnsc -500 $right
 rect nwell -1300 [expr {$well_bottom - 400}] [expr {$right + 800}] [expr {$cursor + 100}]
 
