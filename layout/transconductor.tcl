@@ -44,7 +44,8 @@ proc fet_cell {type w l nf} {
 # is the net of diffusion strips 0, 2, ... from the left and odd that of
 # strips 1, 3, ... Placing a row draws the stubs and books one track a net
 # in the channel below (gates) and the channel above (drains and sources).
-# The gate tracks follow gate_order from the bottom where it is given.
+# The gate tracks follow gate_order from the bottom where it is given, in
+# which "=NET" is a shield track of NET across the whole row.
 proc place_row {devices {gate_order {}}} {
     global cursor track_pitch tracks
 
@@ -59,7 +60,9 @@ proc place_row {devices {gate_order {}}} {
     }
     set gate_nets [lsort -unique $gate_nets]
     if {$gate_order ne ""} {
-        if {[lsort $gate_order] ne $gate_nets} { error "gate order $gate_order does not match $gate_nets" }
+        if {[lsort [lsearch -all -inline -not -glob $gate_order =*]] ne $gate_nets} {
+            error "gate order $gate_order does not match $gate_nets"
+        }
         set gate_nets $gate_order
     }
     set side_nets [lsort -unique $side_nets]
@@ -70,6 +73,7 @@ proc place_row {devices {gate_order {}}} {
         set y($net,gate) [expr {$cursor + 450 + $index * $track_pitch}]
         incr index
     }
+    set shields [lsearch -all -inline -glob $gate_nets =*]
     set lower_top [expr {$cursor + 450 + ($index - 1) * $track_pitch + 150}]
     set center [expr {$lower_top + 400 + 325 + $wmax / 2}]
 
@@ -106,6 +110,11 @@ proc place_row {devices {gate_order {}}} {
             lappend tracks($gate) [list $yt $xg $xg]
             via via1 $xg $yt
         }
+    }
+    set first [lindex $devices 0]
+    set last  [lindex $devices end]
+    foreach shield $shields {
+        lappend tracks([string range $shield 1 end]) [list $y($shield,gate) [lindex $first 4] [lindex $last 4]]
     }
     return $center
 }
@@ -358,9 +367,10 @@ foreach well $wells {
 set cursor [expr {$cursor + 2400}]
 set well_bottom $cursor
 tie vdda hvnsd hvnsc -500 $right
-# vbl lies next to the quiet vbt, two tracks from col_en and three from
-# col_en_n, whose edge would otherwise couple onto the held level.
-place_row $pmos_row {col_en_n col_en vbt vbl}
+# vbl lies next to the quiet vbt only, and a vdda shield parts vbt from
+# column enable. The enable edges otherwise coupled onto the held level
+# and kicked the shared tail line.
+place_row $pmos_row {col_en_n col_en =vdda vbt vbl}
 tie vdda hvnsd hvnsc -500 $right
 rect nwell -1300 [expr {$well_bottom - 400}] [expr {$right + 800}] [expr {$cursor + 100}]
 
@@ -393,10 +403,12 @@ set top [expr {$cap_y + $cap_half + 1500}]
 
 # ---- spines and routes -----------------------------------------------------------
 # srca and srcb lie innermost, next to the pair, and the inputs outermost
-# on the left edge.
-set spine_left  {srca srcb vbl vdda vss vbt col_en col_en_n inn inp}
+# on the left edge. vdda parts vbt from column enable, and vss parts column
+# enable from the inputs.
+set spine_left  {srca srcb vbl vbt vdda col_en col_en_n vss inn inp}
 set spine_right {ia ib}
-foreach net {vbt col_en col_en_n} { set spine_top($net) [expr {$top - 300}] }
+# vdda runs up beside vbt as its shield
+foreach net {vbt col_en col_en_n vdda} { set spine_top($net) [expr {$top - 300}] }
 assign_spines $spine_left $spine_right $right
 draw_routes
 
