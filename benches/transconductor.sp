@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
 * transconductor.sp  effective degeneration and held tail current
 * ----------------------------------------------------------------------------
+* CPU time: typ 9.1 s, slow_cold 8.8 s, fast_hot 8.3 s (ngspice alone, extracted
+* netlist, decks of signoff run at commit f9b3dae, beside one other run)
 
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/level_shifter.spice

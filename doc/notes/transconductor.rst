@@ -292,3 +292,266 @@ while the bias lines came up, so a dummy source sets a breakpoint every
 significant digits, which at 30 ms moved every read time by up to 10 ns,
 onto the shutter's edge or past the converter's hold, so the testbench now
 finds each level where time less the read time crosses zero.
+
+6. Layout
+---------
+
+The transconductor is drawn by the layout script with the kit's Magic
+device generators and explicit wires, in the style of the multiplier, and
+built by `make build/layout/transconductor.gds`. Every device has its gate
+contacts at the bottom, so its gates leave downwards and its drains and
+sources upwards on Metal1 into a channel of Metal2 tracks, one track a net.
+Nets that leave their channel run on Metal3 spines in the margins, and the
+hold capacitor reaches its spines on Metal4. The devices have the sizes of
+the schematic, whose only change is that the estimated wire loads were
+removed. R_S is drawn as five segments (section 6.1).
+
+6.1 Floorplan
+~~~~~~~~~~~~~
+
+The block is 82.2 um wide and 104.8 um high (8616.2 um2). Its rows are
+listed in the following table from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Reason for the place
+   * - substrate tie
+     - vss track across the block
+     - the supply track at the bottom edge
+   * - R_S
+     - five rppd segments of 1 by 69.28 um, 2.5 um apart, in series
+     - straight under the pair, so that srca and srcb reach it on short tracks
+   * - input pair
+     - dummy, xpaira, xpairb, xpairb, xpaira, dummy, in units of five 10/0.6 um fingers
+     - one centroid for both devices, between R_S and the tail switches
+   * - vdda row
+     - xdumh, xhold, xdumt, xresa, xgatea, xtaila, xtailb, xgateb, xresb, xkeepa, xkeepb
+     - hold group under the capacitor's plate links, tails matched side by
+       side with their switches mirrored about the centre, keep-alive beside
+       the output spines
+   * - hold capacitor
+     - cap_cmim 44.7 by 44.7 um
+     - on top, clear of every device, plates linked at its left edge
+       (vbl on TopMetal1, vss on a Metal5 tab)
+
+Each unit of the pair lies in an n-well of its own device's source: the
+left xpaira unit with its dummy and the right one with its dummy in two
+wells tied to srca, and both xpairb units in one well tied to srcb. The
+wells are 2.0 um apart. The B well's tie lies under the gate channel and
+the A wells' ties above the drain channel, so that the two tie tracks never
+cross. The second unit of each device is wired mirrored, and each dummy is
+a single finger with drain, gate, source and well on srca, which LVS and
+tools/merge_parallel.py drop.
+
+The ports are placed as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - inp, inn
+     - Metal3
+     - outermost spines at the left edge
+   * - ia, ib
+     - Metal3
+     - spines at the right edge, towards the multiplier
+   * - vbt, col_en, col_en_n
+     - Metal3
+     - spines that run up to the top edge
+   * - vdda, vss
+     - Metal1
+     - n-well tie under the vdda row and substrate tie along the bottom,
+       both across the block
+
+Each joint of R_S adds two contact heads of 35 Ohm to the resistance, which
+the rppd model takes from the device's width (280 Ohm in all, 0.31 % of R_S,
+from a DC sweep of one 347.5 um device against five of 69.5 um at typical).
+The segments are therefore drawn 69.28 um long, 346.4 um in all, so that the
+drawn R_S has the schematic's resistance. LVS merges the segments and
+matches them to the schematic's 347.5 um within its 1 % tolerance, and the
+extracted netlist keeps all five, so every channel bench simulates the
+joints. tools/merge_parallel.py merges parallel fingers only and leaves
+series resistors as they are, which is wanted here.
+
+The spines of the left margin run, from the devices outwards, srca, srcb,
+vbl, vbt, vdda, col_en, col_en_n, vss, inn and inp. vdda lies between vbt
+and column enable up to the top edge, and vss between column enable and
+the inputs. In the gate channel of the vdda row a vdda track parts vbt and
+vbl from col_en and col_en_n (section 6.4).
+
+6.2 Extracted figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the drawn figures of `signoff run
+signoff/transconductor.toml --out build/signoff/gm` of 2026-12-21 (commit
+f9b3dae), which ended in SIGNOFF PASS.
+
+========================  ============
+Figure                    Value
+========================  ============
+transconductor.area_um2   8616.2 um2
+transconductor.wiring_fF  349.7 fF
+========================  ============
+
+The following table gives the extracted capacitance on each main net
+(every capacitor attached to the net, so that one between two nets counts
+for both) against the estimates that the schematic carried.
+
+==========  ==============  ==============
+Net         Extracted (fF)  Estimate (fF)
+==========  ==============  ==============
+srca        55.1            100
+srcb        54.5            100
+ia          23.1            10
+ib          24.9            10
+col_en      42.4            10
+col_en_n    32.4            10
+inp         29.4            none
+inn         23.0            none
+vbl         74.1            none
+vbt         49.0            none
+==========  ==============  ==============
+
+The estimate on srca and srcb was mostly the capacitance of the pair's
+n-wells to the substrate. The kit's Magic extraction rules carry no n-well
+capacitance and the device models no well junction, so the extracted
+netlist has none either. The srca wells cover 363.8 um2 with 113.2 um of
+edge and the srcb well 254.2 um2 with 64.5 um, because the A wells also hold
+the dummies and have two edges each, so the real capacitances of the two
+sources also differ. The 18 fF between inp and srca and 11 fF between inn
+and srcb lie mostly in the pair's gate channel, where each gate track runs
+beside its own source's track, and add to the pair's gate-source
+capacitance, which the source follows. Magic also puts each rppd segment's
+body on a node of its own (about 13 fF to vss and under 1 fF to srcb),
+counted in the wiring figure.
+
+In the extracted netlist, xdumh and xdumt, whose drain and source are one
+net, carry source areas of 17.1 and 13.0 um2 with perimeters of 150 and
+99 um, far more than their 2 um fingers. They add a junction on vbl, beside
+its 3 pF, and on vbt. During the operating point ngspice warns, about 380
+times for each segment of every transconductor, that an rppd segment's
+V(i1,c) or V(i2,c) exceeds the model's vmax. The warnings stop before the
+transient starts, and the single device of the schematic gives none.
+
+6.3 Testbench
+~~~~~~~~~~~~~
+
+The transconductor testbench (benches/transconductor.sp) runs one
+transconductor on the bias block, with a 10 uA reference through 20 MOhm.
+Column enable comes through the channel's level shifter, the outputs go
+into the multiplier's input on each side (the 32/3.5 um diode under its
+8/0.5 um cascode and its source switch) and inn sits at the replica's dark
+level of the corner. After 1 us with column enable low, the tails are on
+the held line for 3 us, with x held at 0, +20 mV and -20 mV for 1 us each.
+The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - r_eff_kohm
+     - change of x over the change of (ia - ib)/2 between x = -20 and +20 mV, that is R_S + 2/gm
+   * - tail_ua
+     - mean of ia and ib at x = 0 with the tails on, less the keep-alive current
+   * - keep_alive_ua
+     - mean of ia and ib with column enable low
+   * - held_shift_mv
+     - vbl less vbt at x = 0 with the tails on
+
+The row transconductor_r_eff holds r_eff_kohm from 88.3 to 111.2 kOhm at
+every corner, the rppd sheet corners of R_S about its 99.6 kOhm design
+value widened by the 1.5 % gain error allowed to one input path. The
+following table gives the testbench on the schematic and on the extraction.
+Every figure comes from `signoff sim signoff/transconductor.toml
+transconductor --corner CORNER`, with and without `--schematic`, on
+2026-12-21 at commit f9b3dae.
+
+=========  ==================  ==================  ==================
+Corner     r_eff_kohm          tail_ua             held_shift_mv
+           schematic, drawn    schematic, drawn    schematic, drawn
+=========  ==================  ==================  ==================
+typ        99.18, 99.28         11.01, 10.88         -19.5, -17.7
+slow_cold  105.65, 105.75        10.74, 10.58         -15.8, -13.7
+fast_hot   94.34, 94.46         11.24, 11.10         -25.1, -22.8
+=========  ==================  ==================  ==================
+
+An R_S drawn 10 % short reads 90.3, 96.0 and 86.2 kOhm at typ, slow_cold
+and fast_hot (schematic with l = 312.75 um in a scratch copy of each run's
+netlist), so the row fails at fast_hot. The keep-alive current is 0.56 uA
+at every corner.
+
+6.4 Channel testbenches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the layout key in signoff/conv.toml, every channel testbench simulates
+nine instances of the merged extraction. `signoff sim signoff/conv.toml
+input_path --corner typ --out build/sim/gm_ip` no longer runs on it,
+because the input_path testbench reads the tails' VDS,sat by device name
+(@n.xgm.xtaila...), and the extraction renumbers the devices. The
+extracted figures in the following table therefore come from a scratch
+copy of the deck that this run wrote, with the two VDS,sat probes removed,
+run by hand in ngspice on 2026-12-21 (commit f9b3dae), and the schematic
+figures from `signoff sim signoff/conv.toml input_path --corner typ
+--schematic` of the same day. The tail margin is left out, since the
+scratch copy cannot read it.
+
+===========================  ================  ================
+Figure (typ)                 Schematic         Extracted
+===========================  ================  ================
+gain error, +15/-15/+8/-8/+1 +0.39, +0.40,     +0.18, +0.25,
+(%)                          +0.43, +0.44,     +0.30, +0.32,
+                             +0.43             +0.31
+settling at w = +15, -15     143.1, 104.3      151.0, 113.4
+(ns)
+vbt kick (mV)                17.3              10.1
+vbt recovery, first slot     63.1              128.6
+(ns)
+held shift (mV)              -20.3             -16.8 first slot, -18.2 after
+nonlinearity at +15 (%)      0.148             0.161
+path supply current (uA)     299.5             294.0
+===========================  ================  ================
+
+The gain falls by 0.1 to 0.2 %, because the drawn tails run 1.1 % below the
+schematic's on a held level about 2 mV closer to vbt, so 2/gm is larger.
+The extra capacitance on ia and ib slows the diode nodes, and settling
+takes 8 to 9 ns longer.
+
+The settle testbench with nine extracted transconductors, `signoff sim
+signoff/conv.toml settle --corner typ --out build/sim/gm_settle2` of
+2026-12-21 (commit f9b3dae), settled every step within 128.0 ns, with an
+overshoot of 58.9 % of the step, against 129.4 ns and 60.1 % with the
+schematic transconductor in the local run of `.ci/run` on commit c358a87.
+The overshoot row stays missed, as listed in signoff/pending. The kernel
+testbench was not run on the drawn transconductor.
+
+6.5 Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**The snake resistor extracted as a short.** The generator's snake form of
+rppd (nx 5, snake 1) drew a device 14 um long in place of five segments,
+whose two ends Magic extracted as one net. R_S is drawn as straight
+segments in series instead (section 6.1).
+
+**The srcb exit shorted the top segment.** The first layout read
+L = 277.12 um for R_S in LVS, four segments of 69.28 um. The Metal2 track
+from the top segment's right head ran left over its own left head, which
+the link to the segment below also holds. The track now rises half a pitch
+above the segment before it runs to the spine.
+
+**Column enable coupled onto the held line.** With the gate tracks in
+alphabetical order, col_en_n ran beside vbl (8.5 fF), and the falling edge
+pulled the held level 4.9 mV further down than in the schematic (-24.4
+against -19.5 mV at typ), which raised the tail current by 3.1 % and
+lowered R_eff by 0.25 %. With vbl beside vbt, the vbt spine beside the
+col_en spine and col_en beside vbt in the gate channel (19.3 fF), the
+rising edge kicked vbt by 152 mV in the input_path testbench (17.3 mV on
+the schematic). vbl now lies beside vbt only, a vdda shield track parts vbt
+from column enable in the gate channel and vdda parts their spines up to
+the top edge, which leaves 0.2 fF between vbt and each enable line and
+0.3 fF between vbl and col_en_n, and a kick of 10.1 mV.
