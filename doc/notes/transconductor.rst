@@ -309,8 +309,9 @@ removed. R_S is drawn as five segments (section 6.1).
 6.1 Floorplan
 ~~~~~~~~~~~~~
 
-The block is 82.2 um wide and 104.8 um high (8616.2 um2). Its rows are
-listed in the following table from the bottom.
+The block is 82.2 um wide and 104.8 um high (8616.2 um2), as drawn in
+doc/transconductor_layout.png by `make layout-png` on 2026-12-21 at commit
+f9b3dae. Its rows are listed in the following table from the bottom.
 
 .. list-table::
    :header-rows: 1
