@@ -274,17 +274,21 @@ set pmos_row [pack 0 $pmos_specs]
 set right [expr {[lindex [lindex $pmos_row end] 4] + [half_width [lindex $pmos_specs end]] - 300}]
 
 # ---- input pair ------------------------------------------------------------------
-# Each device is two 5-finger units, placed A B B A about the row's centre,
-# with a shorted dummy finger at each end. The A units and their dummies sit
-# in wells of their own tied to srca, the B units share one well tied to
-# srcb. The second unit of each device is wired mirrored.
+# Each device is two 5-finger units, placed A B B A about the row's centre.
+# Every unit sits in an n-well of its own, tied to its device's source, with
+# a shorted single-finger dummy on its outer side, the A dummies ending the
+# row. All four wells are the same, so both sources carry the same well
+# capacitance and every unit sees the same surroundings. The second unit of
+# each device is wired mirrored.
 set unit_a1 [list $pmos 10000 600 5 srca inp  ia  ]
 set unit_b1 [list $pmos 10000 600 5 srcb inn  ib  ]
 set unit_b2 [list $pmos 10000 600 5 ib   inn  srcb]
 set unit_a2 [list $pmos 10000 600 5 ia   inp  srca]
-set dummy   [list $pmos 10000 600 1 srca srca srca]
-set pair_specs [list $dummy $unit_a1 [list gap $well_gap] $unit_b1 $unit_b2 \
-    [list gap $well_gap] $unit_a2 $dummy]
+set dummy_a [list $pmos 10000 600 1 srca srca srca]
+set dummy_b [list $pmos 10000 600 1 srcb srcb srcb]
+set gap     [list gap $well_gap]
+set pair_specs [list $dummy_a $unit_a1 $gap $unit_b1 $dummy_b $gap \
+    $dummy_b $unit_b2 $gap $unit_a2 $dummy_a]
 set pair_width 0
 foreach spec $pair_specs {
     if {[lindex $spec 0] eq "gap"} {
@@ -296,9 +300,9 @@ foreach spec $pair_specs {
 set pair_x0 [expr {($right - $pair_width + $device_gap) / 2}]
 set pair_row [pack $pair_x0 $pair_specs]
 
-# well extents: dummy and A1, B1 and B2, A2 and dummy
+# well extents, by the first and last device of each well
 set wells {}
-foreach {first last net} {0 1 srca 2 3 srcb 4 5 srca} {
+foreach {first last net} {0 1 srca 2 3 srcb 4 5 srcb 6 7 srca} {
     set a [lindex $pair_row $first]
     set b [lindex $pair_row $last]
     set spec_a [lrange $a 0 3]
@@ -345,15 +349,17 @@ lappend tracks(srcb) [list $y_srcb $rs_right $rs_right]
 set cursor [expr {[lindex $rs_y end] + 2500}]
 
 # ---- pair row ----------------------------------------------------------------
-# The B well's tie lies below the gate channel and the A wells' ties above
+# The B wells' ties lie below the gate channel and the A wells' ties above
 # the drain channel, so that the two tracks never cross.
 set pair_bottom $cursor
-lassign [lindex $wells 1] x1 x2
-tie_at srcb hvnsd hvnsc [expr {$x1 + 700}] [expr {$x2 - 700}] [expr {$cursor + 600}]
+foreach index {1 2} {
+    lassign [lindex $wells $index] x1 x2
+    tie_at srcb hvnsd hvnsc [expr {$x1 + 700}] [expr {$x2 - 700}] [expr {$cursor + 600}]
+}
 set cursor [expr {$cursor + 1200}]
 place_row $pair_row
 set y_tie_a [expr {$cursor + 600}]
-foreach index {0 2} {
+foreach index {0 3} {
     lassign [lindex $wells $index] x1 x2
     tie_at srca hvnsd hvnsc [expr {$x1 + 700}] [expr {$x2 - 700}] $y_tie_a
 }
