@@ -309,9 +309,9 @@ removed. R_S is drawn as five segments (section 6.1).
 6.1 Floorplan
 ~~~~~~~~~~~~~
 
-The block is 82.2 um wide and 104.8 um high (8616.2 um2), as drawn in
+The block is 82.2 um wide and 105.4 um high (8665.5 um2), as drawn in
 doc/transconductor_layout.png by `make layout-png` on 2026-12-21 at commit
-f9b3dae. Its rows are listed in the following table from the bottom.
+60ed3b6. Its rows are listed in the following table from the bottom.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +326,7 @@ f9b3dae. Its rows are listed in the following table from the bottom.
      - five rppd segments of 1 by 69.28 um, 2.5 um apart, in series
      - straight under the pair, so that srca and srcb reach it on short tracks
    * - input pair
-     - dummy, xpaira, xpairb, xpairb, xpaira, dummy, in units of five 10/0.6 um fingers
+     - xpaira, xpairb, xpairb, xpaira, in units of five 10/0.6 um fingers, each with an outer dummy
      - one centroid for both devices, between R_S and the tail switches
    * - vdda row
      - xdumh, xhold, xdumt, xresa, xgatea, xtaila, xtailb, xgateb, xresb, xkeepa, xkeepb
@@ -338,14 +338,15 @@ f9b3dae. Its rows are listed in the following table from the bottom.
      - on top, clear of every device, plates linked at its left edge
        (vbl on TopMetal1, vss on a Metal5 tab)
 
-Each unit of the pair lies in an n-well of its own device's source: the
-left xpaira unit with its dummy and the right one with its dummy in two
-wells tied to srca, and both xpairb units in one well tied to srcb. The
-wells are 2.0 um apart. The B well's tie lies under the gate channel and
-the A wells' ties above the drain channel, so that the two tie tracks never
-cross. The second unit of each device is wired mirrored, and each dummy is
-a single finger with drain, gate, source and well on srca, which LVS and
-tools/merge_parallel.py drop.
+Each unit of the pair lies in an n-well of its own, tied to its device's
+source, with a single dummy finger on its outer side, so that the row reads
+dummy, A, B, dummy, dummy, B, A, dummy. The four wells are the same
+(187.8 um2 with 57.8 um of edge each) and 2.0 um apart, so both sources
+carry the same well and every unit sees the same surroundings. The B wells'
+ties lie under the gate channel and the A wells' ties above the drain
+channel, so that the two tie tracks never cross. The second unit of each
+device is wired mirrored, and each dummy has drain, gate, source and well on
+its unit's source, which LVS and tools/merge_parallel.py drop.
 
 The ports are placed as listed in the following table.
 
@@ -390,13 +391,13 @@ vbl from col_en and col_en_n (section 6.4).
 
 The following table gives the drawn figures of `signoff run
 signoff/transconductor.toml --out build/signoff/gm` of 2026-12-21 (commit
-f9b3dae), which ended in SIGNOFF PASS.
+60ed3b6), which ended in SIGNOFF PASS.
 
 ========================  ============
 Figure                    Value
 ========================  ============
-transconductor.area_um2   8616.2 um2
-transconductor.wiring_fF  349.7 fF
+transconductor.area_um2   8665.5 um2
+transconductor.wiring_fF  361.9 fF
 ========================  ============
 
 The following table gives the extracted capacitance on each main net
@@ -406,14 +407,14 @@ for both) against the estimates that the schematic carried.
 ==========  ==============  ==============
 Net         Extracted (fF)  Estimate (fF)
 ==========  ==============  ==============
-srca        55.1            100
-srcb        54.5            100
-ia          23.1            10
-ib          24.9            10
+srca        63.9            100
+srcb        64.8            100
+ia          24.0            10
+ib          27.0            10
 col_en      42.4            10
 col_en_n    32.4            10
-inp         29.4            none
-inn         23.0            none
+inp         31.0            none
+inn         24.2            none
 vbl         74.1            none
 vbt         49.0            none
 ==========  ==============  ==============
@@ -421,11 +422,9 @@ vbt         49.0            none
 The estimate on srca and srcb was mostly the capacitance of the pair's
 n-wells to the substrate. The kit's Magic extraction rules carry no n-well
 capacitance and the device models no well junction, so the extracted
-netlist has none either. The srca wells cover 363.8 um2 with 113.2 um of
-edge and the srcb well 254.2 um2 with 64.5 um, because the A wells also hold
-the dummies and have two edges each, so the real capacitances of the two
-sources also differ. The 18 fF between inp and srca and 11 fF between inn
-and srcb lie mostly in the pair's gate channel, where each gate track runs
+netlist has none either. Each source carries two wells, 375.6 um2 with
+115.6 um of edge in all. The 19 fF between inp and srca and 12 fF between
+inn and srcb lie mostly in the pair's gate channel, where each gate track runs
 beside its own source's track, and add to the pair's gate-source
 capacitance, which the source follows. Magic also puts each rppd segment's
 body on a node of its own (about 13 fF to vss and under 1 fF to srcb),
@@ -470,8 +469,9 @@ every corner, the rppd sheet corners of R_S about its 99.6 kOhm design
 value widened by the 1.5 % gain error allowed to one input path. The
 following table gives the testbench on the schematic and on the extraction.
 Every figure comes from `signoff sim signoff/transconductor.toml
-transconductor --corner CORNER`, with and without `--schematic`, on
-2026-12-21 at commit f9b3dae.
+transconductor --corner CORNER`, on 2026-12-21, the drawn figures from the
+signoff run above (commit 60ed3b6) and the schematic ones with
+`--schematic` at commit 74a6832, whose schematic is the same.
 
 =========  ==================  ==================  ==================
 Corner     r_eff_kohm          tail_ua             held_shift_mv
@@ -497,37 +497,51 @@ because the input_path testbench reads the tails' VDS,sat by device name
 (@n.xgm.xtaila...), and the extraction renumbers the devices. The
 extracted figures in the following table therefore come from a scratch
 copy of the deck that this run wrote, with the two VDS,sat probes removed,
-run by hand in ngspice on 2026-12-21 (commit f9b3dae), and the schematic
+run by hand in ngspice on 2026-12-21 (commit 60ed3b6), and the schematic
 figures from `signoff sim signoff/conv.toml input_path --corner typ
 --schematic` of the same day. The tail margin is left out, since the
 scratch copy cannot read it.
 
-===========================  ================  ================
-Figure (typ)                 Schematic         Extracted
-===========================  ================  ================
-gain error, +15/-15/+8/-8/+1 +0.39, +0.40,     +0.18, +0.25,
-(%)                          +0.43, +0.44,     +0.30, +0.32,
-                             +0.43             +0.31
-settling at w = +15, -15     143.1, 104.3      151.0, 113.4
-(ns)
-vbt kick (mV)                17.3              10.1
-vbt recovery, first slot     63.1              128.6
-(ns)
-held shift (mV)              -20.3             -16.8 first slot, -18.2 after
-nonlinearity at +15 (%)      0.148             0.161
-path supply current (uA)     299.5             294.0
-===========================  ================  ================
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at typ
+     - Schematic
+     - Extracted
+   * - gain error at w = +15, -15, +8, -8, +1 (%)
+     - +0.39, +0.40, +0.43, +0.44, +0.43
+     - +0.18, +0.26, +0.31, +0.32, +0.32
+   * - settling at w = +15, -15 (ns)
+     - 143.1, 104.3
+     - 151.9, 114.2
+   * - vbt kick (mV)
+     - 17.3
+     - 10.1
+   * - vbt recovery in the first slot (ns)
+     - 63.1
+     - 128.9
+   * - held shift (mV)
+     - -20.3
+     - -16.8 in the first slot, -18.2 after
+   * - nonlinearity at w = +15 (%)
+     - 0.148
+     - 0.160
+   * - supply current of the path (uA)
+     - 299.5
+     - 294.0
 
 The gain falls by 0.1 to 0.2 %, because the drawn tails run 1.1 % below the
 schematic's on a held level about 2 mV closer to vbt, so 2/gm is larger.
 The extra capacitance on ia and ib slows the diode nodes, and settling
-takes 8 to 9 ns longer.
+takes 9 to 10 ns longer.
 
 The settle testbench with nine extracted transconductors, `signoff sim
-signoff/conv.toml settle --corner typ --out build/sim/gm_settle2` of
-2026-12-21 (commit f9b3dae), settled every step within 128.0 ns, with an
-overshoot of 58.9 % of the step, against 129.4 ns and 60.1 % with the
+signoff/conv.toml settle --corner typ --out build/sim/gm_settle3` of
+2026-12-21 (commit 60ed3b6), settled every step within 128.5 ns, with an
+overshoot of 59.7 % of the step, against 129.4 ns and 60.1 % with the
 schematic transconductor in the local run of `.ci/run` on commit c358a87.
+The same testbench at commit f9b3dae, before the pair's wells were made
+equal, read 128.0 ns and 58.9 %.
 The overshoot row stays missed, as listed in signoff/pending. The kernel
 testbench was not run on the drawn transconductor.
 
