@@ -424,17 +424,16 @@ n-wells to the substrate. The kit's Magic extraction rules carry no n-well
 capacitance and the device models no well junction, so the extracted
 netlist has none either. Each source carries two wells, 375.6 um2 with
 115.6 um of edge in all. The 19 fF between inp and srca and 12 fF between
-inn and srcb lie mostly in the pair's gate channel, where each gate track runs
-beside its own source's track, and add to the pair's gate-source
-capacitance, which the source follows. Magic also puts each rppd segment's
+inn and srcb add to the pair's gate-source capacitance, which the source
+follows. Magic also puts each rppd segment's
 body on a node of its own (about 13 fF to vss and under 1 fF to srcb),
 counted in the wiring figure.
 
 In the extracted netlist, xdumh and xdumt, whose drain and source are one
-net, carry source areas of 17.1 and 13.0 um2 with perimeters of 150 and
-99 um, far more than their 2 um fingers. They add a junction on vbl, beside
-its 3 pF, and on vbt. During the operating point ngspice warns, about 380
-times for each segment of every transconductor, that an rppd segment's
+net, carry source areas of 15.7 and 13.4 um2 with perimeters of 140 and
+101 um, far more than their 2 um fingers. They add a junction on vbl, beside
+its 3 pF, and on vbt. During the operating point of the input_path testbench ngspice warns about
+5000 times, up to 142 times for one segment, that an rppd segment's
 V(i1,c) or V(i2,c) exceeds the model's vmax. The warnings stop before the
 transient starts, and the single device of the schematic gives none.
 
@@ -473,14 +472,25 @@ transconductor --corner CORNER`, on 2026-12-21, the drawn figures from the
 signoff run above (commit 60ed3b6) and the schematic ones with
 `--schematic` at commit 74a6832, whose schematic is the same.
 
-=========  ==================  ==================  ==================
-Corner     r_eff_kohm          tail_ua             held_shift_mv
-           schematic, drawn    schematic, drawn    schematic, drawn
-=========  ==================  ==================  ==================
-typ        99.18, 99.28         11.01, 10.88         -19.5, -17.7
-slow_cold  105.65, 105.75        10.74, 10.58         -15.8, -13.7
-fast_hot   94.34, 94.46         11.24, 11.10         -25.1, -22.8
-=========  ==================  ==================  ==================
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - r_eff_kohm, schematic and drawn
+     - tail_ua, schematic and drawn
+     - held_shift_mv, schematic and drawn
+   * - typ
+     - 99.18, 99.28
+     - 11.01, 10.88
+     - -19.5, -17.7
+   * - slow_cold
+     - 105.65, 105.75
+     - 10.74, 10.58
+     - -15.8, -13.7
+   * - fast_hot
+     - 94.34, 94.46
+     - 11.24, 11.10
+     - -25.1, -22.8
 
 An R_S drawn 10 % short reads 90.3, 96.0 and 86.2 kOhm at typ, slow_cold
 and fast_hot (schematic with l = 312.75 um in a scratch copy of each run's
@@ -541,8 +551,7 @@ signoff/conv.toml settle --corner typ --out build/sim/gm_settle3` of
 overshoot of 59.7 % of the step, against 129.4 ns and 60.1 % with the
 schematic transconductor in the local run of `.ci/run` on commit c358a87.
 The same testbench at commit f9b3dae, before the pair's wells were made
-equal, read 128.0 ns and 58.9 %.
-The overshoot row stays missed, as listed in signoff/pending. The kernel
+equal, read 128.0 ns and 58.9 %. The overshoot row stays missed, as listed in signoff/pending. The kernel
 testbench was not run on the drawn transconductor.
 
 6.5 Failures met while drawing
