@@ -252,7 +252,6 @@ cellname create transconductor_draw
 load transconductor_draw
 set cursor 0
 array set tracks {}
-set nmos sg13_hv_nmos
 set pmos sg13_hv_pmos
 
 # ---- PMOS row (vdda well) --------------------------------------------------------
