@@ -41,10 +41,12 @@ xresb   tdb    col_en   vdda   vdda  sg13_hv_pmos w=1u   l=0.4u
 xpaira  ia     inp      srca   srca  sg13_hv_pmos w=100u l=0.6u ng=10
 xpairb  ib     inn      srcb   srcb  sg13_hv_pmos w=100u l=0.6u ng=10
 
-* ---- degeneration, R_S + 2/gm = 99.6 kOhm at typical -----------------------
-* Set 0.4 % short of 100 kOhm so that the 2/gm drift, which R_F does not
-* track, splits about evenly between the slow-cold and fast-hot corners.
-xrs     srca   srcb     vss    rppd  w=1u   l=347.5u
+* ---- degeneration, R_S + 2/gm = 99.4 kOhm at typical -----------------------
+* Set 0.6 % short of 100 kOhm so that the 2/gm drift, which R_F does not
+* track, splits about evenly between the slow-cold and fast-hot corners of
+* the drawn block, whose wiring lowers the held tail current and the gain
+* by about 0.2 %. The layout draws it as five segments with joints.
+xrs     srca   srcb     vss    rppd  w=1u   l=346.89u
 
 * ---- keep-alive, 1/20 of a tail into each output ---------------------------
 * Fed to the outputs, not the sources, so the weak side's diode stays biased

@@ -316,11 +316,11 @@ set y_vss [tie vss hvpsd hvpsc -500 $right]
 # ---- degeneration ----------------------------------------------------------------
 # R_S is five straight rppd segments in series, linked on metal2 at
 # alternate ends, from srca at the bottom left to srcb at the top right.
-# Each joint adds two heads of 35 Ohm, so the segments are drawn 69.28 um
-# long, 346.4 um in all, which with the four joints gives the resistance of
-# the schematic's single 347.5 um device.
+# Each joint adds two heads of 35 Ohm, so the segments are drawn 69.16 um
+# long, 345.8 um in all, which with the four joints gives the resistance of
+# the schematic's single 346.89 um device.
 set rs_segments 5
-set rs_length   69280
+set rs_length   69160
 set rs_pitch    2500
 set rs_center   [expr {$right / 2}]
 set rs_head     [expr {$rs_length / 2 + 280}]
@@ -408,12 +408,12 @@ set top [expr {$cap_y + $cap_half + 1500}]
 
 # ---- spines and routes -----------------------------------------------------------
 # srca and srcb lie innermost, next to the pair, and the inputs outermost
-# on the left edge. vdda parts vbt from column enable, and vss parts column
-# enable from the inputs.
-set spine_left  {srca srcb vbl vbt vdda col_en col_en_n vss inn inp}
+# on the left edge. The held line and the tail line lie between the two
+# supplies, away from the sources, which rise when the tails turn on, and
+# from column enable. Both supplies run up to the top edge as shields.
+set spine_left  {srca srcb vdda vbl vbt vss col_en col_en_n inn inp}
 set spine_right {ia ib}
-# vdda runs up beside vbt as its shield
-foreach net {vbt col_en col_en_n vdda} { set spine_top($net) [expr {$top - 300}] }
+foreach net {vbt col_en col_en_n vdda vss} { set spine_top($net) [expr {$top - 300}] }
 assign_spines $spine_left $spine_right $right
 draw_routes
 
