@@ -303,15 +303,16 @@ contacts at the bottom, so its gates leave downwards and its drains and
 sources upwards on Metal1 into a channel of Metal2 tracks, one track a net.
 Nets that leave their channel run on Metal3 spines in the margins, and the
 hold capacitor reaches its spines on Metal4. The devices have the sizes of
-the schematic, whose only change is that the estimated wire loads were
-removed. R_S is drawn as five segments (section 6.1).
+the schematic. The schematic lost its estimated wire loads, and its R_S was
+shortened from 347.5 to 346.89 um to re-centre the drawn block's gain
+(section 6.5).
 
 6.1 Floorplan
 ~~~~~~~~~~~~~
 
 The block is 82.2 um wide and 105.4 um high (8665.5 um2), as drawn in
-doc/transconductor_layout.png by `make layout-png` on 2026-12-21 at commit
-60ed3b6. Its rows are listed in the following table from the bottom.
+doc/transconductor_layout.png by `make layout-png` on 2026-12-21 from the
+layout of commit fa66231. Its rows are listed in the following table from the bottom.
 
 .. list-table::
    :header-rows: 1
@@ -323,13 +324,15 @@ doc/transconductor_layout.png by `make layout-png` on 2026-12-21 at commit
      - vss track across the block
      - the supply track at the bottom edge
    * - R_S
-     - five rppd segments of 1 by 69.28 um, 2.5 um apart, in series
+     - five rppd segments of 1 by 69.16 um, 2.5 um apart, in series
      - straight under the pair, so that srca and srcb reach it on short tracks
    * - input pair
-     - xpaira, xpairb, xpairb, xpaira, in units of five 10/0.6 um fingers, each with an outer dummy
+     - xpaira, xpairb, xpairb, xpaira, in units of five 10/0.6 um fingers,
+       each with an outer dummy
      - one centroid for both devices, between R_S and the tail switches
    * - vdda row
-     - xdumh, xhold, xdumt, xresa, xgatea, xtaila, xtailb, xgateb, xresb, xkeepa, xkeepb
+     - xdumh, xhold, xdumt, xresa, xgatea, xtaila, xtailb, xgateb, xresb,
+       xkeepa, xkeepb
      - hold group under the capacitor's plate links, tails matched side by
        side with their switches mirrored about the centre, keep-alive beside
        the output spines
@@ -370,34 +373,35 @@ The ports are placed as listed in the following table.
      - n-well tie under the vdda row and substrate tie along the bottom,
        both across the block
 
-Each joint of R_S adds two contact heads of 35 Ohm to the resistance, which
-the rppd model takes from the device's width (280 Ohm in all, 0.31 % of R_S,
-from a DC sweep of one 347.5 um device against five of 69.5 um at typical).
-The segments are therefore drawn 69.28 um long, 346.4 um in all, so that the
-drawn R_S has the schematic's resistance. LVS merges the segments and
-matches them to the schematic's 347.5 um within its 1 % tolerance, and the
-extracted netlist keeps all five, so every channel bench simulates the
-joints. tools/merge_parallel.py merges parallel fingers only and leaves
-series resistors as they are, which is wanted here.
+Each joint of R_S adds two contact heads of 35 Ohm, which the rppd model
+takes from the device's width (280 Ohm for four joints, 0.31 % of R_S, from
+a DC sweep of one 347.5 um device against five of 69.5 um at typical). The
+segments are therefore drawn 69.16 um long, 345.8 um in all, which with the
+joints gives the resistance of the schematic's single 346.89 um device. LVS
+merges the segments and matches them to the schematic within its 1 %
+tolerance, and the extracted netlist keeps all five, so every channel
+testbench simulates the joints. tools/merge_parallel.py merges parallel
+fingers only and leaves series resistors as they are, which is wanted here.
 
 The spines of the left margin run, from the devices outwards, srca, srcb,
-vbl, vbt, vdda, col_en, col_en_n, vss, inn and inp. vdda lies between vbt
-and column enable up to the top edge, and vss between column enable and
-the inputs. In the gate channel of the vdda row a vdda track parts vbt and
-vbl from col_en and col_en_n (section 6.4).
+vdda, vbl, vbt, vss, col_en, col_en_n, inn and inp. The held line and the
+tail line lie between the two supplies, which run up to the top edge as
+shields, away from the sources, which rise when the tails turn on, and from
+column enable. In the gate channel of the vdda row a vdda track parts vbt
+and vbl from col_en and col_en_n (section 6.5).
 
 6.2 Extracted figures
 ~~~~~~~~~~~~~~~~~~~~~
 
 The following table gives the drawn figures of `signoff run
-signoff/transconductor.toml --out build/signoff/gm` of 2026-12-21 (commit
-60ed3b6), which ended in SIGNOFF PASS.
+signoff/transconductor.toml -j 1 --out build/signoff/gm` of 2026-12-21
+(commit fa66231), which ended in SIGNOFF PASS.
 
 ========================  ============
 Figure                    Value
 ========================  ============
 transconductor.area_um2   8665.5 um2
-transconductor.wiring_fF  361.9 fF
+transconductor.wiring_fF  366.3 fF
 ========================  ============
 
 The following table gives the extracted capacitance on each main net
@@ -408,15 +412,15 @@ for both) against the estimates that the schematic carried.
 Net         Extracted (fF)  Estimate (fF)
 ==========  ==============  ==============
 srca        63.9            100
-srcb        64.8            100
+srcb        65.2            100
 ia          24.0            10
 ib          27.0            10
-col_en      42.4            10
-col_en_n    32.4            10
+col_en      42.3            10
+col_en_n    28.6            10
 inp         31.0            none
-inn         24.2            none
-vbl         74.1            none
-vbt         49.0            none
+inn         24.1            none
+vbl         78.8            none
+vbt         49.3            none
 ==========  ==============  ==============
 
 The estimate on srca and srcb was mostly the capacitance of the pair's
@@ -425,17 +429,19 @@ capacitance and the device models no well junction, so the extracted
 netlist has none either. Each source carries two wells, 375.6 um2 with
 115.6 um of edge in all. The 19 fF between inp and srca and 12 fF between
 inn and srcb add to the pair's gate-source capacitance, which the source
-follows. Magic also puts each rppd segment's
-body on a node of its own (about 13 fF to vss and under 1 fF to srcb),
-counted in the wiring figure.
+follows. Between vbl or vbt and either enable line, and between vbl and
+srcb, less than 0.8 fF is left. Magic also puts each rppd segment's body on
+a node of its own (about 11 fF to vss and under 1 fF to srcb), counted in
+the wiring figure.
 
 In the extracted netlist, xdumh and xdumt, whose drain and source are one
 net, carry source areas of 15.7 and 13.4 um2 with perimeters of 140 and
 101 um, far more than their 2 um fingers. They add a junction on vbl, beside
-its 3 pF, and on vbt. During the operating point of the input_path testbench ngspice warns about
-5000 times, up to 142 times for one segment, that an rppd segment's
-V(i1,c) or V(i2,c) exceeds the model's vmax. The warnings stop before the
-transient starts, and the single device of the schematic gives none.
+its 3 pF, and on vbt. During the operating point of the input_path
+testbench ngspice warns 8512 times, up to 242 times for one segment, that
+an rppd segment's V(i1,c) or V(i2,c) exceeds the model's vmax. The warnings
+stop before the transient starts, and the single device of the schematic
+gives none.
 
 6.3 Testbench
 ~~~~~~~~~~~~~
@@ -455,22 +461,24 @@ The figures are listed in the following table.
    * - Figure
      - Definition
    * - r_eff_kohm
-     - change of x over the change of (ia - ib)/2 between x = -20 and +20 mV, that is R_S + 2/gm
+     - change of x over the change of (ia - ib)/2 between x = -20 and
+       +20 mV, that is R_S + 2/gm
    * - tail_ua
-     - mean of ia and ib at x = 0 with the tails on, less the keep-alive current
+     - mean of ia and ib at x = 0 with the tails on, less the keep-alive
+       current
    * - keep_alive_ua
      - mean of ia and ib with column enable low
    * - held_shift_mv
      - vbl less vbt at x = 0 with the tails on
 
-The row transconductor_r_eff holds r_eff_kohm from 88.3 to 111.2 kOhm at
-every corner, the rppd sheet corners of R_S about its 99.6 kOhm design
+The row transconductor_r_eff holds r_eff_kohm from 88.1 to 111.0 kOhm at
+every corner, the rppd sheet corners of R_S about its 99.4 kOhm design
 value widened by the 1.5 % gain error allowed to one input path. The
 following table gives the testbench on the schematic and on the extraction.
 Every figure comes from `signoff sim signoff/transconductor.toml
-transconductor --corner CORNER`, on 2026-12-21, the drawn figures from the
-signoff run above (commit 60ed3b6) and the schematic ones with
-`--schematic` at commit 74a6832, whose schematic is the same.
+transconductor --corner CORNER` of 2026-12-21 at commit fa66231, the
+drawn ones from the signoff run above and the schematic ones with
+`--schematic`.
 
 .. list-table::
    :header-rows: 1
@@ -480,22 +488,22 @@ signoff run above (commit 60ed3b6) and the schematic ones with
      - tail_ua, schematic and drawn
      - held_shift_mv, schematic and drawn
    * - typ
-     - 99.18, 99.28
-     - 11.01, 10.88
-     - -19.5, -17.7
+     - 99.03, 99.11
+     - 11.01, 10.91
+     - -19.5, -18.0
    * - slow_cold
-     - 105.65, 105.75
-     - 10.74, 10.58
-     - -15.8, -13.7
+     - 105.48, 105.55
+     - 10.74, 10.63
+     - -15.8, -14.4
    * - fast_hot
-     - 94.34, 94.46
-     - 11.24, 11.10
-     - -25.1, -22.8
+     - 94.20, 94.30
+     - 11.24, 11.12
+     - -25.1, -23.1
 
-An R_S drawn 10 % short reads 90.3, 96.0 and 86.2 kOhm at typ, slow_cold
-and fast_hot (schematic with l = 312.75 um in a scratch copy of each run's
-netlist), so the row fails at fast_hot. The keep-alive current is 0.56 uA
-at every corner.
+An R_S drawn 10 % short reads 90.2, 95.9 and 86.0 kOhm at typ, slow_cold
+and fast_hot (schematic with l = 312.2 um in a scratch copy of each
+corner's netlist), so the row fails at fast_hot. The keep-alive current is
+0.56 uA at every corner.
 
 6.4 Channel testbenches
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -505,54 +513,69 @@ nine instances of the merged extraction. `signoff sim signoff/conv.toml
 input_path --corner typ --out build/sim/gm_ip` no longer runs on it,
 because the input_path testbench reads the tails' VDS,sat by device name
 (@n.xgm.xtaila...), and the extraction renumbers the devices. The
-extracted figures in the following table therefore come from a scratch
-copy of the deck that this run wrote, with the two VDS,sat probes removed,
-run by hand in ngspice on 2026-12-21 (commit 60ed3b6), and the schematic
-figures from `signoff sim signoff/conv.toml input_path --corner typ
---schematic` of the same day. The tail margin is left out, since the
-scratch copy cannot read it.
+extracted figures below therefore come from scratch copies of the deck
+that this run wrote, with the two VDS,sat probes removed and, for
+slow_cold and fast_hot, the corner's model sections, temperature and
+supplies put in, run by hand in ngspice on 2026-12-21 (commit fa66231).
+The schematic figures at typ come from `signoff sim signoff/conv.toml
+input_path --corner typ --schematic` of the same day, and those at the two
+other corners from the same scratch copies of its deck. The schematic
+figures are those of the former R_S of 347.5 um. The scratch copies of the
+schematic read -1.39 % and +1.29 % as their worst gain errors at fast_hot
+and slow_cold, where the local run of `.ci/run` on commit c358a87 read
+-1.39 % and +1.32 %. The tail margin is left out, since the scratch copies
+of the extraction cannot read it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at typ
-     - Schematic
-     - Extracted
+   * - Figure, schematic / drawn
+     - typ
+     - slow_cold
+     - fast_hot
    * - gain error at w = +15, -15, +8, -8, +1 (%)
-     - +0.39, +0.40, +0.43, +0.44, +0.43
-     - +0.18, +0.26, +0.31, +0.32, +0.32
+     - +0.39, +0.40, +0.43, +0.44, +0.43 / +0.41, +0.44, +0.48, +0.49, +0.49
+     - +1.26, +1.26, +1.29, +1.29, +1.29 / +1.32, +1.35, +1.38, +1.39, +1.39
+     - -1.39, -1.34, -1.33, -1.30, -1.35 / -1.42, -1.37, -1.34, -1.31, -1.35
    * - settling at w = +15, -15 (ns)
-     - 143.1, 104.3
-     - 151.9, 114.2
+     - 143.1, 104.3 / 151.5, 114.1
+     - 125.5, 97.2 / 134.3, 106.2
+     - 124.2, 121.9 / 136.7, 135.9
    * - vbt kick (mV)
-     - 17.3
-     - 10.1
+     - 17.3 / 10.5
+     - 11.4 / 7.0
+     - 24.8 / 14.6
    * - vbt recovery in the first slot (ns)
-     - 63.1
-     - 128.9
-   * - held shift (mV)
-     - -20.3
-     - -16.8 in the first slot, -18.2 after
+     - 63.1 / 121.1
+     - 41.1 / 94.6
+     - 78.4 / 80.2
+   * - held shift at w = +15 (mV)
+     - -20.3 / -18.0
+     - -16.5 / -14.7
+     - -25.9 / -23.4
    * - nonlinearity at w = +15 (%)
-     - 0.148
-     - 0.160
+     - 0.148 / 0.158
+     - 0.109 / 0.115
+     - 0.222 / 0.240
    * - supply current of the path (uA)
-     - 299.5
-     - 294.0
+     - 299.5 / 296.0
+     - 292.4 / 289.3
+     - 305.6 / 302.5
 
-The gain falls by 0.1 to 0.2 %, because the drawn tails run 1.1 % below the
-schematic's on a held level about 2 mV closer to vbt, so 2/gm is larger.
-The extra capacitance on ia and ib slows the diode nodes, and settling
-takes 9 to 10 ns longer.
+The held level sits 1.4 to 2.5 mV closer to vbt in the drawn block, so its
+tails run about 1 % below the schematic's and 2/gm is larger, which the
+shorter R_S takes back. The extra capacitance on ia and ib slows the diode
+nodes, and settling takes 8 to 14 ns longer.
 
 The settle testbench with nine extracted transconductors, `signoff sim
-signoff/conv.toml settle --corner typ --out build/sim/gm_settle3` of
-2026-12-21 (commit 60ed3b6), settled every step within 128.5 ns, with an
+signoff/conv.toml settle --corner typ --out build/sim/gm_settle4` of
+2026-12-21 (commit fa66231), settled every step within 128.6 ns, with an
 overshoot of 59.7 % of the step, against 129.4 ns and 60.1 % with the
 schematic transconductor in the local run of `.ci/run` on commit c358a87.
-The same testbench at commit f9b3dae, before the pair's wells were made
-equal, read 128.0 ns and 58.9 %. The overshoot row stays missed, as listed in signoff/pending. The kernel
-testbench was not run on the drawn transconductor.
+The overshoot row stays missed, as listed in signoff/pending. The settle
+testbench was not run at slow_cold or fast_hot, and the kernel, offset,
+noise, power and freeze testbenches were not run on the drawn
+transconductor.
 
 6.5 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -576,6 +599,22 @@ lowered R_eff by 0.25 %. With vbl beside vbt, the vbt spine beside the
 col_en spine and col_en beside vbt in the gate channel (19.3 fF), the
 rising edge kicked vbt by 152 mV in the input_path testbench (17.3 mV on
 the schematic). vbl now lies beside vbt only, a vdda shield track parts vbt
-from column enable in the gate channel and vdda parts their spines up to
-the top edge, which leaves 0.2 fF between vbt and each enable line and
-0.3 fF between vbl and col_en_n, and a kick of 10.1 mV.
+from column enable in the gate channel and the supplies' spines part them
+up to the top edge, which leaves under 0.3 fF between vbl or vbt and each
+enable line, and a kick of 10.5 mV.
+
+**The sources coupled onto the held line.** With the vbl spine beside the
+srcb spine (2.6 fF), the sources' rise at turn-on lifted the held level.
+vdda now parts the two spines (0.8 fF left), which moved the held shift in
+the input_path testbench from -16.8 to -18.0 mV in the first slot at typ
+and from -22.9 to -23.4 mV at fast_hot.
+
+**The drawn block lowered the gain at fast_hot.** With R_S drawn to the
+schematic's 347.5 um, the input_path testbench read -1.60 % at w = +15 at
+fast_hot (scratch copy as in section 6.4, commit 60ed3b6), and -1.56 %
+once the sources no longer coupled onto the held line (a working copy
+before commit fa66231), outside the 1.5 % that one path is allowed,
+against -1.39 % on the schematic. The second read +1.17 to +1.23 % at
+slow_cold, so the drawn block moved both corners down by about 0.2 %. R_S was shortened by 0.18 % in the schematic and the
+layout alike (346.89 um, segments of 69.16 um), which gives -1.42 % at
+fast_hot and +1.39 % at slow_cold, and R_eff of 99.11 kOhm at typ.
