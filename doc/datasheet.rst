@@ -913,8 +913,65 @@ corner.
 7.4 Transconductor abstract
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transconductor's size and pin table will be given here in the form of
-section 7.2 once its layout is part of the build.
+The transconductor is 82.20 x 105.42 um (8666 um2). Its pins are given in
+the following table, with the rectangle of each from the block's lower-left
+corner. The inputs and the control lines run up the left edge, the outputs
+leave on the right edge towards the multiplier, and the supplies are Metal1
+bars across the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Rectangle (um)
+     - Function
+   * - inp
+     - input
+     - Metal3, from Metal4
+     - x 0.00 to 0.30, y 17.57 to 18.47
+     - storage node of one pixel, gate of side A
+   * - inn
+     - input
+     - Metal3, from Metal4
+     - x 0.60 to 0.90, y 16.97 to 17.87
+     - storage node of the replica, gate of side B
+   * - col_en
+     - input
+     - Metal3, from Metal4
+     - x 1.80 to 2.10, y 38.82 to 105.42
+     - column enable, VDDA level, high opens the hold switch
+   * - col_en_n
+     - input
+     - Metal3, from Metal4
+     - x 1.20 to 1.50, y 38.22 to 105.42
+     - column enable inverted, VDDA level, low turns the tails on
+   * - ia
+     - output
+     - Metal3, from Metal4
+     - x 81.30 to 81.60, y 30.12 to 51.27
+     - current of side A, into the multiplier's diode
+   * - ib
+     - output
+     - Metal3, from Metal4
+     - x 81.90 to 82.20, y 30.72 to 51.87
+     - current of side B, into the multiplier's diode
+   * - vbt
+     - input
+     - Metal3, from Metal4
+     - x 3.00 to 3.30, y 40.02 to 105.42
+     - tail line from the bias block
+   * - vdda
+     - supply
+     - Metal1, from Metal2
+     - x 4.20 to 80.10, y 36.87 to 37.17
+     - analog supply
+   * - vss
+     - supply
+     - Metal1, from Metal2
+     - x 2.40 to 80.10, y 0.42 to 0.72
+     - ground
 
 7.5 Bias abstract
 ~~~~~~~~~~~~~~~~~
