@@ -92,7 +92,7 @@ $(BUILD)/input_path/multiplier_load.spice: $(EXTRACTED)/multiplier_merged.spice 
 # the multiplier's devices by name, so it runs on the schematics.
 crossings: all
 	signoff sim signoff/crossings/crossings.toml pixel summer level_shifter freeze -j 4 --out $(BUILD)/crossings/blocks
-	signoff sim signoff/crossings/crossings.toml input_path --schematic --at multiplier_probes=1 -j 4 --out $(BUILD)/crossings/input_path
+	signoff sim signoff/crossings/crossings.toml input_path --schematic --at device_probes=1 -j 4 --out $(BUILD)/crossings/input_path
 	signoff sim signoff/crossings/crossings.toml kernel settle --corner ff_hot_3v0,ss_cold_3v6 -j 4 --out $(BUILD)/crossings/kernel
 	cat $(BUILD)/crossings/blocks/spec/table.md $(BUILD)/crossings/input_path/spec/table.md \
 	    $(BUILD)/crossings/kernel/spec/table.md > $(BUILD)/crossings/table.md

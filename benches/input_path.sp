@@ -2,7 +2,7 @@
 * input_path.sp  one input path from storage node to SUM
 * ----------------------------------------------------------------------------
 * CPU time: 3.6 min a corner (wall time in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs); typ 185 s,
-* slow_cold 194 s, fast_hot 210 s and ss_cold_3v6 203 s with multiplier_probes = 1
+* slow_cold 194 s, fast_hot 210 s and ss_cold_3v6 203 s with device_probes = 1
 * (schematic, signoff sim of commit 28fc63d)
 
 .include $ROOT/build/input_path/multiplier_load.spice
@@ -20,10 +20,10 @@
 .param vzero = 1.2
 .param vh = {vdd}
 
-* Device probes of the multiplier need its schematic, since the extraction
-* renumbers the devices. The copy and return-mirror margins are therefore
-* read only with multiplier_probes = 1 and --schematic.
-.param multiplier_probes = 0
+* Device probes need the schematics, since the extraction renumbers the
+* devices. The tail, copy and return-mirror margins are therefore read only
+* with device_probes = 1 and --schematic.
+.param device_probes = 0
 
 * ---- supplies --------------------------------------------------------------
 * The bias block has its own source, so the path's current can be read alone.
@@ -140,14 +140,15 @@ xldp   vddb vbp vddb vddb sg13_hv_pmos w=160u l=2u ng=16
 
 * ---- measurement -----------------------------------------------------------
 .csparam supply = {vdd}
-.csparam probes = {multiplier_probes}
+.csparam probes = {device_probes}
 
 .control
 save i(vsum) i(vdda) i(vddb) i(vrf) v(col_en) v(dk) v(inpsrc) v(vbt) v(xgm.vbl) v(memr) v(innsrc)
 + v(vdda) v(xgm.tda) v(xgm.tdb)
 + v(xmul.xd3) v(xmul.xr3) v(xmul.sd3) v(xmul.sr3) v(xmul.gd) v(xmul.gr) v(xmul.xd) v(xmul.xr)
-+ v(xmul.xpi) v(xmul.xpo) @n.xgm.xtaila.nsg13_hv_pmos[vdss] @n.xgm.xtailb.nsg13_hv_pmos[vdss]
++ v(xmul.xpi) v(xmul.xpo)
 if probes > 0
+  save @n.xgm.xtaila.nsg13_hv_pmos[vdss] @n.xgm.xtailb.nsg13_hv_pmos[vdss]
   save @n.xmul.xdc3.nsg13_hv_nmos[vdss] @n.xmul.xrc3.nsg13_hv_nmos[vdss]
   save @n.xmul.xrmi.nsg13_hv_pmos[vdss] @n.xmul.xrmo.nsg13_hv_pmos[vdss]
 end
@@ -252,13 +253,15 @@ foreach label p15 m15 p8 m8 p1
 
   let on_from = tcol + 500e-9
   let on_to = tcol + 2780e-9
-  let tail_a = v(vdda) - v(xgm.tda) - @n.xgm.xtaila.nsg13_hv_pmos[vdss]
-  let tail_b = v(vdda) - v(xgm.tdb) - @n.xgm.xtailb.nsg13_hv_pmos[vdss]
-  meas tran margin_a min tail_a from=$&on_from to=$&on_to
-  meas tran margin_b min tail_b from=$&on_from to=$&on_to
-  let tail_margin = margin_a
-  if margin_b < tail_margin
-    let tail_margin = margin_b
+  if probes > 0
+    let tail_a = v(vdda) - v(xgm.tda) - @n.xgm.xtaila.nsg13_hv_pmos[vdss]
+    let tail_b = v(vdda) - v(xgm.tdb) - @n.xgm.xtailb.nsg13_hv_pmos[vdss]
+    meas tran margin_a min tail_a from=$&on_from to=$&on_to
+    meas tran margin_b min tail_b from=$&on_from to=$&on_to
+    let tail_margin = margin_a
+    if margin_b < tail_margin
+      let tail_margin = margin_b
+    end
   end
   if slot = 0
     let cascode_d = v(xmul.gd) - v(xmul.xd)
@@ -273,12 +276,12 @@ foreach label p15 m15 p8 m8 p1
     meas tran idd_bias avg i(vddb) from=$&zero_from to=$&zero_to
     let idd_path_ua = -1e6 * idd_path
     let idd_bias_ua = -1e6 * idd_bias
-    echo "tail_margin_v = $&tail_margin"
     echo "diode_cascode_vds_v = $&cascode_vds"
     echo "idd_path_ua = $&idd_path_ua"
     echo "idd_bias_ua = $&idd_bias_ua"
   end
   if slot = 0 & probes > 0
+    echo "tail_margin_v = $&tail_margin"
     let copy_d = v(xmul.xd3) - v(xmul.sd3) - @n.xmul.xdc3.nsg13_hv_nmos[vdss]
     let copy_r = v(xmul.xr3) - v(xmul.sr3) - @n.xmul.xrc3.nsg13_hv_nmos[vdss]
     meas tran copy_margin_d min copy_d from=$&on_from to=$&on_to

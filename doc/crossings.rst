@@ -15,8 +15,8 @@ testbench there. `make crossings` runs them outside CI. It also runs the
 kernel and settle testbenches at ff_hot_3v0 and ss_cold_3v6, where the gain
 drift and the resistor corners stack, and judges them on the
 specification's kernel error and settling limits. The input_path testbench
-runs there with --schematic and multiplier_probes = 1, because its margin
-rows probe the multiplier's devices by name.
+runs there with --schematic and device_probes = 1, because its margin
+rows probe the transconductor's and the multiplier's devices by name.
 
 .. list-table::
    :header-rows: 1
@@ -71,8 +71,8 @@ The figures below come from `signoff sim signoff/crossings/crossings.toml`
 runs of commit c358a87 on 2026-12-21, with R_F's rsil section and the
 summer's gate pin, run as `make crossings` runs them: one of the pixel,
 summer, level shifter and freeze benches, and one of input_path with
---schematic and multiplier_probes = 1 (it probes the multiplier's devices by
-name). The first simulates the drawn multiplier and summer extracted, with
+--schematic and multiplier_probes = 1 (the parameter's name before it
+became device_probes, when only the multiplier's devices were probed). The first simulates the drawn multiplier and summer extracted, with
 parallel fingers merged, and input_path ran on the schematics. The storage
 nodes of input_path sit at the dark level of a replica pixel at the same
 crossing (bench notes, section 13). The following table gives the worst
