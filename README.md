@@ -110,8 +110,10 @@ reset test's own cases and the directed sequencer bench).
     make kernel
     make test
 
-`make layout` draws the multiplier and the summer, `make layout-png` redraws
-their pictures in doc/, `make flow` takes the sequencer through the stock
+`make layout` draws the multiplier, the summer, the transconductor and the
+bias block, `make lef` writes their LEF abstracts with Magic into build/lef
+(both are part of `make all`), `make layout-png` redraws their pictures in
+doc/, `make flow` takes the sequencer through the stock
 OpenROAD flow, `make records` runs the model's records (test images, the
 transfer of one input and the noise histogram at each corner, about half an
 hour on two cores), and `make crossings` runs the block benches at the
@@ -127,8 +129,8 @@ the specification. `make signoff` runs it in full. Only a last line of
 failed is listed in `signoff/pending`. The kit is taken from `$PDK_ROOT`
 (ihp-sg13g2). CI runs `.ci/run`, which installs what it uses, runs
 `make test`, runs `signoff run` on the channel's configuration with six
-cores and on the multiplier's and the summer's beside it with one core
-each, prints `signoff/pending`, and ends with the wall and CPU time of the
+cores and on the four drawn blocks' configurations beside it, in two lanes
+of one core, prints `signoff/pending`, and ends with the wall and CPU time of the
 run.
 
 ## Layout of the repository
@@ -138,7 +140,7 @@ The following table lists the folders.
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and channel.spice, the top level |
-| layout/ | Magic Tcl scripts of the drawn multiplier and summer |
+| layout/ | Magic Tcl scripts of the drawn multiplier, summer, transconductor and bias block, the LEF script and each block's pin descriptions |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model, its characterisation decks and the records' make targets |
 | flow/ | the stock OpenROAD flow script of the sequencer, its settings and constraints |
@@ -146,5 +148,5 @@ The following table lists the folders.
 | tools/ | stimulus generators and measurement code |
 | tb/ | the directed sequencer bench, the logic bench and the reset test |
 | tests/ | pytest tests, test cases (tests/cases) and planted faults |
-| signoff/ | sign-off configurations (channel, drawn multiplier, drawn summer), locked limits, the pending list, and the crossings configuration that `make crossings` runs outside CI (block benches, and the kernel and settle benches at ff_hot_3v0 and ss_cold_3v6) |
+| signoff/ | sign-off configurations (channel and the four drawn blocks), locked limits, the pending list, and the crossings configuration that `make crossings` runs outside CI (block benches, and the kernel and settle benches at ff_hot_3v0 and ss_cold_3v6) |
 | doc/ | datasheet, design review and design notes |
