@@ -232,8 +232,8 @@ subcircuit a file in ip/. ip/channel.spice instantiates them.
      - 9
      - 100/0.6 um PMOS pair in source-tied wells, two 10 uA tails gated
        by column enable at their drains and biased from a held copy of the
-       tail line on 3 pF, 347.5 um rppd degeneration for R_eff of
-       99.6 kOhm, keep-alive of 1/20 of a tail into each output
+       tail line on 3 pF, 346.89 um rppd degeneration (five segments) for
+       R_eff of 99.4 kOhm, keep-alive of 1/20 of a tail into each output
    * - multiplier
      - 9
      - two cascoded NMOS diodes, binary copies of 1, 2, 4 and 8 units of
@@ -254,13 +254,16 @@ subcircuit a file in ip/. ip/channel.spice instantiates them.
    * - bias
      - 1
      - 10 uA from IBIAS into vbn, vbp, the tail line vbt, the cascode lines
-       vcasn and vcasp and the parking line vpark, each decoupled
+       vcasn and vcasp (16 uA legs each) and the parking line vpark, each
+       decoupled, 81 uA in all
 
 Column enable gates the transconductors' tails, so no tail current flows
 while the pixels integrate. Each transconductor runs its tails from its own
 held copy of the tail line, so their gate charge never reaches the shared
-line vbt. The multiplier of one input and the summer are drawn (section 6),
-and every channel testbench simulates their extracted layouts.
+line vbt. The multiplier of one input, the summer, the transconductor and
+the bias block are drawn (section 7), and every channel testbench simulates
+their extracted layouts, nine instances of one extracted multiplier and of
+one extracted transconductor.
 
 5. Results
 ----------
@@ -588,8 +591,9 @@ with every line on at once, which the sequencer never does.
 5.4 Start-up
 ~~~~~~~~~~~~
 
-From a supply ramp the bias lines need about 1 us and the supply current
-rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
+From a supply ramp every bias line is within 2.5 mV of its level 1.5 us
+later at every corner, with the channel's loads on each line (bias_start_error
+in signoff/bias.toml), and the supply current rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
 and the power bench measures from 3 us. Between frames the pixels stay at
 reset with the shutter open and the sinks on.
 

@@ -352,3 +352,60 @@ a reviewer who had no part in it. The findings are listed below.
      - The pixel characterisation starts from a supply ramp and runs at
        the kernel deck's step limit (model notes, section 8).
      - kernel bench at ss_cold_3v6 through `make crossings`
+
+5. Drawing the transconductor and the bias block
+------------------------------------------------
+
+The findings below were met while the transconductor and the bias block
+were drawn, extracted and given their LEF abstracts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The kit's Magic extraction rules carry no n-well capacitance, so the
+       pair's source-tied wells (375.6 um2 on each source), which the
+       schematic's 100 fF estimate stood for, are simulated nowhere.
+     - medium
+     - Listed in signoff/pending with a reason that starts with "tool:".
+       The wells are drawn equal on both sources, so their capacitance
+       cannot unbalance the pair.
+     - none in CI
+   * - 33
+     - The bias block's 2 uA cascode legs left vcasp 255 to 482 mV off its
+       level 1.5 us after a supply ramp.
+     - high
+     - The vcasp and vcasn legs run 16 uA each (bias notes, section 5).
+       The block now draws 81 uA, against the 30 uA that the power budget
+       of the architecture gives it, within the specification's power.
+     - bias_start_error in signoff/bias.toml, power
+   * - 34
+     - The drawn transconductor put one input path at -1.60 % at fast_hot,
+       outside the project's 1.5 %, because the extraction lost the
+       estimated source capacitance and added the segment contacts of R_S.
+     - medium
+     - R_S is 0.18 % shorter in schematic and layout alike
+       (transconductor notes, section 6.5).
+     - input_path_gain
+   * - 35
+     - signoff's lef check passed an abstract whose size was cut short of
+       its layout, and one whose pins were buried under obstructions.
+     - low
+     - The abstract's size comes from the GDS, and tools/lef_pins.py refuses
+       a pin that cannot be reached or a shape past the footprint. The size
+       item stays in signoff/pending as a tool row.
+     - `make lef`
+   * - 36
+     - The bias and input_path testbenches, the kernel deck and the
+       characterisation type the supply ramp and the 1.5 us start-up time
+       themselves, where every timed source should come from the stimulus
+       generator.
+     - low
+     - Not fixed yet.
+     - none yet
