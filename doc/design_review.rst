@@ -407,5 +407,5 @@ were drawn, extracted and given their LEF abstracts.
        themselves, where every timed source should come from the stimulus
        generator.
      - low
-     - Not fixed yet.
+     - Not fixed yet, and listed in signoff/pending.
      - none yet
