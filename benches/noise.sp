@@ -138,6 +138,12 @@ btemp temperature 0 v=temper
 icheck 0 rcheck dc 1u ac 1
 xrcheck rcheck 0 0 rppd w=1u l=97.1u
 
+* The operating point stopped on a singular matrix at the joints of the
+* transconductor's R_S segments, which join resistor terminals only. A
+* 1 TOhm shunt from every node gives them a conductance from the start and
+* takes picoamperes.
+.option rshunt=1e12
+
 * ---- run ----------------------------------------------------------------------------
 .control
 op

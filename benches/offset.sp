@@ -69,6 +69,11 @@ xconv out held sample vddd vdda 0 converter
 * stimulus file says.
 .save v(held)
 .option reltol=1e-3
+* The operating point stopped on a singular matrix at the joints of the
+* transconductor's R_S segments, which join resistor terminals only. A
+* 1 TOhm shunt from every node gives them a conductance from the start and
+* takes picoamperes.
+.option rshunt=1e12
 .tran 5n {offset_stop}
 
 .control

@@ -3,6 +3,12 @@
 * CPU time: typ 3 s, slow_cold 2 s, fast_hot 3 s (wall time in the kernel
 * command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
+* The operating point stopped on a singular matrix at the joints of the
+* transconductor's R_S segments, which join resistor terminals only. A
+* 1 TOhm shunt from every node gives them a conductance from the start and
+* takes picoamperes.
+.option rshunt=1e12
+
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}
 ibias  vdda   ibias 10u

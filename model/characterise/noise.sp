@@ -5,6 +5,12 @@
 
 .include $ROOT/benches/converter.inc
 
+* The operating point stopped on a singular matrix at the joints of the
+* transconductor's R_S segments, which join resistor terminals only. A
+* 1 TOhm shunt from every node gives them a conductance from the start and
+* takes picoamperes.
+.option rshunt=1e12
+
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}
 vvddd  vddd   0 {vddd}
