@@ -3,6 +3,12 @@
 * CPU time: typ 28 s, slow_cold 30 s, fast_hot 26 s (wall time in the kernel
 * command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
 
+* The operating point stopped on a singular matrix at the joints of the
+* transconductor's R_S segments, which join resistor terminals only. A
+* 1 TOhm shunt from every node gives them a conductance from the start and
+* takes picoamperes.
+.option rshunt=1e12
+
 * ---- supplies and bias -------------------------------------------------------
 vvdda  vdda   0 {vdd}
 vvddd  vddd   0 {vddd}
@@ -23,7 +29,8 @@ xcwenn col_en_n 0 cparasitic c=200f
 * inn sits at the replica's frozen level (transconductor_levels.inc). x is
 * held below the range until the tails have settled, then ramps up and back
 * down. The sources' capacitance draws a current that follows the ramp's
-* slope, so the two ramps are averaged to give the static transfer.
+* slope, so the two ramps are averaged to give the static transfer. Steps
+* of 4 ns leave x about 1.5 mV apart on the ramps, which the fit interpolates.
 vinn   innsrc 0 {dark_v}
 rinn   innsrc inn 2k
 vx     innsrc inpsrc pwl(0 {x_low} 600n {x_low} 3600n {x_high} 6600n {x_low})
@@ -43,7 +50,7 @@ xmul   ia_load ib_load 0 0 0 0 0 sum vbn vcasn vcasp vpark vdda 0 multiplier
 save v(inn) v(inp) i(vma) i(vmb) v(xgm.srca) v(xgm.srcb) v(xgm.vbl) v(vbt)
 set wr_singlescale
 set wr_vecnames
-tran 1n 6600n
+tran 4n 6600n
 wrdata transconductor.dat v(inn) v(inp) i(vma) i(vmb) v(xgm.srca) v(xgm.srcb) v(xgm.vbl) v(vbt)
 .endc
 
