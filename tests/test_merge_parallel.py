@@ -14,6 +14,10 @@ X2 a b c vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=2u pre_layout=0
 X3 vss vss vss vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u pre_layout=0
 X4 a vss cap_cmim l=5u w=5u
 Ca b 1.5e-15
+Cw0 a b 1.5e-16
+Cw1 a c 0.5e-16
+Cw2 b vss 0.09f
+Cw3 c vss 0.2f
 .ends cell""".splitlines()
 
 
@@ -52,6 +56,19 @@ def test_other_lines_are_kept():
     assert "X4 a vss cap_cmim l=5u w=5u" in merged
     assert "Ca b 1.5e-15" in merged
     assert merged[0] == NETLIST[0] and merged[-1] == ".ends cell"
+
+
+def test_small_wiring_capacitors_go():
+    merged = merge(NETLIST)
+    assert "Cw0 a b 1.5e-16" in merged and "Cw3 c vss 0.2f" in merged
+    assert not any(line.startswith(("Cw1", "Cw2")) for line in merged)
+    # a capacitor line of another form is not judged
+    assert "Ca b 1.5e-15" in merged
+
+
+def test_garbled_capacitance_fails():
+    with pytest.raises(NetlistError):
+        merge([".subckt cell a b", "Cw0 a b 1.5x", ".ends"])
 
 
 def test_garbled_width_fails():

@@ -10,7 +10,10 @@ Fingers with the same gate, bulk, source and drain nets (in either order),
 model and length become one device whose width, junction areas and
 perimeters are the sums and whose ng is the finger count, as the kit's
 wrapper takes them in a schematic. A device whose four terminals share one
-net (a shorted dummy) is dropped. Every other line is kept as it is.
+net (a shorted dummy) is dropped, and so is a wiring capacitor under
+SMALLEST_CAPACITANCE. Those are about half of the multiplier's capacitors
+and 0.7 % of its capacitance, and cost the kernel deck 3.5 % of its time.
+Every other line is kept as it is.
 """
 import sys
 from collections import OrderedDict
@@ -18,6 +21,7 @@ from collections import OrderedDict
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SMALLEST_CAPACITANCE = 0.1e-15
 
 
 class NetlistError(Exception):
@@ -52,13 +56,25 @@ def parse_device(line):
     return {"name": words[0], "nets": [drain, gate, source, bulk], "model": model, "parameters": parameters}
 
 
+def small_capacitor(line):
+    """True for a wiring capacitor (C name, two nets, a value) under
+    SMALLEST_CAPACITANCE."""
+    words = line.split()
+    if line[:1] not in "Cc" or len(words) != 4:
+        return False
+    return value(words[3]) < SMALLEST_CAPACITANCE
+
+
 def merge(lines):
-    """The netlist's lines with parallel fingers merged and dummies dropped."""
+    """The netlist's lines with parallel fingers merged, dummies and small
+    wiring capacitors dropped."""
     groups = OrderedDict()
     kept = []
     for line in lines:
         if line.startswith("+"):
             raise NetlistError("continuation lines are not expected in an extracted netlist")
+        if small_capacitor(line):
+            continue
         device = parse_device(line) if line[:1] in "Xx" else None
         if device is None:
             kept.append(line)
