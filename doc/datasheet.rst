@@ -706,15 +706,16 @@ eight fixed-seed samples of each block.
 7. Layout
 ---------
 
-The multiplier of one input and the summer are drawn by short Magic Tcl
-scripts (layout/multiplier.tcl, layout/summer.tcl), built by `make layout`
-and checked by their own configurations, signoff/multiplier.toml and
-signoff/summer.toml, which pass DRC, LVS and one row each at the three
-corners. Every channel testbench simulates their extracted netlists
-(capacitance only) with parallel fingers merged back into devices. The
-sequencer is placed and routed by the kit's stock OpenROAD flow
-(flow/sequencer_flow.sh). The drawn blocks are given in the following
-table, from the same CI run.
+The multiplier of one input, the summer, the transconductor and the bias
+block are drawn by short Magic Tcl scripts (layout/BLOCK.tcl), built by
+`make layout` and checked by their own configurations
+(signoff/BLOCK.toml), which pass DRC, LVS, the lef check and one row each
+at the three corners. Every channel testbench simulates their extracted
+netlists (capacitance only) with parallel fingers merged back into devices
+and wiring capacitors under 0.1 fF left out, nine instances of one
+extracted multiplier and of one extracted transconductor. The sequencer is
+placed and routed by the kit's stock OpenROAD flow (flow/sequencer_flow.sh).
+The drawn blocks are given in the following table, from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -739,6 +740,23 @@ table, from the same CI run.
        straight rppd part and two rsil segments
      - phase margin at least 60 deg, loop broken at the gate pin:
        88.6 deg typ, 101.5 deg slow_cold, 74.2 deg fast_hot
+   * - transconductor
+     - 82.2 x 105.4 um
+     - 8666 um2
+     - input pair as four units A B B A about one centroid, each in a
+       source-tied n-well of its own with a dummy finger on its outer
+       side; R_S as five straight rppd segments under the pair; tails side
+       by side with their switches mirrored; the held tail line shielded
+       from column enable by a VDDA track
+     - R_eff at balance within 88.1 to 111.0 kOhm: TRANSCONDUCTOR_ROW
+   * - bias
+     - 187.8 x 98.1 um
+     - 18424 um2
+     - each mirror's units in one row with dummies at the ends; every
+       resistor one straight rppd segment; decoupling capacitors beside
+       their lines
+     - every line within 3 mV of its level 1.5 us after a supply ramp:
+       BIAS_ROW
    * - sequencer
      - 162.4 x 162.4 um die, 15807 um2 core
      - 6399 um2 of 394 cells (59 flip-flops)
@@ -757,6 +775,10 @@ because the flow's own LVS target fails as installed.
 .. image:: multiplier_layout.png
 
 .. image:: summer_layout.png
+
+.. image:: transconductor_layout.png
+
+.. image:: bias_layout.png
 
 .. image:: sequencer_layout.png
 

@@ -759,3 +759,36 @@ warning (one ngspice run in that run's folder). The whole kernel command
 then ran through at ss_cold_3v6 (commit aef7758, agreement 0.09 %), and the
 CI run of commit f55f834 gave the kernel and model figures of that of
 c358a87 at the three corners to 0.0001 %.
+
+10. Singular matrix at the joints of the drawn R_S
+--------------------------------------------------
+
+The drawn transconductor's R_S is five rppd segments in series, and the
+four joints between them join resistor terminals only, as the nodes inside
+R_F do (section 9). With the transconductor extracted, the first operating
+point of the characterisation's noise, mismatch and transconductor decks
+stopped on a singular matrix at those joints (`signoff sim
+signoff/conv.toml kernel --corner typ` at commit ad4c821, and
+`characterise --corner slow_cold,fast_hot` at commit a5332a7, 2026-12-21),
+and so did the
+channel's noise and offset benches, whose operating points then fell back
+on a transient start and ran past 30 minutes (noise) or stopped with a
+timestep too small (offset). The three characterisation decks and the two
+benches now set `.option rshunt=1e12` as the summer deck does. The
+characterisation then ran through at the three corners, and the noise and
+offset benches at typ, slow_cold and fast_hot (one nominal run each).
+
+With the shunts the characterised tail current at typ moved from 10.899
+to 10.875 uA (-0.22 %), its slope by -0.15 % and the pair's slope by
+-0.07 %, while R_S moved by 6 ppm (characterise bench at typ, 4 ns steps
+without shunts on commit a5332a7, against commit 33f7d03 with both). At typ the deck had converged without the shunts and without gmin
+stepping, and 1 pA a node cannot move a 10 uA tail by that much, so the
+cause was not found. The model's agreement in the kernel bench is the check
+on it.
+
+The transconductor deck also runs with 4 ns steps in place of 1 ns. Its
+input ramps by about 0.37 mV/ns, so the points lie about 1.5 mV apart, and
+the fitted R_S, tail, tail slope and pair slope moved by less than
+2e-5 (relative) at typ against the 1 ns run (characterise bench, commit
+a5332a7 with and without the change, 2026-12-21). The deck took 5 s in
+place of 12 s (commit 33f7d03 against commit 4100026, run side by side).
