@@ -748,7 +748,8 @@ The drawn blocks are given in the following table, from the same CI run.
        side; R_S as five straight rppd segments under the pair; tails side
        by side with their switches mirrored; the held tail line shielded
        from column enable by a VDDA track
-     - R_eff at balance within 88.1 to 111.0 kOhm: TRANSCONDUCTOR_ROW
+     - R_eff at balance within 88.1 to 111.0 kOhm: 99.1 kOhm typ,
+       105.5 kOhm slow_cold, 94.3 kOhm fast_hot
    * - bias
      - 187.8 x 98.1 um
      - 18424 um2
@@ -756,7 +757,7 @@ The drawn blocks are given in the following table, from the same CI run.
        resistor one straight rppd segment; decoupling capacitors beside
        their lines
      - every line within 3 mV of its level 1.5 us after a supply ramp:
-       BIAS_ROW
+       0.66 mV typ, 2.44 mV slow_cold, 0.74 mV fast_hot
    * - sequencer
      - 162.4 x 162.4 um die, 15807 um2 core
      - 6399 um2 of 394 cells (59 flip-flops)

@@ -1,7 +1,9 @@
 * transconductor.sp  transconductor output currents over the signal range
 * ----------------------------------------------------------------------------
-* CPU time: typ 28 s, slow_cold 30 s, fast_hot 26 s (wall time in the kernel
-* command of the local .ci/run of commit 6d893e4 on 8 loaded cores)
+* CPU time: 5 s at each corner with 4 ns steps and the drawn transconductor,
+* against 12 s at typ with 1 ns steps and its schematic (wall time in
+* `signoff sim signoff/conv.toml characterise`, commits 33f7d03 and 4100026,
+* 2026-12-21, on a lightly loaded machine)
 
 * The operating point stopped on a singular matrix at the joints of the
 * transconductor's R_S segments, which join resistor terminals only. A
