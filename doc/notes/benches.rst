@@ -484,3 +484,57 @@ verdict and exit code, with a pass, a FAIL with exit 1, a garbled verdict
 and an empty log with exit 0, an OPEN, an ERROR with exit 2 and a PASS with
 exit 1, which exited 0 only for the pass and the OPEN. .ci/run itself was
 not run, so the whole run's time with KLU is not measured.
+
+17. Drawn transconductor and bias block
+---------------------------------------
+
+With the transconductor and the bias block extracted, the kernel deck at
+typ ran 2.7 % longer than with their schematics (28.3 against 27.5 min,
+`signoff sim signoff/conv.toml kernel --corner typ` of commits ad4c821 and
+4100026 run side by side, 2026-12-21). It took 0.6 % more time points
+(25476 against 25333), so most of the cost is per time point: five rppd
+segments in place of one in each transconductor, each with its joints and
+the thermal node of the kit's resistor model, and the wiring capacitors of
+two more blocks. The characterisation's transconductor deck ran in the
+same time as before with the drawn block once its steps went from 1 to
+4 ns (model notes, section 10).
+
+Two levers were measured before they were taken. The KLU solver took 8 to
+30 % off the characterisation's pixel, transconductor, multiplier and
+mismatch decks, but its singular-matrix warnings at the joints of R_S and
+inside the multiplier stopped the characterisation at every corner, so it
+was not taken there. Wiring capacitors under 0.1 fF are about half of the
+multiplier's 690 (14.3 fF of its 2037 fF), and leaving them out of the
+merged extraction of every drawn block took 3.5 % off a 5 us window of the
+kernel deck (140.3 against 135.4 s of CPU time, two ngspice runs side by
+side on the deck of commit ad4c821), while the held output at the eight
+samples of that window moved by at most 0.04 mV. tools/merge_parallel.py
+now leaves them out.
+
+The following table gives the whole kernel command at typ before and after,
+run side by side on the same machine while the local .ci/run of commit
+d6d9411 held its other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Transconductor and bias
+     - Deck
+     - Characterisation and model
+     - Command, CPU
+   * - 4100026
+     - schematics with wire loads
+     - 1333 s, 25333 points
+     - 99 s
+     - 1367 s (22.8 min)
+   * - d6d9411
+     - extracted, capacitors under 0.1 fF left out
+     - 1320 s, 25504 points
+     - 96 s
+     - 1365 s (22.7 min)
+
+The drawn blocks therefore add nothing to the kernel command. The kernel
+errors at typ moved from 0.41, 0.37, 0.49 and 0.40 % (Roberts, Sobel,
+Laplace, lowpass) to 0.44, 0.38, 0.50 and 0.33 %, and the model's
+agreement from 0.14 to 0.12 %.
