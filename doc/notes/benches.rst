@@ -495,9 +495,11 @@ typ ran 2.7 % longer than with their schematics (28.3 against 27.5 min,
 (25476 against 25333), so most of the cost is per time point: five rppd
 segments in place of one in each transconductor, each with its joints and
 the thermal node of the kit's resistor model, and the wiring capacitors of
-two more blocks. The characterisation's transconductor deck ran in the
-same time as before with the drawn block once its steps went from 1 to
-4 ns (model notes, section 10).
+two more blocks. The characterisation as a whole ran in the same time as
+before (68 against 69 s at typ, `signoff sim signoff/conv.toml
+characterise` of commits 33f7d03 and 4100026 side by side), because its
+transconductor deck, which took 12 s, now takes 5 s with steps of 4 ns in
+place of 1 ns (model notes, section 10).
 
 Two levers were measured before they were taken. The KLU solver took 8 to
 30 % off the characterisation's pixel, transconductor, multiplier and
