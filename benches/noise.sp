@@ -140,9 +140,9 @@ xrcheck rcheck 0 0 rppd w=1u l=97.1u
 
 * The operating point stopped on a singular matrix at the joints of the
 * transconductor's R_S segments, which join resistor terminals only. A
-* 1 TOhm shunt from every node gives them a conductance from the start and
-* takes picoamperes.
-.option rshunt=1e12
+* 1000 TOhm shunt from every node gives them a conductance from the start,
+* and is kept that high because 1 TOhm moved the offset bench's results.
+.option rshunt=1e15
 
 * ---- run ----------------------------------------------------------------------------
 .control

@@ -70,10 +70,11 @@ xconv out held sample vddd vdda 0 converter
 .save v(held)
 .option reltol=1e-3
 * The operating point stopped on a singular matrix at the joints of the
-* transconductor's R_S segments, which join resistor terminals only. A
-* 1 TOhm shunt from every node gives them a conductance from the start and
-* takes picoamperes.
-.option rshunt=1e12
+* transconductor's R_S segments, which join resistor terminals only, so
+* every node gets a shunt. 100 TOhm lets every mismatch sample converge.
+* 1000 TOhm did not, and 1 TOhm moved the dark lowpass by 16 mV and took
+* the offset sigma from 9.5 to 19 mV with the transconductor's schematic.
+.option rshunt=1e14
 .tran 5n {offset_stop}
 
 .control

@@ -269,15 +269,18 @@ one extracted transconductor.
 ----------
 
 The figures below come from the local run of `.ci/run` on a clean clone of
-commit c358a87 (2026-12-21), with the multiplier and the summer extracted
-and the other blocks as schematics, unless a table says otherwise. That
-run exited 0 with signoff/multiplier.toml in SIGNOFF PASS and
-signoff/conv.toml and signoff/summer.toml in SIGNOFF OPEN. The open items
-are those of signoff/pending: the overshoot row, which no design has met
-yet, and the halved Miller capacitor, which the loop gain read at a real
-break no longer catches. Every row of the specification is met. No
-release run was made with this design. The
-sources are named in the tables: extracted (the channel with both drawn
+commit d6d9411 (2026-12-21), with the multiplier, the summer, the
+transconductor and the bias block extracted and the other blocks as
+schematics, unless a table says otherwise. In that run
+signoff/multiplier.toml, signoff/transconductor.toml and
+signoff/bias.toml ended in SIGNOFF PASS, signoff/summer.toml in SIGNOFF
+OPEN on the halved Miller capacitor, which the loop gain read at a real
+break no longer catches, and signoff/conv.toml in SIGNOFF FAIL on the
+offset row, which the drawn transconductor's extraction took from 9.53 to
+13.52 mV and which now stands in signoff/pending with the overshoot row
+(section 5.5). Every other row of the specification is met. No release
+run was made with this design. The
+sources are named in the tables: extracted (the channel with the four drawn
 blocks extracted), schematic, model (the real-number model with parameters
 from block simulations at the same corner), RTL, or routed (the sequencer
 after the stock flow).
@@ -298,17 +301,17 @@ worst figure over the corners that the row names.
      - Source
    * - kernel RMS error, typical
      - 3 %
-     - 0.49 % (Laplace)
+     - 0.50 % (Laplace)
      - typ
      - extracted
    * - kernel RMS error, every corner
      - 4 %
-     - 1.60 % (lowpass)
+     - 1.72 % (lowpass)
      - fast_hot
      - extracted
    * - settling to 1 % after column enable
      - 200 ns
-     - 165.1 ns
+     - 168.8 ns
      - fast_hot
      - extracted
    * - storage-node linear swing
@@ -323,7 +326,7 @@ worst figure over the corners that the row names.
      - schematic
    * - output offset sigma, Laplace, 30 samples
      - 12 mV
-     - 9.53 mV
+     - 13.52 mV, missed and pending
      - typ
      - extracted
    * - output noise, lowpass (estimate)
@@ -333,17 +336,17 @@ worst figure over the corners that the row names.
      - extracted
    * - power, every block on
      - 4 mW
-     - 2.08 mW
+     - 2.14 mW
      - typ
      - extracted
    * - model agreement, largest over the four kernels
      - 0.5 %
-     - 0.23 % (typ 0.14 %, slow_cold 0.08 %)
+     - 0.18 % (typ 0.12 %, slow_cold 0.06 %)
      - fast_hot
      - model against extracted
    * - summer phase margin with its loads
      - at least 60 deg
-     - 74.2 deg, loop broken at the inverting gate
+     - 74.3 deg, loop broken at the inverting gate
      - fast_hot
      - extracted
    * - summer deviation from a line, 0.5 to 2.5 V
@@ -394,7 +397,7 @@ worst figure over the corners that the row names.
      - schematic
    * - model kernel RMS error with noise and mismatch (stretch)
      - 1.5 %
-     - 1.51 % (lowpass), missed by 0.01 %; 0.54 % at typ, 1.24 % at
+     - 1.58 % (lowpass), missed by 0.08 %; 0.56 % at typ, 1.32 % at
        slow_cold
      - fast_hot
      - model, seed 1
@@ -411,12 +414,12 @@ The project adds the rows of the following table to the specification's.
      - Source
    * - frozen replica shift, full-white against dark frame, 30 ms
      - within 3 mV
-     - -0.24 mV
+     - -0.27 mV
      - fast_hot
      - extracted
    * - lowpass error of a full-white frame after 30 ms
      - within 4 %
-     - +1.85 % at slow_cold, -1.22 % at fast_hot
+     - +1.91 % at slow_cold, -1.31 % at fast_hot
      - both
      - extracted
    * - model lowpass gain error, characterised multiplier
@@ -426,17 +429,17 @@ The project adds the rows of the following table to the specification's.
      - model, extracted multiplier
    * - gain error of one input path, w = +15, -15, +8, -8, +1
      - within 1.5 %
-     - -1.39 % at fast_hot, +1.32 % at slow_cold, +0.46 % at typ
+     - -1.42 % at fast_hot, +1.39 % at slow_cold, +0.49 % at typ
      - every corner
-     - extracted multiplier, schematic transconductor
+     - extracted multiplier and transconductor
    * - kernel RMS error with half of the specification's margin
      - 2 %
-     - 1.60 % (lowpass)
+     - 1.72 % (lowpass)
      - fast_hot
      - extracted
    * - overshoot of a full-scale step, in percent of the step
      - 10 %
-     - 60.1 % at typ, 58.8 % at slow_cold, 57.1 % at fast_hot, missed
+     - 59.4 % at typ, 57.6 % at slow_cold, 58.6 % at fast_hot, missed
        and pending
      - every corner
      - extracted
@@ -460,58 +463,58 @@ model with the parameters of the same corner.
      - Lowpass
    * - typ (tt, 3.3 V, 27 C)
      - extracted
-     - 0.41
-     - 0.37
-     - 0.49
-     - 0.40
+     - 0.44
+     - 0.38
+     - 0.50
+     - 0.33
    * - typ (tt, 3.3 V, 27 C)
      - model
-     - 0.55
-     - 0.34
-     - 0.52
-     - 0.36
-   * - typ (tt, 3.3 V, 27 C)
-     - model, noise and mismatch (seed 1)
-     - 0.40
-     - 0.38
-     - 0.43
+     - 0.56
+     - 0.35
      - 0.54
-   * - slow_cold (ss, 3.0 V, -40 C)
-     - extracted
-     - 0.45
-     - 0.27
-     - 0.38
-     - 1.09
-   * - slow_cold (ss, 3.0 V, -40 C)
-     - model
-     - 0.51
-     - 0.26
-     - 0.37
-     - 1.01
-   * - slow_cold (ss, 3.0 V, -40 C)
-     - model, noise and mismatch (seed 1)
-     - 0.43
-     - 0.32
      - 0.36
-     - 1.24
+   * - typ (tt, 3.3 V, 27 C)
+     - model, noise and mismatch (seed 1)
+     - 0.44
+     - 0.42
+     - 0.50
+     - 0.56
+   * - slow_cold (ss, 3.0 V, -40 C)
+     - extracted
+     - 0.47
+     - 0.28
+     - 0.39
+     - 0.97
+   * - slow_cold (ss, 3.0 V, -40 C)
+     - model
+     - 0.52
+     - 0.26
+     - 0.38
+     - 1.04
+   * - slow_cold (ss, 3.0 V, -40 C)
+     - model, noise and mismatch (seed 1)
+     - 0.41
+     - 0.35
+     - 0.37
+     - 1.32
    * - fast_hot (ff, 3.6 V, 125 C)
      - extracted
-     - 1.04
-     - 1.01
-     - 1.26
-     - 1.60
+     - 1.15
+     - 1.06
+     - 1.36
+     - 1.72
    * - fast_hot (ff, 3.6 V, 125 C)
      - model
-     - 1.27
-     - 1.01
-     - 1.37
-     - 1.69
+     - 1.32
+     - 1.02
+     - 1.43
+     - 1.74
    * - fast_hot (ff, 3.6 V, 125 C)
      - model, noise and mismatch (seed 1)
-     - 1.16
-     - 1.03
-     - 1.31
-     - 1.51
+     - 1.26
+     - 1.09
+     - 1.41
+     - 1.58
    * - ff_hot_3v0 (ff, 3.0 V, 125 C, bcs)
      - extracted
      - 1.05
@@ -537,18 +540,24 @@ model with the parameters of the same corner.
      - 0.60
      - 0.98
 
+The three corners' rows come from the local run of `.ci/run` on a clean
+clone of commit d6d9411 (2026-12-21), with all four drawn blocks extracted.
 The model's agreement, the largest difference of its kernel RMS error
-from the transistors' over the four kernels, is 0.14 % at typ, 0.08 % at
-slow_cold and 0.23 % at fast_hot (Roberts), against the specification's
+from the transistors' over the four kernels, is 0.12 % at typ, 0.06 % at
+slow_cold and 0.18 % at fast_hot (Roberts), against the specification's
 0.5 %. The crossing rows come from `signoff sim
 signoff/crossings/crossings.toml kernel --corner ff_hot_3v0` of
 2026-12-21 (commit c358a87, agreement 0.14 %) and of the same command at
-ss_cold_3v6 (commit aef7758, agreement 0.09 %). The first run at
+ss_cold_3v6 (commit aef7758, agreement 0.09 %), both with the
+transconductor and the bias block as schematics, and were not run again
+with them drawn. The first run at
 ss_cold_3v6 stopped in the characterisation's summer deck on a singular
 matrix inside R_F, which the deck now avoids (model notes, section 9). The rsil section of R_F follows the temperature
 drift of the pairs' 2/gm share, which took the lowpass from 3.12 % to
-1.60 % at fast_hot and from 1.94 % to 1.09 % at slow_cold. One input
-path's gain stays within 1.4 % at the three corners (input_path bench).
+1.60 % at fast_hot and from 1.94 % to 1.09 % at slow_cold (CI run of
+commit c358a87). With the transconductor and the bias block drawn the
+lowpass reads 1.72 % at fast_hot and 0.97 % at slow_cold, and one input
+path's gain stays within 1.42 % at the three corners (input_path bench).
 
 .. image:: kernel_typ.png
 

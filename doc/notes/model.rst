@@ -774,17 +774,25 @@ and so did the
 channel's noise and offset benches, whose operating points then fell back
 on a transient start and ran past 30 minutes (noise) or stopped with a
 timestep too small (offset). The three characterisation decks and the two
-benches now set `.option rshunt=1e12` as the summer deck does. The
-characterisation then ran through at the three corners, and the noise and
-offset benches at typ, slow_cold and fast_hot (one nominal run each).
+benches now set a shunt from every node with `.option rshunt`, as the
+summer deck does.
 
-With the shunts the characterised tail current at typ moved from 10.899
-to 10.875 uA (-0.22 %), its slope by -0.15 % and the pair's slope by
--0.07 %, while R_S moved by 6 ppm (characterise bench at typ, 4 ns steps
-without shunts on commit a5332a7, against commit 33f7d03 with both). At typ the deck had converged without the shunts and without gmin
-stepping, and 1 pA a node cannot move a 10 uA tail by that much, so the
-cause was not found. The model's agreement in the kernel bench is the check
-on it.
+The shunt was first 1 TOhm, as in the summer deck. With it the
+characterisation ran through at the three corners, but it moved the
+characterised tail current at typ from 10.899 to 10.875 uA (-0.22 %), and
+in the offset bench it moved the dark lowpass by 16 mV and took the offset
+sigma of the 30 samples from 9.5 to 19.0 mV with the transconductor's
+schematic (`signoff sim` of offset at typ, commit d6d9411 with the
+transconductor's layout key taken out, against the same with the shunt
+line taken out), and to 13.5 mV with its extraction (local .ci/run of
+commit d6d9411). One path that would explain it is the photodiodes, on
+which 1 pA a node acts as a dark current that moves each 50 fF pixel nine
+times faster than the replica's 450 fF, but that was not checked. The
+characterisation decks and the noise bench now take 1000 TOhm, which moved
+no characterised parameter by more than 2e-5 (relative) against the run
+without a shunt and ran through at the three corners. With that shunt the
+offset bench's mismatch samples did not converge, so it takes 100 TOhm,
+with which every sample converged.
 
 The transconductor deck also runs with 4 ns steps in place of 1 ns. Its
 input ramps by about 0.37 mV/ns, so the points lie about 1.5 mV apart, and

@@ -43,16 +43,16 @@ the loop gain read at a real break no longer catches.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| kernel_error_typ | at most 3 % | 0.41 % (Roberts), 0.37 % (Sobel), 0.49 % (Laplace), 0.40 % (lowpass) | typ, extracted |
-| kernel_error | at most 4 % | 1.60 % (lowpass, fast_hot); 1.09 % at slow_cold | every corner, extracted |
-| settling | at most 200 ns | 165.1 ns | fast_hot (typ 129.4, slow_cold 133.9), extracted |
+| kernel_error_typ | at most 3 % | 0.44 % (Roberts), 0.38 % (Sobel), 0.50 % (Laplace), 0.33 % (lowpass) | typ, extracted |
+| kernel_error | at most 4 % | 1.72 % (lowpass, fast_hot); 0.97 % at slow_cold | every corner, extracted |
+| settling | at most 200 ns | 168.8 ns | fast_hot (typ 128.1, slow_cold 131.8), extracted |
 | storage_swing | at least 0.5 V | 1.33 V | slow_cold, schematic |
 | storage_linearity | at most 2 % | 0.10 % | slow_cold, schematic |
-| offset_sigma | at most 12 mV | 9.53 mV (30 samples, Laplace) | typ, extracted |
+| offset_sigma | at most 12 mV | 13.52 mV (30 samples, Laplace), **missed**, pending | typ, extracted |
 | noise | at most 2 mV | 0.96 mV (estimate, .noise plus kTC) | slow_cold at 125 C, extracted |
-| power | at most 4 mW | 2.08 mW; 1.06 mW while integrating | typ, extracted |
-| model_agreement | at most 0.5 % | 0.23 % at fast_hot (typ 0.14 %, slow_cold 0.08 %) | every corner, model against extracted |
-| summer_phase_margin | at least 60 deg | 74.2 deg, loop broken at the inverting gate | fast_hot (typ 88.6, slow_cold 101.5), extracted |
+| power | at most 4 mW | 2.14 mW; 1.14 mW while integrating | typ, extracted |
+| model_agreement | at most 0.5 % | 0.18 % at fast_hot (typ 0.12 %, slow_cold 0.06 %) | every corner, model against extracted |
+| summer_phase_margin | at least 60 deg | 74.3 deg, loop broken at the inverting gate | fast_hot (typ 88.8, slow_cold 101.7), extracted |
 | summer_linearity | at most 2 % | 0.0023 % | fast_hot at 3.0 V, extracted |
 | level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold, schematic |
 | level_shift_delay_3v6 | at most 12.5 ns | 1.97 ns | slow_cold at 3.6 V, schematic |
@@ -61,13 +61,13 @@ the loop gain read at a real break no longer catches.
 | logic_setup_slack, logic_hold_slack | at least 0 | 18.05 ns (slow), 0.087 ns (fast), 5 % derate | routed |
 | logic_violations | 0 | 0 routing, antenna, slew, capacitance or fanout violations | routed |
 | storage_droop (stretch) | at most 20 mV | 0.32 mV | fast_hot, schematic |
-| model_error_noisy (stretch) | at most 1.5 % | 1.51 % (lowpass, fast_hot), missed by 0.01 %; 0.54 % at typ, 1.24 % at slow_cold | model, seed 1 |
-| freeze_replica_shift (project row) | within 3 mV | -0.24 mV | fast_hot, extracted |
-| freeze_lowpass_error (project row) | within 4 % | +1.85 % (slow_cold), -1.22 % (fast_hot) | extracted |
+| model_error_noisy (stretch) | at most 1.5 % | 1.58 % (lowpass, fast_hot), missed; 0.56 % at typ, 1.32 % at slow_cold | model, seed 1 |
+| freeze_replica_shift (project row) | within 3 mV | -0.27 mV | fast_hot, extracted |
+| freeze_lowpass_error (project row) | within 4 % | +1.91 % (slow_cold), -1.31 % (fast_hot) | extracted |
 | model_multiplier_gain (project row) | within 1 % | -0.25 % | typ, model with the extracted multiplier |
-| input_path_gain (project row) | within 1.5 % | -1.39 % (fast_hot), +1.32 % (slow_cold), +0.46 % (typ) | one input path, extracted multiplier and schematic transconductor |
-| kernel_error_margin (project row) | at most 2 % | 1.60 % (lowpass, fast_hot) | every corner, extracted |
-| settle_overshoot (project row) | at most 10 % | 60.1 % (typ), 58.8 % (slow_cold), 57.1 % (fast_hot), **missed**, pending | extracted |
+| input_path_gain (project row) | within 1.5 % | -1.42 % (fast_hot), +1.39 % (slow_cold), +0.49 % (typ) | one input path, extracted multiplier and transconductor |
+| kernel_error_margin (project row) | at most 2 % | 1.72 % (lowpass, fast_hot) | every corner, extracted |
+| settle_overshoot (project row) | at most 10 % | 59.4 % (typ), 57.6 % (slow_cold), 58.6 % (fast_hot), **missed**, pending | extracted |
 
 R_F carries an rsil section (8.3 % of R_F) whose temperature coefficient
 follows the 2/gm share of the transconductors' R_eff, so one input path's
