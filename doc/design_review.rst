@@ -409,3 +409,12 @@ were drawn, extracted and given their LEF abstracts.
      - low
      - Not fixed yet, and listed in signoff/pending.
      - none yet
+   * - 37
+     - The 1 TOhm node shunt that let the operating point converge at the
+       joints of the drawn R_S took the offset bench's sigma from 9.5 to
+       13.5 mV, over the specification's 12 mV, and moved the
+       characterised tail current by 0.22 %.
+     - high
+     - The offset bench takes 100 TOhm, the noise bench and the
+       characterisation 1000 TOhm (model notes, section 10).
+     - offset_sigma and model_agreement
