@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------
 * kernel.sp  kernel RMS error of the whole channel
 * ----------------------------------------------------------------------------
-* CPU time: typ 23.4 min, slow_cold 26.5 min, fast_hot 29.0 min for 29.2 us
-* simulated, drawn blocks extracted, against 31.2 min at typ before the KLU
-* solver (wall time of the deck in `signoff sim signoff/conv.toml kernel`
-* on a shared machine, 2026-12-21); the whole kernel command took 31.9, 33.5
-* and 31.9 min in the local .ci/run of commit c358a87 on 8 cores shared with
-* crossing runs
+* CPU time: the deck 1320 s and the whole kernel command 1365 s at typ with
+* the four drawn blocks extracted, against 1333 s and 1367 s with the
+* transconductor and bias as schematics, run side by side (`signoff sim
+* signoff/conv.toml kernel --corner typ`, commits d6d9411 and 4100026,
+* 2026-12-21, bench notes, section 17); the kernel command took 23.4 to
+* 23.8 min a corner in the local .ci/run of commit d6d9411 on 8 cores
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
