@@ -32,14 +32,15 @@ injection and droop cancel without correlated double sampling.
 
 The following table gives each row of the specification with its worst
 figure over the corners that the row names, and its source: the channel
-with the drawn multiplier and summer extracted and the other blocks as
-schematics, a schematic bench, the real-number model, the sequencer RTL, or
-the routed sequencer. Every figure comes from the local run of `.ci/run` on
-a clean clone of commit c358a87 (2026-12-21), which exited 0 with
-signoff/multiplier.toml in SIGNOFF PASS and signoff/conv.toml and
-signoff/summer.toml in SIGNOFF OPEN, the open items being those of
-signoff/pending: the overshoot row and the halved Miller capacitor, which
-the loop gain read at a real break no longer catches.
+with the four drawn blocks (multiplier, summer, transconductor and bias
+block) extracted and the other blocks as schematics, a schematic bench, the
+real-number model, the sequencer RTL, or the routed sequencer. Every figure
+comes from the local run of `.ci/run` on a clean clone of commit beccc27
+(2026-12-21), which exited 0 with signoff/multiplier.toml,
+signoff/transconductor.toml and signoff/bias.toml in SIGNOFF PASS and
+signoff/conv.toml and signoff/summer.toml in SIGNOFF OPEN, the open items
+being those of signoff/pending: the overshoot row and the halved Miller
+capacitor, which the loop gain read at a real break no longer catches.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -48,10 +49,10 @@ the loop gain read at a real break no longer catches.
 | settling | at most 200 ns | 168.8 ns | fast_hot (typ 128.1, slow_cold 131.8), extracted |
 | storage_swing | at least 0.5 V | 1.33 V | slow_cold, schematic |
 | storage_linearity | at most 2 % | 0.10 % | slow_cold, schematic |
-| offset_sigma | at most 12 mV | 13.52 mV (30 samples, Laplace), **missed**, pending | typ, extracted |
+| offset_sigma | at most 12 mV | 9.45 mV (30 samples, Laplace) | typ, extracted |
 | noise | at most 2 mV | 0.96 mV (estimate, .noise plus kTC) | slow_cold at 125 C, extracted |
 | power | at most 4 mW | 2.14 mW; 1.14 mW while integrating | typ, extracted |
-| model_agreement | at most 0.5 % | 0.18 % at fast_hot (typ 0.12 %, slow_cold 0.06 %) | every corner, model against extracted |
+| model_agreement | at most 0.5 % | 0.18 % at fast_hot (typ 0.12 %, slow_cold 0.07 %) | every corner, model against extracted |
 | summer_phase_margin | at least 60 deg | 74.3 deg, loop broken at the inverting gate | fast_hot (typ 88.8, slow_cold 101.7), extracted |
 | summer_linearity | at most 2 % | 0.0023 % | fast_hot at 3.0 V, extracted |
 | level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold, schematic |
@@ -61,7 +62,7 @@ the loop gain read at a real break no longer catches.
 | logic_setup_slack, logic_hold_slack | at least 0 | 18.05 ns (slow), 0.087 ns (fast), 5 % derate | routed |
 | logic_violations | 0 | 0 routing, antenna, slew, capacitance or fanout violations | routed |
 | storage_droop (stretch) | at most 20 mV | 0.32 mV | fast_hot, schematic |
-| model_error_noisy (stretch) | at most 1.5 % | 1.58 % (lowpass, fast_hot), missed; 0.56 % at typ, 1.32 % at slow_cold | model, seed 1 |
+| model_error_noisy (stretch) | at most 1.5 % | 1.58 % (lowpass, fast_hot), missed; 0.57 % at typ, 1.32 % at slow_cold | model, seed 1 |
 | freeze_replica_shift (project row) | within 3 mV | -0.27 mV | fast_hot, extracted |
 | freeze_lowpass_error (project row) | within 4 % | +1.91 % (slow_cold), -1.31 % (fast_hot) | extracted |
 | model_multiplier_gain (project row) | within 1 % | -0.25 % | typ, model with the extracted multiplier |
@@ -78,18 +79,21 @@ reaches +1.95 % and -1.79 % (doc/crossings.rst), because the rppd and rsil
 corners still spread it. The kernel error is 1.43 % at ff, 125 C, 3.0 V and
 1.04 % at ss, -40 C, 3.6 V.
 
-The drawn multiplier passes DRC, LVS and its weight-error row in
-signoff/multiplier.toml, and the drawn summer passes DRC, LVS and its
-phase-margin row (74.2 deg at fast_hot) in signoff/summer.toml. The
-sequencer takes 15807 um2 of core (394 cells) after the stock OpenROAD
-flow. Four of the five planted faults are caught; the halved Miller
-capacitor reads 62.4 deg at fast_hot and stays a listed miss, and a
+The four drawn blocks pass DRC, LVS, signoff's lef check on the LEF
+abstracts that `make lef` writes, and their own rows: the multiplier's
+weight error, the summer's phase margin (74.3 deg at fast_hot), the
+transconductor's effective degeneration (94.3 to 105.5 kOhm against 88.1
+to 111.0) and the bias block's start-up (2.44 mV at slow_cold against
+3 mV). The transconductor is 82.2 x 105.4 um and the bias block 187.8 x
+98.1 um. The sequencer takes 15807 um2 of core (394 cells) after the stock
+OpenROAD flow. Four of the five planted faults are caught; the halved
+Miller capacitor reads 62.4 deg at fast_hot and stays a listed miss, and a
 nulling resistor drawn a tenth as long (46.9 deg) is caught. The run took
-49.1 minutes of wall time and 251 CPU minutes on 8 cores, while runs of
-`make crossings` shared the machine at low priority. The local run of
-`.ci/run` on a clean clone of commit f55f834 reproduced every figure of the
-table in 49.5 minutes and 259 CPU minutes. CPU time over the plan's 180
-minutes is listed in signoff/pending.
+33.4 minutes of wall time and 180 CPU minutes on 8 cores. With the
+transconductor and the bias block extracted, the kernel command took 1365 s
+of CPU time at typ against 1367 s with their schematics, run side by side,
+because the merged extractions now leave out wiring capacitors under
+0.1 fF (bench notes, section 17).
 
 The four kernel errors at each corner and at two crossings, on the
 transistors and on the model, the power in each phase of the frame and the
