@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * offset.sp  output offset of the whole channel in a dark frame
 * ----------------------------------------------------------------------------
-* CPU time: 58 s a sample at typ alone, 2.2 min a sample on average with the
-* other benches running (66 min for the 30 in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs),
-* against 146 to 160 s when it started from a supply ramp
+* CPU time: 58 s a sample at typ alone, 1.6 min a sample on average with the
+* other benches running (47.6 min for the 30 in the local .ci/run of commit
+* beccc27, 2026-12-21, on 8 cores), against 146 to 160 s when it started
+* from a supply ramp
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

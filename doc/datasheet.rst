@@ -800,10 +800,12 @@ GDS's full size. Each pin is the port label's wire on the label's own layer,
 and every other piece of metal, the rest of the pin's net included, is an
 obstruction of its own shape, so the block can be routed over where it has
 no metal. The build refuses a pin that holds no clear 0.29 um square with
-nothing over it on the layer above, and signoff's lef check passes both
-abstracts below. The tables of sections 7.2 and 7.3 were written by
-`python3 tools/lef_pins.py build/lef/BLOCK.lef --describe layout/BLOCK.pins`
-on the abstracts that `make lef` built at commit 306df33 (2026-12-21). The
+nothing over it on the layer above or any shape past the footprint, and
+signoff's lef check passes the four abstracts below. The tables of sections
+7.2 to 7.5 were written by
+`python3 tools/lef_pins.py build/lef/BLOCK.lef --describe layout/BLOCK.pins`,
+and the same command on the abstracts that the CI run of commit beccc27
+built gave the same tables (2026-12-21). The
 directions and functions come from layout/BLOCK.pins, which follows the
 schematic, and the layer column names the layer from which each pin is
 reached.
