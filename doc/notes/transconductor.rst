@@ -618,3 +618,49 @@ against -1.39 % on the schematic. The second read +1.17 to +1.23 % at
 slow_cold, so the drawn block moved both corners down by about 0.2 %. R_S was shortened by 0.18 % in the schematic and the
 layout alike (346.89 um, segments of 69.16 um), which gives -1.42 % at
 fast_hot and +1.39 % at slow_cold, and R_eff of 99.11 kOhm at typ.
+
+6.6 Channel figures, schematic against extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table compares the channel with the transconductor and the
+bias block as schematics (local .ci/run of commit c358a87) and with both
+drawn and extracted (local .ci/run of commit beccc27), both on 2026-12-21
+with the multiplier and the summer extracted. The kernel errors are given
+for Roberts, Sobel, Laplace and lowpass in percent of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematics
+     - Extracted
+   * - kernel error
+     - typ
+     - 0.41, 0.37, 0.49, 0.40
+     - 0.44, 0.38, 0.50, 0.33
+   * - kernel error
+     - slow_cold
+     - 0.45, 0.27, 0.38, 1.09
+     - 0.47, 0.28, 0.39, 0.97
+   * - kernel error
+     - fast_hot
+     - 1.04, 1.01, 1.26, 1.60
+     - 1.15, 1.06, 1.36, 1.72
+   * - settling to 1 %
+     - typ, slow_cold, fast_hot
+     - 129.4, 133.9, 165.1 ns
+     - 128.1, 131.8, 168.8 ns
+   * - offset sigma, 30 samples
+     - typ
+     - 9.53 mV
+     - 9.45 mV
+   * - model agreement
+     - typ, slow_cold, fast_hot
+     - 0.14, 0.08, 0.23 %
+     - 0.12, 0.07, 0.18 %
+
+Between the two runs R_S was also shortened by 0.18 % (section 6.5) and the
+bias block's cascode legs were sped up (bias notes, section 5). The
+largest change is the lowpass at fast_hot, 0.12 % of full scale, with one
+input path's gain at -1.42 % against -1.39 %.
