@@ -540,3 +540,9 @@ The drawn blocks therefore add nothing to the kernel command. The kernel
 errors at typ moved from 0.41, 0.37, 0.49 and 0.40 % (Roberts, Sobel,
 Laplace, lowpass) to 0.44, 0.38, 0.50 and 0.33 %, and the model's
 agreement from 0.14 to 0.12 %.
+
+The input_path testbench read the tails' drain-source saturation voltage
+through device probes (@n.xgm.xtaila...), which the extraction renumbers,
+so it stopped on the extracted transconductor. The tail probes now sit
+under the device_probes parameter with the multiplier's, and the margin
+rows are read with --schematic and device_probes = 1 as before.
