@@ -9,6 +9,7 @@ module channel_model (
     input  logic        start,
     input  logic [10:0] t_int,
     input  logic [2:0]  n_slots,
+    input  logic        cds,
     input  logic [3:0]  weight [9],
     input  logic        sign   [9],
     input  real         photocurrent_a [9],
@@ -19,6 +20,7 @@ module channel_model (
     output logic        sample,
     output logic        busy,
     output logic [2:0]  slot,
+    output logic        reset_read,
     output real         out_v,
     output real         held_v,
     output real         memory_v [9],
@@ -30,18 +32,20 @@ module channel_model (
 
     // ---- sequencer ---------------------------------------------------------
     sequencer sequencer (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .t_int     (t_int),
-        .n_slots   (n_slots),
-        .pix_rst_n (pix_rst_n),
-        .shutter   (shutter),
-        .sink_en   (sink_en),
-        .col_en    (col_en),
-        .sample    (sample),
-        .slot      (slot),
-        .busy      (busy)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (start),
+        .t_int      (t_int),
+        .n_slots    (n_slots),
+        .cds        (cds),
+        .pix_rst_n  (pix_rst_n),
+        .shutter    (shutter),
+        .sink_en    (sink_en),
+        .col_en     (col_en),
+        .sample     (sample),
+        .slot       (slot),
+        .busy       (busy),
+        .reset_read (reset_read)
     );
 
     // ---- pixels and replica ------------------------------------------------

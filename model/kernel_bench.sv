@@ -11,11 +11,13 @@ module kernel_bench;
     logic        start = 1'b0;
     logic [10:0] t_int = '0;
     logic [2:0]  n_slots = '0;
+    logic        cds = 1'b0;
     logic [3:0]  weight [9];
     logic        sign [9];
     real         photocurrent_a [9];
     logic        pix_rst_n, shutter, sink_en, col_en, sample, busy;
     logic [2:0]  slot;
+    logic        reset_read;
     real         out_v, held_v, replica_v;
     real         memory_v [9];
 

@@ -59,11 +59,13 @@ module logic_tb;
     logic        start = 1'b0;
     logic [10:0] t_int = SHORTEST_CODE;
     logic [2:0]  n_slots = 3'd0;
+    logic        cds = 1'b0;
     logic [3:0]  weight [9];
     logic        sign [9];
     real         photocurrent_a [9];
     logic        pix_rst_n, shutter, sink_en, col_en, sample, busy;
     logic [2:0]  slot;
+    logic        reset_read;
     real         out_v, held_v, replica_v;
     real         memory_v [9];
 
@@ -74,13 +76,15 @@ module logic_tb;
         .start     (start),
         .t_int     (t_int),
         .n_slots   (n_slots),
+        .cds       (cds),
         .pix_rst_n (pix_rst_n),
         .shutter   (shutter),
         .sink_en   (sink_en),
         .col_en    (col_en),
         .sample    (sample),
         .slot      (slot),
-        .busy      (busy)
+        .busy      (busy),
+        .reset_read (reset_read)
     );
 `else
     channel_model model (.*);
