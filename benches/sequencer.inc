@@ -18,8 +18,8 @@ aclock clock_control d_clk clock_40m
 .model clock_40m d_osc cntl_array=[-1 1] freq_array=[40e6 40e6] rise_delay=0.5n fall_delay=0.5n
 
 * d_cosim lists vector bits from the most significant one
-aseq [d_n2 d_n1 d_n0 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n d_clk]
-+    [d_busy d_slot2 d_slot1 d_slot0 d_sample d_col_en d_sink_en_n d_shutter_n d_pix_rst_n] seq_core
+aseq [d_cds d_n2 d_n1 d_n0 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_start d_rst_n d_clk]
++    [d_reset_read d_busy d_slot2 d_slot1 d_slot0 d_sample d_col_en d_sink_en_n d_shutter_n d_pix_rst_n] seq_core
 .model seq_core d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so"
 
 aseq_out [d_pix_rst_n d_shutter_n d_sink_en_n d_col_en d_sample]

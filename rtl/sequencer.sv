@@ -92,7 +92,7 @@ module sequencer (
     // ---- phase sequence ----------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase      <= IDLE;
+            phase         <= IDLE;
             count         <= '0;
             slot_index    <= '0;
             t_int_held    <= '0;

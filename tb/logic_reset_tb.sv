@@ -6,7 +6,7 @@
 // CPU time: under 1 s in Icarus (logic_reset bench in the local .ci/run of
 // commit 6d893e4)
 module logic_reset_tb;
-    localparam int OUTPUT_BITS = 9;
+    localparam int OUTPUT_BITS = 10;
 
     // Frame settings stay unknown until the first frame, because the
     // sequencer must not pass them to any output while it is idle.
@@ -16,25 +16,29 @@ module logic_reset_tb;
     logic        start = 1'b0;
     logic [10:0] t_int = 'x;
     logic [2:0]  n_slots = 'x;
+    logic        cds = 'x;
     logic        pix_rst_n, shutter, sink_en, col_en, sample, busy;
     logic [2:0]  slot;
+    logic        reset_read;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown = '0;
     int                     samples = 0;
+    int                     reset_read_samples = 0;
 
-    string names [OUTPUT_BITS] = '{"busy", "slot[2]", "slot[1]", "slot[0]", "sample", "col_en",
-                                   "sink_en", "shutter", "pix_rst_n"};
+    string names [OUTPUT_BITS] = '{"reset_read", "busy", "slot[2]", "slot[1]", "slot[0]", "sample",
+                                   "col_en", "sink_en", "shutter", "pix_rst_n"};
 
     sequencer dut (.*);
 
-    assign outputs = {busy, slot, sample, col_en, sink_en, shutter, pix_rst_n};
+    assign outputs = {reset_read, busy, slot, sample, col_en, sink_en, shutter, pix_rst_n};
 
     always #12.5 if (clock_running) clk = ~clk;
 
     // ---- output sampling ---------------------------------------------------
     task automatic look(input string when);
         samples++;
+        if (reset_read === 1'b1) reset_read_samples++;
         for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) begin
             if ((outputs[bit_index] !== 1'b0) && (outputs[bit_index] !== 1'b1) && !unknown[bit_index]) begin
                 unknown[bit_index] = 1'b1;
@@ -68,10 +72,19 @@ module logic_reset_tb;
         // ---- one frame -----------------------------------------------------
         t_int   = 11'd1;
         n_slots = 3'd1;
+        cds     = 1'b0;
         start   = 1'b1;
         clocks(1, "at start");
         start = 1'b0;
         clocks(60, "in the first frame");
+
+        // ---- one CDS frame -------------------------------------------------
+        cds   = 1'b1;
+        start = 1'b1;
+        clocks(1, "at the CDS start");
+        start = 1'b0;
+        cds   = 1'b0;
+        clocks(80, "in the CDS frame");
 
         // ---- reset in the middle of a frame --------------------------------
         start = 1'b1;
@@ -84,6 +97,7 @@ module logic_reset_tb;
         clocks(4, "idle after the second reset");
 
         $display("samples = %0d", samples);
+        $display("reset_read_samples = %0d", reset_read_samples);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end

@@ -9,8 +9,10 @@ module sequencer_tb;
     logic        start = 1'b0;
     logic [10:0] t_int = 11'd1;
     logic [2:0]  n_slots = 3'd0;
+    logic        cds = 1'b0;
     logic        pix_rst_n, shutter, sink_en, col_en, sample, busy;
     logic [2:0]  slot;
+    logic        reset_read;
 
     int checks = 0;
     int failures = 0;
@@ -62,6 +64,7 @@ module sequencer_tb;
             if (!shutter && last_shutter) shutter_fall = cycles;
             if (pix_rst_n && !last_pix_rst_n) reset_release = cycles;
             check(!(col_en && sample && !busy), "strobe outside a frame");
+            check(!reset_read, "reset_read high in the normal mode");
             last_col = col_en;
             last_sample = sample;
             last_shutter = shutter;

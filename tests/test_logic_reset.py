@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sequencer.sv"
 BENCH = ROOT / "tb" / "logic_reset_tb.sv"
-OUTPUT_REGISTERS = ("pix_rst_n", "shutter", "sink_en", "col_en", "sample", "busy", "slot")
+OUTPUT_REGISTERS = ("pix_rst_n", "shutter", "sink_en", "col_en", "sample", "busy", "slot", "reset_read")
 
 
 def run_reset_test(tmp_path, rtl):
@@ -43,6 +43,7 @@ def test_sequencer_outputs_known_after_reset(tmp_path):
     assert status == 0, output[-2000:]
     assert unknown_outputs(output) == 0, output
     assert int(re.search(r"^samples = (\d+)$", output, re.M)[1]) > 50
+    assert int(re.search(r"^reset_read_samples = (\d+)$", output, re.M)[1]) == 20
 
 
 @pytest.mark.parametrize("register", OUTPUT_REGISTERS)

@@ -75,14 +75,17 @@ def slot_change_ns(frame, slot):
     return frame_edges(frame_entry_ns(frame), INTEGRATION_CLOCKS, SLOTS)["slots"][slot]["coefficient_change"]
 
 
-def sequencer_settings(t_int, n_slots):
+def sequencer_settings(t_int, n_slots, cds=False):
     """The sequencer's static inputs as constant digital lines, most significant bit first."""
     integration_clocks(t_int)  # raises on a code out of range
     if not 0 <= n_slots < 8:
         raise ValueError(f"n_slots {n_slots} is not a 3-bit code")
-    bits = [(n_slots >> bit) & 1 for bit in (2, 1, 0)] + [(t_int >> bit) & 1 for bit in range(10, -1, -1)]
+    if not isinstance(cds, bool):
+        raise ValueError(f"cds {cds!r} is not a bool")
+    bits = [int(cds)] + [(n_slots >> bit) & 1 for bit in (2, 1, 0)]
+    bits += [(t_int >> bit) & 1 for bit in range(10, -1, -1)]
     levels = " ".join("logic_high" if bit else "logic_low" for bit in bits)
-    names = "d_n2 d_n1 d_n0 " + " ".join(f"d_t{bit}" for bit in range(10, -1, -1))
+    names = "d_cds d_n2 d_n1 d_n0 " + " ".join(f"d_t{bit}" for bit in range(10, -1, -1))
     return [f"aseq_in [{levels} start rst_n_logic]", f"+ [{names} d_start d_rst_n] seq_in"]
 
 
@@ -106,7 +109,7 @@ def stimulus(patch):
     lines.append("rrst rst_drive rst_n_logic 200")
     lines.append(f"vstart start_drive 0 pwl({pwl([(0.0, '0'), (START_NS, '{vddd}')])})")
     lines.append("rstart start_drive start 200")
-    lines += sequencer_settings(T_INT, SLOTS - 1)
+    lines += sequencer_settings(T_INT, SLOTS - 1, cds=False)
 
     # photocurrents, changed while the pixels are held at reset
     for pixel in range(9):
