@@ -7,6 +7,7 @@ import pytest
 
 import bench_stimulus
 import kernel_stimulus
+import line_trace
 import stimulus_times
 import timing
 
@@ -137,8 +138,21 @@ def test_sequencer_settings_bit_order():
     n_slots = sum(1 << bit for bit in range(3) if bits[f"d_n{bit}"] == "logic_high")
     assert (t_int, n_slots) == ((5 << 8) | 0x96, 6)
     assert bits["d_start"] == "start" and bits["d_rst_n"] == "rst_n_logic"
+    assert bits["d_cds"] == "logic_low"
     names = re.search(r"\[(.*)\]", kernel_stimulus.sequencer_settings(1, 0)[1]).group(1).split()
-    assert names[:4] == ["d_n2", "d_n1", "d_n0", "d_t10"] and names[13] == "d_t0"
+    assert names[:5] == ["d_cds", "d_n2", "d_n1", "d_n0", "d_t10"] and names[14] == "d_t0"
+
+
+def test_sequencer_settings_cds_bit():
+    assert settings_bits(kernel_stimulus.sequencer_settings(1, 0, cds=True))["d_cds"] == "logic_high"
+    assert settings_bits(kernel_stimulus.sequencer_settings(1, 0, cds=False))["d_cds"] == "logic_low"
+
+
+def test_kernel_deck_stays_in_the_normal_mode():
+    text, _ = kernel_stimulus.stimulus([[0.5] * 6 for _ in range(6)])
+    lines = [line for line in text.splitlines() if line.startswith("aseq_in") or line.startswith("+ [d_cds")]
+    assert len(lines) == 2
+    assert settings_bits(lines)["d_cds"] == "logic_low"
 
 
 def test_sequencer_settings_match_the_cosim_vector():
@@ -148,7 +162,120 @@ def test_sequencer_settings_match_the_cosim_vector():
     assert vector == names + ["d_clk"]
 
 
-@pytest.mark.parametrize("t_int, n_slots", [(2048, 0), (-1, 0), (1, 8), (1, -1)])
-def test_sequencer_settings_out_of_range_fail(t_int, n_slots):
+@pytest.mark.parametrize("t_int, n_slots, cds", [(2048, 0, False), (-1, 0, False), (1, 8, False),
+                                                  (1, -1, False), (1, 0, 1), (1, 0, None)])
+def test_sequencer_settings_out_of_range_fail(t_int, n_slots, cds):
     with pytest.raises(ValueError):
-        kernel_stimulus.sequencer_settings(t_int, n_slots)
+        kernel_stimulus.sequencer_settings(t_int, n_slots, cds)
+
+
+# ---- CDS frame -------------------------------------------------------------------
+@pytest.mark.parametrize("slots, clocks", [(1, 14), (2, 24), (8, 84)])
+def test_shortest_cds_integration(slots, clocks):
+    assert timing.shortest_cds_clocks(slots) == clocks
+
+
+@pytest.mark.parametrize("integration, slots, cds, clocks", [
+    (0, 1, True, 53),
+    (14, 1, True, 53),
+    (16, 1, True, 55),
+    (28, 1, True, 67),
+    (16, 2, False, 57),
+    (16, 2, True, 73),
+    (0, 8, True, 193),
+])
+def test_frame_clocks_hand_count(integration, slots, cds, clocks):
+    assert timing.frame_clocks(integration, slots, cds) == clocks
+
+
+def test_cds_exposure_is_t_int_and_the_freeze():
+    for integration in (0, 14, 16, 512):
+        edges = timing.frame_edges(0.0, integration, 1, cds=True)
+        exposure = edges["shutter_close"] - edges["reset_read"]["shutter_close"]
+        shortest = timing.shortest_cds_clocks(1)
+        assert exposure == pytest.approx((max(integration, shortest) + timing.FREEZE_CLOCKS) * timing.CLOCK_NS)
+        assert edges["freeze"] - edges["reopen"] >= timing.REOPEN_CLOCKS * timing.CLOCK_NS
+
+
+def test_cds_reset_read_precedes_the_signal_read():
+    edges = timing.frame_edges(0.0, 4, 2, cds=True)
+    reset_read = edges["reset_read"]
+    assert reset_read["freeze"] == pytest.approx(edges["reset_release"])
+    assert reset_read["slots"][-1]["sample_fall"] == pytest.approx(edges["reopen"])
+    assert edges["freeze"] - edges["reopen"] == pytest.approx(timing.REOPEN_CLOCKS * timing.CLOCK_NS)
+    assert "reset_read" not in timing.frame_edges(0.0, 4, 2)
+
+
+@pytest.mark.parametrize("code, n_slots, cds", [
+    (0x000, 0, True),
+    (0x003, 0, True),
+    (0x004, 0, True),
+    (0x001, 1, True),
+    (0x015, 7, True),
+    (0x014, 7, True),
+    (0x302, 7, True),
+    (0x004, 1, False),
+])
+def test_frame_edges_match_the_rtl(tmp_path, code, n_slots, cds):
+    rows = line_trace.run(tmp_path, code, n_slots, cds)
+    measured = line_trace.frame_edges(rows, cds)
+    slots = n_slots + 1
+    expected = timing.frame_edges(measured["entry"], timing.integration_clocks(code), slots, cds)
+    assert line_trace.differences(expected, measured) == []
+    assert measured["end"] - measured["entry"] == timing.frame_clocks(timing.integration_clocks(code), slots, cds) * 25.0
+
+    line = measured["reset_read_line"]
+    if cds:
+        assert line["rises"] == [expected["reset_read"]["slots"][0]["col_en_rise"]]
+        assert line["falls"] == [expected["reset_read"]["slots"][-1]["sample_fall"]]
+    else:
+        assert line == {"rises": [], "falls": []}
+
+
+def garbled(tmp_path, old, new):
+    text = timing.RTL.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "sequencer.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, code", [
+    ("if (count == REOPEN_CLOCKS - 1) begin", "if (count == REOPEN_CLOCKS) begin", 0x000),
+    ("phase == INTEGRATE || phase == REOPEN", "phase == INTEGRATE", 0x302),
+    ("if (reading_reset || mantissa == 8'd0) phase <= FREEZE;", "if (mantissa == 8'd0) phase <= FREEZE;", 0x001),
+])
+def test_garbled_rtl_is_one_clock_off(tmp_path, old, new, code):
+    rows = line_trace.run(tmp_path, code, 1, True, rtl=garbled(tmp_path, old, new))
+    measured = line_trace.frame_edges(rows, True)
+    expected = timing.frame_edges(measured["entry"], timing.integration_clocks(code), 2, cds=True)
+    assert line_trace.differences(expected, measured)
+
+
+def test_missing_reopen_length_fails(tmp_path):
+    path = garbled(tmp_path, "localparam logic [9:0] REOPEN_CLOCKS", "localparam logic [9:0] REOPENING")
+    with pytest.raises(ValueError, match="REOPEN_CLOCKS"):
+        timing.read_phase_lengths(path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "clock 12.5 pix_rst_n 0 shutter 1 sink_en 1 col_en 0 sample 0 busy 0 reset_read 0 slot 0\n"
+    "clock 37.5 pix_rst_n 0 shutter 1 sink_en x col_en 0 sample 0 busy 0 reset_read 0 slot 0\n",
+    "clock 12.5 pix_rst_n 0 shutter 1 sink_en 1 col_en 0 sample 0 busy 0 slot 0\n"
+    "clock 37.5 pix_rst_n 0 shutter 1 sink_en 1 col_en 0 sample 0 busy 0 slot 0\n",
+])
+def test_garbled_trace_fails(text):
+    with pytest.raises(ValueError):
+        line_trace.parse(text)
+
+
+def test_trace_of_the_wrong_mode_fails(tmp_path):
+    rows = line_trace.run(tmp_path, 0x001, 1, False)
+    with pytest.raises(ValueError):
+        line_trace.frame_edges(rows, True)
+
+
+def test_missing_rtl_trace_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        line_trace.run(tmp_path, 1, 0, True, rtl=tmp_path / "absent.sv")
