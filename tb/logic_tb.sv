@@ -18,6 +18,7 @@ module logic_tb;
     localparam int  FREEZE_CLOCKS = 8;
     localparam int  SLOT_CLOCKS   = 10;
     localparam int  SAMPLE_CLOCK  = 8;
+    localparam int  REOPEN_CLOCKS = 2;
     localparam real CLOCK_NS      = 25.0;
 
     // ---- frame settings ----------------------------------------------------------
@@ -25,6 +26,7 @@ module logic_tb;
     localparam logic [10:0] MIDDLE_CODE   = {3'd3, 8'd2};
     localparam logic [10:0] THIRTY_MS     = {3'd6, 8'd74};
     localparam logic [10:0] LONGEST_CODE  = 11'h7ff;
+    localparam logic [10:0] TOP_EXPONENT  = {3'd7, 8'd1};
     localparam int          IDLE_CLOCKS   = 20;
 
     // ---- channel -------------------------------------------------------------------
@@ -96,6 +98,7 @@ module logic_tb;
     typedef struct {
         logic [10:0] code;
         logic [2:0]  last_slot;
+        bit          cds;
         bit          dark;
         real         exposure [9];
         int          kernel [8];
@@ -108,7 +111,9 @@ module logic_tb;
     int  failures = 0;
     int  frames_begun = 0;
     int  frames_checked = 0;
+    int  cds_frames_checked = 0;
     real worst_held_error_v = 0.0;
+    real worst_cds_error_v = 0.0;
     real worst_settling_v = 0.0;
 
     task automatic check(input bit condition, input string what);
@@ -123,9 +128,22 @@ module logic_tb;
         return longint'(code[7:0]) * (longint'(1) << (2 * (int'(code[10:8]) + 1)));
     endfunction
 
-    function automatic longint frame_clocks(input logic [10:0] code, input logic [2:0] last_slot);
-        return longint'(RESET_CLOCKS + FREEZE_CLOCKS + 2) + integration_clocks(code)
-               + longint'(SLOT_CLOCKS) * (longint'(last_slot) + 1);
+    // In the CDS mode t_int runs from the reset read's shutter fall to the
+    // signal read's freeze, and is never shorter than the reset read's close,
+    // gap and slots and the reopen.
+    function automatic longint shortest_cds_clocks(input logic [2:0] last_slot);
+        return longint'(2 + REOPEN_CLOCKS) + longint'(SLOT_CLOCKS) * (longint'(last_slot) + 1);
+    endfunction
+
+    function automatic longint exposure_clocks(input plan_t frame);
+        longint integration = integration_clocks(frame.code);
+        if (!frame.cds) return integration;
+        return integration > shortest_cds_clocks(frame.last_slot) ? integration : shortest_cds_clocks(frame.last_slot);
+    endfunction
+
+    function automatic longint frame_clocks(input plan_t frame);
+        return longint'(RESET_CLOCKS + FREEZE_CLOCKS + 2) + exposure_clocks(frame)
+               + longint'(SLOT_CLOCKS) * (longint'(frame.last_slot) + 1) + (frame.cds ? FREEZE_CLOCKS : 0);
     endfunction
 
     function automatic real magnitude(input real value);
@@ -137,15 +155,19 @@ module logic_tb;
     longint cycle = 0;
     bit     in_frame = 1'b0;
     plan_t  plan;
-    longint entry, release_clock, shutter_fall, sink_fall, frame_end;
+    longint entry, release_clock, frame_end;
     longint col_rises [$], col_falls [$], sample_rises [$];
+    longint shutter_falls [$], shutter_rises [$], sink_falls [$], sink_rises [$];
+    longint reset_read_rises [$], reset_read_falls [$];
     int     slot_at_sample [$];
+    bit     reset_read_at_sample [$];
     real    held_at_slot [$], strobe_at_slot [$], settled_at_slot [$];
-    real    frozen [9];
+    real    frozen [2][9];
     real    dark [logic [10:0]][9];
     real    strobe_v;
-    int     next_kernel;
-    logic   last_pix_rst_n, last_shutter, last_sink_en, last_col_en, last_sample, last_busy;
+    int     slot_falls;
+    int     shutter_without_sinks;
+    logic   last_pix_rst_n, last_shutter, last_sink_en, last_col_en, last_sample, last_busy, last_reset_read;
 
     task automatic set_coefficients(input int kernel);
         for (int input_index = 0; input_index < 9; input_index++) begin
@@ -155,9 +177,13 @@ module logic_tb;
         end
     endtask
 
+    // The photodiode integrates from the reset release to the last shutter
+    // fall, which in the CDS mode includes the reset read's freeze.
     task automatic set_light(input plan_t frame);
         real current;
-        current = FULL_SWING_C / (real'(integration_clocks(frame.code) + FREEZE_CLOCKS) * CLOCK_NS * 1.0e-9);
+        longint clocks;
+        clocks = exposure_clocks(frame) + FREEZE_CLOCKS * (frame.cds ? 2 : 1);
+        current = FULL_SWING_C / (real'(clocks) * CLOCK_NS * 1.0e-9);
         for (int input_index = 0; input_index < 9; input_index++)
             photocurrent_a[input_index] = frame.dark ? 0.0 : frame.exposure[input_index] * current;
     endtask
@@ -166,21 +192,28 @@ module logic_tb;
         in_frame = 1'b1;
         entry = cycle;
         release_clock = -1;
-        shutter_fall = -1;
-        sink_fall = -1;
         col_rises.delete();
         col_falls.delete();
         sample_rises.delete();
+        shutter_falls.delete();
+        shutter_rises.delete();
+        sink_falls.delete();
+        sink_rises.delete();
+        reset_read_rises.delete();
+        reset_read_falls.delete();
         slot_at_sample.delete();
+        reset_read_at_sample.delete();
         held_at_slot.delete();
         strobe_at_slot.delete();
         settled_at_slot.delete();
-        next_kernel = 0;
+        slot_falls = 0;
+        shutter_without_sinks = 0;
         frames_begun++;
         if (plans.size() == 0) begin
             check(1'b0, "frame begun with no start planned");
             plan.code = t_int;
             plan.last_slot = n_slots;
+            plan.cds = cds;
             plan.dark = 1'b1;
         end else begin
             plan = plans.pop_front();
@@ -211,24 +244,38 @@ module logic_tb;
 
             if (in_frame) begin
                 if (pix_rst_n && !last_pix_rst_n) release_clock = cycle;
-                if (!sink_en && last_sink_en) sink_fall = cycle;
+                if (!sink_en && last_sink_en) sink_falls.push_back(cycle);
+                if (sink_en && !last_sink_en) sink_rises.push_back(cycle);
+                if (shutter && !sink_en) shutter_without_sinks++;
+                if (reset_read && !last_reset_read) reset_read_rises.push_back(cycle);
+                if (!reset_read && last_reset_read) reset_read_falls.push_back(cycle);
                 if (sample && !last_sample) begin
                     sample_rises.push_back(cycle);
                     slot_at_sample.push_back(int'(slot));
+                    reset_read_at_sample.push_back(reset_read);
                 end
                 if (col_en && !last_col_en) col_rises.push_back(cycle);
+                if (shutter && !last_shutter) shutter_rises.push_back(cycle);
                 if (!shutter && last_shutter) begin
-                    shutter_fall = cycle;
-                    for (int input_index = 0; input_index < 9; input_index++) frozen[input_index] = memory_v[input_index];
+                    shutter_falls.push_back(cycle);
+                    if (shutter_falls.size() <= 2)
+                        for (int input_index = 0; input_index < 9; input_index++)
+                            frozen[shutter_falls.size() - 1][input_index] = memory_v[input_index];
                 end
 
                 // The converter holds from the rise of sample, so the held
                 // value is read in clock 9, just before the coefficients move.
+                // A fall one clock after the shutter's ends a freeze, and the
+                // next slot of either read is then slot 0.
                 if (!col_en && last_col_en) begin
                     col_falls.push_back(cycle);
-                    if (col_falls.size() > 1) held_at_slot.push_back(held_v);
-                    if (next_kernel <= int'(plan.last_slot)) set_coefficients(plan.kernel[next_kernel]);
-                    next_kernel++;
+                    if (shutter_falls.size() > 0 && cycle == shutter_falls[$] + 1) begin
+                        set_coefficients(plan.kernel[0]);
+                    end else begin
+                        held_at_slot.push_back(held_v);
+                        slot_falls++;
+                        set_coefficients(plan.kernel[slot_falls % (int'(plan.last_slot) + 1)]);
+                    end
                 end
             end
 
@@ -247,85 +294,172 @@ module logic_tb;
         last_col_en    = col_en;
         last_sample    = sample;
         last_busy      = busy;
+        last_reset_read = reset_read;
     end
 
     task automatic idle_lines(input string when);
         check(pix_rst_n === 1'b0 && shutter === 1'b1 && sink_en === 1'b1 && col_en === 1'b0 &&
-              sample === 1'b0 && busy === 1'b0,
-              $sformatf("%s lines: pix_rst_n %b shutter %b sink_en %b col_en %b sample %b busy %b",
-                        when, pix_rst_n, shutter, sink_en, col_en, sample, busy));
+              sample === 1'b0 && busy === 1'b0 && reset_read === 1'b0,
+              $sformatf("%s lines: pix_rst_n %b shutter %b sink_en %b col_en %b sample %b busy %b reset_read %b",
+                        when, pix_rst_n, shutter, sink_en, col_en, sample, busy, reset_read));
     endtask
 
     // ---- frame checks -------------------------------------------------------------------------
     task automatic finish_frame();
-        int     slots;
-        longint freeze_rise;
+        int     slots, reads;
+        longint exposure, freeze_rise, reopen;
         string  name;
 
         frames_checked++;
         slots = int'(plan.last_slot) + 1;
-        name = $sformatf("frame %0d (t_int 0x%03h, n_slots %0d)", frames_begun, plan.code, plan.last_slot);
-        freeze_rise = col_rises.size() > 0 ? col_rises[0] : -1;
+        reads = plan.cds ? 2 : 1;
+        exposure = exposure_clocks(plan);
+        name = $sformatf("frame %0d (%s, t_int 0x%03h, n_slots %0d)", frames_begun, plan.cds ? "CDS" : "normal",
+                         plan.code, plan.last_slot);
 
-        // phase order
+        // edge counts
+        check(shutter_falls.size() == reads && sink_falls.size() == reads,
+              $sformatf("%s: %0d shutter and %0d sink falls", name, shutter_falls.size(), sink_falls.size()));
+        check(col_rises.size() == reads * (slots + 1) && col_falls.size() == reads * (slots + 1),
+              $sformatf("%s: %0d column enables", name, col_rises.size()));
+        check(sample_rises.size() == reads * slots, $sformatf("%s: %0d strobes", name, sample_rises.size()));
+        if (shutter_falls.size() != reads || sink_falls.size() != reads || col_rises.size() != reads * (slots + 1)
+            || col_falls.size() != reads * (slots + 1) || sample_rises.size() != reads * slots) return;
+
+        // reset and integration
+        freeze_rise = col_rises[(reads - 1) * (slots + 1)];
         check(release_clock - entry == RESET_CLOCKS, $sformatf("%s: reset of %0d clocks", name, release_clock - entry));
-        check(freeze_rise - release_clock == integration_clocks(plan.code),
-              $sformatf("%s: integration of %0d clocks", name, freeze_rise - release_clock));
-        $display("integration t_int 0x%03h clocks %0d", plan.code, freeze_rise - release_clock);
-        check(shutter_fall - freeze_rise == FREEZE_CLOCKS,
-              $sformatf("%s: col_en rises %0d clocks before the shutter falls", name, shutter_fall - freeze_rise));
-        check(col_falls.size() > 0 && col_falls[0] - shutter_fall == 1,
-              $sformatf("%s: col_en falls one clock after the shutter", name));
-        check(sink_fall - shutter_fall == 1, $sformatf("%s: sink_en falls one clock after the shutter", name));
-        check(frame_end - entry == frame_clocks(plan.code, plan.last_slot),
-              $sformatf("%s: frame of %0d clocks", name, frame_end - entry));
-
-        // slots
-        check(col_rises.size() == slots + 1, $sformatf("%s: %0d column enables", name, col_rises.size()));
-        check(sample_rises.size() == slots, $sformatf("%s: %0d strobes", name, sample_rises.size()));
-        for (int index = 0; index < slots && index < sample_rises.size() && index + 1 < col_rises.size(); index++) begin
-            check(col_rises[index + 1] - shutter_fall == 2 + SLOT_CLOCKS * index,
-                  $sformatf("%s: slot %0d starts %0d clocks after the shutter falls", name, index,
-                            col_rises[index + 1] - shutter_fall));
-            check(sample_rises[index] - col_rises[index + 1] == SAMPLE_CLOCK,
-                  $sformatf("%s: slot %0d sample rises %0d clocks after col_en", name, index,
-                            sample_rises[index] - col_rises[index + 1]));
-            check(index + 1 < col_falls.size() && col_falls[index + 1] - col_rises[index + 1] == SAMPLE_CLOCK + 1,
-                  $sformatf("%s: slot %0d col_en high for clocks 0 to 8", name, index));
-            check(slot_at_sample[index] == index, $sformatf("%s: slot %0d reads %0d", name, index, slot_at_sample[index]));
+        if (plan.cds) begin
+            check(col_rises[0] == release_clock, $sformatf("%s: reset read's freeze starts %0d clocks after the release",
+                                                            name, col_rises[0] - release_clock));
+            check(freeze_rise - shutter_falls[0] == exposure,
+                  $sformatf("%s: signal freeze %0d clocks after the reset read's shutter fall", name,
+                            freeze_rise - shutter_falls[0]));
+            check(shutter_falls[1] - shutter_falls[0] == exposure + FREEZE_CLOCKS,
+                  $sformatf("%s: exposure of %0d clocks", name, shutter_falls[1] - shutter_falls[0]));
+            $display("cds integration t_int 0x%03h n_slots %0d clocks %0d", plan.code, plan.last_slot,
+                     freeze_rise - shutter_falls[0]);
+        end else begin
+            check(freeze_rise - release_clock == integration_clocks(plan.code),
+                  $sformatf("%s: integration of %0d clocks", name, freeze_rise - release_clock));
+            $display("integration t_int 0x%03h clocks %0d", plan.code, freeze_rise - release_clock);
         end
+        check(frame_end - entry == frame_clocks(plan), $sformatf("%s: frame of %0d clocks", name, frame_end - entry));
+
+        // reads
+        for (int read = 0; read < reads; read++) read_timing(name, read, slots);
+
+        // reopen and reset_read
+        if (plan.cds) begin
+            reopen = col_rises[slots] + SLOT_CLOCKS;
+            check(shutter_rises.size() == 2 && shutter_rises[0] == reopen,
+                  $sformatf("%s: shutter reopens as the last reset-read slot ends", name));
+            check(freeze_rise - reopen == REOPEN_CLOCKS + exposure - shortest_cds_clocks(plan.last_slot),
+                  $sformatf("%s: signal freeze %0d clocks after the reopen", name, freeze_rise - reopen));
+            if (integration_clocks(plan.code) <= shortest_cds_clocks(plan.last_slot))
+                check(freeze_rise - reopen == REOPEN_CLOCKS,
+                      $sformatf("%s: below the shortest CDS t_int the freeze follows the reopen by %0d clocks",
+                                name, freeze_rise - reopen));
+            check(reset_read_rises.size() == 1 && reset_read_falls.size() == 1 && reset_read_rises[0] == col_rises[1]
+                  && reset_read_falls[0] == reopen,
+                  $sformatf("%s: reset_read rises %0d times and falls %0d times", name, reset_read_rises.size(),
+                            reset_read_falls.size()));
+        end else begin
+            check(shutter_rises.size() == 1, $sformatf("%s: shutter opens %0d times", name, shutter_rises.size()));
+            check(reset_read_rises.size() == 0, $sformatf("%s: reset_read rises in the normal mode", name));
+        end
+
+        // sinks with the shutter
+        check(shutter_without_sinks == 0,
+              $sformatf("%s: shutter open with the sinks off for %0d clocks", name, shutter_without_sinks));
+        check(sink_rises == shutter_rises, $sformatf("%s: sinks and shutter rise apart", name));
 
 `ifndef RTL_ONLY
         // held outputs
-        if (plan.dark) begin
-            dark[plan.code] = frozen;
+        check(held_at_slot.size() == reads * slots && settled_at_slot.size() == reads * slots,
+              $sformatf("%s: %0d held outputs", name, held_at_slot.size()));
+        if (held_at_slot.size() != reads * slots || settled_at_slot.size() != reads * slots) return;
+        for (int index = 0; index < reads * slots; index++) settled_strobe(name, index, plan.kernel[index % slots]);
+        if (plan.cds) begin
+            cds_frames_checked++;
+            for (int index = 0; index < slots; index++) cds_result(name, index, slots, plan.kernel[index]);
+        end else if (plan.dark) begin
+            dark[plan.code] = frozen[0];
         end else if (!dark.exists(plan.code)) begin
             check(1'b0, $sformatf("%s: no dark frame at this t_int", name));
         end else begin
-            check(held_at_slot.size() == slots && settled_at_slot.size() == slots,
-                  $sformatf("%s: %0d held outputs", name, held_at_slot.size()));
-            for (int index = 0; index < slots && index < held_at_slot.size() && index < settled_at_slot.size(); index++)
+            for (int index = 0; index < slots; index++)
                 held_output(name, index, plan.kernel[index], dark[plan.code]);
         end
 `endif
     endtask
 
+    task automatic read_timing(input string name, input int read, input int slots);
+        int     first, strobe;
+        longint close;
+        string  what;
+
+        first = read * (slots + 1);
+        close = shutter_falls[read];
+        what = plan.cds ? (read == 0 ? "reset read" : "signal read") : "read";
+        check(close - col_rises[first] == FREEZE_CLOCKS,
+              $sformatf("%s: %s col_en rises %0d clocks before the shutter falls", name, what, close - col_rises[first]));
+        check(col_falls[first] - close == 1, $sformatf("%s: %s col_en falls one clock after the shutter", name, what));
+        check(sink_falls[read] - close == 1, $sformatf("%s: %s sink_en falls one clock after the shutter", name, what));
+        for (int index = 0; index < slots; index++) begin
+            strobe = read * slots + index;
+            check(col_rises[first + 1 + index] - close == 2 + SLOT_CLOCKS * index,
+                  $sformatf("%s: %s slot %0d starts %0d clocks after the shutter falls", name, what, index,
+                            col_rises[first + 1 + index] - close));
+            check(sample_rises[strobe] - col_rises[first + 1 + index] == SAMPLE_CLOCK,
+                  $sformatf("%s: %s slot %0d sample rises %0d clocks after col_en", name, what, index,
+                            sample_rises[strobe] - col_rises[first + 1 + index]));
+            check(col_falls[first + 1 + index] - col_rises[first + 1 + index] == SAMPLE_CLOCK + 1,
+                  $sformatf("%s: %s slot %0d col_en high for clocks 0 to 8", name, what, index));
+            check(slot_at_sample[strobe] == index,
+                  $sformatf("%s: %s slot %0d reads %0d", name, what, index, slot_at_sample[strobe]));
+            check(reset_read_at_sample[strobe] == (plan.cds && read == 0),
+                  $sformatf("%s: %s slot %0d with reset_read %b", name, what, index, reset_read_at_sample[strobe]));
+        end
+    endtask
+
     task automatic held_output(input string name, input int index, input int kernel, input real reference [9]);
-        real expected, error, settling;
+        real expected, error;
 
         expected = ZERO_LEVEL_V;
         for (int input_index = 0; input_index < 9; input_index++)
-            expected += KERNELS[kernel][input_index] * (reference[input_index] - frozen[input_index]) / WEIGHT_SCALE;
+            expected += KERNELS[kernel][input_index] * (reference[input_index] - frozen[0][input_index]) / WEIGHT_SCALE;
         error = held_at_slot[index] - expected;
         if (magnitude(error) > worst_held_error_v) worst_held_error_v = magnitude(error);
         check(magnitude(error) <= HELD_TOLERANCE_V,
               $sformatf("%s: slot %0d %s holds %.4f V against %.4f V", name, index, KERNEL_NAMES[kernel],
                         held_at_slot[index], expected));
+    endtask
+
+    // The CDS result is the signal read's held output less the reset read's
+    // in the same slot, against the kernel of the storage nodes' fall between
+    // the two shutter falls.
+    task automatic cds_result(input string name, input int index, input int slots, input int kernel);
+        real expected, result, error;
+
+        expected = 0.0;
+        for (int input_index = 0; input_index < 9; input_index++)
+            expected += KERNELS[kernel][input_index] * (frozen[0][input_index] - frozen[1][input_index]) / WEIGHT_SCALE;
+        result = held_at_slot[slots + index] - held_at_slot[index];
+        error = result - expected;
+        if (magnitude(error) > worst_cds_error_v) worst_cds_error_v = magnitude(error);
+        check(magnitude(error) <= HELD_TOLERANCE_V,
+              $sformatf("%s: slot %0d %s CDS result %.4f V against %.4f V", name, index, KERNEL_NAMES[kernel],
+                        result, expected));
+    endtask
+
+    task automatic settled_strobe(input string name, input int index, input int kernel);
+        real settling;
 
         settling = strobe_at_slot[index] - settled_at_slot[index];
         if (magnitude(settling) > worst_settling_v) worst_settling_v = magnitude(settling);
         check(magnitude(settling) <= SETTLED_TOLERANCE_V,
-              $sformatf("%s: slot %0d %s sampled %.2f mV from its settled output", name, index,
+              $sformatf("%s: strobe %0d %s sampled %.2f mV from its settled output", name, index,
                         KERNEL_NAMES[kernel], 1.0e3 * settling));
     endtask
 
@@ -336,6 +470,7 @@ module logic_tb;
         plan_t frame;
         frame.code = code;
         frame.last_slot = last_slot;
+        frame.cds = 1'b0;
         frame.dark = pattern < 0;
         for (int input_index = 0; input_index < 9; input_index++) begin
             case (pattern)
@@ -347,6 +482,12 @@ module logic_tb;
         end
         for (int index = 0; index < 8; index++) frame.kernel[index] = (index + pattern + 4) % KERNEL_COUNT;
         if (last_slot == 3'd0) frame.kernel[0] = 3;
+        return frame;
+    endfunction
+
+    function automatic plan_t cds_plan(input logic [10:0] code, input logic [2:0] last_slot, input int pattern);
+        plan_t frame = frame_plan(code, last_slot, pattern);
+        frame.cds = 1'b1;
         return frame;
     endfunction
 
@@ -377,15 +518,20 @@ module logic_tb;
         plans.push_back(frame);
         t_int = frame.code;
         n_slots = frame.last_slot;
+        cds = frame.cds;
         start = 1'b1;
         clocks(1);
         start = 1'b0;
         wait_frames(started + 1, 4);
     endtask
 
+    // The mode is turned over three clocks into every pulsed frame, which
+    // must not notice.
     task automatic pulsed_frame(input plan_t frame);
         pulse_start(frame);
-        wait_idle(frame_clocks(frame.code, frame.last_slot) + 4);
+        clocks(3);
+        cds = ~cds;
+        wait_idle(frame_clocks(frame) + 4);
         clocks(IDLE_CLOCKS);
     endtask
 
@@ -416,9 +562,9 @@ module logic_tb;
         for (int pattern = 0; pattern < 3; pattern++) plans.push_back(frame_plan(SHORTEST_CODE, 3'd7, pattern));
         started = frames_begun;
         start = 1'b1;
-        wait_frames(started + 4, 4 * frame_clocks(SHORTEST_CODE, 3'd7) + 8);
+        wait_frames(started + 4, 4 * frame_clocks(plans[0]) + 8);
         start = 1'b0;
-        wait_idle(frame_clocks(SHORTEST_CODE, 3'd7) + 4);
+        wait_idle(frame_clocks(plan) + 4);
         clocks(IDLE_CLOCKS);
 
         // ---- start pulsed, one slot ------------------------------------------------
@@ -443,16 +589,67 @@ module logic_tb;
         pulsed_frame(frame_plan(MIDDLE_CODE, 3'd2, -1));
         pulsed_frame(frame_plan(MIDDLE_CODE, 3'd2, 2));
 
+        // ---- CDS, around the shortest t_int ---------------------------------------------------
+        // With one slot the shortest CDS t_int is 14 clocks, so codes 0x000
+        // and 0x003 fall below it and 0x004 ends two clocks after the
+        // reopen. With eight slots it is 84 clocks, code 0x015.
+        pulsed_frame(cds_plan(11'h000, 3'd0, 2));
+        pulsed_frame(cds_plan(11'h003, 3'd0, 0));
+        pulsed_frame(cds_plan(11'h004, 3'd0, 1));
+        pulsed_frame(cds_plan(SHORTEST_CODE, 3'd7, 2));
+        pulsed_frame(cds_plan(11'h014, 3'd7, 0));
+        pulsed_frame(cds_plan(11'h015, 3'd7, 1));
+        pulsed_frame(cds_plan(MIDDLE_CODE, 3'd7, 2));
+
+        // ---- mode changed in each frame, start held high ------------------------------------
+        // Every frame's settings go onto the pins twelve clocks into the
+        // frame before it: CDS, normal, CDS.
+        plans.push_back(cds_plan(SHORTEST_CODE, 3'd1, 0));
+        plans.push_back(frame_plan(SHORTEST_CODE, 3'd1, 1));
+        plans.push_back(cds_plan(SHORTEST_CODE, 3'd1, 2));
+        started = frames_begun;
+        t_int = SHORTEST_CODE;
+        n_slots = 3'd1;
+        cds = 1'b1;
+        start = 1'b1;
+        for (int frame = 1; frame <= 3; frame++) begin
+            wait_frames(started + frame, 200);
+            clocks(12);
+            cds = frame == 2;
+        end
+        start = 1'b0;
+        wait_idle(200);
+        clocks(IDLE_CLOCKS);
+
+        // ---- reset in the reset read and in the reopen ----------------------------------------
+        pulse_start(cds_plan(SHORTEST_CODE, 3'd7, 1));
+        wait (reset_read && slot == 3'd3 && sample);
+        @(negedge clk);
+        reset_pulse("reset in reset-read slot 3");
+        clocks(IDLE_CLOCKS);
+
+        pulse_start(cds_plan(SHORTEST_CODE, 3'd0, 1));
+        wait (reset_read);
+        wait (!reset_read);
+        @(negedge clk);
+        reset_pulse("reset in the reopen");
+        clocks(IDLE_CLOCKS);
+        pulsed_frame(cds_plan(SHORTEST_CODE, 3'd0, 0));
+
 `ifdef RTL_ONLY
         // ---- 30 ms and the longest integration ---------------------------------------------
         pulsed_frame(frame_plan(THIRTY_MS, 3'd7, 0));
         pulsed_frame(frame_plan(LONGEST_CODE, 3'd0, 0));
+        pulsed_frame(cds_plan(THIRTY_MS, 3'd7, 0));
+        pulsed_frame(cds_plan(TOP_EXPONENT, 3'd0, 0));
 `endif
 
         check(plans.size() == 0, $sformatf("%0d planned frames never begun", plans.size()));
         $display("frames = %0d", frames_checked);
+        $display("cds_frames = %0d", cds_frames_checked);
 `ifndef RTL_ONLY
         $display("worst_held_error_mv = %.3f", 1.0e3 * worst_held_error_v);
+        $display("worst_cds_error_mv = %.3f", 1.0e3 * worst_cds_error_v);
         $display("worst_settling_mv = %.3f", 1.0e3 * worst_settling_v);
 `endif
         $display("checks = %0d", checks);
