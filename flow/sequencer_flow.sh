@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------
 # sequencer_flow.sh  sequencer through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
-# CPU time: 2.7 min with the timing and layout checks (wall time of the
-# logic_flow bench in the local .ci/run of commit 6d893e4)
+# CPU time: 2.8 min with the timing and layout checks (one run on the
+# sequencer with the CDS mode, commit 2e58482, 2026-12-21)
 set -euo pipefail
 
 flow_dir=$(cd "$(dirname "$0")" && pwd)

@@ -120,7 +120,7 @@ module logic_tb;
         checks++;
         if (!condition) begin
             failures++;
-            if (failures <= 50) $display("FAIL %s at %0t ns", what, $time);
+            if (failures <= 50) $display("FAIL %s at %0t", what, $realtime);
         end
     endtask
 
@@ -304,6 +304,11 @@ module logic_tb;
                         when, pix_rst_n, shutter, sink_en, col_en, sample, busy, reset_read));
     endtask
 
+    function automatic string mode_name(input bit cds_mode);
+        if (cds_mode) return "CDS";
+        return "normal";
+    endfunction
+
     // ---- frame checks -------------------------------------------------------------------------
     task automatic finish_frame();
         int     slots, reads;
@@ -314,7 +319,7 @@ module logic_tb;
         slots = int'(plan.last_slot) + 1;
         reads = plan.cds ? 2 : 1;
         exposure = exposure_clocks(plan);
-        name = $sformatf("frame %0d (%s, t_int 0x%03h, n_slots %0d)", frames_begun, plan.cds ? "CDS" : "normal",
+        name = $sformatf("frame %0d (%s, t_int 0x%03h, n_slots %0d)", frames_begun, mode_name(plan.cds),
                          plan.code, plan.last_slot);
 
         // edge counts
@@ -401,7 +406,9 @@ module logic_tb;
 
         first = read * (slots + 1);
         close = shutter_falls[read];
-        what = plan.cds ? (read == 0 ? "reset read" : "signal read") : "read";
+        if (!plan.cds)     what = "read";
+        else if (read == 0) what = "reset read";
+        else                what = "signal read";
         check(close - col_rises[first] == FREEZE_CLOCKS,
               $sformatf("%s: %s col_en rises %0d clocks before the shutter falls", name, what, close - col_rises[first]));
         check(col_falls[first] - close == 1, $sformatf("%s: %s col_en falls one clock after the shutter", name, what));
@@ -548,6 +555,7 @@ module logic_tb;
     initial begin
         int started;
 
+        $timeformat(-9, 1, " ns", 0);
         for (int input_index = 0; input_index < 9; input_index++) photocurrent_a[input_index] = 0.0;
         set_coefficients(3);
         clocks(3);

@@ -104,8 +104,9 @@ Each corner is timed in its own OpenROAD session with only that library
 loaded, on the final database with the flow's extracted parasitics
 (6_final.spef) and with set_timing_derate -early 0.95 -late 1.05. The kit's
 extraction rules have one RC corner, so both libraries see the same
-parasitics. Every driver is annotated except the outputs of the five dummy
-loads that the tree builder adds, which drive nothing.
+parasitics. Every driver is annotated except the outputs of the dummy
+loads that the tree builder adds (nine on the CDS sequencer), which drive
+nothing.
 
 Violations are the sum of four counts. The first is the routing DRC
 violations in the detailed router's final report, which must agree with the
@@ -121,8 +122,12 @@ missing, unreadable or contradictory report or count fails the bench, and so
 does a slack of 1e6 ns or more, which OpenSTA reports for an unconstrained
 design.
 
-The figures of the 11-bit t_int sequencer are given in the following table,
-from `signoff sim` of the logic_flow bench on 2026-12-21.
+The figures of the sequencer with the CDS mode are given in the following
+table, from `bash flow/sequencer_flow.sh build/flow_cds && python3
+tools/flow_report.py build/flow_cds` on the RTL of commit 2e58482
+(2026-12-21), the same commands that the logic_flow bench runs. The 11-bit
+t_int sequencer before the CDS mode gave 18.047 ns of setup slack (slow) and
+0.087 ns of hold slack (fast) from `signoff sim` of the logic_flow bench.
 
 .. list-table::
    :header-rows: 1
@@ -132,13 +137,13 @@ from `signoff sim` of the logic_flow bench on 2026-12-21.
      - Fast
      - Worst
    * - setup slack
-     - 18.047 ns
-     - 19.068 ns
-     - 18.047 ns
+     - 18.076 ns
+     - 19.073 ns
+     - 18.076 ns
    * - hold slack
-     - 0.274 ns
-     - 0.087 ns
-     - 0.087 ns
+     - 0.313 ns
+     - 0.101 ns
+     - 0.101 ns
    * - violations
      -
      -
@@ -148,13 +153,16 @@ from `signoff sim` of the logic_flow bench on 2026-12-21.
      - 0
      - 0
 
-The core is 15807 um2 inside a die of 162.42 x 162.42 um (26380 um2), which
-keeps the platform's 17.5 um margin for the supply rings. It holds 394 cells
-(6399 um2, of them 59 flip-flops and 21 clock buffers) and 2653 fill cells.
-The flow's own last figures, over both libraries at once and without derate,
-were 18.159 ns of setup and 0.103 ns of hold slack.
+The core is 19737 um2 inside a die of 176.64 x 176.64 um (31202 um2), which
+keeps the platform's 17.5 um margin for the supply rings. It holds 478 cells
+(8174 um2, of them 71 flip-flops and 21 clock buffers) and 3264 fill cells,
+against 394 cells (59 flip-flops) and a core of 15807 um2 before the CDS
+mode. The flow inserted no hold delay cells. The flow's own last figures,
+over both libraries at once and without derate, were 18.182 ns of setup and
+0.108 ns of hold slack.
 
-The bench took 259 and 247 CPU seconds in its last two runs on one thread
+The run above took 169 CPU seconds (168 s of wall time) on one thread. The
+bench took 259 and 247 CPU seconds in its last two runs before the CDS mode
 (258 and 240 s of wall time). Before the clock tree was changed, two threads
 took 275 to 299 CPU seconds in three runs and one thread 265 and 285 in two,
 on the same loaded machine, so the script keeps one thread.
