@@ -9,8 +9,10 @@
 // build runs the sequencer alone with the same line checks, followed by
 // 30 ms and the longest code.
 //
-// CPU time: 1.5 min for both builds' runs and the characterisation at typ
-// (wall time of the logic bench in the local .ci/run of commit 6d893e4)
+// CPU time: 1.4 min for both builds' runs and the characterisation at typ
+// (wall time of `signoff sim signoff/conv.toml logic` on commit bcb417b),
+// of which the RTL_ONLY run took 23 s and the model run 5 s, against 17 s
+// and 2 s before the CDS frames
 module logic_tb;
 
     // ---- sequencer timing in clocks --------------------------------------------
