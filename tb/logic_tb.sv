@@ -290,12 +290,12 @@ module logic_tb;
             if (!busy && !in_frame) idle_lines("idle");
         end
 
-        last_pix_rst_n = pix_rst_n;
-        last_shutter   = shutter;
-        last_sink_en   = sink_en;
-        last_col_en    = col_en;
-        last_sample    = sample;
-        last_busy      = busy;
+        last_pix_rst_n  = pix_rst_n;
+        last_shutter    = shutter;
+        last_sink_en    = sink_en;
+        last_col_en     = col_en;
+        last_sample     = sample;
+        last_busy       = busy;
         last_reset_read = reset_read;
     end
 
@@ -318,6 +318,7 @@ module logic_tb;
         string  name;
 
         frames_checked++;
+        if (plan.cds) cds_frames_checked++;
         slots = int'(plan.last_slot) + 1;
         reads = plan.cds ? 2 : 1;
         exposure = exposure_clocks(plan);
@@ -388,7 +389,6 @@ module logic_tb;
         if (held_at_slot.size() != reads * slots || settled_at_slot.size() != reads * slots) return;
         for (int index = 0; index < reads * slots; index++) settled_strobe(name, index, plan.kernel[index % slots]);
         if (plan.cds) begin
-            cds_frames_checked++;
             for (int index = 0; index < slots; index++) cds_result(name, index, slots, plan.kernel[index]);
         end else if (plan.dark) begin
             dark[plan.code] = frozen[0];
@@ -408,7 +408,7 @@ module logic_tb;
 
         first = read * (slots + 1);
         close = shutter_falls[read];
-        if (!plan.cds)     what = "read";
+        if (!plan.cds)      what = "read";
         else if (read == 0) what = "reset read";
         else                what = "signal read";
         check(close - col_rises[first] == FREEZE_CLOCKS,
