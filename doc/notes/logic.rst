@@ -271,10 +271,12 @@ The bench passes the slot count as an argument and indexes with it.
 
 The figures in the following table come from single runs on 2026-12-21.
 The correct sequencer ran as `signoff sim signoff/conv.toml logic
-logic_reset -j 2 --out build/sim/logic_cds` on commit bcb417b, at typical.
-The faulty ones ran as the same two binaries built in clones of that commit
-with each patch applied, with the model parameters that
-tools/characterise.py had written in the first run.
+logic_reset -j 2` on commit bcb417b, at typical, and again on commit
+1c02ae0 with the same figures. The faulty ones ran as the same two binaries
+built in clones of commit bcb417b with each patch applied, with the model
+parameters that tools/characterise.py had written in the first run.
+Building the two binaries of a faulty copy took 79 s of CPU time, so each
+logic fault costs about 2.5 CPU minutes with the bench itself.
 
 .. list-table::
    :header-rows: 1
