@@ -276,7 +276,7 @@ logic_reset -j 2` on commit bcb417b, at typical, and again on commit
 built in clones of commit bcb417b with each patch applied, with the model
 parameters that tools/characterise.py had written in the first run.
 Building the two binaries of a faulty copy took 79 s of CPU time, so each
-logic fault costs about 2.5 CPU minutes with the bench itself.
+logic fault costs about 2.7 CPU minutes with the bench itself.
 
 .. list-table::
    :header-rows: 1
