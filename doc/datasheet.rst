@@ -233,8 +233,9 @@ shutter is never open while the sinks are off.
 
 The phases of a CDS frame are given in the following table, in clocks of
 25 ns. T is the integration time m * 4^(e+1) of the t_int code, and S is
-the shortest CDS t_int, 14 + 10 n_slots clocks. Every slot has the
-col_en and sample pattern of the normal frame.
+the shortest CDS t_int, 14 + 10 n_slots clocks. In every slot col_en and
+sample follow the normal frame's slot, and the frame ends in idle as the
+normal frame does.
 
 .. list-table::
    :header-rows: 1
@@ -295,12 +296,33 @@ col_en and sample pattern of the normal frame.
      - 1
      - 0
      - 0
-   * - freeze, close, gap and signal slots
-     - as in the normal frame
+   * - freeze
+     - 8
      - 1
-     -
-     -
-     -
+     - 1
+     - 1
+     - 1
+     - 0
+   * - close
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+   * - gap
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - signal slots
+     - 10 (n_slots + 1)
+     - 1
+     - 0
+     - 0
+     - slot
      - 0
 
 t_int counts from the reset read's shutter fall to the signal read's

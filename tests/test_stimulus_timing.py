@@ -222,7 +222,7 @@ def test_frame_edges_match_the_rtl(tmp_path, code, n_slots, cds):
     slots = n_slots + 1
     expected = timing.frame_edges(measured["entry"], timing.integration_clocks(code), slots, cds)
     assert line_trace.differences(expected, measured) == []
-    assert measured["end"] - measured["entry"] == timing.frame_clocks(timing.integration_clocks(code), slots, cds) * 25.0
+    assert measured["end"] - measured["entry"] == timing.frame_clocks(timing.integration_clocks(code), slots, cds) * timing.CLOCK_NS
 
     line = measured["reset_read_line"]
     if cds:

@@ -16,10 +16,10 @@ reset straight into a freeze, closes the shutter and converts the slots on
 the frozen reset levels with reset_read high. It then spends REOPEN_CLOCKS
 (2) in REOPEN with the shutter open and the sinks on, continues with
 INTEGRATE if t_int is not yet over, and runs the signal read as in the
-normal mode. The prescaler counts through the reset read's CLOSE, GAP and
-CONVERT, REOPEN and INTEGRATE, so t_int runs from the reset read's shutter
-fall to the signal read's freeze and is never shorter than 14 + 10 n_slots
-clocks. reading_reset is cleared with the last reset-read slot, and cds is
+normal mode. The prescaler counts in the reset read's CLOSE, GAP and
+CONVERT phases, in REOPEN and in INTEGRATE, so t_int runs from the reset
+read's shutter fall to the signal read's freeze and is never shorter than
+14 + 10 n_slots clocks. reading_reset is cleared with the last reset-read slot, and cds is
 read only at start.
 
 1. Integration codes
