@@ -6,7 +6,7 @@ COSIM      := $(BUILD)/cosim
 RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 PYTHON     ?= python3
 
-.PHONY: all cosim stimulus layout lef extracted loads layout-png crossings test kernel signoff clean
+.PHONY: all cosim stimulus layout lef extracted loads layout-png cds-png crossings test kernel signoff clean
 
 all: cosim stimulus layout lef extracted loads
 
@@ -79,6 +79,10 @@ layout-png: layout
 	for block in $(BLOCKS); do \
 	    klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
 	done
+
+# The CDS frame's diagram is drawn from an Icarus run of the RTL.
+cds-png: records-plotting
+	$(PYTHON) tools/cds_diagram.py doc/cds_frame.png
 
 # ---- input_path loads ----------------------------------------------------------
 loads: $(BUILD)/input_path/multiplier_load.spice
