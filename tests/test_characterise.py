@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_characterise.py  tests of the characterisation's decks and readers
 # ----------------------------------------------------------------------------
+import math
 import pathlib
 import subprocess
 
+import numpy
 import pytest
 
 import characterise
@@ -116,3 +118,82 @@ def test_tagged_lines_drop_the_quotes():
     log = 'sample x 0 0.25\n"sample gm 0 1e-5 1.2e-5"\nnoise idle 4e-4\n'
     assert characterise.tagged_lines(log, "sample") == [["x", "0", "0.25"], ["gm", "0", "1e-5", "1.2e-5"]]
     assert characterise.tagged_lines(log, "noise") == [["idle", "4e-4"]]
+
+
+# ---- storage-node return ---------------------------------------------------------
+
+def returns(steps, slew, constant, delay=0.0):
+    """Storage nodes that return by steps after a reopen at 1 us, as the
+    model has them, on 0.5 ns points up to 1.3 us."""
+    time = numpy.arange(0.0, 1.3e-6, 0.5e-9)
+    nodes = []
+    for step in steps:
+        after = time >= 1e-6 + delay
+        node = numpy.full(len(time), 1.5 + step)
+        node[after] = 1.5 + characterise.return_response(time[after], step, slew, constant)
+        nodes.append(node)
+    return time, nodes
+
+
+def test_return_fit_known_answer():
+    time, nodes = returns([0.0, 0.05, 0.2, 0.4, 0.6, 0.8], 5e6, 17e-9)
+    fit = characterise.return_fit(time, nodes, 1e-6, time[-1])
+    assert fit["slew"] == pytest.approx(5e6, rel=0.01)
+    assert fit["time_constant"] == pytest.approx(17e-9, rel=0.03)
+    assert fit["steps"][4] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_return_fit_tells_slew_from_settling():
+    # twice the slew with twice the settling time, both of which must show
+    time, nodes = returns([0.05, 0.4, 0.6, 0.8], 10e6, 34e-9)
+    fit = characterise.return_fit(time, nodes, 1e-6, time[-1])
+    assert fit["slew"] == pytest.approx(10e6, rel=0.03)
+    assert fit["time_constant"] == pytest.approx(34e-9, rel=0.03)
+
+
+def test_return_response_slews_then_settles():
+    time = numpy.arange(0.0, 400e-9, 0.25e-9)
+    response = characterise.return_response(time, 0.5, 5e6, 10e-9)
+    assert response[numpy.searchsorted(time, 50e-9)] == pytest.approx(0.25, abs=1e-3)
+    assert 0 < response[-1] < 1e-6
+    rising = characterise.return_response(time, -0.05, 5e6, 10e-9)
+    assert rising[numpy.searchsorted(time, 10e-9)] == pytest.approx(-0.05 / math.e, rel=0.01)
+
+
+@pytest.mark.parametrize("steps", [[0.0, 0.1, 0.2, 0.5], [0.0, 0.05, 0.1]])
+def test_return_fit_without_two_large_steps_fails(steps):
+    time, nodes = returns(steps, 5e6, 17e-9)
+    with pytest.raises(InputError, match="2 needed"):
+        characterise.return_fit(time, nodes, 1e-6, time[-1])
+
+
+def test_return_fit_of_an_instant_return_fails():
+    time, nodes = returns([0.4, 0.6, 0.8], 1e12, 1e-13)
+    with pytest.raises(InputError, match="end of its range"):
+        characterise.return_fit(time, nodes, 1e-6, time[-1])
+
+
+def test_return_fit_with_nothing_after_the_reopen_fails():
+    time, nodes = returns([0.4, 0.6, 0.8], 5e6, 17e-9)
+    with pytest.raises(InputError, match="fewer than 10"):
+        characterise.return_fit(time, nodes, time[-1] - 1e-9, time[-1])
+
+
+def test_return_frame_follows_the_pixel_frames_in_the_cds_mode():
+    frames = characterise.pixel_frames()
+    cds_frame = characterise.return_frame(frames)
+    assert cds_frame["reset_release"] == frames[1]["end"] + (10 + 1) * CLOCK_NS
+    assert cds_frame["freeze"] - cds_frame["reopen"] == (characterise.RETURN_CLOCKS + 2) * CLOCK_NS
+    text = characterise.pixel_stimulus(frames, cds_frame)
+    lines = {line.split()[0]: line.split("pwl(")[1].rstrip(")").split()
+             for line in text.splitlines() if line.startswith(("v", "i"))}
+    shutter = [float(word) for word in lines["vshutter"][0::2]]
+    assert any(abs(time - cds_frame["reopen"] * 1e-9) < 1e-12 for time in shutter)
+    assert any(abs(time - cds_frame["reset_read"]["shutter_close"] * 1e-9) < 1e-12 for time in shutter)
+
+    # photocurrent from the reset read's shutter fall to the reopen, none after
+    points = list(zip(map(float, lines["ipd8"][0::2]), map(float, lines["ipd8"][1::2])))
+    flowing = [time for time, current in points if current > 0]
+    assert flowing[-1] == pytest.approx(cds_frame["reopen"] * 1e-9, abs=1e-12)
+    assert points[-1][1] == 0.0
+    assert f".csparam pixel_stop = {cds_frame['freeze'] * 1e-9:.7e}" in text

@@ -11,6 +11,7 @@ The decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run one after
 another, one thread each.
 """
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -25,7 +26,7 @@ import tables
 from kernel_stimulus import FULL_SWING_FC, INTEGRATION_CLOCKS
 from kernels import ZERO_LEVEL_V
 from tables import InputError
-from timing import CLOCK_NS, FREEZE_CLOCKS, frame_edges
+from timing import CLOCK_NS, FREEZE_CLOCKS, frame_clocks, frame_edges, shortest_cds_clocks
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "characterise"
@@ -41,6 +42,18 @@ FIRST_ENTRY_NS    = 1500.0
 EXPOSURES         = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 EDGE_NS           = 0.2
 SLOT_READ_NS      = 10.0
+
+# ---- storage-node return -----------------------------------------------------------
+# A CDS frame of one slot follows the two frames. The photocurrents flow
+# only from the reset read's shutter fall to the reopen, so every storage
+# node returns from its held reset level to a follower level that no longer
+# moves. The deck stops at the signal read's freeze, RETURN_CLOCKS after
+# the reopen.
+RETURN_CLOCKS     = 12
+RETURN_SLEW_FROM  = 0.8
+RETURN_SLEW_TO    = 0.3
+RETURN_SLEW_STEP  = 0.3
+RETURN_SKIP_NS    = 10.0
 
 # ---- transconductor sweep --------------------------------------------------------
 X_LOW_V           = -0.15
@@ -106,20 +119,24 @@ def read(folder, name, columns, ordered=True):
 
 def pixel_frames():
     """Edges of the two frames, back to back as the sequencer runs them."""
-    from timing import frame_clocks
     length = frame_clocks(INTEGRATION_CLOCKS, 1) * CLOCK_NS
     return [frame_edges(FIRST_ENTRY_NS + index * length, INTEGRATION_CLOCKS, 1) for index in range(2)]
+
+
+def return_frame(frames):
+    """Edges of the CDS frame that follows the two frames."""
+    return frame_edges(frames[-1]["end"], shortest_cds_clocks(1) + RETURN_CLOCKS, 1, cds=True)
 
 
 def pwl(points):
     return kernel_stimulus.pwl(points, EDGE_NS)
 
 
-def pixel_stimulus(frames):
+def pixel_stimulus(frames, cds_frame=None):
     high, low = "{vddd}", "0"
     lines = {"rst_n": [(0.0, low)], "shutter": [(0.0, high)], "sink": [(0.0, high)], "col": [(0.0, low)]}
-    for edges in frames:
-        lines["rst_n"].append((edges["reset_release"], high))
+
+    def read(edges):
         lines["col"].append((edges["freeze"], high))
         lines["shutter"].append((edges["shutter_close"], low))
         lines["sink"].append((edges["sink_off"], low))
@@ -127,9 +144,23 @@ def pixel_stimulus(frames):
         for slot in edges["slots"]:
             lines["col"].append((slot["col_en_rise"], high))
             lines["col"].append((slot["col_en_fall"], low))
+
+    for edges in frames:
+        lines["rst_n"].append((edges["reset_release"], high))
+        read(edges)
         lines["rst_n"].append((edges["end"], low))
         lines["shutter"].append((edges["end"], high))
         lines["sink"].append((edges["end"], high))
+    stop_ns = frames[-1]["end"] + CLOCK_NS
+
+    # reset read and reopen
+    if cds_frame is not None:
+        lines["rst_n"].append((cds_frame["reset_release"], high))
+        read(cds_frame["reset_read"])
+        lines["shutter"].append((cds_frame["reopen"], high))
+        lines["sink"].append((cds_frame["reopen"], high))
+        stop_ns = cds_frame["freeze"]
+
     drives = (("vrst", "rst_n_drive", "rst_n"), ("vshutter", "shutter_drive", "shutter"),
               ("vsink", "sink_drive", "sink"), ("vcol", "col_drive", "col"))
     text = []
@@ -143,8 +174,13 @@ def pixel_stimulus(frames):
     change_ns = frames[1]["reset_release"] - 5 * CLOCK_NS
     for pixel, exposure in enumerate(EXPOSURES):
         current = exposure * exposure_current()
-        text.append(f"ipd{pixel} pd{pixel} 0 pwl(0 0 {change_ns * 1e-9:.7e} 0 {(change_ns + EDGE_NS) * 1e-9:.7e} {current:.6g})")
-    text.append(f".csparam pixel_stop = {(frames[1]['end'] + CLOCK_NS) * 1e-9:.7e}")
+        points = [(0.0, "0"), (change_ns, f"{current:.6g}")]
+        if cds_frame is not None:
+            points.append((cds_frame["reset_release"] - 5 * CLOCK_NS, "0"))
+            points.append((cds_frame["reset_read"]["shutter_close"], f"{current:.6g}"))
+            points.append((cds_frame["reopen"], "0"))
+        text.append(f"ipd{pixel} pd{pixel} 0 pwl({pwl(points)})")
+    text.append(f".csparam pixel_stop = {stop_ns * 1e-9:.7e}")
     return "\n".join(text) + "\n"
 
 
@@ -153,17 +189,94 @@ def exposure_current():
     return FULL_SWING_FC * 1e-15 / ((INTEGRATION_CLOCKS + FREEZE_CLOCKS) * CLOCK_NS * 1e-9)
 
 
+def first_below(moments, vector, level):
+    """First time at which vector falls below level, interpolated."""
+    below = numpy.nonzero(vector < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise InputError(f"the return does not fall through {level:.4f} V after its start")
+    index = below[0]
+    fraction = (vector[index - 1] - level) / (vector[index - 1] - vector[index])
+    return float(moments[index - 1] + fraction * (moments[index] - moments[index - 1]))
+
+
+def return_fit(time, storage, reopen, stop):
+    """Slew rate and settling time constant of the storage nodes' return
+    after the reopen, each node falling from its held level to a settled
+    one. The largest steps between RETURN_SLEW_FROM and RETURN_SLEW_TO of
+    the step give a first slew, and both are then chosen so that
+    de/dt = -min(slew, e/tau) best follows every node from RETURN_SKIP_NS
+    after the reopen."""
+    time = numpy.asarray(time, float)
+    inside = (time >= reopen) & (time <= stop)
+    if numpy.count_nonzero(inside) < 10:
+        raise InputError("fewer than 10 points between the reopen and the stop")
+    moments = time[inside]
+    errors = [numpy.asarray(node, float)[inside] - numpy.asarray(node, float)[inside][-1] for node in storage]
+    steps = [float(error[0]) for error in errors]
+
+    # slew
+    slews = []
+    for error, step in zip(errors, steps):
+        if step >= RETURN_SLEW_STEP:
+            start = first_below(moments, error, RETURN_SLEW_FROM * step)
+            end = first_below(moments, error, RETURN_SLEW_TO * step)
+            slews.append((RETURN_SLEW_FROM - RETURN_SLEW_TO) * step / (end - start))
+    if len(slews) < 2:
+        raise InputError(f"{len(slews)} storage nodes return by {RETURN_SLEW_STEP} V or more, 2 needed")
+    slew = float(numpy.median(slews))
+
+    # time constant, then both by turns
+    later = moments >= reopen + RETURN_SKIP_NS * 1e-9
+    if numpy.count_nonzero(later) < 10:
+        raise InputError(f"fewer than 10 points from {RETURN_SKIP_NS} ns after the reopen")
+
+    def misfit(rate, constant):
+        return sum(float(numpy.sum((return_response(moments[later], error[later][0], rate, constant)
+                                    - error[later]) ** 2)) for error in errors)
+
+    def best_of(candidates, function, name, wide=False):
+        choice = candidates[int(numpy.argmin([function(value) for value in candidates]))]
+        if not wide and choice in (candidates[0], candidates[-1]):
+            raise InputError(f"the return's {name} fits at the end of its range ({choice:.3g})")
+        return float(choice)
+
+    constant = best_of(numpy.geomspace(0.1e-9, 200e-9, 200), lambda value: misfit(slew, value), "time constant")
+    for spread in (4.0, 4.0, 4.0, 2.0, 1.2, 1.05):
+        slew = best_of(numpy.geomspace(slew / spread, slew * spread, 41), lambda value: misfit(value, constant), "slew",
+                       spread > 2.0)
+        constant = best_of(numpy.geomspace(constant / spread, constant * spread, 41),
+                           lambda value: misfit(slew, value), "time constant", spread > 2.0)
+    return {"slew": slew, "time_constant": constant, "steps": steps}
+
+
+def return_response(moments, start, slew, constant):
+    """A node's excess over its settled level, slewing at slew while that is
+    slower than settling with the time constant."""
+    response = numpy.empty(len(moments))
+    response[0] = error = start
+    for index in range(1, len(moments)):
+        interval = moments[index] - moments[index - 1]
+        if error > 0:
+            error -= min(slew * interval, error * -math.expm1(-interval / constant))
+        else:
+            error *= math.exp(-interval / constant)
+        response[index] = error
+    return response
+
+
 def pixel_block(folder, header, netlist):
     frames = pixel_frames()
-    (folder / "pixel_stimulus.inc").write_text(pixel_stimulus(frames))
+    cds_frame = return_frame(frames)
+    (folder / "pixel_stimulus.inc").write_text(pixel_stimulus(frames, cds_frame))
     write_deck(folder, "pixel", header, netlist, ["pixel_stimulus.inc"])
     run_deck(folder, "pixel")
     table = read(folder, "pixel.dat", 21)
     time, shutter = table[:, 0], table[:, 1]
     photodiodes, storage, replica = table[:, 2:11], table[:, 11:20], table[:, 20]
     closes = model_fits.falling_edges(time, shutter)
-    if len(closes) != 2:
-        raise InputError(f"pixel.dat: {len(closes)} shutter falls, 2 expected")
+    if len(closes) != 3:
+        raise InputError(f"pixel.dat: {len(closes)} shutter falls, 3 expected")
+    closes = closes[:2]
     reads = [edges["slots"][0]["col_en_fall"] * 1e-9 - SLOT_READ_NS * 1e-9 for edges in frames]
 
     def at(vector, moment):
@@ -176,6 +289,7 @@ def pixel_block(folder, header, netlist):
     storage_drops = [stored[0][pixel] - stored[1][pixel] for pixel in range(9)]
     transfer = model_fits.pixel_transfer(charges, photodiode_drops, storage_drops)
     replica_levels = [at(replica, moment) for moment in reads]
+    returned = return_fit(time, storage.T, cds_frame["reopen"] * 1e-9, time[-1])
     return [
         ("photodiode_capacitance", transfer["capacitance"], "F"),
         ("follower_gain", transfer["gain"], "V/V"),
@@ -184,6 +298,8 @@ def pixel_block(folder, header, netlist):
         ("pixel_dark", float(numpy.mean(stored[0])), "V"),
         ("replica_dark", replica_levels[0], "V"),
         ("replica_shift_ratio", (replica_levels[1] - replica_levels[0]) / float(numpy.mean(photodiode_drops)), "V/V"),
+        ("storage_return_slew", returned["slew"], "V/s"),
+        ("storage_return_time_constant", returned["time_constant"], "s"),
     ]
 
 
