@@ -90,6 +90,7 @@ module channel_model (
     end
 
     replica replica (
+        .pix_rst_n      (pix_rst_n),
         .shutter        (shutter),
         .picture_drop_v (picture_drop_v),
         .memory_v       (replica_v)

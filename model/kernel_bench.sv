@@ -58,6 +58,7 @@ module kernel_bench;
                 "start":        start = value != 0.0;
                 "t_int":        t_int = 11'(int'(value));
                 "n_slots":      n_slots = 3'(int'(value));
+                "cds":          cds = value != 0.0;
                 "weight":       weight[index] = 4'(int'(value));
                 "sign":         sign[index] = value != 0.0;
                 "photocurrent": photocurrent_a[index] = value;
@@ -70,20 +71,25 @@ module kernel_bench;
 
     // ---- table -------------------------------------------------------------
     // The columns of the kernel deck's wrdata: time, shutter, sample, held and
-    // the nine storage nodes.
+    // the nine storage nodes. +reset_read=1 adds the sequencer's reset_read
+    // line last, which pairs the reads of a CDS frame.
     initial begin
         string path;
         int    handle;
         real   period;
+        bit    with_reset_read;
         if (!$value$plusargs("table=%s", path)) $fatal(1, "kernel_bench: +table=FILE is required");
         if (!$value$plusargs("row_ns=%f", period)) period = 1.0;
+        if (!$value$plusargs("reset_read=%d", with_reset_read)) with_reset_read = 1'b0;
         handle = $fopen(path, "w");
         if (handle == 0) $fatal(1, "kernel_bench: cannot write %s", path);
-        $fwrite(handle, "time shutter sample held mem0 mem1 mem2 mem3 mem4 mem5 mem6 mem7 mem8\n");
+        $fwrite(handle, "time shutter sample held mem0 mem1 mem2 mem3 mem4 mem5 mem6 mem7 mem8%s\n",
+                with_reset_read ? " reset_read" : "");
         forever begin
             #(period);
             $fwrite(handle, "%.6e %0d %0d %.9f", $realtime * 1e-9, shutter, sample, held_v);
             for (int index = 0; index < 9; index++) $fwrite(handle, " %.9f", memory_v[index]);
+            if (with_reset_read) $fwrite(handle, " %0d", reset_read);
             $fwrite(handle, "\n");
         end
     end

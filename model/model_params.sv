@@ -78,4 +78,17 @@ package model_params;
         return $sqrt(BOLTZMANN * get("temperature") / capacitance);
     endfunction
 
+    // ---- storage-node return -----------------------------------------------
+    // One step of a storage node's excess over its follower level. Above it
+    // the sink pulls the node down at the slew rate, less the step's own fall
+    // of the level, until settling is the slower. Below it the follower
+    // pulls up and the node settles.
+    function automatic real storage_return(input real excess, input real level_fall,
+                                           input real slew, input real time_constant);
+        real settled;
+        settled = excess * $exp(-STEP_S / time_constant);
+        if (excess <= 0.0) return settled;
+        return excess - ((slew * STEP_S - level_fall < excess - settled) ? slew * STEP_S - level_fall : excess - settled);
+    endfunction
+
 endpackage

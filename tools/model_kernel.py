@@ -75,11 +75,14 @@ def write_events(path, listed):
 
 # ---- run -----------------------------------------------------------------------
 
-def run_model(params, event_path, table_path, seed, noisy):
+def run_model(params, event_path, table_path, seed, noisy, reset_read=False):
+    """The model bench on an event list. With reset_read the table gains the
+    sequencer's reset_read line as its last column."""
     if not BENCH.is_file():
         raise InputError(f"{BENCH} is missing: run make model")
     command = [str(BENCH), f"+params={params}", f"+events={event_path}", f"+table={table_path}",
-               f"+row_ns={ROW_NS}", f"+seed={seed}", f"+noisy={1 if noisy else 0}"]
+               f"+row_ns={ROW_NS}", f"+seed={seed}", f"+noisy={1 if noisy else 0}",
+               f"+reset_read={1 if reset_read else 0}"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise InputError(f"the model stopped: {(result.stdout + result.stderr).strip()[-600:]}")
