@@ -3,10 +3,13 @@
 # ----------------------------------------------------------------------------
 import json
 
+import numpy
 import pytest
 
 import kernel_error
+import tables
 from kernels import KERNELS
+from tables import InputError
 
 SLOTS = ["roberts", "lowpass"]
 DARK = [2.30 + 0.01 * pixel for pixel in range(9)]
@@ -128,3 +131,81 @@ def test_prints_one_figure_per_kernel(tmp_path, capsys):
     assert kernel_error.main([str(table), str(schedule)]) == 0
     printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("error_pct = ")]
     assert [float(line.split()[-1]) for line in printed] == pytest.approx([1.5811, 3.0], rel=1e-3)
+
+
+# ---- CDS pairing ---------------------------------------------------------------
+
+def cds_table(frames, swapped=False, drop_strobe=False, flagless=False):
+    """CDS frames of 1 ns rows: each storage node is held from the reset
+    read's shutter fall at its reset level and from the signal read's at
+    that less its signal, and the two slots of each read hold their own
+    output before their strobe falls. The storage nodes move while the
+    strobes run, so that a read taken at the wrong edge shows."""
+    rows, time = [], 0.0
+    for reset_levels, signals, reset_outputs, signal_outputs in frames:
+        reads = [(reset_levels, reset_outputs, 1), ([r - s for r, s in zip(reset_levels, signals)], signal_outputs, 0)]
+        if swapped:
+            reads = [(levels, outputs, 1 - flag) for levels, outputs, flag in reads]
+        for levels, outputs, flag in reads:
+            for tick in range(60):
+                shutter = 1.0 if tick < 10 else 0.0
+                slot = 0 if tick < 35 else 1
+                sample = 1.0 if any(25 + 25 * s <= tick < 32 + 25 * s for s in range(2)) else 0.0
+                if drop_strobe and slot == 1 and flag == 0:
+                    sample = 0.0
+                moving = max(9 - tick, 0) * (0.1 if flag else 0.3)
+                memories = [level + moving for level in levels]
+                rows.append([time, shutter, sample, 1.2 + outputs[slot]] + memories
+                            + ([] if flagless else [1.0 if flag and tick >= 15 else 0.0]))
+                time += 1e-9
+    return numpy.array(rows)
+
+
+CDS_FRAMES = [
+    ([2.10 + 0.01 * pixel for pixel in range(9)], [0.02 * (pixel + 1) for pixel in range(9)],
+     [0.030, -0.010], [0.130, -0.250]),
+    ([2.20 - 0.005 * pixel for pixel in range(9)], [0.4 - 0.03 * pixel for pixel in range(9)],
+     [-0.020, 0.005], [0.300, 0.045]),
+]
+
+
+def test_cds_reads_pair_the_slots_of_a_frame():
+    reads = kernel_error.cds_reads(cds_table(CDS_FRAMES), 2, 2)
+    assert len(reads) == 2
+    for read, (_, signals, reset_outputs, signal_outputs) in zip(reads, CDS_FRAMES):
+        assert read["signals"] == pytest.approx(signals, abs=1e-9)
+        assert read["reset"] == pytest.approx([1.2 + value for value in reset_outputs], abs=1e-9)
+        # signal read less reset read, not the other way round and not halved
+        assert read["outputs"] == pytest.approx([s - r for r, s in zip(reset_outputs, signal_outputs)], abs=1e-9)
+    assert reads[0]["outputs"] == pytest.approx([0.100, -0.240], abs=1e-9)
+
+
+def test_cds_reads_with_the_reads_swapped_fail():
+    with pytest.raises(InputError, match="reset_read"):
+        kernel_error.cds_reads(cds_table(CDS_FRAMES, swapped=True), 2, 2)
+
+
+def test_cds_reads_with_a_strobe_missing_fail():
+    with pytest.raises(InputError, match="strobes"):
+        kernel_error.cds_reads(cds_table(CDS_FRAMES, drop_strobe=True), 2, 2)
+
+
+def test_cds_reads_without_the_reset_read_column_fail():
+    with pytest.raises(InputError, match="columns"):
+        kernel_error.cds_reads(cds_table(CDS_FRAMES, flagless=True), 2, 2)
+
+
+def test_cds_reads_of_the_wrong_frame_count_fail():
+    with pytest.raises(InputError, match="shutter"):
+        kernel_error.cds_reads(cds_table(CDS_FRAMES), 3, 2)
+    with pytest.raises(InputError, match="strobes"):
+        kernel_error.cds_reads(cds_table(CDS_FRAMES), 2, 3)
+
+
+def test_cds_table_that_is_garbled_fails(tmp_path):
+    path = tmp_path / "model.dat"
+    lines = [" ".join(f"{value:.9e}" for value in row) for row in cds_table(CDS_FRAMES)]
+    lines[40] = lines[40].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError):
+        tables.read_table(path, kernel_error.CDS_COLUMNS)

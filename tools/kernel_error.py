@@ -12,6 +12,9 @@ kernel_stimulus.py wrote. Each signal x_i is the storage node at the shutter's
 falling edge in the dark frame less the same node at that edge in the
 window's frame. The held converter voltage is read 2 ns before the sample
 strobe falls.
+
+A CDS table carries the reset_read line as a last column. cds_reads pairs
+each slot of a frame's reset read with the same slot of its signal read.
 """
 import argparse
 import json
@@ -26,6 +29,7 @@ from tables import InputError
 
 HOLD_READ_S = 2e-9
 COLUMNS = 13
+CDS_COLUMNS = 14
 
 
 # ---- reading -----------------------------------------------------------------
@@ -98,6 +102,47 @@ def kernel_errors(table, frames, slots):
         squares = [entry["error"] ** 2 for entry in listed]
         result[name] = (100.0 * math.sqrt(sum(squares) / len(squares)) / FULL_SCALE_V, listed)
     return result
+
+
+def cds_reads(table, frame_count, slots):
+    """Per CDS frame: the signals, the storage nodes at the reset read's
+    shutter fall less the same nodes at the signal read's, and per slot the
+    held output of the signal read less that of the reset read."""
+    if table.ndim != 2 or table.shape[1] != CDS_COLUMNS:
+        raise InputError(f"a CDS table has {CDS_COLUMNS} columns, the last one reset_read")
+    time, shutter, sample, held = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    memories, flags = table[:, 4:13], table[:, 13]
+
+    closes = falling_edges(time, shutter)
+    if len(closes) != 2 * frame_count:
+        raise InputError(f"{len(closes)} shutter falling edges, {2 * frame_count} expected for {frame_count} CDS frames")
+    strobes = falling_edges(time, sample)
+    if len(strobes) != 2 * frame_count * slots:
+        raise InputError(f"{len(strobes)} sample strobes, {2 * frame_count * slots} expected")
+
+    reads = []
+    for frame in range(frame_count):
+        first = 2 * frame * slots
+        groups = (strobes[first:first + slots], strobes[first + slots:first + 2 * slots])
+        reset_close, signal_close = closes[2 * frame], closes[2 * frame + 1]
+
+        # order of the two reads
+        following = closes[2 * frame + 2] if frame + 1 < frame_count else time[-1]
+        if not (reset_close < groups[0][0] and groups[0][-1] < signal_close < groups[1][0]
+                and groups[1][-1] < following):
+            raise InputError(f"CDS frame {frame}: the strobes do not follow the two shutter falls in order")
+        for group, expected in zip(groups, (1, 0)):
+            for strobe in group:
+                if (value_at(time, flags, strobe - HOLD_READ_S) > 0.5) != bool(expected):
+                    raise InputError(f"CDS frame {frame}: a {'reset' if expected else 'signal'} read strobe at "
+                                     f"{strobe * 1e9:.1f} ns has reset_read {1 - expected}")
+
+        signals = [value_at(time, memories[:, pixel], reset_close) - value_at(time, memories[:, pixel], signal_close)
+                   for pixel in range(9)]
+        levels = [[value_at(time, held, strobe - HOLD_READ_S) for strobe in group] for group in groups]
+        reads.append({"signals": signals, "reset": levels[0], "signal": levels[1],
+                      "outputs": [signal - reset for reset, signal in zip(*levels)]})
+    return reads
 
 
 def worst(listed):
