@@ -9,9 +9,9 @@ RECORD_IMAGES   := $(addprefix tests/cases/images/,$(addsuffix .txt,disc edge gr
 RECORD_PARAMS   := $(foreach corner,$(RECORD_CORNERS),$(RECORDS)/params/$(corner).txt)
 RECORD_ARGS     := $(foreach corner,$(RECORD_CORNERS),--params $(corner)=$(RECORDS)/params/$(corner).txt)
 
-.PHONY: records records-images records-transfer records-noise records-params records-plotting
+.PHONY: records records-images records-images-cds records-transfer records-noise records-params records-plotting
 
-records: records-images records-transfer records-noise
+records: records-images records-images-cds records-transfer records-noise
 
 # ---- corner parameters -----------------------------------------------------------
 # The characterise bench has no row, so signoff run skips it and each corner
@@ -36,6 +36,13 @@ records-images: $(MODEL_BENCH) $(RECORD_PARAMS) $(RECORD_IMAGES) records-plottin
 	$(PYTHON) tools/model_records.py images $(RECORD_ARGS) --jobs $(RECORD_JOBS) --out $(RECORDS)/images \
 	    --plot typ:disc --png doc/model_images.png $(RECORD_IMAGES) > $(RECORDS)/images/log.txt; \
 	    status=$$?; cat $(RECORDS)/images/log.txt; exit $$status
+
+# ---- test images in the CDS mode ---------------------------------------------------
+records-images-cds: $(MODEL_BENCH) $(RECORD_PARAMS) $(RECORD_IMAGES)
+	mkdir -p $(RECORDS)/images_cds
+	$(PYTHON) tools/model_records.py cds $(RECORD_ARGS) --jobs $(RECORD_JOBS) --out $(RECORDS)/images_cds \
+	    $(RECORD_IMAGES) > $(RECORDS)/images_cds/log.txt; \
+	    status=$$?; cat $(RECORDS)/images_cds/log.txt; exit $$status
 
 # ---- transfer --------------------------------------------------------------------
 records-transfer: $(MODEL_BENCH) $(RECORD_PARAMS) records-plotting

@@ -12,6 +12,7 @@ import model_kernel
 import model_records
 from kernels import KERNELS, ORDER
 from tables import InputError
+from timing import CLOCK_NS, REOPEN_CLOCKS
 
 
 def write(tmp_path, text, name="image.txt"):
@@ -227,6 +228,57 @@ def test_parallel_keeps_the_order_of_tasks():
     assert model_records.parallel(abs, [-3, 1], 1) == [3, 1]
 
 
+# ---- CDS events ---------------------------------------------------------------------
+
+def cds_frames(count):
+    return [{"exposure": [0.1 * (index + pixel) for pixel in range(9)],
+             "weights": [list(KERNELS[name]) for name in ORDER]} for index in range(count)]
+
+
+def test_cds_events_set_the_mode_and_the_shortest_exposure():
+    listed = model_records.cds_events(cds_frames(2))
+    settings = {name: value for moment, name, _, value in listed if moment == 0.0 and name in ("cds", "t_int", "n_slots")}
+    assert settings == {"cds": 1, "t_int": 0, "n_slots": len(ORDER) - 1}
+    edges = model_records.cds_frame_edges(1)
+    assert edges["freeze"] - edges["reopen"] == REOPEN_CLOCKS * CLOCK_NS
+    assert [moment for moment, name, _, _ in listed if name == "stop"] == [model_records.cds_frame_entry_ns(2) + 2 * CLOCK_NS]
+
+
+def test_cds_exposure_one_is_full_swing_between_the_shutter_falls():
+    edges = model_records.cds_frame_edges(0)
+    exposure_s = (edges["shutter_close"] - edges["reset_read"]["shutter_close"]) * 1e-9
+    assert model_records.cds_full_current_a() * exposure_s == pytest.approx(kernel_stimulus.FULL_SWING_FC * 1e-15)
+    listed = model_records.cds_events(cds_frames(2))
+    currents = [(moment, index, value) for moment, name, index, value in listed if name == "photocurrent"]
+    assert len(currents) == 18
+    second = [value for moment, index, value in currents if moment > edges["end"]]
+    assert second == pytest.approx([0.1 * (1 + pixel) * model_records.cds_full_current_a() for pixel in range(9)])
+
+
+def test_cds_weights_change_in_clock_9_of_every_slot_of_both_reads():
+    listed = model_records.cds_events(cds_frames(2))
+    changes = sorted({moment for moment, name, _, _ in listed if name == "weight"})
+    expected = [0.0]
+    for index in range(2):
+        edges = model_records.cds_frame_edges(index)
+        expected += [slot["coefficient_change"] for read in (edges["reset_read"], edges) for slot in read["slots"]]
+    assert changes == pytest.approx(expected)
+
+    # the slot after a change runs the next kernel, in both reads
+    laplace = [moment for moment, name, index, value in listed if name == "weight" and index == 1 and value == 1]
+    edges = model_records.cds_frame_edges(0)
+    assert laplace == pytest.approx([edges["reset_read"]["slots"][1]["coefficient_change"], edges["slots"][1]["coefficient_change"],
+                                     model_records.cds_frame_edges(1)["reset_read"]["slots"][1]["coefficient_change"],
+                                     model_records.cds_frame_edges(1)["slots"][1]["coefficient_change"]])
+
+
+def test_cds_events_with_wrong_counts_fail():
+    with pytest.raises(InputError):
+        model_records.cds_events([{"exposure": [0.0] * 8, "weights": [[0] * 9] * 4}])
+    with pytest.raises(InputError):
+        model_records.cds_events([{"exposure": [0.0] * 9, "weights": [[0] * 9] * 3}])
+
+
 # ---- the model itself --------------------------------------------------------------
 # These run the Verilator build of make model.
 
@@ -264,3 +316,69 @@ def test_a_model_that_stops_fails_the_record(tmp_path):
     arguments = ["images", "--params", f"typ={params}", "--out", str(tmp_path / "out"), str(image)]
     assert model_records.main(arguments) == 1
     assert not (tmp_path / "out" / "errors.csv").exists()
+
+
+def return_params(tmp_path, slew, constant=1e-9):
+    from test_model_kernel import ideal_params
+    path = ideal_params(tmp_path)
+    with open(path, "a") as handle:
+        handle.write(f"storage_return_slew {slew:.6g} V/s\nstorage_return_time_constant {constant:.6g} s\n")
+    return path
+
+
+def test_ideal_model_gives_the_exact_kernels_in_the_cds_mode(tmp_path):
+    image = [[0.1 * column + 0.05 * row for column in range(4)] for row in range(3)]
+    result = model_records.cds_kernel_windows(return_params(tmp_path, 1e9), model_records.windows(image), noisy=False)
+    for name in ORDER:
+        for entry in result[name]:
+            assert entry["error"] == pytest.approx(0.0, abs=0.5e-3)
+    sobel = result["sobel"][0]
+    assert sobel["exact"] > 0.02
+    assert sobel["output"] == pytest.approx(sobel["exact"], rel=0.02)
+    lowpass = result["lowpass"][1]
+    assert lowpass["output"] == pytest.approx(lowpass["exact"], rel=0.02)
+
+
+def test_slow_return_leaves_the_bright_window_short(tmp_path):
+    # Full white falls about 0.40 V from the reset read's shutter fall to the
+    # reopen. At 1 V/us, less the level's own fall, the node closes 0.15 V of
+    # that in the 250 ns to the signal read's shutter fall, so the storage
+    # nodes keep about half of the 0.5 V signal. The error is taken against
+    # the storage nodes themselves and stays small.
+    found = [((0, 0), [1.0] * 9), ((0, 1), [0.2] * 9)]
+    slow = model_records.cds_kernel_windows(return_params(tmp_path, 1e6), found, noisy=False)["lowpass"]
+    fast = model_records.cds_kernel_windows(return_params(tmp_path, 1e9), found, noisy=False)["lowpass"]
+    assert fast[0]["exact"] == pytest.approx(2 * 0.5, rel=0.01)
+    assert slow[0]["exact"] == pytest.approx(2 * 0.25, rel=0.05)
+    assert slow[1]["exact"] == pytest.approx(fast[1]["exact"], abs=1e-4)
+    for entry in slow + fast:
+        assert entry["error"] == pytest.approx(0.0, abs=0.5e-3)
+
+
+def noise_free(path):
+    """Noise and mismatch terms of zero on top of a parameter file."""
+    names = ["summer_noise", "summer_offset_sigma", "transconductor_noise", "transconductor_offset_sigma",
+             "transconductor_resistance_sigma"] + [f"multiplier_ratio_sigma_b{bit}" for bit in range(4)]
+    with open(path, "a") as handle:
+        handle.writelines(f"{name} 0 1\n" for name in names)
+        handle.write("storage_capacitance 1 F\nconverter_hold_capacitance 1 F\n")
+    return path
+
+
+def test_cds_run_without_the_return_parameters_fails(tmp_path):
+    from test_model_kernel import ideal_params
+    image = write(tmp_path, "0.1 0.2 0.3\n0.4 0.5 0.6\n0.7 0.8 0.9\n")
+    arguments = ["cds", "--params", f"typ={ideal_params(tmp_path)}", "--out", str(tmp_path / "out"), str(image)]
+    assert model_records.main(arguments) == 1
+    assert not (tmp_path / "out" / "summary.csv").exists()
+
+
+def test_cds_record_writes_the_rms_of_each_kernel(tmp_path, capsys):
+    image = write(tmp_path, "0.1 0.2 0.3 0.4\n0.4 0.5 0.6 0.7\n0.7 0.8 0.9 1.0\n")
+    params = noise_free(return_params(tmp_path, 1e9))
+    arguments = ["cds", "--params", f"typ={params}", "--out", str(tmp_path / "out"), str(image)]
+    assert model_records.main(arguments) == 0
+    rows = (tmp_path / "out" / "summary.csv").read_text().splitlines()
+    assert rows[0] == "corner,kernel,windows,rms_pct,worst_mv"
+    assert [row.split(",")[1] for row in rows[1:]] == list(ORDER)
+    assert all(row.split(",")[2] == "2" and abs(float(row.split(",")[3])) < 0.05 for row in rows[1:])

@@ -7,10 +7,14 @@
     model_records.py images   --params CORNER=FILE ... --out FOLDER IMAGE ... [--png FILE]
     model_records.py transfer --params CORNER=FILE ... --out FOLDER [--png FILE]
     model_records.py noise    --params CORNER=FILE ... --out FOLDER --patch FILE [--seeds N] [--png FILE]
+    model_records.py cds      --params CORNER=FILE ... --out FOLDER IMAGE ... [--seed N]
 
 FILE is the characterisation's params.txt of that corner. Errors are the
 held output less the exact kernel of the storage-node signals, as
-kernel_error.py takes them.
+kernel_error.py takes them. The cds record runs the images in the CDS mode
+on the noisy model, and its errors are each slot's signal read less its
+reset read, less the exact kernel of the storage nodes at the two shutter
+falls.
 """
 import argparse
 import concurrent.futures
@@ -27,6 +31,7 @@ import model_kernel
 import tables
 from kernels import FULL_SCALE_V, KERNELS, ORDER, WEIGHT_SCALE, ZERO_LEVEL_V, coefficient_bits, ideal_output
 from tables import InputError
+from timing import CLOCK_NS, frame_clocks, frame_edges, integration_clocks
 
 SLOTS          = kernel_stimulus.SLOTS
 FRAMES_PER_RUN = 49
@@ -43,6 +48,12 @@ PLOTTED_WEIGHTS = (-15, -8, -1, 1, 8, 15)
 
 # ---- noise histogram ----------------------------------------------------------
 HISTOGRAM_BIN_MV = 0.5
+
+# ---- CDS mode -------------------------------------------------------------------
+# t_int code 0 runs the shortest CDS exposure for the slot count, and
+# exposure 1.0 is the full-swing charge between the two shutter falls.
+CDS_T_INT = 0
+CDS_SEED  = 1
 
 
 # ---- images and windows --------------------------------------------------------
@@ -445,6 +456,125 @@ def plot_noise(results, png):
     figure.savefig(png, dpi=72)
 
 
+# ---- CDS mode ----------------------------------------------------------------------
+
+def cds_frame_entry_ns(index):
+    """Clock edge at which the sequencer enters reset in CDS frame index,
+    the frames running back to back from the kernel stimulus's first."""
+    return kernel_stimulus.FIRST_EDGE_NS + index * frame_clocks(integration_clocks(CDS_T_INT), SLOTS, cds=True) * CLOCK_NS
+
+
+def cds_frame_edges(index):
+    return frame_edges(cds_frame_entry_ns(index), integration_clocks(CDS_T_INT), SLOTS, cds=True)
+
+
+def cds_full_current_a():
+    edges = cds_frame_edges(0)
+    return kernel_stimulus.full_swing_na(edges["shutter_close"] - edges["reset_read"]["shutter_close"]) * 1e-9
+
+
+def cds_events(frames):
+    """Timed events of CDS frames, each with nine exposures and one weight
+    vector a slot, used by the slot of the reset read and the slot of the
+    signal read alike."""
+    listed = [(0.0, "t_int", 0, CDS_T_INT), (0.0, "n_slots", 0, SLOTS - 1), (0.0, "cds", 0, 1),
+              (kernel_stimulus.RESET_RELEASE_NS, "rst_n", 0, 1), (kernel_stimulus.START_NS, "start", 0, 1)]
+
+    full = cds_full_current_a()
+    changes = [(0.0, frames[0]["weights"][0] if frames else [0] * 9)]
+    for index, frame in enumerate(frames):
+        if len(frame["exposure"]) != 9 or len(frame["weights"]) != SLOTS:
+            raise InputError(f"frame {index} needs 9 exposures and {SLOTS} weight vectors")
+        edges = cds_frame_edges(index)
+        moment = cds_frame_entry_ns(index) + CLOCK_NS + model_kernel.PHOTOCURRENT_DELAY_NS
+        for pixel, exposure in enumerate(frame["exposure"]):
+            listed.append((moment, "photocurrent", pixel, exposure * full))
+
+        # the next slot's weights in clock 9 of each slot
+        following = frames[index + 1]["weights"][0] if index + 1 < len(frames) else frame["weights"][0]
+        for read, next_first in ((edges["reset_read"], frame["weights"][0]), (edges, following)):
+            for slot in range(SLOTS):
+                weights = frame["weights"][slot + 1] if slot + 1 < SLOTS else next_first
+                changes.append((read["slots"][slot]["coefficient_change"], weights))
+
+    for moment, weights in changes:
+        if len(weights) != 9:
+            raise InputError(f"a slot has {len(weights)} weights, 9 expected")
+        for pixel, weight in enumerate(weights):
+            sign, bits = coefficient_bits(weight)
+            listed.append((moment, "weight", pixel, sum(bit << index for index, bit in enumerate(bits))))
+            listed.append((moment, "sign", pixel, sign))
+
+    listed.append((cds_frame_entry_ns(len(frames)) + 2 * CLOCK_NS, "stop", 0, 0))
+    return sorted(listed, key=lambda event: event[0])
+
+
+def run_cds_frames(params, frames, seed=CDS_SEED, noisy=True):
+    """Signals and CDS results of frames, FRAMES_PER_RUN at a time."""
+    measured = []
+    for first in range(0, len(frames), FRAMES_PER_RUN):
+        chunk = frames[first:first + FRAMES_PER_RUN]
+        with tempfile.TemporaryDirectory(prefix="model_records.") as folder:
+            event_path = pathlib.Path(folder) / "events.txt"
+            table_path = pathlib.Path(folder) / "model.dat"
+            model_kernel.write_events(event_path, cds_events(chunk))
+            model_kernel.run_model(params, event_path, table_path, seed, noisy, reset_read=True)
+            table = tables.read_table(table_path, kernel_error.CDS_COLUMNS)
+        measured += kernel_error.cds_reads(table, len(chunk), SLOTS)
+    return measured
+
+
+def cds_kernel_windows(params, found, seed=CDS_SEED, noisy=True):
+    """Per kernel, each window's CDS result, exact value and error in volts."""
+    frames = [{"exposure": exposure, "weights": [list(KERNELS[name]) for name in ORDER]} for _, exposure in found]
+    measured = run_cds_frames(params, frames, seed, noisy)
+    result = {name: [] for name in ORDER}
+    for (window, _), entry in zip(found, measured):
+        for slot, name in enumerate(ORDER):
+            exact = ideal_output(KERNELS[name], entry["signals"])
+            output = entry["outputs"][slot]
+            result[name].append({"window": window, "output": output, "exact": exact, "error": output - exact})
+    return result
+
+
+def cds_task(task):
+    params, path, seed = task
+    return cds_kernel_windows(params, windows(read_image(path)), seed)
+
+
+def record_cds(corners, paths, out, jobs, seed=CDS_SEED):
+    tasks = [(corner, params, path) for corner, params in corners for path in paths]
+    computed = parallel(cds_task, [(params, path, seed) for _, params, path in tasks], jobs)
+    pooled = {(corner, kernel): [] for corner, _ in corners for kernel in ORDER}
+    with open(out / "errors.csv", "w") as errors, open(out / "windows.csv", "w") as listing:
+        errors.write("corner,image,kernel,rms_pct,worst_mv\n")
+        listing.write("corner,image,kernel,row,column,cds_v,exact_v,error_mv\n")
+        for (corner, _, path), result in zip(tasks, computed):
+            name = pathlib.Path(path).stem
+            for kernel in ORDER:
+                entries = result[kernel]
+                pooled[corner, kernel] += entries
+                percent = rms_percent([entry["error"] for entry in entries])
+                worst = largest((entry["window"], entry["error"]) for entry in entries)[1]
+                print(f"{corner:<10s} {name:<10s} {kernel:<8s} cds_rms_pct = {percent:7.4f}  worst_mv = {1000 * worst:8.3f}")
+                errors.write(f"{corner},{name},{kernel},{percent:.4f},{1000 * worst:.3f}\n")
+                for entry in entries:
+                    row, column = entry["window"]
+                    listing.write(f"{corner},{name},{kernel},{row},{column},{entry['output']:.6f},"
+                                  f"{entry['exact']:.6f},{1000 * entry['error']:.3f}\n")
+    summary = {}
+    with open(out / "summary.csv", "w") as handle:
+        handle.write("corner,kernel,windows,rms_pct,worst_mv\n")
+        for (corner, kernel), entries in pooled.items():
+            percent = rms_percent([entry["error"] for entry in entries])
+            worst = largest((entry["window"], entry["error"]) for entry in entries)[1]
+            summary[corner, kernel] = (percent, worst)
+            print(f"{corner:<10s} all images {kernel:<8s} cds_rms_pct = {percent:7.4f}  worst_mv = {1000 * worst:8.3f}"
+                  f"  ({len(entries)} windows, seed {seed})")
+            handle.write(f"{corner},{kernel},{len(entries)},{percent:.4f},{1000 * worst:.3f}\n")
+    return summary
+
+
 # ---- command line ------------------------------------------------------------------
 
 def parallel(function, tasks, jobs):
@@ -477,7 +607,7 @@ def corner_params(listed):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model_records.py")
-    parser.add_argument("record", choices=("images", "transfer", "noise"))
+    parser.add_argument("record", choices=("images", "transfer", "noise", "cds"))
     parser.add_argument("images", nargs="*")
     parser.add_argument("--params", action="append", required=True)
     parser.add_argument("--out", required=True)
@@ -485,6 +615,7 @@ def main(argv=None):
     parser.add_argument("--plot", default="typ:disc", help="corner and image of the picture")
     parser.add_argument("--patch")
     parser.add_argument("--seeds", type=int, default=100)
+    parser.add_argument("--seed", type=int, default=CDS_SEED)
     parser.add_argument("--jobs", type=int, default=1)
     arguments = parser.parse_intermixed_args(argv)
     out = pathlib.Path(arguments.out)
@@ -500,6 +631,10 @@ def main(argv=None):
                 if (corner, name) not in results:
                     raise InputError(f"--plot {arguments.plot}: no such corner and image")
                 plot_images(results, corner, name, arguments.png)
+        elif arguments.record == "cds":
+            if not arguments.images:
+                raise InputError("no image given")
+            record_cds(corners, arguments.images, out, arguments.jobs, arguments.seed)
         elif arguments.record == "transfer":
             results = record_transfer(corners, out, arguments.jobs)
             if arguments.png:
