@@ -356,7 +356,8 @@ def test_slow_return_leaves_the_bright_window_short(tmp_path):
 
 
 def noise_free(path):
-    """Noise and mismatch terms of zero on top of a parameter file."""
+    """Noise and mismatch terms of zero on top of a parameter file, but for
+    the photodiode's reset kTC."""
     names = ["summer_noise", "summer_offset_sigma", "transconductor_noise", "transconductor_offset_sigma",
              "transconductor_resistance_sigma"] + [f"multiplier_ratio_sigma_b{bit}" for bit in range(4)]
     with open(path, "a") as handle:
@@ -378,7 +379,13 @@ def test_cds_record_writes_the_rms_of_each_kernel(tmp_path, capsys):
     params = noise_free(return_params(tmp_path, 1e9))
     arguments = ["cds", "--params", f"typ={params}", "--out", str(tmp_path / "out"), str(image)]
     assert model_records.main(arguments) == 0
-    rows = (tmp_path / "out" / "summary.csv").read_text().splitlines()
-    assert rows[0] == "corner,kernel,windows,rms_pct,worst_mv"
-    assert [row.split(",")[1] for row in rows[1:]] == list(ORDER)
-    assert all(row.split(",")[2] == "2" and abs(float(row.split(",")[3])) < 0.05 for row in rows[1:])
+    rows = [row.split(",") for row in (tmp_path / "out" / "summary.csv").read_text().splitlines()]
+    assert rows[0] == ["corner", "mode", "kernel", "windows", "rms_pct", "worst_mv"]
+    assert [(row[1], row[2]) for row in rows[1:]] == [(mode, kernel) for mode in ("cds", "normal") for kernel in ORDER]
+    assert all(row[3] == "2" for row in rows[1:])
+
+    # the photodiode's reset kTC cancels in the CDS mode alone
+    cds = [float(row[4]) for row in rows[1:] if row[1] == "cds"]
+    normal = [float(row[4]) for row in rows[1:] if row[1] == "normal"]
+    assert max(cds) < 0.005
+    assert max(normal) > 0.02 and max(normal) < 0.5

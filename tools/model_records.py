@@ -11,10 +11,10 @@
 
 FILE is the characterisation's params.txt of that corner. Errors are the
 held output less the exact kernel of the storage-node signals, as
-kernel_error.py takes them. The cds record runs the images in the CDS mode
-on the noisy model, and its errors are each slot's signal read less its
+kernel_error.py takes them. The cds record runs the images on the noisy
+model in the CDS mode, whose errors are each slot's signal read less its
 reset read, less the exact kernel of the storage nodes at the two shutter
-falls.
+falls, and in the normal mode beside it.
 """
 import argparse
 import concurrent.futures
@@ -54,6 +54,7 @@ HISTOGRAM_BIN_MV = 0.5
 # exposure 1.0 is the full-swing charge between the two shutter falls.
 CDS_T_INT = 0
 CDS_SEED  = 1
+CDS_MODES = ("cds", "normal")
 
 
 # ---- images and windows --------------------------------------------------------
@@ -538,40 +539,45 @@ def cds_kernel_windows(params, found, seed=CDS_SEED, noisy=True):
 
 
 def cds_task(task):
-    params, path, seed = task
-    return cds_kernel_windows(params, windows(read_image(path)), seed)
+    params, path, seed, mode = task
+    found = windows(read_image(path))
+    if mode == "cds":
+        return cds_kernel_windows(params, found, seed)
+    return kernel_windows(params, found, seed, noisy=True)
 
 
 def record_cds(corners, paths, out, jobs, seed=CDS_SEED):
-    tasks = [(corner, params, path) for corner, params in corners for path in paths]
-    computed = parallel(cds_task, [(params, path, seed) for _, params, path in tasks], jobs)
-    pooled = {(corner, kernel): [] for corner, _ in corners for kernel in ORDER}
+    """The images in the CDS mode, and beside them in the normal mode, on
+    the noisy model at one seed."""
+    tasks = [(corner, params, path, mode) for mode in CDS_MODES for corner, params in corners for path in paths]
+    computed = parallel(cds_task, [(params, path, seed, mode) for _, params, path, mode in tasks], jobs)
+    pooled = {(corner, mode, kernel): [] for mode in CDS_MODES for corner, _ in corners for kernel in ORDER}
     with open(out / "errors.csv", "w") as errors, open(out / "windows.csv", "w") as listing:
-        errors.write("corner,image,kernel,rms_pct,worst_mv\n")
-        listing.write("corner,image,kernel,row,column,cds_v,exact_v,error_mv\n")
-        for (corner, _, path), result in zip(tasks, computed):
+        errors.write("corner,mode,image,kernel,rms_pct,worst_mv\n")
+        listing.write("corner,mode,image,kernel,row,column,output_v,exact_v,error_mv\n")
+        for (corner, _, path, mode), result in zip(tasks, computed):
             name = pathlib.Path(path).stem
             for kernel in ORDER:
                 entries = result[kernel]
-                pooled[corner, kernel] += entries
+                pooled[corner, mode, kernel] += entries
                 percent = rms_percent([entry["error"] for entry in entries])
                 worst = largest((entry["window"], entry["error"]) for entry in entries)[1]
-                print(f"{corner:<10s} {name:<10s} {kernel:<8s} cds_rms_pct = {percent:7.4f}  worst_mv = {1000 * worst:8.3f}")
-                errors.write(f"{corner},{name},{kernel},{percent:.4f},{1000 * worst:.3f}\n")
+                print(f"{corner:<10s} {mode:<7s} {name:<10s} {kernel:<8s} rms_pct = {percent:7.4f}  worst_mv = {1000 * worst:8.3f}")
+                errors.write(f"{corner},{mode},{name},{kernel},{percent:.4f},{1000 * worst:.3f}\n")
                 for entry in entries:
                     row, column = entry["window"]
-                    listing.write(f"{corner},{name},{kernel},{row},{column},{entry['output']:.6f},"
+                    listing.write(f"{corner},{mode},{name},{kernel},{row},{column},{entry['output']:.6f},"
                                   f"{entry['exact']:.6f},{1000 * entry['error']:.3f}\n")
     summary = {}
     with open(out / "summary.csv", "w") as handle:
-        handle.write("corner,kernel,windows,rms_pct,worst_mv\n")
-        for (corner, kernel), entries in pooled.items():
+        handle.write("corner,mode,kernel,windows,rms_pct,worst_mv\n")
+        for (corner, mode, kernel), entries in pooled.items():
             percent = rms_percent([entry["error"] for entry in entries])
             worst = largest((entry["window"], entry["error"]) for entry in entries)[1]
-            summary[corner, kernel] = (percent, worst)
-            print(f"{corner:<10s} all images {kernel:<8s} cds_rms_pct = {percent:7.4f}  worst_mv = {1000 * worst:8.3f}"
+            summary[corner, mode, kernel] = (percent, worst)
+            print(f"{corner:<10s} {mode:<7s} all images {kernel:<8s} rms_pct = {percent:7.4f}  worst_mv = {1000 * worst:8.3f}"
                   f"  ({len(entries)} windows, seed {seed})")
-            handle.write(f"{corner},{kernel},{len(entries)},{percent:.4f},{1000 * worst:.3f}\n")
+            handle.write(f"{corner},{mode},{kernel},{len(entries)},{percent:.4f},{1000 * worst:.3f}\n")
     return summary
 
 
