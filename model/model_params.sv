@@ -85,10 +85,11 @@ package model_params;
     // pulls up and the node settles.
     function automatic real storage_return(input real excess, input real level_fall,
                                            input real slew, input real time_constant);
-        real settled;
-        settled = excess * $exp(-STEP_S / time_constant);
+        real settled, slewed_fall;
+        settled     = excess * $exp(-STEP_S / time_constant);
+        slewed_fall = slew * STEP_S - level_fall;
         if (excess <= 0.0) return settled;
-        return excess - ((slew * STEP_S - level_fall < excess - settled) ? slew * STEP_S - level_fall : excess - settled);
+        return excess - ((slewed_fall < excess - settled) ? slewed_fall : excess - settled);
     endfunction
 
 endpackage
