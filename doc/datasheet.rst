@@ -626,10 +626,11 @@ seconds.
      - Transfer
    * - pixel
      - photodiode drop Q/C_PD, storage node V_dark - g d - c d^2 while
-       the shutter is open
+       the shutter is open, and after a CDS reopen a fall from the held
+       level at the sink's slew rate that then settles
    * - replica
      - its dark level plus a shift with the picture's mean drop, from the
-       tails' turn-on in the freeze
+       tails' turn-on in the freeze, and the pixel's return after a reopen
    * - transconductor
      - x = i R_S + U ln((I_T + i)/(I_T - i)), so that
        R_eff = R_S + 2U/I_T and the pair compresses as it steers
@@ -704,6 +705,77 @@ of the 2/gm share on top of the spread, so the stretch row of 1.5 % is met
 at typical with the kernel bench's seed only. The noise is an estimate from
 stationary .noise with the tails on, and the mismatch sigmas come from
 eight fixed-seed samples of each block.
+
+In the CDS mode the model's pixels keep their photodiode's reset kTC
+through both reads and draw the storage kTC at both shutter falls. At the
+reopen each storage node falls from its held level at the slew rate of
+the sink current into the node and then settles, with the slew and time
+constant that the pixel deck measures on a CDS frame (4.39 to 5.36 V/us and
+16.6 to 18.1 ns over the corners). The normal mode's held outputs are
+unchanged to 1 uV. `make records-images-cds` runs the four test images in
+the CDS mode and, beside it, in the normal mode, on the noisy model at
+seed 1, each frame at t_int code 0 (the shortest CDS exposure for four
+slots). A window's CDS result is the held output of its signal read less
+that of its reset read in the same slot, and its error is that less the
+exact kernel of the storage nodes at the two shutter falls. The RMS errors
+over the 784 windows of the four images are given in the following table,
+in percent of full scale, from the run at commit b63de79 on 2026-12-22
+with the parameters of `make records-params` of 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kernel
+     - typ, CDS
+     - typ, normal
+     - slow_cold, CDS
+     - slow_cold, normal
+     - fast_hot, CDS
+     - fast_hot, normal
+   * - Roberts
+     - 0.19 %
+     - 0.28 %
+     - 0.35 %
+     - 0.39 %
+     - 0.27 %
+     - 0.74 %
+   * - Sobel
+     - 0.21 %
+     - 0.51 %
+     - 0.31 %
+     - 0.43 %
+     - 0.25 %
+     - 0.95 %
+   * - Laplace
+     - 0.14 %
+     - 0.35 %
+     - 0.20 %
+     - 0.23 %
+     - 0.21 %
+     - 0.91 %
+   * - lowpass
+     - 0.73 %
+     - 0.65 %
+     - 1.24 %
+     - 1.20 %
+     - 0.75 %
+     - 0.97 %
+   * - worst single window (lowpass)
+     - +13.5 mV
+     - +11.5 mV
+     - +21.2 mV
+     - +20.5 mV
+     - -15.9 mV
+     - -15.0 mV
+
+The CDS mode removes the offsets, which reach -9.4 mV on Sobel at
+fast_hot in the normal mode, but not the gain error, which is 0.3 to 0.9 %
+lower than in the normal mode, so the lowpass, whose error is mostly gain,
+gains nothing. In the model a full-white storage node has returned to
+within 7 uV of its level at the signal read's shutter fall at every corner,
+and one at exposure 1.3 to within 42 uV. A return that is not complete
+shows as a smaller signal, not as error, because the error is taken
+against the storage nodes themselves.
 
 .. image:: model_images.png
 

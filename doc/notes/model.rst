@@ -62,7 +62,7 @@ The top module channel_model has the ports in the following table.
    * - clk, rst_n, start
      - input
      - logic
-   * - t_int[10:0], n_slots[2:0]
+   * - t_int[10:0], n_slots[2:0], cds
      - input
      - logic
    * - weight[9] (4 bits each), sign[9]
@@ -71,7 +71,8 @@ The top module channel_model has the ports in the following table.
    * - photocurrent_a[9]
      - input
      - real, amperes
-   * - pix_rst_n, shutter, sink_en, col_en, sample, busy, slot[2:0]
+   * - pix_rst_n, shutter, sink_en, col_en, sample, busy, slot[2:0],
+       reset_read
      - output
      - logic, from the sequencer
    * - out_v, held_v, replica_v
@@ -104,9 +105,11 @@ given in the following table with their CPU time at typical.
    * - pixel
      - nine pixels and the replica on the level shifters with their wire
        loads and the nine transconductors, a dark and an exposed frame on
-       the sequencer's timing
-     - C_PD, follower gain and curvature, dark levels, replica shift
-     - 55 s
+       the sequencer's timing, then the reset read and reopen of a CDS
+       frame (section 11.2)
+     - C_PD, follower gain and curvature, dark levels, replica shift,
+       storage-node return
+     - 39 s (31 s without the CDS frame, section 11.2)
    * - transconductor
      - one transconductor into a multiplier at weight zero, x ramped up
        and back down
@@ -277,7 +280,7 @@ analysis, and the mismatch sigmas come from eight samples only.
 The records run the model on stimuli that the transistor benches cannot
 afford: synthetic images, the transfer of one input over every weight, and
 the kernel error over many noise and mismatch draws. `make records` runs
-the three targets of the following table, each at typ, slow_cold and
+the four targets of the following table, each at typ, slow_cold and
 fast_hot. Every target takes each corner's parameters from
 `signoff sim signoff/conv.toml characterise --corner CORNER`, copied to
 build/records/params/CORNER.txt, and writes its tables and log under
@@ -304,6 +307,10 @@ build/records.
      - the kernel bench's patch with +noisy=1 at seeds 1 to 100
      - seeds.csv, windows.csv, summary.csv, histogram.csv
      - doc/model_noise.png
+   * - records-images-cds
+     - the four images in the CDS mode with +noisy=1 at seed 1 (section 11.4)
+     - errors.csv, windows.csv, summary.csv
+     - none, the datasheet's table
 
 The images are written by tools/make_images.py, with exposure 1.0 at full
 swing as in the patch. The errors are taken as in the kernel bench, the
@@ -800,3 +807,312 @@ the fitted R_S, tail, tail slope and pair slope moved by less than
 2e-5 (relative) at typ against the 1 ns run (characterise bench, commit
 a5332a7 with and without the change, 2026-12-21). The deck took 5 s in
 place of 12 s (commit 33f7d03 against commit 4100026, run side by side).
+
+11. CDS mode
+------------
+
+11.1 Design
+~~~~~~~~~~~
+
+The model's sequencer is the RTL, so the cds input and the reset_read
+line come from rtl/sequencer.sv itself, and kernel_bench takes an event
+named cds. The pixel keeps its photodiode drop and the reset kTC that it
+draws at reset release through both reads, because the photodiode is not
+reset between them, so that kTC cancels in the difference. Every shutter
+fall draws the storage kTC, two draws in a CDS frame, with nine storage
+units for the replica.
+
+At the reopen the shutter opens while the pixels are out of reset, and each
+storage node starts from the level that it held through the reset read's
+slots. Its excess e over the follower level L then follows::
+
+    de/dt = -min(S - |dL/dt|, e/tau)   while e > 0,
+    de/dt = -e/tau                     while e < 0,
+
+with S the slew of the sink current into the storage node and tau the
+settling time constant. The node thus falls at S until linear settling is
+the slower, and a node below its level settles up. The excess is zero
+whenever the node tracks, so the tracking lag that the follower gain
+already holds is not counted twice. The replica follows the same rule
+about its own level, dark plus the picture's shift, because nine sinks
+pull nine storage units. The normal mode opens the shutter only together
+with the reset, so the excess stays zero there, and the two parameters are
+read at the first reopen alone. model_check's ideal parameter set, which
+has no return, therefore still runs, while a CDS run without the two
+parameters stops.
+
+The normal mode's held outputs did not change. The model built from commit
+1e608ff and the models of commits 1277a7d and 4ad8acd were run on the
+kernel bench's schedule of tests/cases/patch.txt with the typical
+parameters of section 11.2, noise-free and with +noisy=1 at seed 1. The 64 held outputs of each
+run were the same to the printed 1e-9 V (largest difference 0 uV), and so
+were the four kernel RMS errors (0.5604, 0.3447, 0.5317 and 0.3702 %
+noise-free). The model's logic bench (`make logic &&
+build/logic/model/Vlogic_tb +params=build/records/params/typ.txt`) gave 0
+failures in 571 checks at both commits.
+
+11.2 Characterisation of the return
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pixel deck runs a third frame after its two, a CDS frame of one slot
+with a t_int of the shortest CDS exposure plus 12 clocks, so that 14
+clocks pass from the reopen to the signal read's freeze, where the deck
+stops. The photocurrents flow only from the reset read's shutter fall to
+the reopen. Every storage node is therefore held at its reset level
+through the slot and must fall at the reopen by as much as its follower
+moved meanwhile (0 to 0.87 V at typ), to a level that no longer moves. The
+first two frames and their parameters are unchanged. At typ the pixel
+block's seven earlier parameters agree with those of the two-frame deck
+to all nine printed digits.
+
+A first slew is the median, over the nodes that fall by 0.3 V or more, of
+the fall from 80 to 30 % of the step divided by its time. The time
+constant, and then both parameters by turns, are fitted by least squares
+of the equation of section 11.1 against every node from 10 ns after the
+reopen. The results of `make records-params` (three `signoff sim
+signoff/conv.toml characterise` runs, two at a time, with
+tools/characterise.py of commit 18d7406, 2026-12-21) are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - storage_return_slew
+     - storage_return_time_constant
+     - Largest step
+   * - typ
+     - 4.86 V/us
+     - 17.0 ns
+     - 0.866 V
+   * - slow_cold
+     - 4.39 V/us
+     - 16.6 ns
+     - 0.794 V
+   * - fast_hot
+     - 5.36 V/us
+     - 18.1 ns
+     - 0.944 V
+
+With the 2 uA of sink that the power budget gives a pixel, 4.86 V/us
+corresponds to 0.41 pF on the node. The
+following table compares the deck's excess with the fitted equation at
+250 ns after the reopen, which is the signal read's shutter fall at the
+shortest CDS t_int.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dark pixel, deck
+     - Dark pixel, fit
+     - Largest step, deck
+     - Largest step, fit
+   * - typ
+     - -0.4 mV
+     - 0.0 mV
+     - -1.3 mV
+     - +0.6 mV
+   * - slow_cold
+     - -0.4 mV
+     - 0.0 mV
+     - -0.9 mV
+     - +0.7 mV
+   * - fast_hot
+     - -0.5 mV
+     - 0.0 mV
+     - -2.0 mV
+     - +0.8 mV
+
+The pixel deck took 39.1 s of user time at typ in place of 30.8 s for
+the two frames alone, both run by hand one after the other in the same
+folder. The kernel command characterises every block, so it grows by
+about 8 s a corner. No lever takes that back yet.
+
+11.3 What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model leaves out the following effects that the pixel deck shows at
+the reopen.
+
+* When the tails turn off at the end of the reset read's last slot, one
+  clock before the reopen, every held node falls, pixels and replica alike
+  (the dark pixel by 42 mV at typ, 34 mV at slow_cold and 56 mV at
+  fast_hot), while the model holds them.
+* The dark pixel recovers from that fall more slowly than the single time
+  constant gives (-3.0 mV at 100 ns and -0.4 mV at 250 ns after the reopen
+  at typ, against 0.0 mV from the fit). The replica moves alike, so the
+  transconductors see the difference of the two.
+* Signal-dependent injection is modelled only as in the normal mode,
+  through the replica's shift with the picture's mean drop.
+
+The kernel error takes the storage nodes themselves at the two shutter
+falls as its signals. A return that is not complete at the signal read's
+shutter fall therefore shows as a smaller signal, not as an error, and
+only the replica's return and shift reach the error directly.
+
+At the signal read's shutter fall of the shortest CDS frame with four
+slots, the model's full-white storage node is within 2.7, 3.7 and 6.8 uV of
+the level that an instant return gives at slow_cold, typ and fast_hot, and
+one at exposure 1.3 within 20, 25 and 42 uV (one frame of two windows on
+each corner's parameters, against the same parameters with a slew of
+1e12 V/s, noise-free).
+
+11.4 Records
+~~~~~~~~~~~~
+
+`make records-images-cds` runs the four test images in the CDS mode at
+the three corners, with +noisy=1 at seed 1 in every model run of 49
+frames, so that every run carries the same mismatch. Each frame uses t_int
+code 0, the shortest CDS exposure for its four slots (44 clocks, a frame of
+113 clocks), and exposure 1.0 is the full-swing charge between the two
+shutter falls (1.3 us). Every slot's CDS result is the held output of the
+signal read less that of the reset read, and its error is that less the
+exact kernel of the storage nodes at the two shutter falls, in percent of
+1.0 V. The reads are paired by the reset_read column that
+`+reset_read=1` adds to the model's table (kernel_error.cds_reads), which
+fails on a missing strobe, a read out of order or a strobe whose
+reset_read is not that of its read. The same target runs the images in the
+normal mode beside them, with the same seed, so that the two modes carry
+the same mismatch.
+
+The run of `make records-images-cds` at commit b63de79 (2026-12-22, on the
+parameters of section 11.2) took 728 s of wall time and 1428 s of user
+time on two processes, and a first run with the CDS mode alone gave the
+same CDS figures. The RMS errors over the 784 windows of the four images
+are given in the following table, in percent of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kernel
+     - typ, CDS
+     - typ, normal
+     - slow_cold, CDS
+     - slow_cold, normal
+     - fast_hot, CDS
+     - fast_hot, normal
+   * - Roberts
+     - 0.19
+     - 0.28
+     - 0.35
+     - 0.39
+     - 0.27
+     - 0.74
+   * - Sobel
+     - 0.21
+     - 0.51
+     - 0.31
+     - 0.43
+     - 0.25
+     - 0.95
+   * - Laplace
+     - 0.14
+     - 0.35
+     - 0.20
+     - 0.23
+     - 0.21
+     - 0.91
+   * - lowpass
+     - 0.73
+     - 0.65
+     - 1.24
+     - 1.20
+     - 0.75
+     - 0.97
+
+A line fitted to each kernel's errors against its exact outputs splits
+them as the following table gives for the lowpass and Laplace, the line's
+slope being the gain error and its value at zero the offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kernel
+     - Gain error, CDS
+     - Gain error, normal
+     - Offset, CDS
+     - Offset, normal
+     - Residue sigma, CDS
+     - Residue sigma, normal
+   * - typ
+     - Laplace
+     - +0.80 %
+     - +1.31 %
+     - +0.59 mV
+     - -3.11 mV
+     - 1.06 mV
+     - 0.88 mV
+   * - typ
+     - lowpass
+     - +0.85 %
+     - +1.34 %
+     - +2.11 mV
+     - -2.13 mV
+     - 1.78 mV
+     - 1.21 mV
+   * - slow_cold
+     - lowpass
+     - +2.03 %
+     - +2.34 %
+     - +1.31 mV
+     - -1.21 mV
+     - 1.31 mV
+     - 0.96 mV
+   * - fast_hot
+     - Laplace
+     - -1.51 %
+     - -0.64 %
+     - +0.66 mV
+     - -9.00 mV
+     - 1.26 mV
+     - 1.05 mV
+   * - fast_hot
+     - lowpass
+     - -1.52 %
+     - -0.71 %
+     - +4.04 mV
+     - -5.11 mV
+     - 2.91 mV
+     - 1.88 mV
+
+The CDS mode removes the offsets of the normal mode (up to -9.4 mV on
+Sobel at fast_hot), but not the gain error, and its residue is 1.1 to 1.6
+times that of the normal mode, as two conversions give. What offset
+remains comes from the replica, whose shift with the picture's mean drop
+changes between the reads and counts with the weights' sum, most on the
+lowpass. The gain error is 0.3 to 0.9 % lower than the normal mode's for every
+kernel at every corner. A likely cause, not checked, is that the reset
+read holds 8 of the 52 clocks of exposure, because the photodiode
+integrates through its freeze, so every window reads the difference of
+two points of the pair's compressive transfer instead of one point against
+zero. The lowpass, whose error is mostly
+gain, is therefore no better in the CDS mode at typ and slow_cold. At
+seed 1 every kernel stays within the stretch row's 1.5 % at every corner
+in the CDS mode.
+
+11.5 Failures
+~~~~~~~~~~~~~
+
+The first CDS frame of the pixel deck stopped the photocurrents at the
+reset read's shutter fall. Every storage node had then followed its
+photodiode through the reset read's freeze and was frozen at the level
+that it would return to, so nothing moved at the reopen, and the fit
+stopped with no node that fell by 0.3 V (`signoff sim signoff/conv.toml
+characterise --corner typ`, 2026-12-21). The photocurrents now flow from
+the reset read's shutter fall to the reopen, as a real exposure does
+between the reads, and stop there so that the level after the reopen is
+fixed.
+
+The first slew read 9.8 V/us at typ against about 4.9 V/us from the
+slope of the largest node, because the crossings were taken through the
+middle of each clipped waveform rather than at 80 and 30 % of the step.
+The crossings are now the first points below each level. A slew taken
+from crossings alone also reads low wherever the steps are not several
+times S tau, so the slew and the time constant are now refined together.
+
+The return's parameters were first read when the model starts. The ideal
+parameter set of model_check has no return, so model_check would have
+stopped on a missing parameter, and so would any parameter file made
+before the CDS frame. They are now read at the first reopen.
