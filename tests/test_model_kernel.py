@@ -136,3 +136,28 @@ def test_gain_error_known_answer():
     assert model_check.gain_error(result) == pytest.approx(-6.25)
     with pytest.raises(InputError):
         model_check.gain_error({"lowpass": (0.0, [{"expected": 1.21, "error": 0.0}])})
+
+
+def test_reset_read_column_only_when_asked(tmp_path):
+    import kernel_error
+    import model_records
+    import tables
+    params = ideal_params(tmp_path)
+    with open(params, "a") as handle:
+        handle.write("storage_return_slew 1e9 V/s\nstorage_return_time_constant 1e-9 s\n")
+    frames = [{"exposure": [0.5] * 9, "weights": [list(KERNELS[name]) for name in ORDER]}]
+    events = tmp_path / "events.txt"
+    model_kernel.write_events(events, model_records.cds_events(frames))
+
+    # the normal readers' 13 columns by default
+    plain = tmp_path / "plain.dat"
+    model_kernel.run_model(params, events, plain, 1, False)
+    assert tables.read_table(plain, kernel_error.COLUMNS).shape[1] == 13
+
+    # reset_read high at the strobes of the reset read alone
+    flagged = tmp_path / "flagged.dat"
+    model_kernel.run_model(params, events, flagged, 1, False, reset_read=True)
+    table = tables.read_table(flagged, kernel_error.CDS_COLUMNS)
+    strobes = kernel_error.falling_edges(table[:, 0], table[:, 2])
+    flags = [kernel_error.value_at(table[:, 0], table[:, 13], strobe - kernel_error.HOLD_READ_S) for strobe in strobes]
+    assert flags == [1.0] * len(ORDER) + [0.0] * len(ORDER)
