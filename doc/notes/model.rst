@@ -925,8 +925,8 @@ shortest CDS t_int.
      - +0.8 mV
 
 The pixel deck took 39.1 s of user time at typ in place of 30.8 s for
-the two frames alone, both run by hand one after the other in the same
-folder. The kernel command characterises every block, so it grows by
+the two frames alone, both run by hand one after the other from copies of
+the characterise bench's typ folder. The kernel command characterises every block, so it grows by
 about 8 s a corner. No lever takes that back yet.
 
 11.3 What the model leaves out
