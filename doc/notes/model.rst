@@ -926,8 +926,9 @@ shortest CDS t_int.
 
 The pixel deck took 39.1 s of user time at typ in place of 30.8 s for
 the two frames alone, both run by hand one after the other from copies of
-the characterise bench's typ folder. The kernel command characterises every block, so it grows by
-about 8 s a corner. No lever takes that back yet.
+the characterise bench's typ folder. The kernel command characterises
+every block, so it grows by about 8 s a corner. No lever takes that back
+yet.
 
 11.3 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
