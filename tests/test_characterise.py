@@ -197,3 +197,13 @@ def test_return_frame_follows_the_pixel_frames_in_the_cds_mode():
     assert flowing[-1] == pytest.approx(cds_frame["reopen"] * 1e-9, abs=1e-12)
     assert points[-1][1] == 0.0
     assert f".csparam pixel_stop = {cds_frame['freeze'] * 1e-9:.7e}" in text
+
+
+def test_normal_only_pixel_deck_stops_after_the_two_frames():
+    frames = characterise.pixel_frames()
+    cds_frame = characterise.return_frame(frames)
+    normal = characterise.pixel_stimulus(frames)
+    with_cds = characterise.pixel_stimulus(frames, cds_frame)
+    assert f".csparam pixel_stop = {(frames[-1]['end'] + CLOCK_NS) * 1e-9:.7e}" in normal
+    assert f".csparam pixel_stop = {cds_frame['freeze'] * 1e-9:.7e}" in with_cds
+    assert normal.count(" ") < with_cds.count(" ")

@@ -5,7 +5,7 @@
 """Runs the block decks of model/characterise at the corner that signoff
 names and writes the model's parameters to OUT_DIR/params.txt.
 
-    characterise.py OUT_DIR [--blocks pixel,transconductor,multiplier,summer,converter]
+    characterise.py OUT_DIR [--blocks pixel,transconductor,multiplier,summer,converter] [--normal-only]
 
 The decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run one after
 another, one thread each.
@@ -264,9 +264,9 @@ def return_response(moments, start, slew, constant):
     return response
 
 
-def pixel_block(folder, header, netlist):
+def pixel_block(folder, header, netlist, cds=True):
     frames = pixel_frames()
-    cds_frame = return_frame(frames)
+    cds_frame = return_frame(frames) if cds else None
     (folder / "pixel_stimulus.inc").write_text(pixel_stimulus(frames, cds_frame))
     write_deck(folder, "pixel", header, netlist, ["pixel_stimulus.inc"])
     run_deck(folder, "pixel")
@@ -274,8 +274,9 @@ def pixel_block(folder, header, netlist):
     time, shutter = table[:, 0], table[:, 1]
     photodiodes, storage, replica = table[:, 2:11], table[:, 11:20], table[:, 20]
     closes = model_fits.falling_edges(time, shutter)
-    if len(closes) != 3:
-        raise InputError(f"pixel.dat: {len(closes)} shutter falls, 3 expected")
+    expected = 3 if cds else 2
+    if len(closes) != expected:
+        raise InputError(f"pixel.dat: {len(closes)} shutter falls, {expected} expected")
     closes = closes[:2]
     reads = [edges["slots"][0]["col_en_fall"] * 1e-9 - SLOT_READ_NS * 1e-9 for edges in frames]
 
@@ -289,8 +290,7 @@ def pixel_block(folder, header, netlist):
     storage_drops = [stored[0][pixel] - stored[1][pixel] for pixel in range(9)]
     transfer = model_fits.pixel_transfer(charges, photodiode_drops, storage_drops)
     replica_levels = [at(replica, moment) for moment in reads]
-    returned = return_fit(time, storage.T, cds_frame["reopen"] * 1e-9, time[-1])
-    return [
+    listed = [
         ("photodiode_capacitance", transfer["capacitance"], "F"),
         ("follower_gain", transfer["gain"], "V/V"),
         ("follower_curvature", transfer["curvature"], "1/V"),
@@ -298,9 +298,14 @@ def pixel_block(folder, header, netlist):
         ("pixel_dark", float(numpy.mean(stored[0])), "V"),
         ("replica_dark", replica_levels[0], "V"),
         ("replica_shift_ratio", (replica_levels[1] - replica_levels[0]) / float(numpy.mean(photodiode_drops)), "V/V"),
-        ("storage_return_slew", returned["slew"], "V/s"),
-        ("storage_return_time_constant", returned["time_constant"], "s"),
     ]
+    if cds:
+        returned = return_fit(time, storage.T, cds_frame["reopen"] * 1e-9, time[-1])
+        listed += [
+            ("storage_return_slew", returned["slew"], "V/s"),
+            ("storage_return_time_constant", returned["time_constant"], "s"),
+        ]
+    return listed
 
 
 # ---- transconductor ----------------------------------------------------------------
@@ -487,6 +492,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="characterise.py")
     parser.add_argument("out_dir")
     parser.add_argument("--blocks", default=",".join(BLOCKS))
+    parser.add_argument("--normal-only", action="store_true",
+                        help="leave out the pixel's CDS frame and its return parameters")
     arguments = parser.parse_args(argv)
     blocks = [name for name in arguments.blocks.split(",") if name]
     unknown = [name for name in blocks if name not in BLOCKS]
@@ -506,7 +513,7 @@ def main(argv=None):
     listed = [("temperature", 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")), "K")]
     try:
         if "pixel" in blocks:
-            listed += pixel_block(folder, header, netlist)
+            listed += pixel_block(folder, header, netlist, cds=not arguments.normal_only)
         if "transconductor" in blocks:
             levels = dict((name, value) for name, value, _ in listed)
             if "replica_dark" not in levels:

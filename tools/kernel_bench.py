@@ -166,8 +166,10 @@ def main(argv=None):
                               folder, "phase_power.log")
 
         # characterisation and model
+        # The patch runs in the normal mode, so the pixel deck leaves out its
+        # CDS frame, which would add about 8 s to the critical path.
         characterised = folder / "characterisation"
-        run_checked([python, tools / "characterise.py", characterised], folder, "characterise.log")
+        run_checked([python, tools / "characterise.py", characterised, "--normal-only"], folder, "characterise.log")
         params = characterised / "params.txt"
         if not params.is_file():
             raise BenchError(f"the characterisation wrote no {params}")

@@ -1,7 +1,10 @@
 * pixel.sp  storage levels of the pixels and the replica
 * ----------------------------------------------------------------------------
 * CPU time: typ 45 s, slow_cold 60 s (the pixel block alone from a scratch
-* copy of the decks under `signoff sim`, on a shared machine, 2026-12-21)
+* copy of the decks under `signoff sim`, on a shared machine, 2026-12-21);
+* at typ 30.8 s of user time with the two frames that the kernel command
+* runs (--normal-only) and 39.1 s with the CDS frame added (the deck run by
+* hand from copies of one run folder, commit 18d7406, 2026-12-22)
 
 * ---- supplies and bias -------------------------------------------------------
 * The supplies ramp from zero as in the channel's benches, because the
