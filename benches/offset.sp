@@ -65,9 +65,9 @@ xchan vdda 0 vddd
 xconv out held sample vddd vdda 0 converter
 
 * ---- run ----------------------------------------------------------------------------
-* One dark frame, a Laplace slot and a lowpass slot, each held from the
-* rising edge of sample 200 ns after column enable, and read where the
-* stimulus file says.
+* One dark CDS frame at the shortest setting, a Laplace slot on the reset
+* levels and one on the signals, each held from the rising edge of sample
+* and read where the stimulus file says.
 .save v(held)
 .option reltol=1e-3
 * The operating point stopped on a singular matrix at the joints of the
@@ -80,12 +80,12 @@ xconv out held sample vddd vdda 0 converter
 
 .control
 run
-meas tran held_laplace find v(held) at=$&offset_read_0
-meas tran held_lowpass find v(held) at=$&offset_read_1
-let offset_mv = 1000 * (held_laplace - 1.2)
-let lowpass_zero_mv = 1000 * (held_lowpass - 1.2)
+meas tran held_reset find v(held) at=$&offset_read_0
+meas tran held_signal find v(held) at=$&offset_read_1
+let offset_mv = 1000 * (held_signal - 1.2)
+let cds_offset_mv = 1000 * (held_signal - held_reset)
 echo "offset_mv = $&offset_mv"
-echo "lowpass_zero_mv = $&lowpass_zero_mv"
+echo "cds_offset_mv = $&cds_offset_mv"
 .endc
 
 .end

@@ -15,7 +15,7 @@ import sys
 
 from kernel_stimulus import COEFFICIENT_RESISTANCE, full_swing_na, pwl
 from kernels import KERNELS, ORDER, coefficient_bits
-from timing import CLOCK_NS, FREEZE_CLOCKS, frame_edges, integration_clocks
+from timing import CLOCK_NS, frame_edges, integration_clocks
 
 ZERO = (0,) * 9
 SINGLE_15 = (15, 0, 0, 0, 0, 0, 0, 0, 0)
@@ -28,6 +28,8 @@ SINGLE_MINUS_8 = (-8, 0, 0, 0, 0, 0, 0, 0, 0)
 # its mirror copies afresh one clock before column enable rises. Offset runs
 # the sequencer's own slots and strobes the converter as it does. It starts
 # from the operating point with the supplies up, so its frame begins at once.
+# Its frame is a CDS frame at the shortest setting, one Laplace slot in each
+# read, which is 53 clocks against the 57 of a normal frame with two slots.
 SCENARIOS = {
     "settle": {
         "power_up_ns": 1500.0,
@@ -39,7 +41,9 @@ SCENARIOS = {
     },
     "offset": {
         "power_up_ns": 100.0,
-        "frames": [([0.0] * 9, [KERNELS["laplace"], KERNELS["lowpass"]])],
+        "t_int": 0,
+        "cds": True,
+        "frames": [([0.0] * 9, [KERNELS["laplace"]])],
     },
 }
 T_INT = 4
@@ -51,12 +55,34 @@ POWER_AVERAGE_NS = 500.0
 HOLD_READ_NS = 2.0
 
 
+def exposure_ns(edges, cds=False):
+    """Light-collecting time of a frame: reset release (or, in the CDS mode,
+    the reset read's shutter fall) to the signal read's shutter fall."""
+    start = edges["reset_read"]["shutter_close"] if cds else edges["reset_release"]
+    return edges["shutter_close"] - start
+
+
+def read_slots(lines, weights, reads, read, kernels):
+    """Column enable, strobes, coefficients and held-output reads of one read."""
+    for kernel, slot in zip(kernels, read["slots"]):
+        weights.append((slot["col_en_rise"] - CLOCK_NS / 2, kernel))
+        lines["col_en"] += [(slot["col_en_rise"], 1), (slot["col_en_fall"], 0)]
+        lines["sample"] += [(slot["sample_rise"], 1), (slot["sample_fall"], 0)]
+        reads.append(slot["sample_fall"] - HOLD_READ_NS)
+
+
 def frame_schedule(scenario):
     """Line, light and weight changes in ns for a sequence of frames, the
     converter's read times and the stop time.
 
     The sequencer's own slots are used unless the scenario gives slot_ns, the
-    time column enable is held high in each slot."""
+    time column enable is held high in each slot. A CDS scenario reads every
+    frame's reset levels first, with the same kernels, and the reads stay in
+    time order."""
+    cds = scenario.get("cds", False)
+    if cds and "slot_ns" in scenario:
+        raise ValueError("a CDS frame runs the sequencer's own slots")
+    integration = integration_clocks(scenario.get("t_int", T_INT))
     lines = {name: [(0.0, level)] for name, level in
              (("rst_n", 0), ("shutter", 1), ("sink_en", 1), ("col_en", 0), ("sample", 0))}
     light = [[(0.0, 0.0)] for _ in range(9)]
@@ -64,25 +90,36 @@ def frame_schedule(scenario):
     reads = []
     entry = scenario["power_up_ns"] + CLOCK_NS
     for exposure, slots in scenario["frames"]:
-        edges = frame_edges(entry, INTEGRATION_CLOCKS, len(slots))
+        edges = frame_edges(entry, integration, len(slots), cds)
+        full_white = full_swing_na(exposure_ns(edges, cds))
         for pixel in range(9):
-            light[pixel].append((entry + CLOCK_NS + 10.0, exposure[pixel]))
+            light[pixel].append((entry + CLOCK_NS + 10.0, exposure[pixel] * full_white))
         lines["rst_n"] += [(entry + CLOCK_NS, 0), (edges["reset_release"], 1)]
-        lines["shutter"] += [(entry + CLOCK_NS, 1), (edges["shutter_close"], 0)]
-        lines["sink_en"] += [(entry + CLOCK_NS, 1), (edges["sink_off"], 0)]
+        lines["shutter"] += [(entry + CLOCK_NS, 1)]
+        lines["sink_en"] += [(entry + CLOCK_NS, 1)]
+
+        # reset read and reopening
+        if cds:
+            first = edges["reset_read"]
+            lines["shutter"] += [(first["shutter_close"], 0), (edges["reopen"], 1)]
+            lines["sink_en"] += [(first["sink_off"], 0), (edges["reopen"], 1)]
+            lines["col_en"] += [(first["freeze"], 1), (first["sink_off"], 0)]
+            read_slots(lines, weights, reads, first, slots)
+
+        # signal read
+        lines["shutter"] += [(edges["shutter_close"], 0)]
+        lines["sink_en"] += [(edges["sink_off"], 0)]
         lines["col_en"] += [(edges["freeze"], 1), (edges["sink_off"], 0)]
-        slot_start = edges["slots"][0]["col_en_rise"]
-        for kernel, slot in zip(slots, edges["slots"]):
-            if "slot_ns" in scenario:
+        if "slot_ns" in scenario:
+            slot_start = edges["slots"][0]["col_en_rise"]
+            for kernel in slots:
                 weights.append((slot_start - CLOCK_NS / 2, kernel))
                 lines["col_en"] += [(slot_start, 1), (slot_start + scenario["slot_ns"], 0)]
                 slot_start += scenario["slot_ns"] + CLOCK_NS
-            else:
-                weights.append((slot["col_en_rise"] - CLOCK_NS / 2, kernel))
-                lines["col_en"] += [(slot["col_en_rise"], 1), (slot["col_en_fall"], 0)]
-                lines["sample"] += [(slot["sample_rise"], 1), (slot["sample_fall"], 0)]
-                reads.append(slot["sample_fall"] - HOLD_READ_NS)
-        entry = slot_start if "slot_ns" in scenario else edges["end"]
+            entry = slot_start
+        else:
+            read_slots(lines, weights, reads, edges, slots)
+            entry = edges["end"]
     return lines, light, weights, reads, entry + CLOCK_NS
 
 
@@ -114,7 +151,7 @@ def stimulus(name):
         levels = [(time, "{vddd}" if level else "0") for time, level in points]
         text.append(f"v{line} {line}_drive 0 pwl({pwl(levels)})")
     for pixel in range(9):
-        points = [(time, f"{value * full_swing_na((INTEGRATION_CLOCKS + FREEZE_CLOCKS) * CLOCK_NS):.4g}n" if value else "0") for time, value in light[pixel]]
+        points = [(time, f"{current:.4g}n" if current else "0") for time, current in light[pixel]]
         text.append(f"ipd{pixel} pd{pixel} 0 pwl({pwl(points)})")
     for pixel in range(9):
         signs = [(time, "{vdd}" if coefficient_bits(kernel[pixel])[0] else "0") for time, kernel in weights]
