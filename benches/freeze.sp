@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* freeze.sp  frozen storage levels of a dark and a full-white frame
+* freeze.sp  frozen storage levels, dark, full-white and lit CDS frames
 * ----------------------------------------------------------------------------
 * CPU time: fast_hot 7.7 min, slow_cold 7.6 min (wall time of each run in the
 * local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs)
@@ -71,6 +71,8 @@ vpace  pace 0 pulse(0 1m 0 1n 1n 4n 10n 200)
 rpace  pace 0 1meg
 .save v(held) v(xchan.memr) v(xchan.mem0) v(xchan.mem1) v(xchan.mem2)
 + v(xchan.mem3) v(xchan.mem4) v(xchan.mem5) v(xchan.mem6) v(xchan.mem7) v(xchan.mem8)
++ v(xchan.xrep.sf) v(xchan.xpix0.sf) v(xchan.xpix1.sf) v(xchan.xpix2.sf) v(xchan.xpix3.sf)
++ v(xchan.xpix4.sf) v(xchan.xpix5.sf) v(xchan.xpix6.sf) v(xchan.xpix7.sf) v(xchan.xpix8.sf)
 .tran 5n {freeze_stop} 0 200u uic
 
 .control
@@ -114,6 +116,49 @@ echo "replica_shift_mv = $&replica_shift_mv"
 echo "lowpass_error_pct = $&lowpass_error_pct"
 echo "lowpass_expected_v = $&lowpass_expected_v"
 echo "replica_freeze_step_mv = $&replica_freeze_step_mv"
+
+* ---- lit CDS frame -------------------------------------------------------------
+* Differences are taken here and written in mV, because echo keeps six
+* significant digits. tools/cds_figures.py applies the kernels.
+let reset_offset = time - cds_reset_shutter
+let signal_offset = time - cds_shutter
+let return_offset = time - cds_return
+
+* storage nodes at both shutter falls, and less their followers before the second
+echo "node reset_v fall_mv unreturned_mv" > cds_nodes.txt
+let index = 0
+foreach source xchan.xpix0.sf xchan.xpix1.sf xchan.xpix2.sf xchan.xpix3.sf xchan.xpix4.sf xchan.xpix5.sf xchan.xpix6.sf xchan.xpix7.sf xchan.xpix8.sf
+  set pixel = "$&index"
+  meas tran node_reset find v(xchan.mem$pixel) when reset_offset=0
+  meas tran node_signal find v(xchan.mem$pixel) when signal_offset=0
+  meas tran node_late find v(xchan.mem$pixel) when return_offset=0
+  meas tran source_late find v($source) when return_offset=0
+  let fall_mv = 1000 * (node_reset - node_signal)
+  let unreturned_mv = 1000 * (node_late - source_late)
+  echo "$pixel $&node_reset $&fall_mv $&unreturned_mv" >> cds_nodes.txt
+  let index = index + 1
+end
+meas tran node_reset find v(xchan.memr) when reset_offset=0
+meas tran node_signal find v(xchan.memr) when signal_offset=0
+meas tran node_late find v(xchan.memr) when return_offset=0
+meas tran source_late find v(xchan.xrep.sf) when return_offset=0
+let fall_mv = 1000 * (node_reset - node_signal)
+let unreturned_mv = 1000 * (node_late - source_late)
+echo "9 $&node_reset $&fall_mv $&unreturned_mv" >> cds_nodes.txt
+
+* held output of each slot in both reads
+echo "slot reset_v difference_mv" > cds_held.txt
+let slot = 0
+while slot < cds_slots
+  set position = "$&slot"
+  let reset_held_offset = time - cds_reset_held_{$position}
+  let signal_held_offset = time - cds_held_{$position}
+  meas tran held_reset find v(held) when reset_held_offset=0
+  meas tran held_signal find v(held) when signal_held_offset=0
+  let difference_mv = 1000 * (held_signal - held_reset)
+  echo "$position $&held_reset $&difference_mv" >> cds_held.txt
+  let slot = slot + 1
+end
 .endc
 
 .end
