@@ -169,6 +169,15 @@ echo "noise_mv = $&noise_mv"
 echo "circuit_noise_mv = $&circuit_mv"
 echo "ktc_noise_mv = $&ktc_mv"
 
+* CDS result, two reads of the same window, counted as independent. A
+* pixel's photodiode is not reset between the reads, so its reset kTC cancels
+* and is left out. The replica's reset is held on, which samples its
+* photodiode afresh at each read, so the whole replica term counts twice.
+let cds_ktc_v2 = 2 * ((36 / 64) * kt / 400e-15 + 4 * replica_v2)
+let cds_noise_mv = 1000 * sqrt(2 * circuit_v2 + cds_ktc_v2)
+echo "CDS estimate from .noise plus kTC of two reads"
+echo "cds_noise_mv = $&cds_noise_mv"
+
 * rppd thermal noise against 4kTR at 1 MHz
 set kt_value = "$&kt"
 setplot op1
