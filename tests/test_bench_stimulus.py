@@ -35,9 +35,14 @@ def test_offset_lines_known_times():
 def test_offset_reads_reset_then_signal():
     _, _, weights, reads, stop = offset_schedule()
     assert reads == [clock(30) - 2.0, clock(52) - 2.0]
-    assert stop == pytest.approx(ENTRY_NS + 54 * timing.CLOCK_NS)
-    assert [kernel for _, kernel in weights[1:]] == [KERNELS["laplace"]] * 2
-    assert weights[1][0] == pytest.approx(clock(20) - timing.CLOCK_NS / 2)
+    assert stop == pytest.approx(ENTRY_NS + 53 * timing.CLOCK_NS)
+    assert [kernel for _, kernel in weights] == [KERNELS["laplace"]] * 3
+    assert weights[0][0] == 0.0 and weights[1][0] == pytest.approx(clock(20) - timing.CLOCK_NS / 2)
+
+
+def test_held_slots_stop_a_clock_after_the_last():
+    lines, _, _, _, stop = bench_stimulus.frame_schedule(bench_stimulus.SCENARIOS["settle"])
+    assert stop == pytest.approx(lines["col_en"][-1][0] + 2 * timing.CLOCK_NS)
 
 
 def test_offset_frame_is_shorter_than_the_normal_frame():

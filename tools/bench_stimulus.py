@@ -28,8 +28,11 @@ SINGLE_MINUS_8 = (-8, 0, 0, 0, 0, 0, 0, 0, 0)
 # its mirror copies afresh one clock before column enable rises. Offset runs
 # the sequencer's own slots and strobes the converter as it does. It starts
 # from the operating point with the supplies up, so its frame begins at once.
-# Its frame is a CDS frame at the shortest setting, one Laplace slot in each
-# read, which is 53 clocks against the 57 of a normal frame with two slots.
+# Its frame is a CDS frame at the shortest setting with one Laplace slot in
+# each read. Every line edge costs about 60 time points against 5 for a quiet
+# clock, so the Laplace weights are set from the start and the run stops at
+# the last strobe's fall, which keeps the 53-clock CDS frame from costing more
+# than the 57-clock frame of two slots before it.
 SCENARIOS = {
     "settle": {
         "power_up_ns": 1500.0,
@@ -43,6 +46,7 @@ SCENARIOS = {
         "power_up_ns": 100.0,
         "t_int": 0,
         "cds": True,
+        "kernel_at_start": KERNELS["laplace"],
         "frames": [([0.0] * 9, [KERNELS["laplace"]])],
     },
 }
@@ -86,7 +90,7 @@ def frame_schedule(scenario):
     lines = {name: [(0.0, level)] for name, level in
              (("rst_n", 0), ("shutter", 1), ("sink_en", 1), ("col_en", 0), ("sample", 0))}
     light = [[(0.0, 0.0)] for _ in range(9)]
-    weights = [(0.0, ZERO)]
+    weights = [(0.0, scenario.get("kernel_at_start", ZERO))]
     reads = []
     entry = scenario["power_up_ns"] + CLOCK_NS
     for exposure, slots in scenario["frames"]:
@@ -117,10 +121,12 @@ def frame_schedule(scenario):
                 lines["col_en"] += [(slot_start, 1), (slot_start + scenario["slot_ns"], 0)]
                 slot_start += scenario["slot_ns"] + CLOCK_NS
             entry = slot_start
+            stop = entry + CLOCK_NS
         else:
             read_slots(lines, weights, reads, edges, slots)
             entry = edges["end"]
-    return lines, light, weights, reads, entry + CLOCK_NS
+            stop = entry
+    return lines, light, weights, reads, stop
 
 
 def power_schedule():
