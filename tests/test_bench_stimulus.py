@@ -40,7 +40,7 @@ def test_offset_reads_reset_then_signal():
     assert weights[0][0] == 0.0 and weights[1][0] == pytest.approx(clock(20) - timing.CLOCK_NS / 2)
 
 
-def test_held_slots_stop_a_clock_after_the_last():
+def test_held_slots_keep_their_stop():
     lines, _, _, _, stop = bench_stimulus.frame_schedule(bench_stimulus.SCENARIOS["settle"])
     assert stop == pytest.approx(lines["col_en"][-1][0] + 2 * timing.CLOCK_NS)
 
