@@ -63,12 +63,10 @@ def cds_slot_times(edges):
     its freeze, the others in clock 9 of the slot before."""
     if "reset_read" not in edges or not edges["slots"]:
         raise ValueError("coefficient changes need the edges of a CDS frame with slots")
-    reset_slots = edges["reset_read"]["slots"]
-    times = [edges["reset_read"]["freeze"] - CLOCK_NS / 2]
-    times += [slot["coefficient_change"] for slot in reset_slots[:-1]]
-    times += [reset_slots[-1]["coefficient_change"]]
-    times += [slot["coefficient_change"] for slot in edges["slots"][:-1]]
-    return times
+    first = edges["reset_read"]
+    times = [first["freeze"] - CLOCK_NS / 2]
+    times += [slot["coefficient_change"] for slot in first["slots"]]
+    return times + [slot["coefficient_change"] for slot in edges["slots"][:-1]]
 
 
 def schedule(power_up_ns=POWER_UP_NS, integration_clocks=INTEGRATION_CLOCKS):
