@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * freeze.sp  frozen storage levels, dark, full-white and lit CDS frames
 * ----------------------------------------------------------------------------
-* CPU time: fast_hot 7.7 min, slow_cold 7.6 min (wall time of each run in the
-* local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs)
+* CPU time: slow_cold 14.7 min, fast_hot 14.3 min with the lit CDS frame (two
+* runs side by side on a shared machine, commit 06ded51, 2026-12-21), against
+* 7.6 and 7.7 min of wall time without it in the local .ci/run of commit c358a87
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

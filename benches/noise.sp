@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 * CPU time: typ 1.5 min, slow_cold 0.8 min, fast_hot 1.7 min (wall time of each
 * run in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs)
+* The CDS estimate adds no analysis: typ at 125 C took 34.8 s of CPU time
+* against 37.8 s without it, two runs side by side (commits e50943c and 1e608ff)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

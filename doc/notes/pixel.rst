@@ -72,3 +72,41 @@ since that model is made for reverse bias only. The testbench photocurrent
 now fades out near 0.1 V, so the light stays on through the hold. On the same
 exposure sweep, the droop at fast_hot read 0.28 mV both with the light
 removed after the shutter closed and with it left on.
+
+4. Return of the storage nodes after the reset read
+---------------------------------------------------
+
+In the CDS mode every storage node is frozen at its reset level while its
+follower keeps falling with the light through the reset read. In the reopen
+the shutter opens again with the sinks on, and each node must come back down
+to its follower before the signal read's shutter falls, two clocks of
+reopen and eight of freeze later, with the tails' kick at the freeze in
+between. The lit CDS frame of the freeze bench checks it at the shortest CDS
+t_int with eight slots a read, where the followers fall for 82 clocks before
+the reopen. The figure cds_return_pct is the kernel (weights over 8) of each
+storage node less its follower's source (the pixel side of the shutter),
+read 1 ns before the signal read's shutter falls, in percent of 1.0 V and
+largest over the eight slots. The project row freeze_cds_return holds it
+within 0.2 %, the settling residue's share of the kernel error budget.
+
+The following table gives the first run, with REOPEN_CLOCKS at 2 as
+committed in the sequencer (`signoff sim signoff/conv.toml freeze --corner
+slow_cold` and `--corner fast_hot`, commit 06ded51, 2026-12-21). The falls
+are those of each node from the reset read's shutter fall to the signal
+read's, and the residues are each node less its source.
+
+=========  ==========  ==========  ==========  ==========  ===========  ==============
+Corner     Full-white  Saturated   Full-white  Saturated   Replica      cds_return_pct
+           fall (mV)   fall (mV)   residue     residue     residue      (worst slot)
+                                   (mV)        (mV)        (mV)
+=========  ==========  ==========  ==========  ==========  ===========  ==============
+slow_cold  522.5       830.9       0.271       0.325       -0.032       +0.040 (lowpass)
+fast_hot   628.6       1004.3      0.351       0.444       -0.048       +0.051 (lowpass)
+=========  ==========  ==========  ==========  ==========  ===========  ==============
+
+The return is met at the first attempt, so REOPEN_CLOCKS stays at 2 and no
+further attempt was run. A dark node ends within 0.015 mV of its source. A
+lit node is still falling with its source at that moment, and it stays 0.27
+to 0.44 mV above it. The replica, which is sampled at both reads, moves by
+0.59 mV (slow_cold) and 1.07 mV (fast_hot) between its two frozen levels,
+which counts in cds_error_pct as any pixel-to-replica step does.
