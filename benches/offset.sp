@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
-* offset.sp  output offset of the whole channel in a dark frame
+* offset.sp  single-read and CDS offsets of a dark CDS frame
 * ----------------------------------------------------------------------------
-* CPU time: 58 s a sample at typ alone, 1.6 min a sample on average with the
-* other benches running (47.6 min for the 30 in the local .ci/run of commit
-* beccc27, 2026-12-21, on 8 cores), against 146 to 160 s when it started
-* from a supply ramp
+* CPU time: 83 s a sample at typ, two samples at a time on a shared machine
+* (2492 s for the 30, commit 33552b7, 2026-12-22). The nominal sample took
+* 79.7 s against 73.0 s for the normal frame of two slots that it replaced
+* (commit 1e608ff), two runs side by side, and 1103 time points against 1051.
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

@@ -546,3 +546,140 @@ through device probes (@n.xgm.xtaila...), which the extraction renumbers,
 so it stopped on the extracted transconductor. The tail probes now sit
 under the device_probes parameter with the multiplier's, and the margin
 rows are read with --schematic and device_probes = 1 as before.
+
+18. CDS frames of the offset, freeze and noise benches
+------------------------------------------------------
+
+In the CDS mode the channel converts each window twice, first on the reset
+levels that the storage nodes freeze inside the exposure and then on the
+signals. The CDS result of a slot is the signal read's held output less the
+reset read's. The offset, freeze and noise benches each cover one side of
+it, and every line and read time of the first two comes from
+`timing.frame_edges(..., cds=True)`.
+
+The offset bench runs one dark CDS frame a sample at the shortest CDS
+setting (t_int code 0) with one slot in each read (n_slots 0) and the
+Laplace kernel in both. It prints offset_mv, the signal read's held output
+less 1.2 V, which the specification's offset_sigma row keeps, and
+cds_offset_mv, the signal read's held output less the reset read's, which
+the project row offset_cds_sigma holds to 2 mV of sigma. The frame has one
+slot a read, so the lowpass zero slot of the earlier frame is gone and
+lowpass_zero_mv is no longer printed. signoff keeps one run folder for each
+bench and sample (spec/offset/typ_sample_N), so both rows read the same 30
+runs. Note that `signoff sim signoff/conv.toml offset` runs all 30 samples
+unless `--samples 0` is given, which runs the nominal one alone.
+
+The first two samples read a CDS sigma of 0.0042 mV, which signoff took for
+a figure printed without its unit's prefix and left unjudged. The
+difference cancels the static offsets, so the figure is right, and the
+bench lists cds_offset_mv under as_printed.
+
+The freeze bench adds one lit CDS frame after its dark and full-white
+frames, at the shortest CDS t_int with eight slots a read (84 clocks of
+t_int, 92 clocks from one shutter fall to the other, 4.85 us in all). The
+photocurrent is on from the reset to the end of the frame, so the followers
+keep falling through the reset read. Pixels 1, 3, 4 and 7 are full white, 0
+is at half swing, 2, 5 and 6 are dark and 8 is saturated (exposure 1.6),
+where full white is the charge of full swing (38.4 fC) between the two
+shutter falls. Both reads run Roberts, Sobel, Laplace and lowpass twice in
+that order, each kernel set in clock 9 of the slot before, and the first of
+each read before its freeze. The deck writes the storage nodes and the held
+outputs into two tables, and tools/cds_figures.py applies the kernels and
+prints the figures in the following table, each the slot of largest
+magnitude. The deck walks the follower sources by their full names, because
+ngspice reads `$pixel.sf` as a variable named pixel.sf and the first
+version stopped there in a dry run on a dummy netlist.
+
+=========================  ================================================================
+Figure                     Definition
+=========================  ================================================================
+cds_error_pct              CDS result less the exact kernel of the nine storage nodes'
+                           falls from the reset read's shutter fall to the signal read's,
+                           in percent of 1.0 V (project row freeze_cds_error, within 4 %)
+cds_return_pct             kernel of each storage node less its follower's source, 1 ns
+                           before the signal read's shutter falls, in percent of 1.0 V
+                           (project row freeze_cds_return, within 0.2 %)
+cds_replica_fall_mv        replica storage node, reset read less signal read
+cds_replica_unreturned_mv  replica storage node less its source, 1 ns before the signal
+                           read's shutter falls
+=========================  ================================================================
+
+The noise bench prints cds_noise_mv, an estimate of the CDS result's noise
+from the kTC and .noise terms of two reads, counted as independent: twice
+the circuit's .noise, twice the pixels' storage kTC and twice the whole
+replica term. A pixel's photodiode is not reset between the reads, so its
+reset kTC cancels. The replica's reset is held on, so its photodiode is
+sampled afresh at each read and does not cancel. Counting the two
+conversions as independent overstates the low-frequency part, which the
+difference partly cancels. The bench stays on its own lowpass kernel.
+
+The following table gives the figures, each from one run on 2026-12-21 or
+2026-12-22 of `signoff sim signoff/conv.toml BENCH --corner CORNER` at the
+commit named, with the drawn blocks extracted. The 30 samples ran once,
+with `--samples 30 -j 2`, and took 2492 s of CPU time (83 s a sample) and
+21 minutes of wall time. The Laplace noise figures come from the
+noise bench's generated deck with the Laplace weights and kTC factors
+typed in by hand (72/64 for the pixels and none for the replica, whose
+weights sum to zero), run in a scratch folder.
+
+==========================================  =========  =========  ============  =================
+Figure                                      Corner     Value      Limit         Commit
+==========================================  =========  =========  ============  =================
+offset.offset_mv, nominal                   typ        -4.019 mV                1d032fe
+offset.cds_offset_mv, nominal               typ        -0.051 mV                1d032fe
+offset_sigma, 30 samples                    typ        9.48 mV    at most 12    33552b7
+offset_cds_sigma, 30 samples                typ        0.021 mV   at most 2     33552b7
+freeze.cds_error_pct                        slow_cold  +1.14 %    within 4 %    06ded51
+freeze.cds_error_pct                        fast_hot   -2.68 %    within 4 %    06ded51
+freeze.cds_return_pct                       slow_cold  +0.040 %   within 0.2 %  06ded51
+freeze.cds_return_pct                       fast_hot   +0.051 %   within 0.2 %  06ded51
+noise.cds_noise_mv, lowpass, 125 C          typ        1.28 mV                  e50943c
+noise.cds_noise_mv, Laplace, 125 C          typ        1.31 mV                  e50943c, by hand
+noise.cds_noise_mv, Laplace, 27 C           typ        1.26 mV                  e50943c, by hand
+==========================================  =========  =========  ============  =================
+
+The worst CDS error sits in the lowpass slots at both corners, where the
+window reaches 0.95 V above the zero level at fast_hot (full white falls
+629 mV there and the saturated pixel 1004 mV), and it follows the gain
+drift that the full-white lowpass of the normal frame shows at the same
+corners (+1.91 % and -1.31 %). The return is treated in the pixel notes,
+section 4. In the mismatch run, which has no noise because ngspice devices
+are silent in transient, the CDS difference holds only its static residue,
+so the random part of the CDS offset is the Laplace estimate above. Over
+the 30 samples the CDS difference has a mean of -0.050 mV and a sigma of
+0.021 mV, against a mean of -0.40 mV and a sigma of 9.48 mV for the single
+read. With the 1.26 mV of the noise estimate at 27 C added, the CDS offset
+of a Laplace window is about 1.26 mV rms.
+
+The following table gives the offset sample's CPU time, two runs side by
+side on a machine shared with other simulations, each `signoff sim
+signoff/conv.toml offset --corner typ --samples 0 -j 1` (the nominal
+sample, with the .lib calls of its header). The first pair ran on
+2026-12-21 with the first cut of the CDS frame, and the second on
+2026-12-22 with the committed one.
+
+=====  ==============================================  =========  ============  ============
+Pair   Frame                                           Commit     Time points   CPU time (s)
+=====  ==============================================  =========  ============  ============
+1      normal, t_int code 4, Laplace and lowpass       1e608ff    1051          68.0
+1      CDS, first cut                                  723978d    1195          76.3
+2      normal, t_int code 4, Laplace and lowpass       1e608ff    1051          73.0
+2      CDS, weights from the start, stop at the        1d032fe    1103          79.7
+       last strobe
+=====  ==============================================  =========  ============  ============
+
+The CDS frame is 53 clocks against 57, but it costs more, because the
+points crowd at the line edges. Binned by clock, a quiet clock takes 5
+points (the 5 ns step limit) and a clock with an edge 60 to 107, and up to
+its last read the CDS frame has 13 clocks with edges against 10. Two levers
+are taken, neither of which touches the solver. The run stops at the last
+strobe's fall, which leaves out the 60 points of that edge after the last
+read, and the Laplace weights are set from the start, which leaves out the
+change before the first slot and moves the nominal CDS difference from
++0.036 to -0.051 mV. Scratch copies of the generated deck tried a larger
+step limit. With both levers, 10 ns took the sample to 995 points but not
+to less CPU time (84.6 s against 78.3 s in the same pair) and moved
+offset_mv by +0.05 mV, and on the first cut 25 ns moved offset_mv by
++0.5 mV, so the step limit is kept. The CDS sample therefore still takes
+about 9 % more CPU time than the normal one (5 % more points), and the aim
+of no growth is not met.
