@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * freeze.sp  frozen storage levels, dark, full-white and lit CDS frames
 * ----------------------------------------------------------------------------
-* CPU time: slow_cold 14.7 min, fast_hot 14.3 min with the lit CDS frame (two
-* runs side by side on a shared machine, commit 06ded51, 2026-12-21), against
-* 7.6 and 7.7 min of wall time without it in the local .ci/run of commit c358a87
+* CPU time: slow_cold 14.7 min, fast_hot 14.3 min (two runs side by side on a
+* shared machine, commit 06ded51, 2026-12-21). fast_hot took 13.0 min against
+* 4.1 min without the lit CDS frame, two runs side by side (commits 2a8a812
+* and 1e608ff, 2026-12-22), so the frame adds about 9 min a corner.
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc

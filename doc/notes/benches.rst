@@ -651,6 +651,16 @@ the 30 samples the CDS difference has a mean of -0.050 mV and a sigma of
 read. With the 1.26 mV of the noise estimate at 27 C added, the CDS offset
 of a Laplace window is about 1.26 mV rms.
 
+The lit CDS frame is the freeze bench's costliest part. At fast_hot the
+bench took 782 s of CPU time against 245 s without the frame, two runs side
+by side (commits 2a8a812 and 1e608ff, 2026-12-22), and the dark and
+full-white frames' figures came out the same to the last digit printed. The
+frame's 16 slots and two freezes are dense with edges, and the deck keeps
+the configuration's reltol of 1e-4. A scratch copy of the slow_cold deck
+with reltol 1e-3 ran in 469 s against 882 s, but moved lowpass_error_pct
+from +1.908 to +1.750 % and cds_error_pct from +1.144 to +1.028 %, so that
+lever is not taken.
+
 The following table gives the offset sample's CPU time, two runs side by
 side on a machine shared with other simulations, each `signoff sim
 signoff/conv.toml offset --corner typ --samples 0 -j 1` (the nominal
