@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
-* offset.sp  output offset of the whole channel in a dark frame
+* offset.sp  single-read and CDS offsets of a dark CDS frame
 * ----------------------------------------------------------------------------
-* CPU time: 58 s a sample at typ alone, 1.6 min a sample on average with the
-* other benches running (47.6 min for the 30 in the local .ci/run of commit
-* beccc27, 2026-12-21, on 8 cores), against 146 to 160 s when it started
-* from a supply ramp
+* CPU time: 83 s a sample at typ, two samples at a time on a shared machine
+* (2492 s for the 30, commit 33552b7, 2026-12-22). The nominal sample took
+* 79.7 s against 73.0 s for the normal frame of two slots that it replaced
+* (commit 1e608ff), two runs side by side, and 1103 time points against 1051.
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
@@ -65,9 +65,9 @@ xchan vdda 0 vddd
 xconv out held sample vddd vdda 0 converter
 
 * ---- run ----------------------------------------------------------------------------
-* One dark frame, a Laplace slot and a lowpass slot, each held from the
-* rising edge of sample 200 ns after column enable, and read where the
-* stimulus file says.
+* One dark CDS frame at the shortest setting, a Laplace slot on the reset
+* levels and one on the signals, each held from the rising edge of sample
+* and read where the stimulus file says.
 .save v(held)
 .option reltol=1e-3
 * The operating point stopped on a singular matrix at the joints of the
@@ -80,12 +80,12 @@ xconv out held sample vddd vdda 0 converter
 
 .control
 run
-meas tran held_laplace find v(held) at=$&offset_read_0
-meas tran held_lowpass find v(held) at=$&offset_read_1
-let offset_mv = 1000 * (held_laplace - 1.2)
-let lowpass_zero_mv = 1000 * (held_lowpass - 1.2)
+meas tran held_reset find v(held) at=$&offset_read_0
+meas tran held_signal find v(held) at=$&offset_read_1
+let offset_mv = 1000 * (held_signal - 1.2)
+let cds_offset_mv = 1000 * (held_signal - held_reset)
 echo "offset_mv = $&offset_mv"
-echo "lowpass_zero_mv = $&lowpass_zero_mv"
+echo "cds_offset_mv = $&cds_offset_mv"
 .endc
 
 .end
