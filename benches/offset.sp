@@ -1,10 +1,12 @@
 * ----------------------------------------------------------------------------
 * offset.sp  single-read and CDS offsets of a dark CDS frame
 * ----------------------------------------------------------------------------
-* CPU time: 83 s a sample at typ, two samples at a time on a shared machine
-* (2492 s for the 30, commit 33552b7, 2026-12-22). The nominal sample took
-* 79.7 s against 73.0 s for the normal frame of two slots that it replaced
-* (commit 1e608ff), two runs side by side, and 1103 time points against 1051.
+* CPU time: the nominal sample at typ took 67.3 s with KLU against 82.8 s
+* with the Sparse solver, two runs side by side (commit e037f82, 2026-12-22),
+* and the 30 samples 2322 s with KLU, five at a time beside two freeze runs.
+* With the Sparse solver the CDS sample took 79.7 s against 73.0 s for the
+* normal frame of two slots that it replaced (commits 1d032fe and 1e608ff),
+* and 1103 time points against 1051.
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
@@ -70,6 +72,8 @@ xconv out held sample vddd vdda 0 converter
 * and read where the stimulus file says.
 .save v(held)
 .option reltol=1e-3
+* KLU takes a fifth off the sample and moved the CDS difference by 1 uV.
+.option klu
 * The operating point stopped on a singular matrix at the joints of the
 * transconductor's R_S segments, which join resistor terminals only, so
 * every node gets a shunt. 100 TOhm lets every mismatch sample converge.

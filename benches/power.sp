@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * power.sp  supply power of the whole channel, all blocks on
 * ----------------------------------------------------------------------------
-* CPU time: typ 2.7 min (wall time in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing runs)
+* CPU time: typ 101 s with KLU against 130 s with the Sparse solver, two runs
+* side by side on a loaded machine (commit e037f82, 2026-12-22)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
@@ -70,6 +71,8 @@ xconv out held sample vddd vdda_converter 0 converter
 * One test kernel a window with every line on, then a window of integration
 * with column enable off, each averaged where the stimulus file says.
 .save v(vdda) v(vddd) i(vvdda) i(vvddd)
+* KLU takes a fifth off the run and moved no power figure.
+.option klu
 .tran 5n {power_stop} uic
 
 .control

@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------------
 * settle.sp  settling of the whole channel after column enable
 * ----------------------------------------------------------------------------
-* CPU time: typ 9.5 min, slow_cold 9.8 min, fast_hot 9.4 min (wall time in the
-* local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared with crossing
-* runs); 6.6 to 7.6 min with ngspice alone on the deck of commit fbbe382
+* CPU time: typ 4.5 min with KLU against 5.8 min with the Sparse solver, two
+* runs side by side on a loaded machine (commit e037f82, 2026-12-22); with
+* the Sparse solver typ 9.5 min, slow_cold 9.8 min, fast_hot 9.4 min (wall
+* time in the local .ci/run of commit c358a87, 2026-12-21, on 8 cores shared
+* with crossing runs)
 
 .include $ROOT/ip/channel.spice
 .include $ROOT/benches/converter.inc
@@ -68,6 +70,8 @@ xconv out held sample vddd vdda 0 converter
 
 * ---- run ----------------------------------------------------------------------------
 .save v(col_en) v(out)
+* KLU takes a fifth off the run and moved the settling times by 0.02 ns.
+.option klu
 .tran 5n {settle_stop} uic
 
 .control
