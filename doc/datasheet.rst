@@ -219,8 +219,8 @@ that the benches use are 0x001 (100 ns, kernel and logic benches), 0x004
 (400 ns) and 0x64a (1 212 416 clocks, 30.3 ms, the shortest code of at
 least 30 ms, freeze bench).
 
-3.1 CDS frame
-~~~~~~~~~~~~~
+3.1 Correlated double sampling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With cds high at start the frame converts every slot twice, first on the
 reset levels and then on the signals, and the converter side subtracts the
@@ -338,6 +338,105 @@ tools/cds_diagram.py doc/cds_frame.png`, RTL of commit 2e58482,
 2026-12-21).
 
 .. image:: cds_frame.png
+
+The converter side keeps the n_slots + 1 results that it samples while
+reset_read is high and subtracts each from the result of the same slot in
+the signal read. The CDS result of slot k is
+
+    D_k = V_held,signal,k - V_held,reset,k = (1/8) * sum_i w_i * x_i
+
+where x_i is the fall of storage node i from the reset read's shutter fall
+to the signal read's. V(VZERO) drops out of D_k, which spans -0.5 to
++0.5 V for the signed test kernels and 0 to 1.0 V for the lowpass. The
+photodiodes are not reset between the reads, so D_k holds the charge of the
+exposure alone.
+
+The parts of the error that cancel in D_k and those that remain are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cancels
+     - Remains
+   * - the followers' levels and their mismatch, the pairs' offsets, the
+       multipliers' common-mode residue and the summer's offset
+     - the gain of each path (gm drift, nonlinearity, weight ratios)
+   * - the photodiodes' reset kTC and the step of each pixel's reset
+       release
+     - the storage kTC of both reads, drawn afresh at each shutter fall, in
+       the pixels and in the replica
+   * - the static part of the shutter's and the tails' charge injection
+     - the noise of two conversions and the part of the injection that
+       follows the picture (the replica moves 0.59 mV at slow_cold and
+       1.07 mV at fast_hot between its two frozen levels in the lit CDS
+       frame below)
+
+The offset and noise in the two modes are given in the following table.
+The mismatch run has no noise, because ngspice devices are silent in
+transient, so the random part of the CDS offset is an estimate from the
+kTC and .noise terms of two reads: twice the circuit's .noise, twice the
+storage kTC and twice the replica's whole kTC, whose photodiode is sampled
+afresh at each read. It counts the two conversions as independent, which
+overstates their low-frequency part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Normal mode
+     - CDS mode
+     - Source
+   * - offset sigma, Laplace, 30 mismatch samples at typ
+     - 9.48 mV
+     - 0.021 mV (mean -0.050 mV)
+     - extracted, offset bench, commit 33552b7
+   * - noise estimate, lowpass, typ at 125 C
+     - 0.94 mV (CI of commit beccc27)
+     - 1.28 mV
+     - extracted, noise bench, commit e50943c
+   * - noise estimate, Laplace, typ at 27 C
+     - not run
+     - 1.26 mV
+     - extracted, the noise bench's deck with the Laplace weights typed in
+       by hand, commit e50943c
+   * - offset of a Laplace window, mismatch and noise
+     - 9.48 mV plus noise
+     - about 1.26 mV (estimate)
+     - the two rows above
+
+The goal of the CDS mode is a Laplace offset of 2 mV or less, which the
+project row offset_cds_sigma holds on the mismatch part. A dark frame
+cannot show that the storage nodes come back down after the reset read, so
+the freeze bench also runs a lit CDS frame at the shortest t_int with
+n_slots 7. Four pixels are full white, one is at half swing, three are
+dark and one is exposed to 1.6 times full swing, and each read runs the
+four test kernels twice. Its figures are given in the following table
+(`signoff sim signoff/conv.toml freeze`, commit 06ded51, 2026-12-21), each
+the largest over the eight slots.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+   * - CDS result less the exact kernel of the storage nodes' falls
+       (freeze_cds_error)
+     - 4 %
+     - +1.14 % (lowpass)
+     - -2.68 % (lowpass)
+   * - kernel of the storage nodes less their followers' sources at the
+       signal read's shutter fall (freeze_cds_return)
+     - 0.2 %
+     - +0.040 %
+     - +0.051 %
+
+The largest error is that of the lowpass slots, whose window reaches
+0.95 V at fast_hot, and it follows the gain drift that the normal frame's
+full-white lowpass shows at the same corners. The model runs the test
+images in the CDS mode as well (section 6).
 
 4. Blocks
 ---------
@@ -1300,17 +1399,21 @@ netlists that signoff gives them.
      - pixel and replica with level shifters
      - swing_v, nonlinearity_pct, droop_mv
    * - offset
-     - whole channel, 30 mismatch samples
-     - offset_mv (Laplace), lowpass_zero_mv
+     - whole channel, 30 mismatch samples, one dark CDS frame at the
+       shortest t_int with one slot a read
+     - offset_mv (Laplace, signal read), cds_offset_mv (signal read less
+       reset read)
    * - noise
      - whole channel, .noise plus kTC
-     - noise_mv
+     - noise_mv, and cds_noise_mv for two reads
    * - power
      - whole channel, every block on
      - power_mw once per kernel
    * - freeze
-     - whole channel with PWL lines, 30 ms of integration
-     - replica_shift_mv, lowpass_error_pct
+     - whole channel with PWL lines, 30 ms of integration, then a lit CDS
+       frame at the shortest t_int with eight slots a read
+     - replica_shift_mv, lowpass_error_pct, cds_error_pct,
+       cds_return_pct
    * - summer
      - summer with the extracted multiplier (m = 9) on SUM and the
        converter on OUT, loop broken at the gate pin
@@ -1361,6 +1464,14 @@ the strobe 200 ns after column enable in every slot, the idle state, the
 held outputs against the exact kernel within 20 mV, and that the summer
 output at the strobe is within 1 mV of its value one clock later, which a
 strobe one clock early misses.
+In the CDS mode, in both builds and with n_slots 0 and 7, it checks that
+the reset read comes before the signal read, that reset_read is high on
+every reset-read slot and on no other, that a change of cds inside a frame
+changes nothing, that a code below the shortest CDS t_int starts the freeze
+two clocks after the last reset-read slot and a longer one puts the signal
+read's shutter fall t_int + 8 clocks after the reset read's, and, around
+the model, each CDS result against the exact kernel. In both modes the
+shutter must never be open while the sinks are off.
 
 The planted faults are given in the following table. Each is a patch that
 signoff applies to a copy of the project.
@@ -1386,6 +1497,10 @@ signoff applies to a copy of the project.
      - LVS
    * - sample_early
      - the converter strobe raised one clock early
+     - logic_failures
+   * - cds_reopen_without_sinks
+     - the shutter reopened after the reset read with the sinks still
+       off, which come on only at the freeze
      - logic_failures
 
 The converter is modelled by the channel's own level shifter on sample

@@ -332,14 +332,26 @@ a reviewer who had no part in it. The findings are listed below.
      - A dark CDS frame cannot show that the storage nodes return after the
        reset read.
      - medium
-     - Not built yet. The CDS mode is later work.
-     - none yet
+     - The freeze bench runs a lit CDS frame at the shortest CDS t_int
+       with eight slots a read, and holds the kernel of each storage node
+       less its follower's source at the signal read's shutter fall within
+       0.2 % (+0.051 % at fast_hot with the two reopen clocks), beside the
+       CDS result against the exact kernel within 4 % (datasheet,
+       section 3.1). The random part of the CDS offset is estimated from
+       the kTC and .noise terms of two reads.
+     - freeze_cds_return and freeze_cds_error at slow_cold and fast_hot,
+       cds_noise_mv of the noise bench
    * - 29
      - The CDS frame and the coefficient shifters do not fit the CPU
        budget as first planned.
      - medium
-     - Not built yet. Each addition takes back its own cost.
-     - none yet
+     - The offset bench's CDS frame runs at the shortest setting with one
+       slot a read, the kernel command's characterisation leaves out the
+       pixel deck's CDS frame, and the KLU solver in the offset, settle and
+       freeze decks takes back what the CDS frames add (bench notes,
+       section 18). The coefficient shifters are not built.
+     - the CPU time in each bench's header and the whole run's, which
+       .ci/run prints
    * - 30
      - A bare latch cannot drive the bit-3 coefficient lines in time.
      - low

@@ -19,6 +19,13 @@ reset and otherwise sequenced like the pixels, and every floating node is
 frozen with the slot currents flowing, so that follower level, shutter
 injection and droop cancel without correlated double sampling.
 
+A correlated double sampling (CDS) mode, selected for each frame by the
+sequencer's cds input, converts every window twice, first on the reset
+levels frozen inside the exposure and then on the signals, and the
+converter side subtracts the two results of each slot. The difference
+cancels the static offsets of the path and the photodiodes' reset noise
+(datasheet, section 3.1).
+
 ```
  PD0..PD8 ──► pixel ×9 ──mem_i──► transconductor ×9 ──ia,ib──► multiplier ×9 ──┐
  PDR ───────► replica ──memr──────────┘ (inn of all nine)      W_i[3:0], S_i    │ SUM
@@ -57,9 +64,9 @@ capacitor, which the loop gain read at a real break no longer catches.
 | summer_linearity | at most 2 % | 0.0023 % | fast_hot at 3.0 V, extracted |
 | level_shift_delay | at most 12.5 ns | 2.05 ns | slow_cold, schematic |
 | level_shift_delay_3v6 | at most 12.5 ns | 1.97 ns | slow_cold at 3.6 V, schematic |
-| logic_failures, logic_checks | 0 failures, at least 1 check | 0 of 571 (model) and 0 of 595 (RTL alone) | RTL and model under Verilator |
+| logic_failures, logic_checks | 0 failures, at least 1 check | 0 of 1718 (model) and 0 of 1789 (RTL alone), both modes | RTL and model under Verilator |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
-| logic_setup_slack, logic_hold_slack | at least 0 | 18.05 ns (slow), 0.087 ns (fast), 5 % derate | routed |
+| logic_setup_slack, logic_hold_slack | at least 0 | 18.076 ns (slow), 0.101 ns (fast), 5 % derate | routed |
 | logic_violations | 0 | 0 routing, antenna, slew, capacitance or fanout violations | routed |
 | storage_droop (stretch) | at most 20 mV | 0.32 mV | fast_hot, schematic |
 | model_error_noisy (stretch) | at most 1.5 % | 1.58 % (lowpass, fast_hot), missed; 0.57 % at typ, 1.32 % at slow_cold | model, seed 1 |
@@ -68,6 +75,9 @@ capacitor, which the loop gain read at a real break no longer catches.
 | model_multiplier_gain (project row) | within 1 % | -0.25 % | typ, model with the extracted multiplier |
 | input_path_gain (project row) | within 1.5 % | -1.42 % (fast_hot), +1.39 % (slow_cold), +0.49 % (typ) | one input path, extracted multiplier and transconductor |
 | kernel_error_margin (project row) | at most 2 % | 1.72 % (lowpass, fast_hot) | every corner, extracted |
+| offset_cds_sigma (project row) | at most 2 mV | 0.021 mV (30 samples, Laplace, CDS mode; about 1.26 mV with the estimated noise of two reads) | typ, extracted |
+| freeze_cds_error (project row) | within 4 % | +1.14 % (slow_cold), -2.68 % (fast_hot), lit CDS frame | extracted |
+| freeze_cds_return (project row) | within 0.2 % | +0.040 % (slow_cold), +0.051 % (fast_hot) | extracted |
 | settle_overshoot (project row) | at most 10 % | 59.4 % (typ), 57.6 % (slow_cold), 58.6 % (fast_hot), **missed**, pending | extracted |
 
 R_F carries an rsil section (8.3 % of R_F) whose temperature coefficient
@@ -85,8 +95,8 @@ weight error, the summer's phase margin (74.3 deg at fast_hot), the
 transconductor's effective degeneration (94.3 to 105.5 kOhm against 88.1
 to 111.0) and the bias block's start-up (2.44 mV at slow_cold against
 3 mV). The transconductor is 82.2 x 105.4 um and the bias block 187.8 x
-98.1 um. The sequencer takes 15807 um2 of core (394 cells) after the stock
-OpenROAD flow. Four of the five planted faults are caught; the halved
+98.1 um. The sequencer takes 19737 um2 of core (478 cells) after the stock
+OpenROAD flow. Five of the six planted faults are caught; the halved
 Miller capacitor reads 62.4 deg at fast_hot and stays a listed miss, and a
 nulling resistor drawn a tenth as long (46.9 deg) is caught. The run took
 33.4 minutes of wall time and 180 CPU minutes on 8 cores. With the
