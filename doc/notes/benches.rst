@@ -693,3 +693,33 @@ offset_mv by +0.05 mV, and on the first cut 25 ns moved offset_mv by
 +0.5 mV, so the step limit is kept. The CDS sample therefore still takes
 about 9 % more CPU time than the normal one (5 % more points), and the aim
 of no growth is not met.
+
+The CDS frames add about 9 CPU minutes to each freeze run, 7 s to each
+offset sample, one fault run of the logic bench (about 2.7 CPU minutes) and
+14 s to the logic bench. The KLU solver, which the kernel deck already
+uses, takes this back in the transient decks without .noise. Each pair in
+the following table ran side by side at the same time on this machine,
+with six to eight other runs beside it, on commit e037f82 (2026-12-22), the
+first of each pair as committed there and the second with `.option klu`
+added in a scratch clone.
+
+==========================  =========  ===========  ===========  =====================================
+Run                         Corner     Sparse (s)   KLU (s)      Figures with KLU
+==========================  =========  ===========  ===========  =====================================
+offset, nominal sample      typ        82.8         67.3         cds_offset_mv -0.052 against -0.051
+freeze                      fast_hot   1014         789          lowpass_error_pct -1.3076 against
+                                                                 -1.3066, the rest unchanged
+settle                      typ        346          270          settle_ns 26.152 against 26.174 at
+                                                                 the shortest, the rest unchanged
+power                       typ        130          101          unchanged
+input_path                  typ        187          174          unchanged
+==========================  =========  ===========  ===========  =====================================
+
+The 30 offset samples all converged with KLU and read 9.479 mV and
+0.0213 mV of sigma (2322 s of CPU time five at a time beside two freeze
+runs). With KLU the settle bench read 131.76 ns at slow_cold and 168.78 ns
+at fast_hot, and the freeze bench at slow_cold +1.905 % (lowpass), +1.145 %
+(CDS error) and +0.040 % (return) in 712 s, as before to the printed digit. The offset, settle, freeze and power decks take KLU. input_path,
+where KLU saved 7 %, keeps the Sparse solver, because its operating point
+needed a node shunt at ss, -40 C, 3.6 V and was not tried with KLU at the
+corners.
