@@ -390,11 +390,11 @@ overstates their low-frequency part.
    * - offset sigma, Laplace, 30 mismatch samples at typ
      - 9.48 mV
      - 0.021 mV (mean -0.050 mV)
-     - extracted, offset bench, commit 33552b7
+     - extracted, offset bench, CI of commit b1a8911
    * - noise estimate, lowpass, typ at 125 C
-     - 0.94 mV (CI of commit beccc27)
+     - 0.94 mV
      - 1.28 mV
-     - extracted, noise bench, commit e50943c
+     - extracted, noise bench, CI of commit b1a8911
    * - noise estimate, Laplace, typ at 27 C
      - not run
      - 1.26 mV
@@ -412,7 +412,7 @@ the freeze bench also runs a lit CDS frame at the shortest t_int with
 n_slots 7. Four pixels are full white, one is at half swing, three are
 dark and one is exposed to 1.6 times full swing, and each read runs the
 four test kernels twice. Its figures are given in the following table
-(`signoff sim signoff/conv.toml freeze`, commit 06ded51, 2026-12-21), each
+(freeze bench in the CI of commit b1a8911, 2026-12-22, extracted), each
 the largest over the eight slots.
 
 .. list-table::
@@ -499,7 +499,7 @@ one extracted transconductor.
 ----------
 
 The figures below come from the local run of `.ci/run` on a clean clone of
-commit beccc27 (2026-12-21), with the multiplier, the summer, the
+commit b1a8911 (2026-12-22), with the multiplier, the summer, the
 transconductor and the bias block extracted and the other blocks as
 schematics, unless a table says otherwise. In that run
 signoff/multiplier.toml, signoff/transconductor.toml and
@@ -555,7 +555,7 @@ worst figure over the corners that the row names.
      - schematic
    * - output offset sigma, Laplace, 30 samples
      - 12 mV
-     - 9.45 mV
+     - 9.48 mV
      - typ
      - extracted
    * - output noise, lowpass (estimate)
@@ -595,7 +595,8 @@ worst figure over the corners that the row names.
      - schematic
    * - logic bench failures
      - 0
-     - 0 of 571 checks around the model, 0 of 595 on the RTL alone
+     - 0 of 1718 checks around the model, 0 of 1789 on the RTL alone,
+       both modes
      - none
      - RTL and model
    * - unknown outputs after reset
@@ -605,12 +606,12 @@ worst figure over the corners that the row names.
      - RTL in Icarus
    * - sequencer setup slack, 5 % derate
      - at least 0
-     - 18.05 ns
+     - 18.076 ns
      - slow library
      - routed
    * - sequencer hold slack, 5 % derate
      - at least 0
-     - 0.087 ns
+     - 0.101 ns
      - fast library
      - routed
    * - sequencer routing, antenna, slew, capacitance and fanout
@@ -770,7 +771,8 @@ model with the parameters of the same corner.
      - 0.98
 
 The three corners' rows come from the local run of `.ci/run` on a clean
-clone of commit beccc27 (2026-12-21), with all four drawn blocks extracted.
+clone of commit b1a8911 (2026-12-22), with all four drawn blocks extracted,
+and are those of the run of commit beccc27 to the printed digit.
 The model's agreement, the largest difference of its kernel RMS error
 from the transistors' over the four kernels, is 0.12 % at typ, 0.07 % at
 slow_cold and 0.18 % at fast_hot (Roberts), against the specification's
@@ -1069,10 +1071,10 @@ The drawn blocks are given in the following table, from the same CI run.
      - every line within 3 mV of its level 1.5 us after a supply ramp:
        0.66 mV typ, 2.44 mV slow_cold, 0.74 mV fast_hot
    * - sequencer
-     - 162.4 x 162.4 um die, 15807 um2 core
-     - 6399 um2 of 394 cells (59 flip-flops)
-     - 40 MHz with a 5 % derate: setup slack 18.05 ns (slow), hold slack
-       0.087 ns (fast)
+     - 176.6 x 176.6 um die, 19737 um2 core
+     - 8174 um2 of 478 cells (71 flip-flops)
+     - 40 MHz with a 5 % derate: setup slack 18.076 ns (slow), hold slack
+       0.101 ns (fast)
      - no routing or antenna violation
 
 The weight error is the largest deviation of the change in SUM current from
@@ -1511,11 +1513,14 @@ with the pixels tracking, plus the sampled kTC of the photodiode reset and
 the storage capacitor of the pixels and the replica, referred to the output
 with the lowpass weights. It counts the pixels' own noise twice.
 
-The whole CI run of commit beccc27 took 180.0 CPU minutes (10802 s of user
-and system time) and 33.4 minutes on 8 cores, with the four drawn blocks
-extracted, and that of commit d6d9411 170.2 CPU minutes and 33.7 minutes
-while two kernel commands shared the machine. The kernel command took 23.8
-to 24.5 minutes a corner in the first run. At typ it took 1365 s of CPU
+The whole CI run of commit b1a8911, with the CDS mode, took 179.8 CPU
+minutes (10791 s of user and system time) and 38.2 minutes on 8 cores,
+against 180.0 CPU minutes and 33.4 minutes for commit beccc27 before it.
+The KLU solver in the offset, settle, freeze and power decks took back the
+CPU time of the CDS frames, and the freeze bench's lit CDS frame, which
+starts late in the run, lengthened its tail (bench notes, sections 16 and
+18). The kernel command took 22.5 to 23.0 minutes a corner in that run,
+and 23.8 to 24.5 in that of commit beccc27. At typ it took 1365 s of CPU
 time with the transconductor and the bias block extracted against 1367 s
 with their schematics, run side by side (bench notes, section 17). The
 CPU time is at the 180 minutes of the plan's budget, and the wall time

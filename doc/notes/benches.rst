@@ -485,6 +485,15 @@ and an empty log with exit 0, an OPEN, an ERROR with exit 2 and a PASS with
 exit 1, which exited 0 only for the pass and the OPEN. .ci/run itself was
 not run, so the whole run's time with KLU is not measured.
 
+With the CDS frames the channel's run no longer ends on its kernel
+commands. In the local .ci/run of commit b1a8911 the kernel commands took
+22.5 to 23.0 minutes, but the freeze bench, whose rows come late in the
+configuration's order, started its two 12-minute runs 18 and 19 minutes in
+and ended the spec check at 31.3 minutes, while the lanes of the short
+configurations stood idle after about 6 minutes. .ci/run now gives the
+channel seven cores and runs the four short configurations one after
+another on the eighth.
+
 17. Drawn transconductor and bias block
 ---------------------------------------
 

@@ -42,8 +42,8 @@ figure over the corners that the row names, and its source: the channel
 with the four drawn blocks (multiplier, summer, transconductor and bias
 block) extracted and the other blocks as schematics, a schematic bench, the
 real-number model, the sequencer RTL, or the routed sequencer. Every figure
-comes from the local run of `.ci/run` on a clean clone of commit beccc27
-(2026-12-21), which exited 0 with signoff/multiplier.toml,
+comes from the local run of `.ci/run` on a clean clone of commit b1a8911
+(2026-12-22), which exited 0 with signoff/multiplier.toml,
 signoff/transconductor.toml and signoff/bias.toml in SIGNOFF PASS and
 signoff/conv.toml and signoff/summer.toml in SIGNOFF OPEN, the open items
 being those of signoff/pending: the overshoot row and the halved Miller
@@ -56,7 +56,7 @@ capacitor, which the loop gain read at a real break no longer catches.
 | settling | at most 200 ns | 168.8 ns | fast_hot (typ 128.1, slow_cold 131.8), extracted |
 | storage_swing | at least 0.5 V | 1.33 V | slow_cold, schematic |
 | storage_linearity | at most 2 % | 0.10 % | slow_cold, schematic |
-| offset_sigma | at most 12 mV | 9.45 mV (30 samples, Laplace) | typ, extracted |
+| offset_sigma | at most 12 mV | 9.48 mV (30 samples, Laplace) | typ, extracted |
 | noise | at most 2 mV | 0.96 mV (estimate, .noise plus kTC) | slow_cold at 125 C, extracted |
 | power | at most 4 mW | 2.14 mW; 1.14 mW while integrating | typ, extracted |
 | model_agreement | at most 0.5 % | 0.18 % at fast_hot (typ 0.12 %, slow_cold 0.07 %) | every corner, model against extracted |
@@ -75,7 +75,7 @@ capacitor, which the loop gain read at a real break no longer catches.
 | model_multiplier_gain (project row) | within 1 % | -0.25 % | typ, model with the extracted multiplier |
 | input_path_gain (project row) | within 1.5 % | -1.42 % (fast_hot), +1.39 % (slow_cold), +0.49 % (typ) | one input path, extracted multiplier and transconductor |
 | kernel_error_margin (project row) | at most 2 % | 1.72 % (lowpass, fast_hot) | every corner, extracted |
-| offset_cds_sigma (project row) | at most 2 mV | 0.021 mV (30 samples, Laplace, CDS mode; about 1.26 mV with the estimated noise of two reads) | typ, extracted |
+| offset_cds_sigma (project row) | at most 2 mV | 0.021 mV (30 samples, Laplace, CDS mode; about 1.26 mV with the noise of two reads, an estimate from a noise deck run by hand, datasheet section 3.1) | typ, extracted |
 | freeze_cds_error (project row) | within 4 % | +1.14 % (slow_cold), -2.68 % (fast_hot), lit CDS frame | extracted |
 | freeze_cds_return (project row) | within 0.2 % | +0.040 % (slow_cold), +0.051 % (fast_hot) | extracted |
 | settle_overshoot (project row) | at most 10 % | 59.4 % (typ), 57.6 % (slow_cold), 58.6 % (fast_hot), **missed**, pending | extracted |
@@ -99,11 +99,13 @@ to 111.0) and the bias block's start-up (2.44 mV at slow_cold against
 OpenROAD flow. Five of the six planted faults are caught; the halved
 Miller capacitor reads 62.4 deg at fast_hot and stays a listed miss, and a
 nulling resistor drawn a tenth as long (46.9 deg) is caught. The run took
-33.4 minutes of wall time and 180 CPU minutes on 8 cores. With the
-transconductor and the bias block extracted, the kernel command took 1365 s
-of CPU time at typ against 1367 s with their schematics, run side by side,
-because the merged extractions now leave out wiring capacitors under
-0.1 fF (bench notes, section 17).
+38.2 minutes of wall time and 179.8 CPU minutes on 8 cores, against 33.4
+and 180.0 for commit beccc27 before the CDS mode. The KLU solver in the
+offset, settle, freeze and power decks took back the CPU time that the CDS
+frames add, and the kernel command, 22.5 to 23.0 minutes a corner, does
+not run them. The freeze bench's lit CDS frame lengthened the run's tail,
+so .ci/run now gives the channel seven cores (bench notes, sections 16
+and 18).
 
 The four kernel errors at each corner and at two crossings, on the
 transistors and on the model, the power in each phase of the frame and the
@@ -142,9 +144,9 @@ the specification. `make signoff` runs it in full. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. The kit is taken from `$PDK_ROOT`
 (ihp-sg13g2). CI runs `.ci/run`, which installs what it uses, runs
-`make test`, runs `signoff run` on the channel's configuration with six
-cores and on the four drawn blocks' configurations beside it, in two lanes
-of one core, prints `signoff/pending`, and ends with the wall and CPU time of the
+`make test`, runs `signoff run` on the channel's configuration with seven
+cores and on the four drawn blocks' configurations beside it, one after
+another on the eighth, prints `signoff/pending`, and ends with the wall and CPU time of the
 run.
 
 ## Layout of the repository
