@@ -490,9 +490,14 @@ commands. In the local .ci/run of commit b1a8911 the kernel commands took
 22.5 to 23.0 minutes, but the freeze bench, whose rows come late in the
 configuration's order, started its two 12-minute runs 18 and 19 minutes in
 and ended the spec check at 31.3 minutes, while the lanes of the short
-configurations stood idle after about 6 minutes. .ci/run now gives the
-channel seven cores and runs the four short configurations one after
-another on the eighth.
+configurations stood idle after about 6 minutes. A run of commit e89a66e
+gave the channel seven cores and ran the four short configurations one
+after another on the eighth. It took 36.1 minutes of wall time but 198.4
+CPU minutes against 179.8, because eight simulations at once slow each
+other: the kernel commands took 24.9 to 25.7 minutes a corner against 22.5
+to 23.0. .ci/run therefore keeps six cores for the channel and two lanes
+for the short configurations, which keeps the kernel command, the critical
+path, as it was.
 
 17. Drawn transconductor and bias block
 ---------------------------------------

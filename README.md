@@ -103,9 +103,10 @@ nulling resistor drawn a tenth as long (46.9 deg) is caught. The run took
 and 180.0 for commit beccc27 before the CDS mode. The KLU solver in the
 offset, settle, freeze and power decks took back the CPU time that the CDS
 frames add, and the kernel command, 22.5 to 23.0 minutes a corner, does
-not run them. The freeze bench's lit CDS frame lengthened the run's tail,
-so .ci/run now gives the channel seven cores (bench notes, sections 16
-and 18).
+not run them. The freeze bench's lit CDS frame lengthened the run's tail.
+Seven cores for the channel took the run to 36.1 minutes but to 198.4 CPU
+minutes, with slower kernel commands, so the channel keeps six (bench
+notes, sections 16 and 18).
 
 The four kernel errors at each corner and at two crossings, on the
 transistors and on the model, the power in each phase of the frame and the
@@ -144,9 +145,9 @@ the specification. `make signoff` runs it in full. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. The kit is taken from `$PDK_ROOT`
 (ihp-sg13g2). CI runs `.ci/run`, which installs what it uses, runs
-`make test`, runs `signoff run` on the channel's configuration with seven
-cores and on the four drawn blocks' configurations beside it, one after
-another on the eighth, prints `signoff/pending`, and ends with the wall and CPU time of the
+`make test`, runs `signoff run` on the channel's configuration with six
+cores and on the four drawn blocks' configurations beside it, in two lanes
+of one core, prints `signoff/pending`, and ends with the wall and CPU time of the
 run.
 
 ## Layout of the repository
