@@ -341,7 +341,7 @@ tools/cds_diagram.py doc/cds_frame.png`, RTL of commit 2e58482,
 
 The converter side keeps the n_slots + 1 results that it samples while
 reset_read is high and subtracts each from the result of the same slot in
-the signal read. The CDS result of slot k is
+the signal read. The CDS result of slot k is::
 
     D_k = V_held,signal,k - V_held,reset,k = (1/8) * sum_i w_i * x_i
 
@@ -1518,10 +1518,11 @@ minutes (10791 s of user and system time) and 38.2 minutes on 8 cores,
 against 180.0 CPU minutes and 33.4 minutes for commit beccc27 before it.
 The KLU solver in the offset, settle, freeze and power decks took back the
 CPU time of the CDS frames, and the freeze bench's lit CDS frame, which
-starts late in the run, lengthened its tail. With seven cores for the
-channel in place of six, the run of commit e89a66e took 36.1 minutes but
-198.4 CPU minutes, and .ci/run keeps six (bench notes, sections 16 and
-18). The kernel command took 22.5 to 23.0 minutes a corner in the run of
+starts late in the run, lengthened its tail. A run with seven cores for
+the channel (commit e89a66e) took 36.1 minutes and 198.4 CPU minutes, and
+a second run of the code of commit b1a8911 with six (commit 3e254af) 41.6
+minutes and 196.7 CPU minutes, so two runs of the same code differ by more
+than the setting changes (bench notes, sections 16 and 18). The kernel command took 22.5 to 23.0 minutes a corner in the run of
 commit b1a8911, and 23.8 to 24.5 in that of commit beccc27. At typ it took 1365 s of CPU
 time with the transconductor and the bias block extracted against 1367 s
 with their schematics, run side by side (bench notes, section 17). The

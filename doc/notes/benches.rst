@@ -490,14 +490,25 @@ commands. In the local .ci/run of commit b1a8911 the kernel commands took
 22.5 to 23.0 minutes, but the freeze bench, whose rows come late in the
 configuration's order, started its two 12-minute runs 18 and 19 minutes in
 and ended the spec check at 31.3 minutes, while the lanes of the short
-configurations stood idle after about 6 minutes. A run of commit e89a66e
-gave the channel seven cores and ran the four short configurations one
-after another on the eighth. It took 36.1 minutes of wall time but 198.4
-CPU minutes against 179.8, because eight simulations at once slow each
-other: the kernel commands took 24.9 to 25.7 minutes a corner against 22.5
-to 23.0. .ci/run therefore keeps six cores for the channel and two lanes
-for the short configurations, which keeps the kernel command, the critical
-path, as it was.
+configurations stood idle after about 6 minutes. The following table
+gives three local runs of .ci/run on clean clones, all of which exited 0
+with the same figures. Commits b1a8911 and 3e254af run the same code and
+the same .ci/run, and commit e89a66e differs only in giving the channel
+seven cores and running the four short configurations one after another on
+the eighth.
+
+=======  =====================  =========  =========  ===========================  ==============
+Commit   Cores of the channel   Wall       CPU        Kernel commands              Freeze starts
+=======  =====================  =========  =========  ===========================  ==============
+b1a8911  6, shorts in 2 lanes   38.2 min   179.8 min  22.5 to 23.0 min a corner    18 to 19 min
+e89a66e  7, shorts in 1 lane    36.1 min   198.4 min  24.9 to 25.7 min a corner    16 min
+3e254af  6, shorts in 2 lanes   41.6 min   196.7 min  24.2 to 25.4 min a corner    20 to 22 min
+=======  =====================  =========  =========  ===========================  ==============
+
+The two runs of the same code differ by 3.4 minutes of wall time and 17
+CPU minutes, which is more than the difference between six and seven
+cores, so the three runs do not show which is better. .ci/run keeps six
+cores for the channel, the setting of the last run.
 
 17. Drawn transconductor and bias block
 ---------------------------------------

@@ -104,9 +104,10 @@ and 180.0 for commit beccc27 before the CDS mode. The KLU solver in the
 offset, settle, freeze and power decks took back the CPU time that the CDS
 frames add, and the kernel command, 22.5 to 23.0 minutes a corner, does
 not run them. The freeze bench's lit CDS frame lengthened the run's tail.
-Seven cores for the channel took the run to 36.1 minutes but to 198.4 CPU
-minutes, with slower kernel commands, so the channel keeps six (bench
-notes, sections 16 and 18).
+Two later runs took 36.1 minutes and 198.4 CPU minutes with seven cores
+for the channel, and 41.6 and 196.7 with six, so the runs vary by more
+than the setting changes, and .ci/run keeps six (bench notes, sections 16
+and 18).
 
 The four kernel errors at each corner and at two crossings, on the
 transistors and on the model, the power in each phase of the frame and the
