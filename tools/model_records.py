@@ -213,10 +213,10 @@ def run_frames(params, frames, seed=1, noisy=False):
     return measured
 
 
-def kernel_windows(params, found, seed=1, noisy=False):
+def kernel_windows(params, found, seed=1, noisy=False, runner=None):
     """Per kernel, each window's output, exact value and error in volts."""
     frames = [{"exposure": exposure, "weights": [list(KERNELS[name]) for name in ORDER]} for _, exposure in found]
-    measured = run_frames(params, frames, seed, noisy)
+    measured = (runner or run_frames)(params, frames, seed, noisy)
     result = {name: [] for name in ORDER}
     for (window, _), entry in zip(found, measured):
         for slot, name in enumerate(ORDER):
@@ -527,15 +527,7 @@ def run_cds_frames(params, frames, seed=CDS_SEED, noisy=True):
 
 def cds_kernel_windows(params, found, seed=CDS_SEED, noisy=True):
     """Per kernel, each window's CDS result, exact value and error in volts."""
-    frames = [{"exposure": exposure, "weights": [list(KERNELS[name]) for name in ORDER]} for _, exposure in found]
-    measured = run_cds_frames(params, frames, seed, noisy)
-    result = {name: [] for name in ORDER}
-    for (window, _), entry in zip(found, measured):
-        for slot, name in enumerate(ORDER):
-            exact = ideal_output(KERNELS[name], entry["signals"])
-            output = entry["outputs"][slot]
-            result[name].append({"window": window, "output": output, "exact": exact, "error": output - exact})
-    return result
+    return kernel_windows(params, found, seed, noisy, runner=run_cds_frames)
 
 
 def cds_task(task):
