@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * bias.sp  bias lines after a supply ramp
 * ----------------------------------------------------------------------------
-* CPU time: typ 27 s, slow_cold 29 s with the extraction (signoff sim of the
-* extracted block, 2026-12-21)
+* CPU time: about 1 min a corner with KLU and the extraction, three corners
+* side by side (signoff sim of the extracted block, 2026-12-22)
 
 .include $ROOT/ip/transconductor.spice
 .include $ROOT/ip/multiplier.spice
@@ -11,8 +11,10 @@
 * The supply ramps over 100 ns as in the kernel deck, whose sequencer starts
 * its first frame 1.5 us into the run. Every bias line must be settled then.
 .param ramp = 100n
+* The reference current comes from a source on VDDA, so it rises with the
+* supply rather than starting the diode before VDDA is up.
 vvdda  vdda 0 pwl(0 0 {ramp} {vdd})
-ibias  vdda ibias 10u
+ibias  vdda ibias pwl(0 0 {ramp} 10u)
 rbias  vdda ibias 20meg
 
 * ---- device under test -----------------------------------------------------
@@ -27,7 +29,17 @@ rcol   col_drive col_en 1k
 rcoln  vdda col_en_n 1k
 vmem   mem_drive 0 pwl(0 0 {ramp} {vdd - 1.2})
 rmem   mem_drive mem 1k
-xgm    mem mem col_en col_en_n ia ib vbt vdda 0 transconductor m=9
+* Nine instances, not m=9, because m on a subcircuit multiplies its
+* transistors but not the cap_cmim inside it.
+xgm1   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
+xgm2   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
+xgm3   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
+xgm4   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
+xgm5   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
+xgm6   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
+xgm7   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
+xgm8   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
+xgm9   mem mem col_en col_en_n ia ib vbt vdda 0 transconductor
 
 * ---- vbn, vcasn, vcasp and vpark, nine multipliers --------------------------
 * Weights at zero, so every copy gate is parked on vpark, with SUM held at
@@ -36,7 +48,17 @@ vwgt   wgt_drive 0 0
 rwgt   wgt_drive wgt 1k
 vsum   sum_drive 0 pwl(0 0 {ramp} 1.2)
 rsum   sum_drive sum 1k
-xmul   ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier m=9
+* Nine instances, so that each multiplier's decoupling on vpark and vcasn
+* counts.
+xmul1  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul2  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul3  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul4  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul5  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul6  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul7  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul8  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
+xmul9  ia ib wgt wgt wgt wgt wgt sum vbn vcasn vcasp vpark vdda 0 multiplier
 
 * ---- vbn, pixel and replica sinks -----------------------------------------
 * Nine pixel units and the replica's nine, saturated as in a reset
@@ -48,24 +70,36 @@ xstail 0 vbp vdda vdda sg13_hv_pmos w=40u  l=2u ng=4
 xssrc  0 vbp vdda vdda sg13_hv_pmos w=120u l=2u ng=12
 
 * ---- measurement -------------------------------------------------------------
+* The Sparse solver takes minutes a microsecond on the nine identical
+* multipliers, and KLU gives the same waveforms to six digits.
+.option klu
+
 .control
 save vbn vbp vbt vcasn vcasp vpark
 tran 2n 12u
 
-* settled level over the last microsecond, error at the first frame
+* settled level, error at the first frame, time to stay within 3 mV
 let start_error_mv = 0
+let start_time_us = 0
 foreach line vbn vbp vbt vcasn vcasp vpark
   meas tran level_$line avg v($line) from=11u to=12u
   meas tran start_$line find v($line) at=1.5u
   let {$line}_v = level_$line
   let {$line}_error_mv = 1000*abs(start_$line - level_$line)
+  let deviation_$line = abs(v($line) - level_$line)
+  meas tran within_$line when deviation_$line=3m cross=last
+  let {$line}_settle_us = 1e6*within_$line
   let error_mv = {$line}_error_mv
   if error_mv > start_error_mv
     let start_error_mv = error_mv
   end
-  print {$line}_v {$line}_error_mv
+  let settle_us = {$line}_settle_us
+  if settle_us > start_time_us
+    let start_time_us = settle_us
+  end
+  print {$line}_v {$line}_error_mv {$line}_settle_us
 end
-print start_error_mv
+print start_error_mv start_time_us
 .endc
 
 .end
