@@ -502,14 +502,14 @@ The figures below come from the local run of `.ci/run` on a clean clone of
 commit b1a8911 (2026-12-22), with the multiplier, the summer, the
 transconductor and the bias block extracted and the other blocks as
 schematics, unless a table says otherwise. In that run
-signoff/multiplier.toml, signoff/transconductor.toml and
-signoff/bias.toml ended in SIGNOFF PASS, and signoff/conv.toml and
-signoff/summer.toml in SIGNOFF OPEN. The open items are those of
-signoff/pending: the overshoot row, which no design has met yet, and the
-halved Miller capacitor, which the loop gain read at a real break no
-longer catches. Every row of the specification is met. No release
-run was made with this design. The
-sources are named in the tables: extracted (the channel with the four drawn
+signoff/multiplier.toml and signoff/transconductor.toml ended in SIGNOFF
+PASS, and signoff/conv.toml and signoff/summer.toml in SIGNOFF OPEN. Their
+open items are those of signoff/pending: the overshoot row, which no design
+has met yet, and the halved Miller capacitor, which the loop gain read at a
+real break no longer catches. signoff/bias.toml ends in SIGNOFF OPEN on the
+bias block's start-up row, whose figures come from the run that section
+5.4 names. Every row of the specification is met. No release run was made
+with this design. The sources are named in the tables: extracted (the channel with the four drawn
 blocks extracted), schematic, model (the real-number model with parameters
 from block simulations at the same corner), RTL, or routed (the sequencer
 after the stock flow).
@@ -831,11 +831,40 @@ with every line on at once, which the sequencer never does.
 5.4 Start-up
 ~~~~~~~~~~~~
 
-From a supply ramp every bias line is within 2.5 mV of its level 1.5 us
-later at every corner, with the channel's loads on each line (bias_start_error
-in signoff/bias.toml), and the supply current rises for more than 2 us, so the benches hold the pixels at reset for 1.5 us
-and the power bench measures from 3 us. Between frames the pixels stay at
-reset with the shutter open and the sinks on.
+After a 100 ns supply ramp, with IBIAS rising with VDDA, the bias lines are
+not within 3 mV of their levels 1.5 us later. The parking line, which
+carries the nine multipliers' decoupling, is still 418 mV off at slow_cold
+and needs 2.38 us from the start of the ramp to come within 3 mV
+(bias_start_error, failing, listed in signoff/pending). No row of the
+specification sets a start-up time. The following table gives the worst
+line at each corner from the bias testbench, with the extracted bias block
+and nine instances of each of its loads (`signoff sim signoff/bias.toml
+bias` at commit efed0f2, 2026-12-22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst line
+     - Off its level 1.5 us into the run
+     - Every line within 3 mV from
+   * - typ
+     - vpark
+     - 202.5 mV
+     - 2.12 us
+   * - slow_cold
+     - vpark
+     - 418.3 mV
+     - 2.38 us
+   * - fast_hot
+     - vpark
+     - 43.3 mV
+     - 1.90 us
+
+The supply current rises for more than 2 us, so the channel testbenches
+hold the pixels at reset for 1.5 us and the power bench measures from 3 us.
+Between frames the pixels stay at reset with the shutter open and the sinks
+on.
 
 .. image:: settle_fast_hot.png
 
@@ -1021,13 +1050,17 @@ against the storage nodes themselves.
 The multiplier of one input, the summer, the transconductor and the bias
 block are drawn by short Magic Tcl scripts (layout/BLOCK.tcl), built by
 `make layout` and checked by their own configurations
-(signoff/BLOCK.toml), which pass DRC, LVS, the lef check and one row each
-at the three corners. Every channel testbench simulates their extracted
+(signoff/BLOCK.toml), which pass DRC, LVS and the lef check. Each block
+has one row of its own at the three corners. The rows of the multiplier,
+the summer and the transconductor hold, and the bias block's start-up row
+fails (section 5.4). Every channel testbench simulates their extracted
 netlists (capacitance only) with parallel fingers merged back into devices
 and wiring capacitors under 0.1 fF left out, nine instances of one
 extracted multiplier and of one extracted transconductor. The sequencer is
 placed and routed by the kit's stock OpenROAD flow (flow/sequencer_flow.sh).
-The drawn blocks are given in the following table, from the same CI run.
+The drawn blocks are given in the following table, from the same CI run
+but for the bias block's start-up figures, which come from the run of
+section 5.4.
 
 .. list-table::
    :header-rows: 1
@@ -1068,8 +1101,9 @@ The drawn blocks are given in the following table, from the same CI run.
      - each mirror's units in one row with dummies at the ends; every
        resistor one straight rppd segment; decoupling capacitors beside
        their lines
-     - every line within 3 mV of its level 1.5 us after a supply ramp:
-       0.66 mV typ, 2.44 mV slow_cold, 0.74 mV fast_hot
+     - every line within 3 mV of its level 1.5 us into a run that starts
+       with a supply ramp, failing: 202.5 mV typ, 418.3 mV slow_cold, 43.3 mV fast_hot
+       (section 5.4)
    * - sequencer
      - 176.6 x 176.6 um die, 19737 um2 core
      - 8174 um2 of 478 cells (71 flip-flops)

@@ -430,3 +430,10 @@ were drawn, extracted and given their LEF abstracts.
      - The offset bench takes 100 TOhm, the noise bench and the
        characterisation 1000 TOhm (model notes, section 10).
      - offset_sigma and model_agreement
+   * - 38
+     - The bias testbench loaded its lines with m = 9 blocks, whose
+       cap_cmim ngspice does not multiply, and started IBIAS before VDDA.
+     - medium
+     - Nine instances of each and IBIAS rising with VDDA. The row fails,
+       listed in signoff/pending.
+     - bias_start_error

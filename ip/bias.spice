@@ -18,8 +18,7 @@ xcvbp   vdda   vbp    cap_cmim w=26u l=26u
 
 * ---- vbt, 20 uA into two tails' worth of diode ----------------------------
 * The nine held copies in the transconductors hang 27 pF on the line between
-* slots. Five times the old current gives a 0.25 us time constant, so the
-* line and the copies settle within the 1.5 us that follow a supply ramp.
+* slots. Five times the old current gives a 0.25 us time constant.
 xsnkt   vbt    vbn    vss    vss   sg13_hv_nmos w=20u  l=2u  ng=10
 xdiot   vbt    vbt    vdda   vdda  sg13_hv_pmos w=80u  l=4u  ng=8
 xcvbt   vdda   vbt    cap_cmim w=36u l=36u
@@ -40,8 +39,7 @@ xcvcp   vdda   vcasp  cap_cmim w=26u l=26u
 * Sets 0.45 V under the copy cascodes, which keeps the copies 0.2 V clear of
 * saturation at fast and hot, where the rppd is 10 % low. The replica
 * cascode sits on the resistor, so its body effect matches the copies'.
-* 16 uA, so that the 5 pF of cascode decoupling in the nine multipliers is
-* within 3 mV of its level 1.5 us after a supply ramp at every corner. The
+* 16 uA charges the 5 pF of cascode decoupling in the nine multipliers. The
 * resistor is 0.1 um short of a half of the 8 uA leg's for its contacts.
 xsrcn   vcasn  vbp    vdda   vdda  sg13_hv_pmos w=16u  l=2u  ng=2
 xdiocn  vcasn  vcasn  ncas   vss   sg13_hv_nmos w=12u  l=0.5u  ng=8

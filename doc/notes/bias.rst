@@ -187,43 +187,46 @@ figure, as in the summer.
 6.3 Start-up testbench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The bias testbench ramps VDDA over 100 ns with the 10 uA reference through
-20 MOhm and loads every line as the channel does between slots: nine
-transconductors (m = 9) with column enable low, so that each hold switch
-connects its 3 pF copy and the gated tails to vbt and the keep-alive
-currents flow, nine multipliers (m = 9) at weight zero with SUM held at
-1.2 V through 1 kOhm, the pixel and replica sinks on vbn, and the summer's
-tail and output source on vbp. It prints each line's level, taken as the
-mean over 11 to 12 us, its deviation from that level at 1.5 us, and the
-largest deviation as start_error_mv. The row bias_start_error holds it to
-3 mV at every corner. 3 mV on vbt moves every 10 uA tail by about 2 %
-(2 dV/Vov with Vov near 0.3 V) and the kernel gain by about 0.2 % through
-the 2/gm share of R_eff (about 10 %), which is the settling residue at the
-sampling instant that the kernel error budget of Architecture of the 3x3
-convolution channel, section 4, allows. The cascode and parking lines are
-held to the same figure, although the copies and their diodes share them.
+The bias testbench ramps VDDA over 100 ns, with the 10 uA reference
+rising with it from a source on VDDA (20 MOhm in parallel), and loads every
+line as the channel does between slots: nine transconductor instances with
+column enable low, so that each hold switch connects its 3 pF copy and the
+gated tails to vbt and the keep-alive currents flow, nine multiplier
+instances at weight zero with SUM held at 1.2 V through 1 kOhm, the pixel
+and replica sinks on vbn, and the summer's tail and output source on vbp.
+It prints each line's level, taken as the mean over 11 to 12 us, its
+deviation from that level at 1.5 us, the time from which it stays within
+3 mV, and the largest deviation as start_error_mv. The row
+bias_start_error holds it to 3 mV at every corner. 3 mV on vbt moves every
+10 uA tail by about 2 % (2 dV/Vov with Vov near 0.3 V) and the kernel gain
+by about 0.2 % through the 2/gm share of R_eff (about 10 %), which is the
+settling residue at the sampling instant that the kernel error budget of
+Architecture of the 3x3 convolution channel, section 4, allows. The
+cascode and parking lines are held to the same figure, although the copies
+and their diodes share them.
 
-The following table gives the deviation of each line at 1.5 us, on the
-extraction from the sign-off run of section 6.2 and on the schematic from
-`signoff sim signoff/bias.toml bias --schematic` at the same commit.
+The following table gives the deviation of each line at 1.5 us on the
+extracted bias block, from `signoff sim signoff/bias.toml bias` at commit
+efed0f2 of 2026-12-22. The last column is the time into the run from which
+every line stays within 3 mV. The row fails at every corner and is listed
+in signoff/pending.
 
-===========  =====  =====  =====  =====  =====  =====  ===========
-Corner       vbn    vbp    vbt    vcasn  vcasp  vpark  Netlist
-             (mV)   (mV)   (mV)   (mV)   (mV)   (mV)
-===========  =====  =====  =====  =====  =====  =====  ===========
-typ          0.009  0.120  0.116  0.660  0.542  0.220  extracted
-typ          0.006  0.112  0.123  0.610  0.522  0.340  schematic
-slow_cold    0.034  0.236  0.200  2.439  1.543  0.719  extracted
-slow_cold    0.028  0.219  0.207  2.364  1.521  1.064  schematic
-fast_hot     0.007  0.103  0.123  0.657  0.739  0.355  extracted
-fast_hot     0.005  0.099  0.132  0.616  0.767  0.286  schematic
-===========  =====  =====  =====  =====  =====  =====  ===========
+===========  =====  =====  =====  =====  =====  =====  ==========
+Corner       vbn    vbp    vbt    vcasn  vcasp  vpark  Within
+             (mV)   (mV)   (mV)   (mV)   (mV)   (mV)   3 mV (us)
+===========  =====  =====  =====  =====  =====  =====  ==========
+typ          3.2    9.8    9.8    64.0   53.6   202.5  2.12
+slow_cold    9.3    18.3   10.7   241.1  149.5  418.3  2.38
+fast_hot     1.1    4.3    9.5    11.4   17.0   43.3   1.90
+===========  =====  =====  =====  =====  =====  =====  ==========
 
-The settled levels are the same on both netlists within 0.02 mV at typ
-(vbn 0.792 V, vbp 2.265 V, vbt 2.373 V, vcasn 1.276 V, vcasp 2.016 V and
-vpark 0.730 V). vcasn at slow_cold is the worst case. It overshoots its
-level by about 35 mV near 1 us after the ramp and is still 2.4 mV high at
-1.5 us, so the row holds with 0.56 mV to spare.
+The settled levels at typ are vbn 0.792 V, vbp 2.265 V, vbt 2.373 V,
+vcasn 1.276 V, vcasp 2.016 V and vpark 0.730 V. The parking line is the
+slowest at every corner but fast_hot, where vbt comes within 3 mV last
+(1.90 us against 1.86 us). It carries the parked copy gates and the
+0.5 pF decoupler of each of the nine multipliers besides its own 1 pF,
+and only its 10.4/2 um vbp copy, about 10 uA, charges them. No row of the
+specification sets a start-up time.
 
 6.4 Channel testbenches
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -43,11 +43,11 @@ with the four drawn blocks (multiplier, summer, transconductor and bias
 block) extracted and the other blocks as schematics, a schematic bench, the
 real-number model, the sequencer RTL, or the routed sequencer. Every figure
 comes from the local run of `.ci/run` on a clean clone of commit b1a8911
-(2026-12-22), which exited 0 with signoff/multiplier.toml,
-signoff/transconductor.toml and signoff/bias.toml in SIGNOFF PASS and
-signoff/conv.toml and signoff/summer.toml in SIGNOFF OPEN, the open items
-being those of signoff/pending: the overshoot row and the halved Miller
-capacitor, which the loop gain read at a real break no longer catches.
+(2026-12-22), which exited 0 with signoff/multiplier.toml and
+signoff/transconductor.toml in SIGNOFF PASS and signoff/conv.toml and
+signoff/summer.toml in SIGNOFF OPEN, the open items being those of
+signoff/pending: the overshoot row and the halved Miller capacitor, which
+the loop gain read at a real break no longer catches.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -89,12 +89,17 @@ reaches +1.95 % and -1.79 % (doc/crossings.rst), because the rppd and rsil
 corners still spread it. The kernel error is 1.43 % at ff, 125 C, 3.0 V and
 1.04 % at ss, -40 C, 3.6 V.
 
-The four drawn blocks pass DRC, LVS, signoff's lef check on the LEF
-abstracts that `make lef` writes, and their own rows: the multiplier's
-weight error, the summer's phase margin (74.3 deg at fast_hot), the
-transconductor's effective degeneration (94.3 to 105.5 kOhm against 88.1
-to 111.0) and the bias block's start-up (2.44 mV at slow_cold against
-3 mV). The transconductor is 82.2 x 105.4 um and the bias block 187.8 x
+The four drawn blocks pass DRC, LVS and signoff's lef check on the LEF
+abstracts that `make lef` writes. The multiplier, the summer and the
+transconductor meet their own rows: the multiplier's weight error, the
+summer's phase margin (74.3 deg at fast_hot) and the transconductor's
+effective degeneration (94.3 to 105.5 kOhm against 88.1 to 111.0). The
+bias block's own row, its start-up, fails at every corner, so
+signoff/bias.toml ends in SIGNOFF OPEN: 1.5 us into a run that starts with
+a supply ramp, the parking line is 418 mV off its level at slow_cold
+against 3 mV (`signoff sim signoff/bias.toml bias` at commit efed0f2,
+datasheet section 5.4). No row of the specification sets a start-up time,
+and the row stays in signoff/pending. The transconductor is 82.2 x 105.4 um and the bias block 187.8 x
 98.1 um. The sequencer takes 19737 um2 of core (478 cells) after the stock
 OpenROAD flow. Five of the six planted faults are caught; the halved
 Miller capacitor reads 62.4 deg at fast_hot and stays a listed miss, and a
