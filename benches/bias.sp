@@ -1,8 +1,10 @@
 * ----------------------------------------------------------------------------
 * bias.sp  bias lines after a supply ramp
 * ----------------------------------------------------------------------------
-* CPU time: about 1 min a corner with KLU and the extraction, three corners
-* side by side (signoff sim of the extracted block, 2026-12-22)
+* CPU time: 55 s a corner with KLU and the extraction, three corners side by
+* side (signoff sim of the extracted block at commit efed0f2, 2026-12-22);
+* 202 s for the three corners one after another in the local .ci/run of
+* commit aae2bc3
 
 .include $ROOT/ip/transconductor.spice
 .include $ROOT/ip/multiplier.spice
@@ -69,11 +71,13 @@ xsinks vdda vbn 0 0 sg13_hv_nmos w=36u l=2u ng=18
 xstail 0 vbp vdda vdda sg13_hv_pmos w=40u  l=2u ng=4
 xssrc  0 vbp vdda vdda sg13_hv_pmos w=120u l=2u ng=12
 
-* ---- measurement -------------------------------------------------------------
+* ---- solver -------------------------------------------------------------------
 * The Sparse solver takes minutes a microsecond on the nine identical
-* multipliers, and KLU gives the same waveforms to six digits.
+* multipliers at slow_cold. KLU gave the same figures at typ and fast_hot,
+* and the same levels to six digits over the first microsecond at slow_cold.
 .option klu
 
+* ---- measurement -------------------------------------------------------------
 .control
 save vbn vbp vbt vcasn vcasp vpark
 tran 2n 12u
