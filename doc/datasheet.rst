@@ -507,12 +507,12 @@ PASS, and signoff/conv.toml and signoff/summer.toml in SIGNOFF OPEN. Their
 open items are those of signoff/pending: the overshoot row, which no design
 has met yet, and the halved Miller capacitor, which the loop gain read at a
 real break no longer catches. signoff/bias.toml ends in SIGNOFF OPEN on the
-bias block's start-up row, whose figures come from the run that section
-5.4 names. Every row of the specification is met. No release run was made
-with this design. The sources are named in the tables: extracted (the channel with the four drawn
-blocks extracted), schematic, model (the real-number model with parameters
-from block simulations at the same corner), RTL, or routed (the sequencer
-after the stock flow).
+bias block's start-up row, whose figures come from the run that section 5.4
+names. Every row of the specification is met. No release run was made with
+this design. The sources are named in the tables: extracted (the channel
+with the four drawn blocks extracted), schematic, model (the real-number
+model with parameters from block simulations at the same corner), RTL, or
+routed (the sequencer after the stock flow).
 
 5.1 Summary
 ~~~~~~~~~~~
@@ -1102,8 +1102,8 @@ section 5.4.
        resistor one straight rppd segment; decoupling capacitors beside
        their lines
      - every line within 3 mV of its level 1.5 us into a run that starts
-       with a supply ramp, failing: 202.5 mV typ, 418.3 mV slow_cold, 43.3 mV fast_hot
-       (section 5.4)
+       with a supply ramp, failing: 202.5 mV typ, 418.3 mV slow_cold,
+       43.3 mV fast_hot (section 5.4)
    * - sequencer
      - 176.6 x 176.6 um die, 19737 um2 core
      - 8174 um2 of 478 cells (71 flip-flops)

@@ -93,26 +93,25 @@ The four drawn blocks pass DRC, LVS and signoff's lef check on the LEF
 abstracts that `make lef` writes. The multiplier, the summer and the
 transconductor meet their own rows: the multiplier's weight error, the
 summer's phase margin (74.3 deg at fast_hot) and the transconductor's
-effective degeneration (94.3 to 105.5 kOhm against 88.1 to 111.0). The
-bias block's own row, its start-up, fails at every corner, so
-signoff/bias.toml ends in SIGNOFF OPEN: 1.5 us into a run that starts with
-a supply ramp, the parking line is 418 mV off its level at slow_cold
-against 3 mV (`signoff sim signoff/bias.toml bias` at commit efed0f2,
-datasheet section 5.4). No row of the specification sets a start-up time,
-and the row stays in signoff/pending. The transconductor is 82.2 x 105.4 um and the bias block 187.8 x
-98.1 um. The sequencer takes 19737 um2 of core (478 cells) after the stock
-OpenROAD flow. Five of the six planted faults are caught; the halved
-Miller capacitor reads 62.4 deg at fast_hot and stays a listed miss, and a
-nulling resistor drawn a tenth as long (46.9 deg) is caught. The run took
-38.2 minutes of wall time and 179.8 CPU minutes on 8 cores, against 33.4
-and 180.0 for commit beccc27 before the CDS mode. The KLU solver in the
-offset, settle, freeze and power decks took back the CPU time that the CDS
-frames add, and the kernel command, 22.5 to 23.0 minutes a corner, does
+effective degeneration (94.3 to 105.5 kOhm against 88.1 to 111.0). The bias
+block's own row, its start-up, fails at every corner, so signoff/bias.toml
+ends in SIGNOFF OPEN: 1.5 us into a run that starts with a supply ramp, the
+parking line is 418 mV off its level at slow_cold against 3 mV (`signoff
+sim signoff/bias.toml bias` at commit efed0f2, datasheet section 5.4). No
+row of the specification sets a start-up time, and the row stays in
+signoff/pending. The transconductor is 82.2 x 105.4 um and the bias block
+187.8 x 98.1 um. The sequencer takes 19737 um2 of core (478 cells) after
+the stock OpenROAD flow. Five of the six planted faults are caught; the
+halved Miller capacitor reads 62.4 deg at fast_hot and stays a listed miss,
+and a nulling resistor drawn a tenth as long (46.9 deg) is caught. The run
+took 38.2 minutes of wall time and 179.8 CPU minutes on 8 cores, against
+33.4 and 180.0 for commit beccc27 before the CDS mode. The KLU solver in
+the offset, settle, freeze and power decks took back the CPU time that the
+CDS frames add, and the kernel command, 22.5 to 23.0 minutes a corner, does
 not run them. The freeze bench's lit CDS frame lengthened the run's tail.
-Two later runs took 36.1 minutes and 198.4 CPU minutes with seven cores
-for the channel, and 41.6 and 196.7 with six, so the runs vary by more
-than the setting changes, and .ci/run keeps six (bench notes, sections 16
-and 18).
+Two later runs took 36.1 minutes and 198.4 CPU minutes with seven cores for
+the channel, and 41.6 and 196.7 with six, so the runs vary by more than the
+setting changes, and .ci/run keeps six (bench notes, sections 16 and 18).
 
 The four kernel errors at each corner and at two crossings, on the
 transistors and on the model, the power in each phase of the frame and the
