@@ -1201,7 +1201,7 @@ corner.
    * - sum
      - output
      - Metal3, from Metal4
-     - x 54.15 to 54.45, y 105.07 to 180.92
+     - x 54.15 to 54.45, y 106.57 to 180.92
      - weighted current into the summing node
    * - vbn
      - input
@@ -1211,7 +1211,7 @@ corner.
    * - vcasn
      - input
      - Metal3, from Metal4
-     - x 52.95 to 53.25, y 32.67 to 111.97
+     - x 52.95 to 53.25, y 34.17 to 111.97
      - NMOS cascode bias
    * - vcasp
      - input
