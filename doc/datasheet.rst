@@ -1050,8 +1050,13 @@ against the storage nodes themselves.
 The multiplier of one input, the summer, the transconductor and the bias
 block are drawn by short Magic Tcl scripts (layout/BLOCK.tcl), built by
 `make layout` and checked by their own configurations
-(signoff/BLOCK.toml), which pass DRC, LVS and the lef check. Each block
-has one row of its own at the three corners. The rows of the multiplier,
+(signoff/BLOCK.toml), which pass DRC, LVS and the lef check. The kit's
+DRC deck, as signoff runs it, flags under LU.b only an N+ diffusion that
+has no part within 20 um of a substrate tie. A KLayout region script, run
+once on the four blocks' GDS at commit f5c7543 (2026-12-24) and not kept
+in the project, found every part of every P+ and N+ diffusion within
+20 um of a tie of its kind (multiplier notes, section 5.1). Each block has
+one row of its own at the three corners. The rows of the multiplier,
 the summer and the transconductor hold, and the bias block's start-up row
 fails (section 5.4). Every channel testbench simulates their extracted
 netlists (capacitance only) with parallel fingers merged back into devices
@@ -1143,7 +1148,9 @@ signoff's lef check passes the four abstracts below. The tables of sections
 7.2 to 7.5 were written by
 `python3 tools/lef_pins.py build/lef/BLOCK.lef --describe layout/BLOCK.pins`,
 and the same command on the abstracts that the CI run of commit beccc27
-built gave the same tables (2026-12-21). The
+built gave the same tables (2026-12-21). The multiplier's table was written
+again from the abstract that `make lef` built at commit f5c7543
+(2026-12-24). The
 directions and functions come from layout/BLOCK.pins, which follows the
 schematic, and the layer column names the layer from which each pin is
 reached.

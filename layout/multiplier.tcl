@@ -295,12 +295,10 @@ set right   [expr {($columns - 1) * $column_pitch + 2000}]
 # ---- mirror arrays --------------------------------------------------------------------
 # Each unit is one column: source switch below, mirror device, cascode above.
 # The diode's switches are always on (gate at VDDA) and its cascodes close
-# the diode onto the gate line. Dummies end each mirror row. A substrate
-# tie runs under the switches and another between the mirrors and the
-# cascodes: the mirror row with its two channels is about 20 um tall, so
-# ties under the switches and over the cascodes would leave the middle of
-# the 8 um mirror devices more than the kit's 20 um from both (LU.b asks
-# it of every part of an N+ diffusion).
+# the diode onto the gate line. Dummies end each mirror row.
+# The upper substrate tie runs between the mirrors and the cascodes. Over
+# the cascodes it would leave the middle of the mirror row more than 20 um
+# from both ties, which LU.b forbids for every part of an N+ diffusion.
 proc mirror_array {drain gate source output} {
     global units columns column_pitch nmos right
     global mirror_w mirror_l switch_w switch_l cascode_w cascode_l

@@ -89,9 +89,18 @@ capacitors reach their spines on Metal4. The cell is 156.8 um by 184.6 um
 5.1 Floorplan
 ~~~~~~~~~~~~~
 
-The rows are listed in the following table from the bottom. P-substrate ties
-run along the arrays, and n-well ties run along both edges of the PMOS well
-and above each of the return mirror's two rows.
+The rows are listed in the following table from the bottom. In each array
+a p-substrate tie runs under the switches and another between the mirrors
+and the cascodes, and one more runs over the standby row. N-well ties run
+along both edges of the PMOS well and above each of the return mirror's two
+rows. The kit's rules LU.a and LU.b ask for a tie within 20 um of every
+part of a P+ or N+ diffusion. A KLayout region script, run once on the
+GDS that `make layout` drew at commit f5c7543 and not kept in the project,
+put the farthest part of an NMOS, the lower left corner of each mirror
+row, 15.2 um from a substrate tie and found every part of every PMOS
+within 20 um of a well tie. Under LU.b the kit's deck as signoff runs it
+flags only an N+ diffusion that has no part within 20 um of a substrate
+tie, so a passing LU.b does not show this distance.
 
 .. list-table::
    :header-rows: 1
@@ -154,10 +163,10 @@ coefficient lines have the outermost spines.
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from `signoff run signoff/multiplier.toml` on
-2026-12-21 with the units of section 6, which ended in SIGNOFF PASS, and
-from `signoff extract signoff/multiplier.toml multiplier` on the same
-layout. The area (multiplier.area_um2) is 28948 um^2 and the wiring
-capacitance (multiplier.wiring_fF) is 2037 fF; the layout of section 5.1
+2026-12-24 at commit f5c7543, with the units of section 6 and the ties of
+section 5.1, which ended in SIGNOFF PASS, and from `make extracted` on the
+same layout. The area (multiplier.area_um2) is 28948 um^2 and the wiring
+capacitance (multiplier.wiring_fF) is 2034.5 fF; the layout of section 5.1
 before the longer units had 22458 um^2 and 1739 fF. The following table
 gives the wiring capacitance of the pins that the neighbouring blocks see,
 summed over every capacitor on the net in the extracted netlist, and the
@@ -172,9 +181,9 @@ from the current into SUM at 1 MHz at w = +15 and full input.
      - Largest share
      - Whole load, typ / slow_cold / fast_hot
    * - SUM
-     - 47.7 fF
-     - 12.8 fF to VDDA, 10.2 fF to VSS
-     - 115.8 / 117.1 / 114.4 fF
+     - 47.3 fF
+     - 12.6 fF to VDDA, 10.0 fF to VSS
+     - 115.1 / 116.5 / 113.8 fF
    * - ia
      - 7.1 fF
      - 3.0 fF to gr, 2.8 fF to ib
@@ -184,8 +193,9 @@ from the current into SUM at 1 MHz at w = +15 and full input.
      - 2.8 fF to ia, 2.2 fF to s_n
      -
 
-Nine drawn multipliers put about 1.05 pF on the summing node (0.92 pF
-before section 6), which the summer bench carries.
+Nine drawn multipliers put about 1.04 pF on the summing node at typical
+and 1.05 pF at slow_cold (0.92 pF before section 6), which the summer bench
+carries.
 
 5.3 Weight error
 ~~~~~~~~~~~~~~~~
@@ -222,7 +232,7 @@ both figures from the sign-off run of section 5.2, on the extracted layout
      - 0.073
      - 0.104
    * - fast_hot
-     - 0.212
+     - 0.211
      - 0.324
 
 Extraction moves the figure by less than 0.001 % at every corner, because
