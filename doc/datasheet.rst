@@ -1054,14 +1054,15 @@ block are drawn by short Magic Tcl scripts (layout/BLOCK.tcl), built by
 DRC deck, as signoff runs it, flags under LU.b only an N+ diffusion that
 has no part within 20 um of a substrate tie. A KLayout region script, run
 once on the four blocks' GDS at commit f5c7543 (2026-12-24) and not kept
-in the project, found every part of every P+ and N+ diffusion within
-20 um of a tie of its kind (multiplier notes, section 5.1). Each block has
-one row of its own at the three corners. The rows of the multiplier,
-the summer and the transconductor hold, and the bias block's start-up row
-fails (section 5.4). Every channel testbench simulates their extracted
-netlists (capacitance only) with parallel fingers merged back into devices
-and wiring capacitors under 0.1 fF left out, nine instances of one
-extracted multiplier and of one extracted transconductor. The sequencer is
+in the project, found every part of every N+ diffusion outside an n-well
+within 20 um of a substrate tie and every part of every P+ diffusion in an
+n-well within 20 um of a well tie (multiplier notes, section 5.1). Each
+block has one row of its own at the three corners. The rows of the
+multiplier, the summer and the transconductor hold, and the bias block's
+start-up row fails (section 5.4). Every channel testbench simulates their
+extracted netlists (capacitance only) with parallel fingers merged back
+into devices and wiring capacitors under 0.1 fF left out, nine instances
+of one extracted multiplier and of one extracted transconductor. The sequencer is
 placed and routed by the kit's stock OpenROAD flow (flow/sequencer_flow.sh).
 The drawn blocks are given in the following table, from the same CI run
 but for the bias block's start-up figures, which come from the run of

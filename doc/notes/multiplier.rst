@@ -271,6 +271,14 @@ the extraction holds capacitance only and the bench is DC.
    diffusion more than 20 um from an n-well tie, in the upper row. An
    n-well tie now follows each of the two rows, and `signoff run
    signoff/multiplier.toml` of 2026-12-21 ended in SIGNOFF PASS.
+8. A DRC run outside signoff on the GDS of commit ef3a62c found 21 parts
+   of N+ diffusion, the middle of each mirror device of the direct array,
+   20.4 um from both of the array's substrate ties, which then ran under
+   the switches and over the cascodes. The empty tracks beside SUM made
+   that array 1.2 um taller than the return array. Signoff's LU.b passed
+   it, because it flags only a diffusion with no part within 20 um. The
+   upper tie of each array now runs between the mirrors and the cascodes
+   (section 5.1).
 
 6. Offset from the common-mode current
 --------------------------------------
